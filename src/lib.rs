@@ -1,0 +1,2 @@
+pub mod kit;
+pub mod netlist;

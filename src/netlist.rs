@@ -1,0 +1,615 @@
+use std::collections::{BTreeMap, HashMap};
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+/// How a netlist states device geometry.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Units {
+    /// Plain numbers in microns, for a deck with `.option scale=1u` (the kit's SPICE).
+    Scaled,
+    /// SI values with suffixes (Magic's `ngspice(si)` style).
+    Si,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub model: String,
+    /// Drain, gate, source, bulk.
+    pub nodes: [String; 4],
+    /// Width and length in metres.
+    pub w: f64,
+    pub l: f64,
+    pub m: f64,
+    pub nf: f64,
+    /// Diffusion areas in square metres and perimeters in metres, where given.
+    pub ad: Option<f64>,
+    pub r#as: Option<f64>,
+    pub pd: Option<f64>,
+    pub ps: Option<f64>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nodes: Vec<String>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Capacitor {
+    pub name: String,
+    pub a: String,
+    pub b: String,
+    /// Farads.
+    pub value: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Element {
+    Device(Device),
+    Instance(Instance),
+    Capacitor(Capacitor),
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Subckt {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub elements: Vec<Element>,
+}
+
+impl Subckt {
+    pub fn devices(&self) -> impl Iterator<Item = &Device> {
+        self.elements.iter().filter_map(|element| match element {
+            Element::Device(device) => Some(device),
+            _ => None,
+        })
+    }
+
+    pub fn instances(&self) -> impl Iterator<Item = &Instance> {
+        self.elements.iter().filter_map(|element| match element {
+            Element::Instance(instance) => Some(instance),
+            _ => None,
+        })
+    }
+
+    pub fn capacitors(&self) -> impl Iterator<Item = &Capacitor> {
+        self.elements.iter().filter_map(|element| match element {
+            Element::Capacitor(capacitor) => Some(capacitor),
+            _ => None,
+        })
+    }
+}
+
+/// Subcircuits of one SPICE file, keyed by lower-case name.
+#[derive(Debug, Clone, Default)]
+pub struct Netlist {
+    pub subckts: BTreeMap<String, Subckt>,
+}
+
+/// A transistor model of the kit, written as an `X` line in the kit's and Magic's netlists.
+pub fn is_device_model(name: &str) -> bool {
+    name.starts_with("sky130_fd_pr__")
+}
+
+/// A SPICE number with an optional scale suffix, such as `94.24999f` or `0.21`.
+pub fn parse_value(text: &str) -> Option<f64> {
+    let lower = text.trim().to_ascii_lowercase();
+    let split = lower
+        .find(|c: char| c.is_ascii_alphabetic() && c != 'e')
+        .unwrap_or(lower.len());
+    let (number, suffix) = lower.split_at(split);
+    let value: f64 = number.parse().ok()?;
+    let scale = if suffix.starts_with("meg") {
+        1e6
+    } else {
+        match suffix.chars().next() {
+            None => 1.0,
+            Some('t') => 1e12,
+            Some('g') => 1e9,
+            Some('k') => 1e3,
+            Some('m') => 1e-3,
+            Some('u') => 1e-6,
+            Some('n') => 1e-9,
+            Some('p') => 1e-12,
+            Some('f') => 1e-15,
+            Some('a') => 1e-18,
+            Some(_) => return None,
+        }
+    };
+    Some(value * scale)
+}
+
+fn logical_lines(text: &str) -> Vec<(usize, String)> {
+    let mut lines: Vec<(usize, String)> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = raw.trim_end();
+        let trimmed = line.trim_start();
+        if trimmed.is_empty() || trimmed.starts_with('*') {
+            continue;
+        }
+        if let Some(rest) = trimmed.strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                last.1.push(' ');
+                last.1.push_str(rest.trim());
+                continue;
+            }
+        }
+        lines.push((index + 1, trimmed.to_string()));
+    }
+    lines
+}
+
+impl Netlist {
+    pub fn read(path: &Path, units: Units) -> Result<Netlist> {
+        let text = std::fs::read_to_string(path)
+            .with_context(|| format!("cannot read the netlist {}", path.display()))?;
+        Netlist::parse(&text, units).with_context(|| format!("in {}", path.display()))
+    }
+
+    pub fn parse(text: &str, units: Units) -> Result<Netlist> {
+        let mut netlist = Netlist::default();
+        let mut current: Option<Subckt> = None;
+        for (number, line) in logical_lines(text) {
+            let line = match line.find(" $ ") {
+                Some(cut) => line[..cut].to_string(),
+                None => line,
+            };
+            let tokens: Vec<&str> = line.split_whitespace().collect();
+            let head = tokens[0].to_ascii_lowercase();
+            let garbled = |why: &str| anyhow!("line {number}: {why}: {line}");
+            if head == ".subckt" {
+                if current.is_some() {
+                    return Err(garbled(".subckt inside another subcircuit"));
+                }
+                if tokens.len() < 2 {
+                    return Err(garbled(".subckt without a name"));
+                }
+                let ports = tokens[2..]
+                    .iter()
+                    .take_while(|token| !token.contains('='))
+                    .map(|token| token.to_ascii_lowercase())
+                    .collect();
+                current = Some(Subckt {
+                    name: tokens[1].to_ascii_lowercase(),
+                    ports,
+                    elements: Vec::new(),
+                });
+            } else if head == ".ends" {
+                let subckt = current.take().ok_or_else(|| garbled(".ends without .subckt"))?;
+                netlist.subckts.insert(subckt.name.clone(), subckt);
+            } else if head == ".end" {
+                break;
+            } else if head.starts_with('.') {
+                return Err(garbled("unexpected control line"));
+            } else {
+                let subckt = current
+                    .as_mut()
+                    .ok_or_else(|| garbled("element outside a subcircuit"))?;
+                let element = parse_element(&tokens, units).map_err(|why| garbled(&why))?;
+                subckt.elements.push(element);
+            }
+        }
+        if let Some(open) = current {
+            bail!("subcircuit {} has no .ends", open.name);
+        }
+        Ok(netlist)
+    }
+
+    pub fn get(&self, name: &str) -> Result<&Subckt> {
+        self.subckts
+            .get(&name.to_ascii_lowercase())
+            .ok_or_else(|| anyhow!("no subcircuit {name}"))
+    }
+}
+
+fn parse_element(tokens: &[&str], units: Units) -> std::result::Result<Element, String> {
+    let name = tokens[0].to_ascii_lowercase();
+    let positional: Vec<&str> = tokens[1..].iter().copied().take_while(|t| !t.contains('=')).collect();
+    let params: Vec<(String, &str)> = tokens[1..]
+        .iter()
+        .filter_map(|token| token.split_once('='))
+        .map(|(key, value)| (key.to_ascii_lowercase(), value))
+        .collect();
+    match name.chars().next() {
+        Some('c') => {
+            if positional.len() != 3 || !params.is_empty() {
+                return Err("a capacitor needs two nodes and a value".into());
+            }
+            let value = parse_value(positional[2]).ok_or("capacitor value is not a number")?;
+            Ok(Element::Capacitor(Capacitor {
+                name,
+                a: positional[0].to_ascii_lowercase(),
+                b: positional[1].to_ascii_lowercase(),
+                value,
+            }))
+        }
+        Some('x') | Some('m') => {
+            let (cell, nodes) = positional.split_last().ok_or("an instance needs a cell name")?;
+            let cell = cell.to_ascii_lowercase();
+            let nodes: Vec<String> = nodes.iter().map(|node| node.to_ascii_lowercase()).collect();
+            if is_device_model(&cell) {
+                if nodes.len() != 4 {
+                    return Err(format!("a transistor needs four nodes, found {}", nodes.len()));
+                }
+                let geometric = |key: &str, power: i32| -> std::result::Result<Option<f64>, String> {
+                    match params.iter().find(|(k, _)| k == key) {
+                        None => Ok(None),
+                        Some((_, text)) => {
+                            let value = parse_value(text).ok_or(format!("{key}={text} is not a number"))?;
+                            Ok(Some(match units {
+                                Units::Scaled => value * 1e-6f64.powi(power),
+                                Units::Si => value,
+                            }))
+                        }
+                    }
+                };
+                let plain = |key: &str| -> std::result::Result<f64, String> {
+                    match params.iter().find(|(k, _)| k == key) {
+                        None => Ok(1.0),
+                        Some((_, text)) => parse_value(text).ok_or(format!("{key}={text} is not a number")),
+                    }
+                };
+                let w = geometric("w", 1)?.ok_or("a transistor needs w")?;
+                let l = geometric("l", 1)?.ok_or("a transistor needs l")?;
+                Ok(Element::Device(Device {
+                    name,
+                    model: cell,
+                    nodes: [nodes[0].clone(), nodes[1].clone(), nodes[2].clone(), nodes[3].clone()],
+                    w,
+                    l,
+                    m: plain("m")?,
+                    nf: plain("nf")?,
+                    ad: geometric("ad", 2)?,
+                    r#as: geometric("as", 2)?,
+                    pd: geometric("pd", 1)?,
+                    ps: geometric("ps", 1)?,
+                }))
+            } else {
+                if name.starts_with('m') {
+                    return Err(format!("model {cell} is not a transistor of the kit"));
+                }
+                if !params.is_empty() {
+                    return Err("a subcircuit instance with parameters".into());
+                }
+                Ok(Element::Instance(Instance { name, cell, nodes }))
+            }
+        }
+        _ => Err("unknown element".into()),
+    }
+}
+
+/// A transistor of a flattened netlist; node names are hierarchical paths.
+#[derive(Debug, Clone, PartialEq)]
+pub struct FlatDevice {
+    pub path: String,
+    pub device: Device,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct FlatCapacitor {
+    pub path: String,
+    pub a: String,
+    pub b: String,
+    pub value: f64,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Flat {
+    pub devices: Vec<FlatDevice>,
+    pub capacitors: Vec<FlatCapacitor>,
+}
+
+/// What the flattener does with one subcircuit instance.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Keep {
+    /// Descend and keep everything below.
+    All,
+    /// Leave the instance out; its nets stay only where other elements reach them.
+    Drop,
+}
+
+/// Nets that connect everywhere, whatever the hierarchy.
+pub fn is_global(net: &str) -> bool {
+    net == "0"
+}
+
+impl Netlist {
+    /// Flattens `top`, asking `choose` about every instance by its path (`xa/xb`).
+    pub fn flatten(&self, top: &str, choose: &mut dyn FnMut(&str, &Instance) -> Keep) -> Result<Flat> {
+        let subckt = self.get(top)?;
+        let mut flat = Flat::default();
+        let map: HashMap<String, String> = subckt.ports.iter().map(|p| (p.clone(), p.clone())).collect();
+        self.flatten_into(subckt, "", &map, choose, &mut flat, 0)?;
+        Ok(flat)
+    }
+
+    fn flatten_into(
+        &self,
+        subckt: &Subckt,
+        prefix: &str,
+        map: &HashMap<String, String>,
+        choose: &mut dyn FnMut(&str, &Instance) -> Keep,
+        flat: &mut Flat,
+        depth: usize,
+    ) -> Result<()> {
+        if depth > 64 {
+            bail!("subcircuit {} nests deeper than 64 levels", subckt.name);
+        }
+        let resolve = |net: &str| -> String {
+            if is_global(net) {
+                return net.to_string();
+            }
+            match map.get(net) {
+                Some(outer) => outer.clone(),
+                None => format!("{prefix}{net}"),
+            }
+        };
+        for element in &subckt.elements {
+            match element {
+                Element::Device(device) => {
+                    let mut device = device.clone();
+                    for node in device.nodes.iter_mut() {
+                        *node = resolve(node);
+                    }
+                    flat.devices.push(FlatDevice { path: format!("{prefix}{}", device.name), device });
+                }
+                Element::Capacitor(capacitor) => flat.capacitors.push(FlatCapacitor {
+                    path: format!("{prefix}{}", capacitor.name),
+                    a: resolve(&capacitor.a),
+                    b: resolve(&capacitor.b),
+                    value: capacitor.value,
+                }),
+                Element::Instance(instance) => {
+                    let path = format!("{prefix}{}", instance.name);
+                    if choose(&path, instance) == Keep::Drop {
+                        continue;
+                    }
+                    let child = self
+                        .get(&instance.cell)
+                        .with_context(|| format!("instance {path}"))?;
+                    if child.ports.len() != instance.nodes.len() {
+                        bail!(
+                            "instance {path} of {} has {} nodes for {} ports",
+                            child.name,
+                            instance.nodes.len(),
+                            child.ports.len()
+                        );
+                    }
+                    let inner: HashMap<String, String> = child
+                        .ports
+                        .iter()
+                        .zip(&instance.nodes)
+                        .map(|(port, node)| (port.clone(), resolve(node)))
+                        .collect();
+                    self.flatten_into(child, &format!("{path}/"), &inner, choose, flat, depth + 1)?;
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+impl Flat {
+    /// Device terminals (drain, gate, source) on each net; bulk terminals are not counted.
+    pub fn terminal_counts(&self) -> BTreeMap<String, usize> {
+        let mut counts = BTreeMap::new();
+        for flat in &self.devices {
+            for node in &flat.device.nodes[..3] {
+                *counts.entry(node.clone()).or_insert(0) += 1;
+            }
+        }
+        counts
+    }
+
+    /// Total capacitance to every other net, in farads, of each net.
+    pub fn net_capacitance(&self) -> BTreeMap<String, f64> {
+        let mut total = BTreeMap::new();
+        for capacitor in &self.capacitors {
+            *total.entry(capacitor.a.clone()).or_insert(0.0) += capacitor.value;
+            *total.entry(capacitor.b.clone()).or_insert(0.0) += capacitor.value;
+        }
+        total
+    }
+
+    /// Renames nets; a net mapped to itself or not in `map` stays.
+    pub fn rename(&mut self, map: &HashMap<String, String>) {
+        let apply = |net: &mut String| {
+            if let Some(new) = map.get(net.as_str()) {
+                *net = new.clone();
+            }
+        };
+        for flat in &mut self.devices {
+            for node in flat.device.nodes.iter_mut() {
+                apply(node);
+            }
+        }
+        for capacitor in &mut self.capacitors {
+            apply(&mut capacitor.a);
+            apply(&mut capacitor.b);
+        }
+    }
+}
+
+/// A net name that ngspice reads as one token.
+pub fn spice_name(net: &str) -> String {
+    if net == "0" {
+        return "0".into();
+    }
+    net.chars()
+        .map(|c| match c {
+            '/' => '.',
+            '#' => 'h',
+            '[' | ']' | '<' | '>' | ',' | '=' | '(' | ')' => '_',
+            other => other,
+        })
+        .collect()
+}
+
+/// SPICE lines for a device, in microns for `.option scale=1u`.
+pub fn device_line(name: &str, device: &Device, nodes: &[String; 4], extra: &str) -> String {
+    let mut line = format!(
+        "X{} {} {} {} {} {} w={} l={}",
+        spice_name(name),
+        spice_name(&nodes[0]),
+        spice_name(&nodes[1]),
+        spice_name(&nodes[2]),
+        spice_name(&nodes[3]),
+        device.model,
+        micron(device.w),
+        micron(device.l)
+    );
+    for (key, value, power) in [("ad", device.ad, 2), ("as", device.r#as, 2), ("pd", device.pd, 1), ("ps", device.ps, 1)] {
+        if let Some(value) = value {
+            let _ = write!(line, " {key}={}", trim(value / 1e-6f64.powi(power)));
+        }
+    }
+    if device.m != 1.0 {
+        let _ = write!(line, " m={}", trim(device.m));
+    }
+    if device.nf != 1.0 {
+        let _ = write!(line, " nf={}", trim(device.nf));
+    }
+    line.push_str(extra);
+    line
+}
+
+fn micron(metres: f64) -> String {
+    trim(metres / 1e-6)
+}
+
+fn trim(value: f64) -> String {
+    let text = format!("{:.6}", value);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    if text.is_empty() || text == "-0" {
+        "0".into()
+    } else {
+        text.to_string()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SMALL: &str = "\
+* two inverters
+.SUBCKT inv A Z vdd gnd
+X0 Z A vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 m=1
+X1 Z A gnd gnd sky130_fd_pr__nfet_01v8 W=0.65
++ L=0.15
+C0 Z gnd 1.5f
+.ENDS
+.SUBCKT top in out vdd gnd
+Xa in mid vdd gnd inv
+Xb mid out vdd gnd inv
+.ENDS
+";
+
+    #[test]
+    fn values_with_suffixes() {
+        assert_eq!(parse_value("94.24999f"), Some(94.24999e-15));
+        assert_eq!(parse_value("0.21"), Some(0.21));
+        assert_eq!(parse_value("80n"), Some(80e-9));
+        assert_eq!(parse_value("1.5meg"), Some(1.5e6));
+        assert_eq!(parse_value("2.5e-3"), Some(2.5e-3));
+        assert_eq!(parse_value("1.2x"), None);
+        assert_eq!(parse_value("abc"), None);
+    }
+
+    #[test]
+    fn kit_geometry_is_in_microns() {
+        let netlist = Netlist::parse(SMALL, Units::Scaled).unwrap();
+        let inv = netlist.get("INV").unwrap();
+        let widths: Vec<f64> = inv.devices().map(|d| d.w).collect();
+        assert!((widths[0] - 1.26e-6).abs() < 1e-15);
+        assert!((widths[1] - 0.65e-6).abs() < 1e-15);
+        assert_eq!(inv.capacitors().count(), 1);
+    }
+
+    #[test]
+    fn magic_geometry_is_si() {
+        let text = ".subckt c a b\nX0 a b a b sky130_fd_pr__nfet_01v8 ad=0.1885p pd=1.88u as=94.24999f ps=0.94u w=0.65u l=0.15u\n.ends\n";
+        let netlist = Netlist::parse(text, Units::Si).unwrap();
+        let device = netlist.get("c").unwrap().devices().next().unwrap().clone();
+        assert!((device.w - 0.65e-6).abs() < 1e-15);
+        assert!((device.ad.unwrap() - 0.1885e-12).abs() < 1e-20);
+        let line = device_line("x0", &device, &device.nodes, "");
+        assert!(line.contains("w=0.65 l=0.15 ad=0.1885 as=0.09425 pd=1.88 ps=0.94"), "{line}");
+    }
+
+    #[test]
+    fn flatten_names_inner_nets_by_path() {
+        let netlist = Netlist::parse(SMALL, Units::Scaled).unwrap();
+        let flat = netlist.flatten("top", &mut |_, _| Keep::All).unwrap();
+        assert_eq!(flat.devices.len(), 4);
+        let counts = flat.terminal_counts();
+        assert_eq!(counts["mid"], 4);
+        assert_eq!(counts["in"], 2);
+        assert_eq!(flat.devices[0].path, "xa/x0");
+        let caps = flat.net_capacitance();
+        assert!((caps["mid"] - 1.5e-15).abs() < 1e-20);
+    }
+
+    #[test]
+    fn flatten_can_drop_an_instance() {
+        let netlist = Netlist::parse(SMALL, Units::Scaled).unwrap();
+        let flat = netlist
+            .flatten("top", &mut |path, _| if path == "xb" { Keep::Drop } else { Keep::All })
+            .unwrap();
+        assert_eq!(flat.devices.len(), 2);
+        assert_eq!(flat.terminal_counts()["mid"], 2);
+    }
+
+    #[test]
+    fn garbled_lines_are_errors_with_their_number() {
+        let text = ".SUBCKT a x y\nX0 x y x y sky130_fd_pr__nfet_01v8 W=abc L=0.15\n.ENDS\n";
+        let error = format!("{:#}", Netlist::parse(text, Units::Scaled).unwrap_err());
+        assert!(error.contains("line 2"), "{error}");
+        let text = ".SUBCKT a x y\nC0 x 1f\n.ENDS\n";
+        assert!(Netlist::parse(text, Units::Scaled).is_err());
+        let text = ".SUBCKT a x y\nX0 x y x sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ENDS\n";
+        assert!(Netlist::parse(text, Units::Scaled).is_err());
+        let text = ".SUBCKT a x y\nR0 x y 1k\n.ENDS\n";
+        assert!(Netlist::parse(text, Units::Scaled).is_err());
+        assert!(Netlist::parse(".SUBCKT a x\n", Units::Scaled).is_err());
+    }
+
+    #[test]
+    fn missing_subcircuit_and_port_mismatch_are_errors() {
+        let text = ".SUBCKT top a\nXa a b missing\n.ENDS\n";
+        let netlist = Netlist::parse(text, Units::Scaled).unwrap();
+        assert!(netlist.flatten("top", &mut |_, _| Keep::All).is_err());
+        let text = ".SUBCKT inv a z\n.ENDS\n.SUBCKT top a\nXa a inv\n.ENDS\n";
+        let netlist = Netlist::parse(text, Units::Scaled).unwrap();
+        let error = netlist.flatten("top", &mut |_, _| Keep::All).unwrap_err().to_string();
+        assert!(error.contains("1 nodes for 2 ports"), "{error}");
+    }
+
+    #[test]
+    fn spice_names_are_single_tokens() {
+        assert_eq!(spice_name("xa/a_38_133#"), "xa.a_38_133h");
+        assert_eq!(spice_name("dout0[3]"), "dout0_3_");
+    }
+}
+
+#[cfg(test)]
+mod kit_tests {
+    use super::*;
+
+    #[test]
+    #[ignore]
+    fn kit_macro_parses() {
+        let kit = crate::kit::Kit::open("sky130").unwrap();
+        let netlist = Netlist::read(&kit.macro_spice(), Units::Scaled).unwrap();
+        let flat = netlist.flatten(crate::kit::MACRO, &mut |_, _| Keep::All).unwrap();
+        let counts = flat.terminal_counts();
+        for net in ["clk_buf0", "xbank0/s_en0", "s_en0", "wl_en0", "p_en_bar0", "rbl_bl0", "clk_buf1", "s_en1"] {
+            eprintln!("{net}: {:?}", counts.get(net));
+        }
+        eprintln!("devices {}", flat.devices.len());
+    }
+}
