@@ -339,15 +339,7 @@ impl Netlist {
         if depth > 64 {
             bail!("subcircuit {} nests deeper than 64 levels", subckt.name);
         }
-        let resolve = |net: &str| -> String {
-            if is_global(net) {
-                return net.to_string();
-            }
-            match map.get(net) {
-                Some(outer) => outer.clone(),
-                None => format!("{prefix}{net}"),
-            }
-        };
+        let resolve = |net: &str| -> String { self.resolve(subckt, prefix, map, net, 0) };
         for element in &subckt.elements {
             match element {
                 Element::Device(device) => {
@@ -394,12 +386,14 @@ impl Netlist {
 }
 
 impl Flat {
-    /// Device terminals (drain, gate, source) on each net; bulk terminals are not counted.
+    /// Device terminals (drain, gate, source) on each net, with multipliers and fingers
+    /// expanded; bulk terminals are not counted.
     pub fn terminal_counts(&self) -> BTreeMap<String, usize> {
         let mut counts = BTreeMap::new();
         for flat in &self.devices {
+            let copies = (flat.device.m * flat.device.nf).round() as usize;
             for node in &flat.device.nodes[..3] {
-                *counts.entry(node.clone()).or_insert(0) += 1;
+                *counts.entry(node.clone()).or_insert(0) += copies;
             }
         }
         counts
@@ -431,6 +425,281 @@ impl Flat {
             apply(&mut capacitor.a);
             apply(&mut capacitor.b);
         }
+    }
+}
+
+
+// ELABORATION AND REDUCTION
+
+/// One subcircuit instance of an elaborated netlist.
+#[derive(Debug, Clone)]
+pub struct InstanceInfo {
+    pub path: String,
+    pub parent: String,
+    pub cell: String,
+    /// Flat nets on the instance's ports, in port order.
+    pub nets: Vec<String>,
+    /// The instance's port names, in order.
+    pub ports: Vec<String>,
+    /// Node names as written on the instance line, in the parent.
+    pub local: Vec<String>,
+}
+
+/// A flattened netlist that remembers its instances.
+#[derive(Debug, Clone, Default)]
+pub struct Elaborated {
+    pub flat: Flat,
+    pub instances: Vec<InstanceInfo>,
+}
+
+/// How the reduced netlist is formed from an elaborated one.
+///
+/// `rename` maps flat nets onto other nets: a supply or DC source for a net that is static
+/// during the read, or a shared name for nets that behave alike. Sibling instances of one
+/// cell whose renamed port nets and state tag agree are written once with a multiplier.
+/// Without resistance in the extraction such instances are in parallel, so this is exact
+/// as long as the renaming is.
+#[derive(Debug, Clone, Default)]
+pub struct Reduction {
+    pub rename: HashMap<String, String>,
+    pub dc: std::collections::HashSet<String>,
+    pub tags: HashMap<String, String>,
+    /// Node that capacitors of static nets are tied to.
+    pub ground: String,
+    /// Nets a deck drives or loads from outside, which stay even with no device on them.
+    pub keep: std::collections::HashSet<String>,
+}
+
+/// A reduced netlist: devices carry their multipliers, capacitors are summed per node pair.
+#[derive(Debug, Clone, Default)]
+pub struct Reduced {
+    pub flat: Flat,
+    /// Kept instance paths with their multipliers above one.
+    pub groups: Vec<(String, f64)>,
+}
+
+impl Netlist {
+    pub fn elaborate(&self, top: &str) -> Result<Elaborated> {
+        let mut instances = Vec::new();
+        let mut record = |path: &str, instance: &Instance, nets: &[String], ports: &[String]| {
+            let parent = path.rsplit_once('/').map(|(p, _)| p.to_string()).unwrap_or_default();
+            instances.push(InstanceInfo {
+                path: path.to_string(),
+                parent,
+                cell: instance.cell.clone(),
+                nets: nets.to_vec(),
+                ports: ports.to_vec(),
+                local: instance.nodes.clone(),
+            });
+        };
+        let subckt = self.get(top)?;
+        let mut flat = Flat::default();
+        let map: HashMap<String, String> = subckt.ports.iter().map(|p| (p.clone(), p.clone())).collect();
+        self.elaborate_into(subckt, "", &map, &mut record, &mut flat, 0)?;
+        Ok(Elaborated { flat, instances })
+    }
+
+    fn elaborate_into(
+        &self,
+        subckt: &Subckt,
+        prefix: &str,
+        map: &HashMap<String, String>,
+        record: &mut dyn FnMut(&str, &Instance, &[String], &[String]),
+        flat: &mut Flat,
+        depth: usize,
+    ) -> Result<()> {
+        if depth > 64 {
+            bail!("subcircuit {} nests deeper than 64 levels", subckt.name);
+        }
+        let resolve = |net: &str| -> String { self.resolve(subckt, prefix, map, net, 0) };
+        for element in &subckt.elements {
+            match element {
+                Element::Device(device) => {
+                    let mut device = device.clone();
+                    for node in device.nodes.iter_mut() {
+                        *node = resolve(node);
+                    }
+                    flat.devices.push(FlatDevice { path: format!("{prefix}{}", device.name), device });
+                }
+                Element::Capacitor(capacitor) => flat.capacitors.push(FlatCapacitor {
+                    path: format!("{prefix}{}", capacitor.name),
+                    a: resolve(&capacitor.a),
+                    b: resolve(&capacitor.b),
+                    value: capacitor.value,
+                }),
+                Element::Instance(instance) => {
+                    let path = format!("{prefix}{}", instance.name);
+                    let child = self.get(&instance.cell).with_context(|| format!("instance {path}"))?;
+                    if child.ports.len() != instance.nodes.len() {
+                        bail!(
+                            "instance {path} of {} has {} nodes for {} ports",
+                            child.name,
+                            instance.nodes.len(),
+                            child.ports.len()
+                        );
+                    }
+                    let nets: Vec<String> = instance.nodes.iter().map(|node| resolve(node)).collect();
+                    record(&path, instance, &nets, &child.ports);
+                    let inner: HashMap<String, String> =
+                        child.ports.iter().cloned().zip(nets.iter().cloned()).collect();
+                    self.elaborate_into(child, &format!("{path}/"), &inner, record, flat, depth + 1)?;
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+impl Netlist {
+    /// Flat name of `net` as written inside `subckt`. Magic writes a parent's capacitors to
+    /// nodes inside a child as `use/node`, where the child's instance is `xuse`; such a name
+    /// is followed into the child, so that the capacitor lands on the child's own node.
+    fn resolve(&self, subckt: &Subckt, prefix: &str, map: &HashMap<String, String>, net: &str, depth: usize) -> String {
+        if is_global(net) {
+            return net.to_string();
+        }
+        if let Some(outer) = map.get(net) {
+            return outer.clone();
+        }
+        let plain = format!("{prefix}{net}");
+        let Some((head, rest)) = net.split_once('/') else { return plain };
+        if depth > 64 {
+            return plain;
+        }
+        let instance_name = format!("x{head}");
+        let Some(instance) = subckt.instances().find(|i| i.name == instance_name) else { return plain };
+        let Ok(child) = self.get(&instance.cell) else { return plain };
+        if let Some(index) = child.ports.iter().position(|p| p == rest) {
+            let outer = &instance.nodes[index];
+            if outer == net {
+                return plain;
+            }
+            return self.resolve(subckt, prefix, map, outer, depth + 1);
+        }
+        let inner: HashMap<String, String> = child
+            .ports
+            .iter()
+            .cloned()
+            .zip(instance.nodes.iter().map(|node| {
+                if node == net {
+                    plain.clone()
+                } else {
+                    self.resolve(subckt, prefix, map, node, depth + 1)
+                }
+            }))
+            .collect();
+        self.resolve(child, &format!("{prefix}{instance_name}/"), &inner, rest, depth + 1)
+    }
+}
+
+fn owner(path: &str) -> &str {
+    path.rsplit_once('/').map(|(owner, _)| owner).unwrap_or("")
+}
+
+impl Elaborated {
+    /// The flat net that `local` names inside the instance at `path`.
+    pub fn net_in(&self, path: &str, local: &str) -> Option<String> {
+        let local = local.to_ascii_lowercase();
+        if let Some(instance) = self.instances.iter().find(|i| i.path == path) {
+            if let Some(index) = instance.ports.iter().position(|p| *p == local) {
+                return Some(instance.nets[index].clone());
+            }
+        }
+        let candidate = if path.is_empty() { local } else { format!("{path}/{local}") };
+        let used = self.flat.devices.iter().any(|d| d.device.nodes.contains(&candidate))
+            || self.flat.capacitors.iter().any(|c| c.a == candidate || c.b == candidate);
+        used.then_some(candidate)
+    }
+
+    pub fn reduce(&self, reduction: &Reduction) -> Reduced {
+        let rename = |net: &str| -> String {
+            reduction.rename.get(net).cloned().unwrap_or_else(|| net.to_string())
+        };
+        let is_dc = |net: &str| reduction.dc.contains(net);
+
+        // Multipliers, top down
+        let mut multiplier: HashMap<&str, f64> = HashMap::new();
+        multiplier.insert("", 1.0);
+        let mut by_parent: BTreeMap<&str, Vec<&InstanceInfo>> = BTreeMap::new();
+        for instance in &self.instances {
+            by_parent.entry(instance.parent.as_str()).or_default().push(instance);
+        }
+        let mut order: Vec<&InstanceInfo> = self.instances.iter().collect();
+        order.sort_by_key(|instance| instance.path.matches('/').count());
+        let mut groups = Vec::new();
+        let mut done_parents = std::collections::HashSet::new();
+        let mut parents: Vec<&str> = vec![""];
+        parents.extend(order.iter().map(|instance| instance.path.as_str()));
+        for parent in parents {
+            if !done_parents.insert(parent) {
+                continue;
+            }
+            let Some(&factor) = multiplier.get(parent) else { continue };
+            let Some(children) = by_parent.get(parent) else { continue };
+            let mut seen: HashMap<(String, Vec<String>, Option<&String>), &str> = HashMap::new();
+            let mut count: HashMap<&str, f64> = HashMap::new();
+            for child in children {
+                let nets: Vec<String> = child.nets.iter().map(|net| rename(net)).collect();
+                if nets.iter().all(|net| is_dc(net)) && !reduction.tags.contains_key(&child.path) {
+                    continue;
+                }
+                let key = (child.cell.clone(), nets, reduction.tags.get(&child.path));
+                let first = *seen.entry(key).or_insert(child.path.as_str());
+                *count.entry(first).or_insert(0.0) += 1.0;
+            }
+            for (path, n) in count {
+                multiplier.insert(path, factor * n);
+                if n > 1.0 {
+                    groups.push((path.to_string(), factor * n));
+                }
+            }
+        }
+        groups.sort_by(|a, b| a.0.cmp(&b.0));
+
+        // Devices
+        let mut flat = Flat::default();
+        for device in &self.flat.devices {
+            let Some(&factor) = multiplier.get(owner(&device.path)) else { continue };
+            let mut kept = device.clone();
+            for node in kept.device.nodes.iter_mut() {
+                *node = rename(node);
+            }
+            if kept.device.nodes[..3].iter().all(|node| is_dc(node)) {
+                continue;
+            }
+            kept.device.m *= factor;
+            flat.devices.push(kept);
+        }
+
+        // A net that kept no device terminal is static: every element that could move it
+        // was left out, so its capacitors are tied to ground.
+        let live: std::collections::HashSet<String> =
+            flat.devices.iter().flat_map(|d| d.device.nodes.iter().cloned()).collect();
+        let ground = reduction.ground.clone();
+        let settle = |net: String| -> String {
+            if live.contains(&net) || is_dc(&net) || reduction.keep.contains(&net) {
+                net
+            } else {
+                ground.clone()
+            }
+        };
+
+        // Capacitors, summed per node pair
+        let mut summed: BTreeMap<(String, String), (String, f64)> = BTreeMap::new();
+        for capacitor in &self.flat.capacitors {
+            let Some(&factor) = multiplier.get(owner(&capacitor.path)) else { continue };
+            let (a, b) = (settle(rename(&capacitor.a)), settle(rename(&capacitor.b)));
+            if a == b || (is_dc(&a) && is_dc(&b)) {
+                continue;
+            }
+            let key = if a < b { (a, b) } else { (b, a) };
+            let entry = summed.entry(key).or_insert((capacitor.path.clone(), 0.0));
+            entry.1 += capacitor.value * factor;
+        }
+        for ((a, b), (path, value)) in summed {
+            flat.capacitors.push(FlatCapacitor { path, a, b, value });
+        }
+        Reduced { flat, groups }
     }
 }
 
@@ -587,6 +856,56 @@ Xb mid out vdd gnd inv
         let netlist = Netlist::parse(text, Units::Scaled).unwrap();
         let error = netlist.flatten("top", &mut |_, _| Keep::All).unwrap_err().to_string();
         assert!(error.contains("1 nodes for 2 ports"), "{error}");
+    }
+
+    const PARALLEL: &str = "\
+.SUBCKT inv A Z vdd gnd
+X0 Z A vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15
+X1 Z A gnd gnd sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+C0 Z gnd 1f
+.ENDS
+.SUBCKT top in out vdd gnd
+Xa in out vdd gnd inv
+Xb in out vdd gnd inv
+Xc q1 q2 vdd gnd inv
+Xd in mid vdd gnd inv
+C1 out q1 2f
+C2 out q1 1f
+.ENDS
+";
+
+    #[test]
+    fn reduction_merges_parallel_copies_and_drops_static_ones() {
+        let netlist = Netlist::parse(PARALLEL, Units::Scaled).unwrap();
+        let elaborated = netlist.elaborate("top").unwrap();
+        assert_eq!(elaborated.instances.len(), 4);
+        let mut reduction = Reduction { ground: "gnd".into(), ..Default::default() };
+        for net in ["vdd", "gnd"] {
+            reduction.dc.insert(net.to_string());
+        }
+        reduction.rename.insert("q1".into(), "gnd".into());
+        reduction.rename.insert("q2".into(), "vdd".into());
+        let reduced = elaborated.reduce(&reduction);
+        assert_eq!(reduced.groups, vec![("xa".to_string(), 2.0)]);
+        let multipliers: Vec<f64> = reduced.flat.devices.iter().map(|d| d.device.m).collect();
+        assert_eq!(multipliers, vec![2.0, 2.0, 1.0, 1.0]);
+        let total = reduced.flat.net_capacitance();
+        assert!((total["out"] - 5e-15).abs() < 1e-21, "{:?}", total);
+        assert!(!total.contains_key("q1"));
+        assert_eq!(reduced.flat.terminal_counts()["in"], 6);
+    }
+
+    #[test]
+    fn differing_tags_keep_copies_apart() {
+        let netlist = Netlist::parse(PARALLEL, Units::Scaled).unwrap();
+        let elaborated = netlist.elaborate("top").unwrap();
+        let mut reduction = Reduction { ground: "gnd".into(), ..Default::default() };
+        reduction.tags.insert("xb".into(), "one".into());
+        let reduced = elaborated.reduce(&reduction);
+        assert!(reduced.groups.is_empty());
+        assert_eq!(elaborated.net_in("xd", "z").as_deref(), Some("mid"));
+        assert_eq!(elaborated.net_in("", "out").as_deref(), Some("out"));
+        assert_eq!(elaborated.net_in("", "nothing"), None);
     }
 
     #[test]
