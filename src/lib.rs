@@ -1,2 +1,6 @@
+pub mod cache;
 pub mod kit;
+pub mod measure;
 pub mod netlist;
+pub mod pool;
+pub mod worst;
