@@ -12,7 +12,7 @@ With stdout and stderr redirected to one file instead, the errors of a point com
 | Deck | What ngspice does |
 |------|-------------------|
 | `two_points.sp` | sky130 inverter at 5 fF and 20 fF in one `.control` loop, all eight results printed |
-| `rc_two_points.sp` | RC step at 1k and 2k, fast deck for the pool tests (no log kept) |
+| `rc_two_points.sp` | RC step at 1k and 2k, a fast deck for the pool tests |
 | `no_crossing.sp` | point 1 runs at 0.5 V supply, so `WHEN` and `TRIG ... TARG` at 0.9 V find no crossing |
 | `model_bin.sp` | `sky130_fd_pr__special_nfet_latch` at L=0.30, which no bin covers |
 | `timestep.sp` | hard step into a stiff load, the transient stops with "Timestep too small" |
