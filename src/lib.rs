@@ -1,2 +1,4 @@
 pub mod kit;
+pub mod liberty;
 pub mod netlist;
+pub mod report;
