@@ -1,7 +1,9 @@
 pub mod cache;
 pub mod kit;
+pub mod liberty;
 pub mod measure;
 pub mod netlist;
 pub mod pool;
 pub mod replica;
+pub mod report;
 pub mod worst;
