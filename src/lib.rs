@@ -1,2 +1,3 @@
 pub mod kit;
 pub mod netlist;
+pub mod extract;
