@@ -1,4 +1,5 @@
 pub mod cache;
+pub mod extract;
 pub mod kit;
 pub mod liberty;
 pub mod measure;
