@@ -13,8 +13,9 @@ use crate::netlist::{device_line, spice_name, Element, Flat, Keep, Netlist, Subc
 
 // BLOCKS
 
-/// Kit subcircuits that are extracted hierarchically, one file each.
-pub const BLOCKS: [&str; 13] = [
+/// Kit subcircuits that are extracted hierarchically, one pair of netlists each.
+pub const BLOCKS: [&str; 14] = [
+    "dummy_array",
     "control_logic_rw",
     "control_logic_r",
     "row_addr_dff",
@@ -68,13 +69,15 @@ const TEMPLATE: &str = include_str!("../tcl/extract.tcl");
 #[derive(Debug, Clone)]
 pub struct BlockReport {
     pub name: String,
-    pub file: PathBuf,
+    /// One subcircuit per cell: devices and hierarchy.
+    pub hierarchical: PathBuf,
+    /// Magic's flat netlist of the same extraction: capacitors.
+    pub flat: PathBuf,
     pub devices: usize,
     pub kit_devices: usize,
     pub nets: usize,
-    /// Farads between two nets of which neither is ground.
+    /// Farads between two nets of which neither is ground, and from every net to ground.
     pub coupling: f64,
-    /// Farads from every net to ground.
     pub grounded: f64,
     pub seconds: f64,
     /// Differences from the kit's devices; empty when they match.
@@ -117,7 +120,8 @@ pub struct Summary {
     pub path: PathBuf,
     pub blocks: Vec<BlockReport>,
     pub cells: Vec<CellReport>,
-    pub tile: TileReport,
+    /// The tiles of `TILES`, in that order.
+    pub tiles: Vec<TileReport>,
     /// Model-name pairs taken as one class: (Magic's name, kit's name) and the device count.
     pub pairs: Pairs,
 }
@@ -136,7 +140,7 @@ pub fn run(kit: &Kit, out: &Path) -> Result<Summary> {
     let scratch = scratch_dir(kit);
 
     let mut jobs: Vec<Job> = BLOCKS.iter().map(|block| Job::Block(block.to_string())).collect();
-    jobs.push(Job::Tile);
+    jobs.extend(TILES.iter().map(|(name, first)| Job::Tile(name.to_string(), *first)));
     for variant in bit_cell_variants(kit)? {
         jobs.push(Job::Cell(variant));
     }
@@ -154,7 +158,7 @@ pub fn run(kit: &Kit, out: &Path) -> Result<Summary> {
 
     let mut blocks = Vec::new();
     let mut cells = Vec::new();
-    let mut tile = None;
+    let mut tiles = BTreeMap::new();
     let mut pairs = BTreeMap::new();
     let mut failures = Vec::new();
     for (name, outcome) in outcomes {
@@ -167,7 +171,9 @@ pub fn run(kit: &Kit, out: &Path) -> Result<Summary> {
                 merge_pairs(&mut pairs, &met);
                 cells.push(report);
             }
-            Ok(Outcome::Tile(report)) => tile = Some(report),
+            Ok(Outcome::Tile(name, report)) => {
+                tiles.insert(name, report);
+            }
             Err(error) => failures.push(format!("{name}: {error:#}")),
         }
     }
@@ -175,14 +181,17 @@ pub fn run(kit: &Kit, out: &Path) -> Result<Summary> {
     if !failures.is_empty() {
         bail!("extraction failed:\n{}", failures.join("\n"));
     }
-    let tile = tile.ok_or_else(|| anyhow!("the tile extraction returned nothing"))?;
+    let tiles = TILES
+        .iter()
+        .map(|(name, _)| tiles.remove(*name).ok_or_else(|| anyhow!("the extraction of {name} returned nothing")))
+        .collect::<Result<Vec<_>>>()?;
 
     let path = folder.join("summary.md");
     let summary = Summary {
         path: path.clone(),
         blocks,
         cells,
-        tile,
+        tiles,
         pairs,
     };
     std::fs::write(&path, summary.markdown()).with_context(|| format!("cannot write {}", path.display()))?;
@@ -243,13 +252,13 @@ fn check_kit_untouched(kit: &Kit, start: SystemTime, failures: &mut Vec<String>)
 enum Job {
     Block(String),
     Cell(String),
-    Tile,
+    Tile(String, usize),
 }
 
 enum Outcome {
     Block(BlockReport, Pairs),
     Cell(CellReport, Pairs),
-    Tile(TileReport),
+    Tile(String, TileReport),
 }
 
 impl Job {
@@ -257,41 +266,24 @@ impl Job {
         match self {
             Job::Block(block) => block.clone(),
             Job::Cell(variant) => variant.clone(),
-            Job::Tile => "tile".into(),
+            Job::Tile(name, _) => name.clone(),
         }
     }
 
     fn run(&self, kit: &Kit, reference: &Netlist, scratch: &Path, folder: &Path) -> Result<Outcome> {
         match self {
             Job::Block(block) => {
-                let (file, _, seconds) = extract_block(kit, reference, block, scratch, folder)?;
-                let kit_flat = reference.flatten(block, &mut |_, _| Keep::All)?;
-                let ours_flat = read_flat(&file, block, Units::Scaled)?;
-                let (mismatch, met, kit_devices) = match compare_devices(block, &kit_flat, &ours_flat) {
-                    Ok(matched) => (Vec::new(), matched.pairs, matched.kit),
-                    Err(error) => (vec![format!("{error:#}")], BTreeMap::new(), expanded_count(&kit_flat)),
-                };
-                let (coupling, grounded) = capacitance_split(&ours_flat);
-                Ok(Outcome::Block(
-                    BlockReport {
-                        name: block.clone(),
-                        file,
-                        devices: ours_flat.devices.len(),
-                        kit_devices,
-                        nets: net_count(&ours_flat),
-                        coupling,
-                        grounded,
-                        seconds,
-                        mismatch,
-                    },
-                    met,
-                ))
+                let (report, met) = extract_block_netlists(kit, reference, block, scratch, folder)?;
+                Ok(Outcome::Block(report, met))
             }
             Job::Cell(variant) => {
                 let (report, met) = check_bit_cell(kit, reference, variant, scratch)?;
                 Ok(Outcome::Cell(report, met))
             }
-            Job::Tile => Ok(Outcome::Tile(extract_tile(kit, reference, scratch, folder)?)),
+            Job::Tile(name, first) => Ok(Outcome::Tile(
+                name.clone(),
+                extract_tile(kit, reference, scratch, folder, name, *first)?,
+            )),
         }
     }
 }
@@ -358,6 +350,17 @@ struct Label {
 }
 
 fn render(dir: &Path, cell: &str, output: &str, flatten: bool, labels: &[Label]) -> Result<String> {
+    render_with(dir, cell, output, None, flatten, labels)
+}
+
+fn render_with(
+    dir: &Path,
+    cell: &str,
+    output: &str,
+    hierarchical: Option<&str>,
+    flatten: bool,
+    labels: &[Label],
+) -> Result<String> {
     let mut environment = minijinja::Environment::new();
     environment.set_keep_trailing_newline(true);
     environment.add_template("extract.tcl", TEMPLATE)?;
@@ -365,6 +368,7 @@ fn render(dir: &Path, cell: &str, output: &str, flatten: bool, labels: &[Label])
         dir => dir.to_string_lossy(),
         cell => cell,
         output => output,
+        hierarchical => hierarchical,
         flatten => flatten,
         labels => labels,
     })?;
@@ -499,7 +503,7 @@ fn extract_flat(
 const FLAT_TOP: &str = "magic_flat";
 
 /// Magic writes a flat netlist at top level, so it is wrapped in a subcircuit to be read.
-fn parse_flat_output(text: &str) -> Result<Flat> {
+pub fn parse_flat_output(text: &str) -> Result<Flat> {
     let mut wrapped = format!(".subckt {FLAT_TOP}\n");
     for line in text.lines() {
         let trimmed = line.trim();
@@ -536,10 +540,63 @@ fn renumber(message: &str) -> Option<String> {
     Some(format!("line {}{}", number - 1, &rest[digits.len()..]))
 }
 
+/// Extracts one block hierarchically and keeps both of Magic's netlists of it, then checks
+/// its devices against the kit's subcircuit of the same name.
+fn extract_block_netlists(
+    kit: &Kit,
+    reference: &Netlist,
+    block: &str,
+    scratch: &Path,
+    folder: &Path,
+) -> Result<(BlockReport, Pairs)> {
+    let cell = magic_name(block);
+    let cells = closure(kit, &cell)?;
+    let dir = stage(kit, scratch, block, &cells)?;
+    let script = render_with(&dir, &cell, "block.flat.spice", Some("block.hier.spice"), false, &[])?;
+    let run = run_magic(kit, &dir, &script, "block.flat.spice")?;
+    let mut kept = Vec::new();
+    for (from, to) in [("block.flat.spice", format!("{block}.flat.spice")), ("block.hier.spice", format!("{block}.hier.spice"))] {
+        let from = dir.join(from);
+        let to = folder.join(to);
+        let size = std::fs::metadata(&from).with_context(|| format!("Magic wrote no netlist {}", from.display()))?.len();
+        if size == 0 {
+            bail!("Magic wrote an empty netlist {}", from.display());
+        }
+        std::fs::copy(&from, &to).with_context(|| format!("cannot copy {} to {}", from.display(), to.display()))?;
+        kept.push(to);
+    }
+    std::fs::remove_dir_all(&dir).ok();
+    let text = std::fs::read_to_string(&kept[0]).with_context(|| format!("cannot read {}", kept[0].display()))?;
+    let flat = parse_flat_output(&text).with_context(|| format!("in {}", kept[0].display()))?;
+    let (coupling, grounded) = capacitance_split(&flat);
+
+    let hierarchy = Netlist::read(&kept[1], Units::Si)?;
+    let ours = hierarchy.flatten(&cell, &mut |_, _| Keep::All).with_context(|| format!("in {}", kept[1].display()))?;
+    let kit_flat = reference.flatten(block, &mut |_, _| Keep::All)?;
+    let (mismatch, met, kit_devices) = match compare_devices(block, &kit_flat, &ours) {
+        Ok(matched) => (Vec::new(), matched.pairs, matched.kit),
+        Err(error) => (vec![format!("{error:#}")], BTreeMap::new(), expanded_count(&kit_flat)),
+    };
+    let report = BlockReport {
+        name: block.to_string(),
+        flat: kept[0].clone(),
+        hierarchical: kept[1].clone(),
+        devices: ours.devices.len(),
+        kit_devices,
+        nets: net_count(&ours),
+        coupling,
+        grounded,
+        seconds: run.seconds,
+        mismatch,
+    };
+    Ok((report, met))
+}
+
 fn magic_name(block: &str) -> String {
     format!("{MACRO}_{block}")
 }
 
+#[cfg(test)]
 pub(crate) fn extract_block(
     kit: &Kit,
     reference: &Netlist,
@@ -1062,8 +1119,8 @@ struct TilePlan {
     line_x: BTreeMap<String, i64>,
 }
 
-/// A tile of the array's bottom-left cells, placed with the array's own `use` blocks.
-fn plan_tile(kit: &Kit) -> Result<TilePlan> {
+/// A tile of the array's bottom rows from column `first`, placed with the array's own `use` blocks.
+fn plan_tile(kit: &Kit, first: usize) -> Result<TilePlan> {
     let array_path = mag_path(kit, &magic_name(ARRAY));
     let array = read_mag(&array_path)?;
     let mut placed: BTreeMap<(usize, usize), (MagUse, Mag)> = BTreeMap::new();
@@ -1108,7 +1165,8 @@ fn plan_tile(kit: &Kit) -> Result<TilePlan> {
         }
         let column = ((area[0] - left) / width) as usize;
         let row = ((area[1] - bottom) / height) as usize;
-        if row < TILE_ROWS && column < TILE_COLUMNS {
+        if row < TILE_ROWS && (first..first + TILE_COLUMNS).contains(&column) {
+            let column = column - first;
             if !instance.cell.starts_with(BIT_CELL) || cell_kind(&instance.cell) != Some(BIT_CELL) {
                 bail!(
                     "{}: row {row} column {column} holds {}, not a {BIT_CELL}",
@@ -1167,11 +1225,13 @@ fn plan_tile(kit: &Kit) -> Result<TilePlan> {
             let label = &find(cell, line)?[0];
             let rect = apply(&instance.transform, &label.rect);
             let (port, side) = (&line[2..], &line[..2]);
-            let kit_rect = array_label(&format!("{side}_{port}_{column}"))?;
+            let kit_rect = array_label(&format!("{side}_{port}_{}", first + column))?;
             if kit_rect[0] != rect[0] || kit_rect[2] != rect[2] {
                 bail!(
-                    "{}: {side}_{port}_{column} does not lie on column {column}'s {line}",
-                    array_path.display()
+                    "{}: {side}_{port}_{} does not lie on column {}'s {line}",
+                    array_path.display(),
+                    first + column,
+                    first + column
                 );
             }
             let name = format!("{line}_c{column}");
@@ -1249,12 +1309,23 @@ pub fn tile_ports() -> Vec<String> {
     ports
 }
 
-pub(crate) fn extract_tile(kit: &Kit, reference: &Netlist, scratch: &Path, folder: &Path) -> Result<TileReport> {
-    let plan = plan_tile(kit)?;
+/// First array column of the tiles: the one named `tile` has an even middle column, as the
+/// victim's, and `tile_odd` an odd one.
+pub const TILES: [(&str, usize); 2] = [("tile", 1), ("tile_odd", 0)];
+
+pub(crate) fn extract_tile(
+    kit: &Kit,
+    reference: &Netlist,
+    scratch: &Path,
+    folder: &Path,
+    name: &str,
+    first: usize,
+) -> Result<TileReport> {
+    let plan = plan_tile(kit, first)?;
     let extracted = extract_flat(
         kit,
         scratch,
-        "tile",
+        name,
         TILE_CELL,
         Some((TILE_CELL, &plan.mag, &plan.cells)),
         true,
@@ -1263,7 +1334,7 @@ pub(crate) fn extract_tile(kit: &Kit, reference: &Netlist, scratch: &Path, folde
     let mut flat = extracted.flat;
     name_tile_nets(&mut flat).context("in the tile's netlist")?;
 
-    let file = folder.join("tile.spice");
+    let file = folder.join(format!("{name}.spice"));
     let subckt = flat_subckt(&flat, TILE_SUBCKT, tile_ports());
     let mut netlist = Netlist::default();
     netlist.subckts.insert(TILE_SUBCKT.into(), subckt);
@@ -1461,10 +1532,11 @@ impl Summary {
         let mut text = String::from("# Extraction\n\n");
         text.push_str(
             "Every block is extracted hierarchically by Magic with C and coupling C and without R, \
-             and netlisted flat as one subcircuit under the kit's name with the kit's port order. \
-             Geometry is written in microns for `.option scale=1u`. \
-             Devices are counted with `m` and `nf` expanded. \
-             Coupling C is the sum of the capacitors between two nets of which neither is `gnd`.\n\n",
+             and netlisted twice from the same extraction: hierarchically, for the devices and the \
+             cell hierarchy, and flat, for the capacitors, because the capacitors of the hierarchical \
+             netlist do not add up to the flat one at cell boundaries. Devices are counted with `m` \
+             and `nf` expanded. Coupling C is the sum of the capacitors between two nets of which \
+             neither is ground.\n\n",
         );
         text.push_str("## Blocks\n\n| Block | Devices | Kit devices | Nets | Coupling C (fF) | C to gnd (fF) | Seconds | Device check |\n");
         text.push_str("|---|---|---|---|---|---|---|---|\n");
@@ -1518,7 +1590,7 @@ impl Summary {
             );
         }
 
-        let tile = &self.tile;
+        let tile = &self.tiles[0];
         let _ = write!(
             text,
             "\n## Bit cell tile\n\n`{}` holds {} devices on {} nets ({:.1} s). \
@@ -1899,7 +1971,7 @@ mod magic_tests {
         let our_flat = read_flat(&file, "pinvbuf", Units::Scaled).unwrap();
         compare_devices("pinvbuf", &kit_flat, &our_flat).unwrap();
 
-        let tile = extract_tile(&kit, &reference, scratch.path(), out.path()).unwrap();
+        let tile = extract_tile(&kit, &reference, scratch.path(), out.path(), "tile_odd", 0).unwrap();
         assert_eq!(tile.cells, vec![TILE_ROWS; 4]);
         let tile_flat = read_flat(&tile.file, TILE_SUBCKT, Units::Scaled).unwrap();
         for line in LINES {

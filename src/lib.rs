@@ -1,4 +1,5 @@
 pub mod cache;
+pub mod deck;
 pub mod extract;
 pub mod kit;
 pub mod liberty;

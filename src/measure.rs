@@ -22,17 +22,23 @@ impl Expect {
     }
 }
 
-/// Bounds, inclusive, for every value of one result name.
+/// Bounds, inclusive, for the values of one result name: at one point, or at every point.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Window {
     pub name: String,
     pub lo: f64,
     pub hi: f64,
+    #[serde(default)]
+    pub point: Option<usize>,
 }
 
 impl Window {
     pub fn new(name: &str, lo: f64, hi: f64) -> Window {
-        Window { name: name.to_string(), lo, hi }
+        Window { name: name.to_string(), lo, hi, point: None }
+    }
+
+    pub fn at(point: usize, name: &str, lo: f64, hi: f64) -> Window {
+        Window { name: name.to_string(), lo, hi, point: Some(point) }
     }
 }
 
@@ -232,7 +238,10 @@ fn compare(
             problems
                 .add(None, format!("window for {} is not an interval ({:e}, {:e})", window.name, window.lo, window.hi));
         }
-        if !expected.iter().any(|expect| expect.name == window.name) {
+        if !expected
+            .iter()
+            .any(|expect| expect.name == window.name && window.point.is_none_or(|point| point == expect.point))
+        {
             problems.add(None, format!("window for {} matches no expected result", window.name));
         }
     }
@@ -244,7 +253,10 @@ fn compare(
             }
             continue;
         };
-        for window in windows.iter().filter(|window| window.name == expect.name) {
+        for window in windows
+            .iter()
+            .filter(|window| window.name == expect.name && window.point.is_none_or(|point| point == expect.point))
+        {
             if !(window.lo <= value && value <= window.hi) {
                 problems.add(
                     Some(expect.point),
@@ -264,6 +276,19 @@ fn compare(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_window_at_one_point_leaves_the_others() {
+        let log = "axle 0 t = 1.5e-9\naxle 1 t = 3.5e-9\n";
+        let expected = Expect::grid(2, &["t"]);
+        let windows = [Window::at(0, "t", 1e-9, 2e-9), Window::at(1, "t", 3e-9, 4e-9)];
+        assert!(read(log, "deck", &expected, &windows).is_ok());
+        let error = read(log, "deck", &expected, &[Window::at(1, "t", 1e-9, 2e-9)]).unwrap_err().to_string();
+        assert!(error.contains("point 1"), "{error}");
+        assert!(!error.contains("point 0"), "{error}");
+        let error = read(log, "deck", &expected, &[Window::at(5, "t", 1e-9, 2e-9)]).unwrap_err().to_string();
+        assert!(error.contains("matches no expected result"), "{error}");
+    }
 
     fn case(name: &str) -> String {
         let path = format!("{}/tests/cases/measure/{name}", env!("CARGO_MANIFEST_DIR"));

@@ -409,6 +409,43 @@ impl Flat {
         total
     }
 
+    /// Writes transistors in parallel (same model, size and nets) as one with their
+    /// multipliers added. Diffusion areas and perimeters are averaged by multiplier, so the
+    /// junction totals stay. Source and drain are taken in either order.
+    pub fn merge_parallel(&mut self) {
+        let mut merged: Vec<FlatDevice> = Vec::new();
+        let mut index: HashMap<(String, u64, u64, u64, [String; 4]), usize> = HashMap::new();
+        for flat in self.devices.drain(..) {
+            let mut device = flat.device;
+            if device.nodes[0] > device.nodes[2] {
+                device.nodes.swap(0, 2);
+                std::mem::swap(&mut device.ad, &mut device.r#as);
+                std::mem::swap(&mut device.pd, &mut device.ps);
+            }
+            let key = (device.model.clone(), device.w.to_bits(), device.l.to_bits(), device.nf.to_bits(), device.nodes.clone());
+            match index.get(&key) {
+                Some(&position) => {
+                    let kept = &mut merged[position].device;
+                    let total = kept.m + device.m;
+                    let blend = |a: Option<f64>, b: Option<f64>, ma: f64, mb: f64| match (a, b) {
+                        (Some(a), Some(b)) => Some((a * ma + b * mb) / (ma + mb)),
+                        (a, b) => a.or(b),
+                    };
+                    kept.ad = blend(kept.ad, device.ad, kept.m, device.m);
+                    kept.r#as = blend(kept.r#as, device.r#as, kept.m, device.m);
+                    kept.pd = blend(kept.pd, device.pd, kept.m, device.m);
+                    kept.ps = blend(kept.ps, device.ps, kept.m, device.m);
+                    kept.m = total;
+                }
+                None => {
+                    index.insert(key, merged.len());
+                    merged.push(FlatDevice { path: flat.path, device });
+                }
+            }
+        }
+        self.devices = merged;
+    }
+
     /// Renames nets; a net mapped to itself or not in `map` stays.
     pub fn rename(&mut self, map: &HashMap<String, String>) {
         let apply = |net: &mut String| {
@@ -468,6 +505,8 @@ pub struct Reduction {
     pub ground: String,
     /// Nets a deck drives or loads from outside, which stay even with no device on them.
     pub keep: std::collections::HashSet<String>,
+    /// Instances left out whatever their ports.
+    pub drop: std::collections::HashSet<String>,
 }
 
 /// A reduced netlist: devices carry their multipliers, capacitors are summed per node pair.
@@ -592,6 +631,38 @@ impl Netlist {
     }
 }
 
+/// Moves a net inside a merged copy onto the same net of the copy that is kept, so that the
+/// capacitors of every copy add up on the kept one.
+fn onto_representative(net: &str, representative: &HashMap<&str, &str>) -> String {
+    if representative.is_empty() || !net.contains('/') {
+        return net.to_string();
+    }
+    let mut current = net.to_string();
+    let mut start = 0;
+    while let Some(offset) = current[start..].find('/') {
+        let end = start + offset;
+        if let Some(kept) = representative.get(&current[..end]) {
+            current = format!("{kept}{}", &current[end..]);
+            start = kept.len() + 1;
+        } else {
+            start = end + 1;
+        }
+    }
+    current
+}
+
+/// The longest common instance path of two paths.
+fn common_path(a: &str, b: &str) -> String {
+    let mut shared = Vec::new();
+    for (x, y) in a.split('/').zip(b.split('/')) {
+        if x != y {
+            break;
+        }
+        shared.push(x);
+    }
+    shared.join("/")
+}
+
 fn owner(path: &str) -> &str {
     path.rsplit_once('/').map(|(owner, _)| owner).unwrap_or("")
 }
@@ -611,11 +682,82 @@ impl Elaborated {
         used.then_some(candidate)
     }
 
+    /// The flat net of a node as Magic names it in a flat netlist (`use/use/node`) of the
+    /// cell placed at `base` (empty for the top).
+    pub fn resolve_magic(&self, index: &HashMap<&str, &InstanceInfo>, base: &str, name: &str) -> String {
+        let mut path = base.to_string();
+        let mut rest = name;
+        loop {
+            let Some((head, tail)) = rest.split_once('/') else { break };
+            let candidate = if path.is_empty() { format!("x{head}") } else { format!("{path}/x{head}") };
+            if !index.contains_key(candidate.as_str()) {
+                break;
+            }
+            path = candidate;
+            rest = tail;
+        }
+        if path.is_empty() {
+            return rest.to_string();
+        }
+        let Some(instance) = index.get(path.as_str()) else { return format!("{path}/{rest}") };
+        match instance.ports.iter().position(|port| port == rest) {
+            Some(position) => instance.nets[position].clone(),
+            None => format!("{path}/{rest}"),
+        }
+    }
+
+    /// Adds the capacitors of Magic's flat netlist of the cell placed at `base`. Magic's
+    /// hierarchical netlist does not add up to the flat one at cell boundaries, so the devices
+    /// and the hierarchy come from the former and the capacitors from the latter.
+    pub fn add_capacitors(&mut self, base: &str, flat: &Flat) {
+        let index: HashMap<&str, &InstanceInfo> = self.instances.iter().map(|i| (i.path.as_str(), i)).collect();
+        let capacitors: Vec<FlatCapacitor> = flat
+            .capacitors
+            .iter()
+            .map(|capacitor| FlatCapacitor {
+                path: format!("{base}/{}", capacitor.path),
+                a: self.resolve_magic(&index, base, &capacitor.a),
+                b: self.resolve_magic(&index, base, &capacitor.b),
+                value: capacitor.value,
+            })
+            .collect();
+        self.flat.capacitors.extend(capacitors);
+    }
+
     pub fn reduce(&self, reduction: &Reduction) -> Reduced {
         let rename = |net: &str| -> String {
             reduction.rename.get(net).cloned().unwrap_or_else(|| net.to_string())
         };
         let is_dc = |net: &str| reduction.dc.contains(net);
+
+        // Every net's scope: the deepest instance holding all the devices on it. A port net
+        // whose scope lies inside one child is that child's own, whatever Magic exported.
+        let mut scope: HashMap<String, String> = HashMap::new();
+        for device in &self.flat.devices {
+            let place = owner(&device.path);
+            for node in &device.device.nodes {
+                let node = rename(node);
+                match scope.get_mut(&node) {
+                    Some(common) => {
+                        let shared = common_path(common, place);
+                        if shared.len() < common.len() {
+                            *common = shared;
+                        }
+                    }
+                    None => {
+                        scope.insert(node, place.to_string());
+                    }
+                }
+            }
+        }
+        // A net with no device at all (a well with no transistor in it) is nobody's signal.
+        let private = |net: &str, child: &str| -> bool {
+            match scope.get(net) {
+                Some(common) => common == child || common.starts_with(&format!("{child}/")),
+                None => !is_dc(net) && !reduction.keep.contains(net),
+            }
+        };
+        let mut alias: HashMap<String, String> = HashMap::new();
 
         // Multipliers, top down
         let mut multiplier: HashMap<&str, f64> = HashMap::new();
@@ -627,6 +769,7 @@ impl Elaborated {
         let mut order: Vec<&InstanceInfo> = self.instances.iter().collect();
         order.sort_by_key(|instance| instance.path.matches('/').count());
         let mut groups = Vec::new();
+        let mut representative: HashMap<&str, &str> = HashMap::new();
         let mut done_parents = std::collections::HashSet::new();
         let mut parents: Vec<&str> = vec![""];
         parents.extend(order.iter().map(|instance| instance.path.as_str()));
@@ -636,15 +779,30 @@ impl Elaborated {
             }
             let Some(&factor) = multiplier.get(parent) else { continue };
             let Some(children) = by_parent.get(parent) else { continue };
-            let mut seen: HashMap<(String, Vec<String>, Option<&String>), &str> = HashMap::new();
+            let mut seen: HashMap<(String, Vec<String>, Option<&String>), (&str, Vec<String>)> = HashMap::new();
             let mut count: HashMap<&str, f64> = HashMap::new();
             for child in children {
                 let nets: Vec<String> = child.nets.iter().map(|net| rename(net)).collect();
-                if nets.iter().all(|net| is_dc(net)) && !reduction.tags.contains_key(&child.path) {
+                if reduction.drop.contains(&child.path)
+                    || (nets.iter().all(|net| is_dc(net)) && !reduction.tags.contains_key(&child.path))
+                {
                     continue;
                 }
-                let key = (child.cell.clone(), nets, reduction.tags.get(&child.path));
-                let first = *seen.entry(key).or_insert(child.path.as_str());
+                let signature: Vec<String> = nets
+                    .iter()
+                    .enumerate()
+                    .map(|(index, net)| if private(net, &child.path) { format!("#{index}") } else { net.clone() })
+                    .collect();
+                let key = (child.cell.clone(), signature, reduction.tags.get(&child.path));
+                let (first, first_nets) = seen.entry(key).or_insert((child.path.as_str(), nets.clone())).clone();
+                if first != child.path {
+                    representative.insert(child.path.as_str(), first);
+                    for (index, net) in nets.iter().enumerate() {
+                        if private(net, &child.path) {
+                            alias.insert(net.clone(), first_nets[index].clone());
+                        }
+                    }
+                }
                 *count.entry(first).or_insert(0.0) += 1.0;
             }
             for (path, n) in count {
@@ -687,18 +845,22 @@ impl Elaborated {
         // Capacitors, summed per node pair
         let mut summed: BTreeMap<(String, String), (String, f64)> = BTreeMap::new();
         for capacitor in &self.flat.capacitors {
-            let Some(&factor) = multiplier.get(owner(&capacitor.path)) else { continue };
-            let (a, b) = (settle(rename(&capacitor.a)), settle(rename(&capacitor.b)));
+            let remap = |net: &str| -> String {
+                let net = rename(&onto_representative(net, &representative));
+                settle(alias.get(&net).cloned().unwrap_or(net))
+            };
+            let (a, b) = (remap(&capacitor.a), remap(&capacitor.b));
             if a == b || (is_dc(&a) && is_dc(&b)) {
                 continue;
             }
             let key = if a < b { (a, b) } else { (b, a) };
             let entry = summed.entry(key).or_insert((capacitor.path.clone(), 0.0));
-            entry.1 += capacitor.value * factor;
+            entry.1 += capacitor.value;
         }
         for ((a, b), (path, value)) in summed {
             flat.capacitors.push(FlatCapacitor { path, a, b, value });
         }
+        flat.merge_parallel();
         Reduced { flat, groups }
     }
 }

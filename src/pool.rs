@@ -148,6 +148,10 @@ impl Pool {
         let log = folder.join(&log_file);
         std::fs::write(folder.join(&deck_file), &job.deck)
             .with_context(|| format!("deck {}: cannot write it to {}", job.name, folder.display()))?;
+        // ngspice sets its own OpenMP thread count for device evaluation, ignoring
+        // OMP_NUM_THREADS, so the run folder's .spiceinit holds it to one.
+        std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n")
+            .with_context(|| format!("deck {}: cannot write .spiceinit to {}", job.name, folder.display()))?;
 
         // The log is taken with -o because it keeps ngspice's error messages in order with
         // the echoed results; with stdout and stderr redirected, the messages come out of order.

@@ -1,45 +1,30 @@
 use std::collections::{BTreeMap, HashMap, HashSet};
 use std::fmt::Write as _;
+use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::kit::MACRO;
-use crate::netlist::{device_line, spice_name, Elaborated, Flat, InstanceInfo, Netlist, Reduced, Reduction};
+pub use crate::worst::Scenario;
+use crate::netlist::{device_line, spice_name, Elaborated, Flat, InstanceInfo, Netlist, Reduced, Reduction, Subckt, Units};
 
 pub const VDD: &str = "vccd1";
 pub const GND: &str = "vssd1";
 
-/// The two worst-case candidates of every read.
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
-pub enum Scenario {
-    /// Both ports read the victim cell, so one pull-down sinks both bitlines.
-    A,
-    /// The other port reads a '1' in another row of the victim column.
-    B,
-}
-
-impl Scenario {
-    pub fn name(self) -> &'static str {
-        match self {
-            Scenario::A => "A",
-            Scenario::B => "B",
-        }
-    }
-}
-
-/// Where the victim sits. Both ports read column `column`; port 0 reads `rows[0]` and port 1
-/// reads `rows[1]` (equal rows in scenario A).
+/// Where the victim sits. Both ports read column `column`: port 0 reads `rows[0]` and port 1
+/// reads `rows[1]` (equal rows in scenario A), each after a read of a '0' in `previous`.
 #[derive(Debug, Clone)]
 pub struct Placement {
     pub column: usize,
     pub rows: [usize; 2],
+    pub previous: [usize; 2],
 }
 
 impl Placement {
     pub fn for_scenario(scenario: Scenario) -> Placement {
         match scenario {
-            Scenario::A => Placement { column: 30, rows: [64, 64] },
-            Scenario::B => Placement { column: 30, rows: [64, 66] },
+            Scenario::A => Placement { column: 30, rows: [64, 64], previous: [62, 62] },
+            Scenario::B => Placement { column: 30, rows: [64, 66], previous: [62, 60] },
         }
     }
 }
@@ -63,8 +48,14 @@ pub struct PortNets {
     pub rbl_bl: String,
     pub rbl_wl: String,
     pub wordline: String,
+    /// Decoder outputs of the measured row and of the row read before it, driven by the deck.
+    pub select: String,
+    pub select_previous: String,
     pub bl: String,
     pub br: String,
+    /// Sense amplifier inputs of the victim's bit.
+    pub sense_bl: String,
+    pub sense_br: String,
     pub bit: usize,
 }
 
@@ -86,8 +77,9 @@ fn cell(name: &str) -> String {
     format!("{MACRO}_{name}")
 }
 
+/// Instances of a kit subcircuit (a block or a level above the blocks).
 fn find<'a>(elaborated: &'a Elaborated, cell_name: &str) -> Result<Vec<&'a InstanceInfo>> {
-    let wanted = cell(cell_name);
+    let wanted = cell_name.to_string();
     let found: Vec<&InstanceInfo> = elaborated.instances.iter().filter(|i| i.cell == wanted).collect();
     if found.is_empty() {
         bail!("the extracted macro has no instance of {wanted}");
@@ -103,12 +95,17 @@ fn one<'a>(elaborated: &'a Elaborated, cell_name: &str) -> Result<&'a InstanceIn
     Ok(found[0])
 }
 
+/// The Magic cell of an instance inside a block, without the block's prefix.
+fn magic_cell(cell_name: &str) -> &str {
+    cell_name.rsplit_once("::").map(|(_, name)| name).unwrap_or(cell_name)
+}
+
 fn child<'a>(elaborated: &'a Elaborated, parent: &InstanceInfo, cell_name: &str) -> Result<&'a InstanceInfo> {
     let wanted = cell(cell_name);
     elaborated
         .instances
         .iter()
-        .find(|i| i.parent == parent.path && i.cell == wanted)
+        .find(|i| i.parent == parent.path && magic_cell(&i.cell) == wanted)
         .ok_or_else(|| anyhow!("{} has no child of {wanted}", parent.path))
 }
 
@@ -122,8 +119,7 @@ fn port(instance: &InstanceInfo, name: &str) -> Result<String> {
 }
 
 fn is_bitcell(cell_name: &str) -> bool {
-    cell_name.starts_with("sky130_fd_bd_sram__openram_dp_cell")
-        && !["replica", "dummy", "cap"].iter().any(|kind| cell_name.contains(kind))
+    cell_name.starts_with("axle_dp_cell")
 }
 
 /// Port-0 and port-1 line of a column, by polarity.
@@ -157,14 +153,112 @@ fn storage_nodes(netlist: &Netlist, cell_name: &str) -> Result<(String, String)>
     Ok((through("bl0")?, through("br0")?))
 }
 
-/// Builds the replica of one scenario from the extracted macro.
-pub fn build(netlist: &Netlist, scenario: Scenario) -> Result<Replica> {
+// SOURCE
+
+/// The macro as the replica sees it: the kit's hierarchy above the blocks, each block as Magic
+/// extracted it, and the array built from the tiles.
+pub struct Source {
+    pub netlist: Netlist,
+    /// Magic's flat netlist of each block, for its capacitors.
+    pub capacitors: BTreeMap<String, Flat>,
+}
+
+impl Source {
+    pub fn load(kit_spice: &Path, folder: &Path) -> Result<Source> {
+        let mut netlist = Netlist::read(kit_spice, Units::Scaled)?;
+        let mut capacitors = BTreeMap::new();
+        for block in crate::extract::BLOCKS {
+            let hierarchical = folder.join(format!("{block}.hier.spice"));
+            let flat_file = folder.join(format!("{block}.flat.spice"));
+            let mut extracted = Netlist::read(&hierarchical, Units::Si)?;
+            // One Magic cell can come out with other ports in another block, so every inner
+            // subcircuit is named after its block.
+            let inner: HashSet<String> = extracted.subckts.keys().filter(|name| **name != cell(block)).cloned().collect();
+            for subckt in extracted.subckts.values_mut() {
+                for element in subckt.elements.iter_mut() {
+                    if let crate::netlist::Element::Instance(instance) = element {
+                        if inner.contains(&instance.cell) {
+                            instance.cell = format!("{block}::{}", instance.cell);
+                        }
+                    }
+                }
+            }
+            let kit_ports = netlist.get(block).with_context(|| format!("in {}", kit_spice.display()))?.ports.clone();
+            for (name, mut subckt) in extracted.subckts {
+                // Capacitors come from the flat netlist only.
+                subckt.elements.retain(|element| !matches!(element, crate::netlist::Element::Capacitor(_)));
+                if name == cell(block) {
+                    // Magic lists only port labels on the top cell; other labelled nets of the
+                    // kit's port list are in its body under their own names.
+                    let used: HashSet<&str> = subckt
+                        .elements
+                        .iter()
+                        .flat_map(|element| match element {
+                            crate::netlist::Element::Device(device) => device.nodes.iter().map(String::as_str).collect::<Vec<_>>(),
+                            crate::netlist::Element::Instance(instance) => instance.nodes.iter().map(String::as_str).collect(),
+                            crate::netlist::Element::Capacitor(_) => Vec::new(),
+                        })
+                        .collect();
+                    for port in &kit_ports {
+                        if !subckt.ports.contains(port) && !used.contains(port.as_str()) {
+                            bail!("{}: block {block} has no net {port} of the kit's port list", hierarchical.display());
+                        }
+                    }
+                    // Nets Magic exported that the kit keeps inside the block stay inside.
+                    subckt.name = block.to_string();
+                    subckt.ports = kit_ports.clone();
+                    netlist.subckts.insert(block.to_string(), subckt);
+                } else {
+                    subckt.name = format!("{block}::{name}");
+                    netlist.subckts.insert(subckt.name.clone(), subckt);
+                }
+            }
+            let text = std::fs::read_to_string(&flat_file).with_context(|| format!("cannot read {}", flat_file.display()))?;
+            let flat = crate::extract::parse_flat_output(&text).with_context(|| format!("in {}", flat_file.display()))?;
+            capacitors.insert(block.to_string(), flat);
+        }
+
+        // Array from the tiles
+        let array_ports = netlist.get("bitcell_array")?.ports.clone();
+        for (name, first) in crate::extract::TILES {
+            let path = folder.join(format!("{name}.spice"));
+            let tile = crate::extract::read_flat(&path, crate::extract::TILE_SUBCKT, Units::Scaled)?;
+            let column_parity = (first + 1) % 2;
+            for row in [1, 2] {
+                let unit = unit_name(column_parity, row % 2);
+                let subckt = unit_cell(&tile, row, crate::extract::TILE_ROWS, crate::extract::TILE_COLUMNS, &unit)
+                    .with_context(|| format!("unit cell from {}", path.display()))?;
+                netlist.subckts.insert(unit, subckt);
+            }
+        }
+        netlist.subckts.insert("bitcell_array".into(), tiled_array(&array_ports, 64, 128)?);
+        Ok(Source { netlist, capacitors })
+    }
+
+    pub fn elaborate(&self) -> Result<Elaborated> {
+        let mut elaborated = self.netlist.elaborate(MACRO).context("elaborating the macro")?;
+        let placed: Vec<(String, String)> = elaborated
+            .instances
+            .iter()
+            .filter(|instance| self.capacitors.contains_key(&instance.cell))
+            .map(|instance| (instance.path.clone(), instance.cell.clone()))
+            .collect();
+        for (path, block) in placed {
+            elaborated.add_capacitors(&path, &self.capacitors[&block]);
+        }
+        Ok(elaborated)
+    }
+}
+
+/// Builds the replica of one scenario.
+pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
     let placement = Placement::for_scenario(scenario);
-    let elaborated = netlist.elaborate(MACRO).context("elaborating the extracted macro")?;
+    let elaborated = source.elaborate()?;
+    let netlist = &source.netlist;
     let mut reduction = Reduction { ground: GND.to_string(), ..Default::default() };
     reduction.dc.insert(VDD.to_string());
     reduction.dc.insert(GND.to_string());
-    let mut tie = |reduction: &mut Reduction, net: &str, high: bool| {
+    let tie = |reduction: &mut Reduction, net: &str, high: bool| {
         reduction.rename.insert(net.to_string(), if high { VDD } else { GND }.to_string());
     };
 
@@ -242,7 +336,11 @@ pub fn build(netlist: &Netlist, scenario: Scenario) -> Result<Replica> {
             bit_of_net.insert(bl_out.clone(), bit);
             sense_of[p].insert(bit, (bl_out, br_out, dout));
         }
-        for mux in elaborated.instances.iter().filter(|i| i.cell == mux_cell && i.path.starts_with(&datas[p].path)) {
+        for mux in elaborated
+            .instances
+            .iter()
+            .filter(|i| magic_cell(&i.cell) == mux_cell && i.path.starts_with(&format!("{}/", datas[p].path)))
+        {
             let bl = port(mux, "bl")?;
             let bl_out = port(mux, "bl_out")?;
             let column = *column_of.get(bl.as_str()).ok_or_else(|| anyhow!("mux {} is on no array column", mux.path))?;
@@ -321,21 +419,24 @@ pub fn build(netlist: &Netlist, scenario: Scenario) -> Result<Replica> {
     }
 
     // DECODER OUTPUTS AND WORDLINES
+    // The decoder settles while the clock is high, so its outputs are sources in the deck.
+    let mut selects: [(String, String); 2] = Default::default();
     for p in 0..2 {
         let drivers = child(&elaborated, addresses[p], "wordline_driver_array")?;
         for row in 0..128 {
-            let selected = row == placement.rows[p];
-            tie(&mut reduction, &port(drivers, &format!("in_{row}"))?, selected);
-            if !selected {
+            let input = port(drivers, &format!("in_{row}"))?;
+            if row == placement.rows[p] {
+                selects[p].0 = input;
+            } else if row == placement.previous[p] {
+                selects[p].1 = input;
+            } else {
+                tie(&mut reduction, &input, false);
                 reduction.rename.insert(wordlines[p][row].clone(), format!("wl{p}_off"));
             }
         }
+        // The deck drives the two decoder outputs that move, so the decoder is left out.
         let decoder = child(&elaborated, addresses[p], "hierarchical_decoder")?;
-        for (name, net) in decoder.ports.iter().zip(&decoder.nets) {
-            if name.starts_with("predecode_") {
-                reduction.rename.entry(net.clone()).or_insert_with(|| GND.to_string());
-            }
-        }
+        reduction.drop.insert(decoder.path.clone());
     }
 
     // CUT COLUMNS AND BITS
@@ -364,6 +465,7 @@ pub fn build(netlist: &Netlist, scenario: Scenario) -> Result<Replica> {
 
     // STORED DATA
     let victim_rows: HashSet<usize> = placement.rows.iter().copied().collect();
+    let read_rows: HashSet<usize> = placement.rows.iter().chain(&placement.previous).copied().collect();
     let mut neighbour_states = BTreeMap::new();
     for &index in &kept_columns {
         if index == victim {
@@ -387,7 +489,9 @@ pub fn build(netlist: &Netlist, scenario: Scenario) -> Result<Replica> {
         let column = *column_of.get(bl0.as_str()).ok_or_else(|| anyhow!("cell {} is on no column", instance.path))?;
         let stored = if column == victim && victim_rows.contains(&row) {
             true
-        } else if victim_rows.contains(&row) {
+        } else if column == victim {
+            false
+        } else if read_rows.contains(&row) {
             neighbour_states.get(&column).copied().unwrap_or(false)
         } else {
             false
@@ -401,39 +505,18 @@ pub fn build(netlist: &Netlist, scenario: Scenario) -> Result<Replica> {
         nodesets.push(Nodeset { net: format!("{}/{}", instance.path, qb), high: !stored });
     }
 
-    // Precharged lines start high. Without this hint the operating point can settle with
-    // the replica bitline leaked low and the precharge held off by it, a state that no
-    // clocked cycle ever reaches.
-    for column in &columns {
-        for net in column.lines.iter().flatten() {
-            let net = reduction.rename.get(net).cloned().unwrap_or_else(|| net.clone());
-            nodesets.push(Nodeset { net, high: true });
-        }
-    }
-    for (name, net) in array.ports.iter().zip(&array.nets) {
-        if name.starts_with("rbl_bl") || name.starts_with("rbl_br") {
-            nodesets.push(Nodeset { net: net.clone(), high: true });
-        }
-    }
+    // The slave latches of the control flops hold at the operating point (clock low), so
+    // they are set to what the last rising edge captured; their output is inside the loop.
     for p in 0..2 {
-        for bit in 0..32 {
-            let (bl_out, br_out, _) = &sense_of[p][&bit];
-            for net in [bl_out, br_out] {
-                let net = reduction.rename.get(net).cloned().unwrap_or_else(|| net.clone());
-                nodesets.push(Nodeset { net, high: true });
-            }
-        }
-    }
-    // The control flops are bistable at the operating point with the clock high, so their
-    // outputs are set to what the last rising edge captured.
-    for p in 0..2 {
-        let name = if p == 0 { "dff_buf_array" } else { "dff_buf_array_0" };
-        let flops = child(&elaborated, controls[p], name)?;
-        for (index, input) in ["csb", "web"].iter().enumerate() {
-            let Ok(pin) = port(controls[p], input) else { continue };
-            let high = reduction.rename.get(&pin).map(|net| net == VDD).unwrap_or(false);
-            nodesets.push(Nodeset { net: port(flops, &format!("dout_{index}"))?, high });
-            nodesets.push(Nodeset { net: port(flops, &format!("dout_bar_{index}"))?, high: !high });
+        let control_path = format!("{}/", controls[p].path);
+        for flop in elaborated
+            .instances
+            .iter()
+            .filter(|i| i.path.starts_with(&control_path) && magic_cell(&i.cell).starts_with("sky130_fd_bd_sram__openram_dff"))
+        {
+            let input = port(flop, "d")?;
+            let high = reduction.rename.get(&input).map(|net| net == VDD).unwrap_or(false);
+            nodesets.push(Nodeset { net: port(flop, "q")?, high });
         }
     }
     nodesets.sort_by(|a, b| a.net.cmp(&b.net));
@@ -446,13 +529,26 @@ pub fn build(netlist: &Netlist, scenario: Scenario) -> Result<Replica> {
         .iter()
         .flat_map(|d| d.device.nodes.iter().map(String::as_str))
         .collect();
+    // A bit cell that is kept must keep its stored value, and a control flop its state.
+    let lost: Vec<&str> = nodesets
+        .iter()
+        .filter(|nodeset| !present.contains(nodeset.net.as_str()))
+        .map(|nodeset| nodeset.net.as_str())
+        .filter(|net| {
+            let owner = net.rsplit_once('/').map(|(owner, _)| owner).unwrap_or("");
+            reduced.flat.devices.iter().any(|device| device.path.starts_with(&format!("{owner}/")))
+        })
+        .collect();
+    if !lost.is_empty() {
+        bail!("the replica keeps cells whose storage nodes it lost: {}", lost.join(", "));
+    }
     nodesets.retain(|nodeset| present.contains(nodeset.net.as_str()));
 
     // PORT NETS
     let mut ports: [PortNets; 2] = Default::default();
     for p in 0..2 {
         let control = controls[p];
-        let (_, _, dout) = &sense_of[p][&bits[p]];
+        let (sense_bl, sense_br, dout) = &sense_of[p][&bits[p]];
         ports[p] = PortNets {
             clk: port(control, "clk")?,
             dout: dout.clone(),
@@ -463,8 +559,12 @@ pub fn build(netlist: &Netlist, scenario: Scenario) -> Result<Replica> {
             rbl_bl: port(control, "rbl_bl")?,
             rbl_wl: port(addresses[p], "rbl_wl")?,
             wordline: wordlines[p][placement.rows[p]].clone(),
+            select: selects[p].0.clone(),
+            select_previous: selects[p].1.clone(),
             bl: columns[victim].lines[p][0].clone(),
             br: columns[victim].lines[p][1].clone(),
+            sense_bl: sense_bl.clone(),
+            sense_br: sense_br.clone(),
             bit: bits[p],
         };
     }
@@ -484,22 +584,44 @@ fn pin_level(pin: &str, number: usize, array: &str, placement: &Placement, colum
 }
 
 impl Replica {
-    /// Path nets whose terminal counts must match the kit's macro.
-    pub fn path_nets(&self) -> Vec<(&'static str, String)> {
-        let mut nets = Vec::new();
+    /// Deck names of the nets a deck drives, loads or probes.
+    pub fn deck_names(&self) -> BTreeMap<String, String> {
+        let mut named = BTreeMap::new();
         for (p, port) in self.ports.iter().enumerate() {
-            let names: [(&'static str, &String); 6] = [
+            for (name, net) in [
+                ("clk", &port.clk),
+                ("dout", &port.dout),
                 ("clk_buf", &port.clk_buf),
                 ("wl_en", &port.wl_en),
                 ("s_en", &port.s_en),
                 ("p_en_bar", &port.p_en_bar),
                 ("rbl_bl", &port.rbl_bl),
                 ("rbl_wl", &port.rbl_wl),
-            ];
-            for (name, net) in names {
-                nets.push((if p == 0 { name } else { name }, net.clone()));
+                ("wl", &port.wordline),
+                ("sel", &port.select),
+                ("prev", &port.select_previous),
+                ("bl", &port.bl),
+                ("br", &port.br),
+                ("sa_bl", &port.sense_bl),
+                ("sa_br", &port.sense_br),
+            ] {
+                named.insert(net.clone(), format!("{name}{p}"));
             }
-            let _ = p;
+        }
+        named
+    }
+
+    /// Path nets, as (the kit's flat name, ours), whose terminal counts must match.
+    pub fn path_nets(&self) -> Vec<(String, String)> {
+        let mut nets = Vec::new();
+        for (p, port) in self.ports.iter().enumerate() {
+            nets.push((format!("clk_buf{p}"), port.clk_buf.clone()));
+            nets.push((format!("wl_en{p}"), port.wl_en.clone()));
+            nets.push((format!("s_en{p}"), port.s_en.clone()));
+            nets.push((format!("p_en_bar{p}"), port.p_en_bar.clone()));
+            nets.push((format!("rbl_bl{p}"), port.rbl_bl.clone()));
+            nets.push((format!("xbank0/rbl_wl{p}"), port.rbl_wl.clone()));
+            nets.push((format!("xbank0/wl_{p}_{}", self.placement.rows[p]), port.wordline.clone()));
         }
         nets
     }
@@ -527,7 +649,7 @@ impl Replica {
         let _ = writeln!(
             text,
             "* replica, scenario {}: {} devices, {} capacitors",
-            self.scenario.name(),
+            self.scenario,
             self.reduced.flat.devices.len(),
             self.reduced.flat.capacitors.len()
         );
@@ -544,8 +666,196 @@ impl Replica {
     }
 }
 
-/// Terminal counts of the reduced replica on its path nets.
-pub fn path_counts(flat: &Flat, nets: &[(&'static str, String)]) -> Vec<(String, usize)> {
-    let counts = flat.terminal_counts();
-    nets.iter().map(|(name, net)| (name.to_string(), counts.get(net).copied().unwrap_or(0))).collect()
+
+// ARRAY FROM THE TILES
+
+/// Unit cell of the array, by column and row parity, from the middle column of a tile.
+const UNIT_PORTS: [&str; 20] = [
+    "bl0", "br0", "bl1", "br1", "wl0", "wl1", "vdd", "gnd", "l_bl0", "l_br0", "l_bl1", "l_br1", "r_bl0", "r_br0",
+    "r_bl1", "r_br1", "u_wl0", "u_wl1", "d_wl0", "d_wl1",
+];
+const LINE_NAMES: [&str; 4] = ["bl0", "br0", "bl1", "br1"];
+
+pub fn unit_name(column_parity: usize, row_parity: usize) -> String {
+    format!("axle_dp_cell_c{column_parity}r{row_parity}")
+}
+
+/// One cell of a tile as a subcircuit: the devices on its storage nodes, its share of the
+/// line devices, and its share of every capacitor. A capacitor along a line is shared by the
+/// cells on the line, and one between two neighbouring cells' lines is split between them.
+pub fn unit_cell(tile: &Flat, row: usize, rows: usize, columns: usize, name: &str) -> Result<Subckt> {
+    let middle = 1;
+    let q = format!("q_r{row}_c{middle}");
+    let qb = format!("qb_r{row}_c{middle}");
+    let own_lines: Vec<String> = LINE_NAMES.iter().map(|line| format!("{line}_c{middle}")).collect();
+    let own_words = [format!("wl0_r{row}"), format!("wl1_r{row}")];
+    let mut map: HashMap<String, String> = HashMap::new();
+    for (index, line) in LINE_NAMES.iter().enumerate() {
+        map.insert(own_lines[index].clone(), line.to_string());
+        map.insert(format!("{line}_c{}", middle - 1), format!("l_{line}"));
+        map.insert(format!("{line}_c{}", middle + 1), format!("r_{line}"));
+    }
+    for port in 0..2 {
+        map.insert(own_words[port].clone(), format!("wl{port}"));
+        if row + 1 < rows {
+            map.insert(format!("wl{port}_r{}", row + 1), format!("u_wl{port}"));
+        }
+        if row > 0 {
+            map.insert(format!("wl{port}_r{}", row - 1), format!("d_wl{port}"));
+        }
+    }
+    map.insert(q.clone(), "q".into());
+    map.insert(qb.clone(), "qb".into());
+    map.insert("vdd".into(), "vdd".into());
+    map.insert("gnd".into(), "gnd".into());
+
+    // DEVICES
+    let mut elements = Vec::new();
+    let mut line_devices: BTreeMap<String, Vec<&crate::netlist::Device>> = BTreeMap::new();
+    for flat in &tile.devices {
+        let nodes = &flat.device.nodes;
+        if nodes[..3].iter().any(|node| *node == q || *node == qb) {
+            let mut device = flat.device.clone();
+            for (index, node) in device.nodes.iter_mut().enumerate() {
+                *node = match map.get(node.as_str()) {
+                    Some(mapped) if !mapped.contains('_') || mapped.starts_with("wl") => mapped.clone(),
+                    // A pmos body is the n-well, which the array ties to VDD outside the tile.
+                    _ if index == 3 && device.model.contains("pfet") => "vdd".into(),
+                    _ => bail!("tile device {} of cell row {row} reaches {node}, outside its cell", flat.path),
+                };
+            }
+            device.name = format!("x{}", elements.len());
+            elements.push(crate::netlist::Element::Device(device));
+        } else if let Some(line) = own_lines.iter().find(|line| nodes[..3].contains(line)) {
+            if nodes[..3].iter().all(|node| node == line || node == "gnd" || node == "vdd") {
+                line_devices.entry(line.clone()).or_default().push(&flat.device);
+            }
+        }
+    }
+    for (line, devices) in &line_devices {
+        if devices.len() % rows != 0 {
+            bail!("the tile holds {} line devices on {line}, not a multiple of its {rows} rows", devices.len());
+        }
+        for device in devices.iter().take(devices.len() / rows) {
+            let mut device = (*device).clone();
+            for node in device.nodes.iter_mut() {
+                *node = map.get(node.as_str()).cloned().unwrap_or_else(|| node.clone());
+            }
+            device.name = format!("x{}", elements.len());
+            elements.push(crate::netlist::Element::Device(device));
+        }
+    }
+
+    // CAPACITORS
+    let is_internal = |net: &str| net == q || net == qb;
+    let is_own_line = |net: &str| own_lines.iter().any(|line| line == net);
+    let is_own_word = |net: &str| own_words.iter().any(|word| word == net);
+    let is_supply = |net: &str| net == "vdd" || net == "gnd" || net.starts_with("w_");
+    let is_side_line = |net: &str| map.get(net).is_some_and(|m| m.starts_with("l_") || m.starts_with("r_"));
+    let is_side_word = |net: &str| map.get(net).is_some_and(|m| m.starts_with("u_") || m.starts_with("d_"));
+    let storage = |net: &str| net.starts_with("q_r") || net.starts_with("qb_r");
+    let mut summed: BTreeMap<(String, String), f64> = BTreeMap::new();
+    let mut add = |a: &str, b: &str, value: f64| {
+        let name = |net: &str| -> String {
+            if is_supply(net) && net != "gnd" {
+                "vdd".into()
+            } else {
+                map.get(net).cloned().unwrap_or_else(|| "gnd".into())
+            }
+        };
+        let (a, b) = (name(a), name(b));
+        if a != b {
+            let key = if a < b { (a, b) } else { (b, a) };
+            *summed.entry(key).or_insert(0.0) += value;
+        }
+    };
+    for capacitor in &tile.capacitors {
+        for (own, other) in [(&capacitor.a, &capacitor.b), (&capacitor.b, &capacitor.a)] {
+            let (own, other) = (own.as_str(), other.as_str());
+            let value = capacitor.value;
+            if is_internal(own) {
+                if is_internal(other) {
+                    add(own, other, value / 2.0);
+                } else if storage(other) {
+                    // Another cell's storage node: half here, to ground, the rest there.
+                    add(own, "gnd", value / 2.0);
+                } else if is_own_line(other) || is_own_word(other) || is_supply(other) || is_side_line(other) || is_side_word(other) {
+                    add(own, other, value);
+                }
+            } else if is_own_line(own) {
+                if is_own_word(other) {
+                    add(own, other, value / 2.0);
+                } else if is_supply(other) || is_own_line(other) {
+                    add(own, other, value / rows as f64 / if is_own_line(other) { 2.0 } else { 1.0 });
+                } else if is_side_line(other) {
+                    add(own, other, value / rows as f64 / 2.0);
+                }
+            } else if is_own_word(own) {
+                if is_own_line(other) {
+                    add(own, other, value / 2.0);
+                } else if is_supply(other) || is_own_word(other) {
+                    add(own, other, value / columns as f64 / if is_own_word(other) { 2.0 } else { 1.0 });
+                } else if is_side_word(other) {
+                    add(own, other, value / columns as f64 / 2.0);
+                }
+            }
+        }
+    }
+    for (index, ((a, b), value)) in summed.into_iter().enumerate() {
+        elements.push(crate::netlist::Element::Capacitor(crate::netlist::Capacitor {
+            name: format!("c{index}"),
+            a,
+            b,
+            value,
+        }));
+    }
+    Ok(Subckt { name: name.to_string(), ports: UNIT_PORTS.iter().map(|p| p.to_string()).collect(), elements })
+}
+
+/// The kit's bitcell_array, 128 rows by 64 columns, built from the unit cells.
+pub fn tiled_array(ports: &[String], columns: usize, rows: usize) -> Result<Subckt> {
+    let mut elements = Vec::new();
+    let line = |side: &str, port: usize, column: usize| format!("{side}_{port}_{column}");
+    for row in 0..rows {
+        for column in 0..columns {
+            let mut nodes: Vec<String> = Vec::new();
+            for port in 0..2 {
+                nodes.push(line("bl", port, column));
+                nodes.push(line("br", port, column));
+            }
+            let reorder = |n: &Vec<String>| vec![n[0].clone(), n[1].clone(), n[2].clone(), n[3].clone()];
+            let own = reorder(&nodes);
+            let mut all = vec![own[0].clone(), own[1].clone(), own[2].clone(), own[3].clone()];
+            all.push(format!("wl_0_{row}"));
+            all.push(format!("wl_1_{row}"));
+            all.push("vdd".into());
+            all.push("gnd".into());
+            for side in [column.checked_sub(1), (column + 1 < columns).then_some(column + 1)] {
+                for (port, polarity) in [(0, "bl"), (0, "br"), (1, "bl"), (1, "br")] {
+                    all.push(side.map(|c| line(polarity, port, c)).unwrap_or_else(|| "gnd".into()));
+                }
+            }
+            for side in [(row + 1 < rows).then_some(row + 1), row.checked_sub(1)] {
+                for port in 0..2 {
+                    all.push(side.map(|r| format!("wl_{port}_{r}")).unwrap_or_else(|| "gnd".into()));
+                }
+            }
+            elements.push(crate::netlist::Element::Instance(crate::netlist::Instance {
+                name: format!("xcell_r{row}_c{column}"),
+                cell: unit_name(column % 2, row % 2),
+                nodes: all,
+            }));
+        }
+    }
+    for port in ports {
+        let known = port == "vdd"
+            || port == "gnd"
+            || port.starts_with("bl_")
+            || port.starts_with("br_")
+            || port.starts_with("wl_");
+        if !known {
+            bail!("the kit's bitcell_array has a port {port} that the tiled array does not drive");
+        }
+    }
+    Ok(Subckt { name: "bitcell_array".into(), ports: ports.to_vec(), elements })
 }

@@ -25,10 +25,14 @@ if {[catch {
 
     # NETLIST
     ext2spice lvs
-    ext2spice hierarchy off
     ext2spice cthresh 0
     ext2spice format ngspice
+    ext2spice hierarchy off
     ext2spice -o [list {{ output }}]
+{%- if hierarchical %}
+    ext2spice hierarchy on
+    ext2spice -o [list {{ hierarchical }}]
+{%- endif %}
 } message]} {
     puts "AXLE-ERROR: $message"
     quit -noprompt
