@@ -37,6 +37,8 @@ meas tran m_rise90_{{ port }} when v(dout{{ port }})={{ high_level }} rise=1 td=
 meas tran m_return{{ port }} when v(dout{{ port }})={{ half }} fall=1 td={{ point.rise }}
 meas tran m_fall90_{{ port }} when v(dout{{ port }})={{ high_level }} fall=1 td={{ point.rise }}
 meas tran m_fall10_{{ port }} when v(dout{{ port }})={{ low }} fall=1 td={{ point.rise }}
+meas tran m_quiet_before{{ port }} max v(dout{{ port }}) from={{ point.quiet_from }} to={{ point.fall }}
+meas tran m_quiet_after{{ port }} max v(dout{{ port }}) from={{ point.settled }} to={{ point.stop }}
 meas tran m_clk_buf{{ port }} when v(clk_buf{{ port }})={{ half }} fall=1 td={{ point.fall }}
 meas tran m_wl_en{{ port }} when v(wl_en{{ port }})={{ half }} rise=1 td={{ point.fall }}
 meas tran m_wl{{ port }} when v(wl{{ port }})={{ half }} rise=1 td={{ point.fall }}

@@ -12,12 +12,54 @@ use crate::worst::Scenario;
 pub const READ_TEMPLATE: &str = include_str!("../decks/read.sp");
 
 /// Measures of the read deck, per port; each is printed as NAME followed by the port.
-pub const READ_MEASURES: [&str; 12] = [
-    "read", "rise10_", "rise90_", "return", "fall90_", "fall10_", "clk_buf", "wl_en", "wl", "rbl_bl", "s_en", "split",
+pub const READ_MEASURES: [&str; 14] = [
+    "read",
+    "rise10_",
+    "rise90_",
+    "return",
+    "fall90_",
+    "fall10_",
+    "quiet_before",
+    "quiet_after",
+    "clk_buf",
+    "wl_en",
+    "wl",
+    "rbl_bl",
+    "s_en",
+    "split",
 ];
 
 /// Measures taken after the falling edge, whose edge must come before the next rising edge.
 const READ_WINDOW: [&str; 9] = ["read", "rise10_", "rise90_", "clk_buf", "wl_en", "wl", "rbl_bl", "s_en", "split"];
+
+/// Largest time step of the read decks. At tt, 20 ps with ngspice's default tolerances
+/// moved the read delay by 1.9 ps and its transition by 1 ps against 20 ps at reltol 1e-4,
+/// while 50 ps moved the delay by 26 ps.
+pub const STEP: f64 = 20e-12;
+
+/// ngspice messages that mean the simulation itself broke, as opposed to a circuit that did
+/// not do what the measures wait for.
+pub fn simulator_failed(message: &str) -> bool {
+    ["could not find a valid modelname", "Simulation interrupted", "Timestep too small", "simulation(s) aborted", "cannot run", "cannot read", "cannot write"]
+        .iter()
+        .any(|pattern| message.contains(pattern))
+}
+
+// BUDGET
+
+/// Read transients of one corner: the functional check and the table, for both scenarios.
+pub fn corner_transients(points: usize) -> usize {
+    2 * (1 + points)
+}
+
+/// Measured cost of one two-cycle read transient on one core, in seconds, by corner, with
+/// the replica of scenario B (doc/budget.md).
+pub const READ_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 41.0), ("ss_n40C_1v40", 122.0)];
+
+/// CPU seconds that CI can give the read decks: its 60 minutes on two cores, less the targets
+/// of every other step (build and tests 5, extraction 2, pin capacitance 2, signoff 15,
+/// OpenSTA, Yosys and timed path 5 minutes).
+pub const CI_READ_SECONDS: f64 = (60.0 - 29.0) * 60.0 * 2.0;
 
 /// Clock phases of a corner, in nanoseconds.
 #[derive(Debug, Clone, Copy, Deserialize, Serialize, PartialEq)]
@@ -190,9 +232,19 @@ pub fn read_deck(
                 fall => seconds(timing.fall),
                 rise => seconds(timing.rise),
                 stop => seconds(timing.stop),
+                quiet_from => seconds(timing.fall - phases.high_ns * 1e-9 / 2.0),
+                settled => seconds(timing.stop - phases.tail_ns * 1e-9 / 10.0),
             }
         })
         .collect();
+    // The operating point is a finished read, so each victim's sense amplifier holds what
+    // that read gave: '1' for the cycle history, '0' for the window.
+    let one = history == History::Cycle;
+    let mut nodesets = nodesets.to_vec();
+    for port in 0..2 {
+        nodesets.push((format!("latch{port}"), one));
+        nodesets.push((format!("latch_bar{port}"), !one));
+    }
     let rendered_nodesets: Vec<minijinja::Value> = nodesets
         .iter()
         .map(|(net, high)| minijinja::context! { net => net, level => if *high { format!("{vdd}") } else { "0".to_string() } })
@@ -267,10 +319,13 @@ pub struct ReadFigures {
     pub rbl_bl: f64,
     pub s_en: f64,
     pub split: f64,
+    /// Highest dout in the second half of the high time before the read, and at the end.
+    pub quiet_before: f64,
+    pub quiet_after: f64,
 }
 
 /// Turns the absolute crossing times of a point into delays and transitions.
-pub fn figures(values: &Values, deck: &str, point: usize, port: usize, timing: &Timing) -> Result<ReadFigures> {
+pub fn figures(values: &Values, deck: &str, point: usize, port: usize, timing: &Timing, vdd: f64) -> Result<ReadFigures> {
     let get = |name: &str| -> Result<f64> {
         values
             .get(point, &format!("{name}{port}"))
@@ -287,7 +342,15 @@ pub fn figures(values: &Values, deck: &str, point: usize, port: usize, timing: &
         rbl_bl: get("rbl_bl")? - timing.fall,
         s_en: get("s_en")? - timing.fall,
         split: get("split")?,
+        quiet_before: get("quiet_before")?,
+        quiet_after: get("quiet_after")?,
     };
+    // dout returns to zero: it must be low while the clock is high.
+    for (name, value) in [("quiet_before", figures.quiet_before), ("quiet_after", figures.quiet_after)] {
+        if value > 0.1 * vdd {
+            bail!("deck {deck}, point {point}, port {port}: dout reaches {value:.3} V while the clock is high ({name}), above 10 % of {vdd} V");
+        }
+    }
     for (name, value) in [
         ("cell_rise", figures.cell_rise),
         ("rise_transition", figures.rise_transition),
@@ -307,6 +370,17 @@ mod tests {
 
     fn phases() -> Phases {
         Phases { high_ns: 3.0, low_ns: 5.0, tail_ns: 2.0 }
+    }
+
+    #[test]
+    fn ci_fits_its_budget() {
+        let spec = crate::kit::Spec::read(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/sram1k_sample.limits.toml"))).unwrap();
+        let mut seconds = 0.0;
+        for corner in &spec.corners {
+            let (_, cost) = READ_SECONDS.iter().find(|(name, _)| *name == corner.name).expect("a measured cost for every CI corner");
+            seconds += corner_transients(9) as f64 * cost;
+        }
+        assert!(seconds <= CI_READ_SECONDS, "{seconds} s of read transients against {CI_READ_SECONDS} s");
     }
 
     #[test]
@@ -355,12 +429,41 @@ mod tests {
             ("rbl_bl0", timing.fall + 1.0e-9),
             ("s_en0", timing.fall + 2.5e-9),
             ("split0", 0.3),
+            ("quiet_before0", 0.01),
+            ("quiet_after0", 0.179),
         ]);
-        let figures = figures(&values, "deck", 0, 0, &timing).unwrap();
+        let figures = figures(&values, "deck", 0, 0, &timing, 1.8).unwrap();
         assert!((figures.cell_rise - 2e-9).abs() < 1e-15);
         assert!((figures.rise_transition - 0.2e-9).abs() < 1e-15);
         assert!((figures.cell_fall - 0.5e-9).abs() < 1e-15);
         assert!((figures.fall_transition - 0.15e-9).abs() < 1e-15);
+    }
+
+    #[test]
+    fn dout_high_while_the_clock_is_high_is_refused() {
+        let timing = Timing::new(&phases(), 5e-12, 1);
+        let mut pairs = vec![
+            ("read0", timing.fall + 2e-9),
+            ("rise10_0", timing.fall + 1.9e-9),
+            ("rise90_0", timing.fall + 2.1e-9),
+            ("return0", timing.rise + 0.5e-9),
+            ("fall90_0", timing.rise + 0.45e-9),
+            ("fall10_0", timing.rise + 0.6e-9),
+            ("clk_buf0", timing.fall),
+            ("wl_en0", timing.fall),
+            ("wl0", timing.fall),
+            ("rbl_bl0", timing.fall),
+            ("s_en0", timing.fall),
+            ("split0", 0.3),
+            ("quiet_before0", 0.181),
+            ("quiet_after0", 0.01),
+        ];
+        let error = figures(&values(&pairs), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
+        assert!(error.contains("quiet_before"), "{error}");
+        pairs[12].1 = 0.179;
+        pairs[13].1 = 0.181;
+        let error = figures(&values(&pairs), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
+        assert!(error.contains("quiet_after"), "{error}");
     }
 
     #[test]
@@ -379,8 +482,10 @@ mod tests {
             ("rbl_bl0", timing.fall),
             ("s_en0", timing.fall),
             ("split0", 0.3),
+            ("quiet_before0", 0.01),
+            ("quiet_after0", 0.01),
         ]);
-        let error = figures(&values, "deck", 0, 0, &timing).unwrap_err().to_string();
+        let error = figures(&values, "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
         assert!(error.contains("rise_transition"), "{error}");
     }
 }

@@ -64,8 +64,8 @@ impl Pool {
         self.run_root.join(worker.to_string())
     }
 
-    /// Runs all jobs, then fails with every failed job listed if any failed.
-    pub fn run(&self, jobs: &[Job]) -> Result<Vec<Outcome>> {
+    /// Runs all jobs and gives each one's outcome; only a malformed job list is an error.
+    pub fn run_each(&self, jobs: &[Job]) -> Result<Vec<Result<Outcome>>> {
         let mut names = HashSet::new();
         for job in jobs {
             check_name(&job.name)?;
@@ -109,6 +109,12 @@ impl Pool {
         });
         progress.finish_and_clear();
 
+        Ok(results)
+    }
+
+    /// Runs all jobs, then fails with every failed job listed if any failed.
+    pub fn run(&self, jobs: &[Job]) -> Result<Vec<Outcome>> {
+        let results = self.run_each(jobs)?;
         let failures: Vec<String> =
             results.iter().filter_map(|result| result.as_ref().err()).map(|error| format!("{error:#}")).collect();
         if !failures.is_empty() {

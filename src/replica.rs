@@ -56,6 +56,10 @@ pub struct PortNets {
     /// Sense amplifier inputs of the victim's bit.
     pub sense_bl: String,
     pub sense_br: String,
+    /// The sense amplifier's latch nodes: the one on the BL side and the one that drives
+    /// the output inverter (the BR side).
+    pub latch: String,
+    pub latch_bar: String,
     pub bit: usize,
 }
 
@@ -549,6 +553,7 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
     for p in 0..2 {
         let control = controls[p];
         let (sense_bl, sense_br, dout) = &sense_of[p][&bits[p]];
+        let (latch, latch_bar) = latch_nodes(&elaborated, datas[p], sense_bl, dout)?;
         ports[p] = PortNets {
             clk: port(control, "clk")?,
             dout: dout.clone(),
@@ -565,10 +570,36 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
             br: columns[victim].lines[p][1].clone(),
             sense_bl: sense_bl.clone(),
             sense_br: sense_br.clone(),
+            latch,
+            latch_bar,
             bit: bits[p],
         };
     }
     Ok(Replica { scenario, placement, reduced, ports, nodesets, neighbours, neighbour_states })
+}
+
+/// Latch nodes of the sense amplifier on `bl` inside the block at `data`: the node that the
+/// pass device from BL reaches, and the input of the inverter that drives `dout`.
+fn latch_nodes(elaborated: &Elaborated, data: &InstanceInfo, bl: &str, dout: &str) -> Result<(String, String)> {
+    let inside = format!("{}/", data.path);
+    let devices: Vec<&crate::netlist::FlatDevice> =
+        elaborated.flat.devices.iter().filter(|d| d.path.starts_with(&inside)).collect();
+    let bar = devices
+        .iter()
+        .find(|d| d.device.nodes[0] == dout || d.device.nodes[2] == dout)
+        .map(|d| d.device.nodes[1].clone())
+        .ok_or_else(|| anyhow!("no device of {} drives {dout}", data.path))?;
+    let gates_of_pass: Vec<&String> = devices
+        .iter()
+        .filter(|d| d.device.model.contains("pfet") && (d.device.nodes[0] == bl || d.device.nodes[2] == bl))
+        .map(|d| if d.device.nodes[0] == bl { &d.device.nodes[2] } else { &d.device.nodes[0] })
+        .collect();
+    let latch = gates_of_pass
+        .into_iter()
+        .find(|node| **node != bar)
+        .cloned()
+        .ok_or_else(|| anyhow!("no pass device from {bl} in {}", data.path))?;
+    Ok((latch, bar))
 }
 
 /// Level of a static macro pin during the read.
@@ -604,6 +635,8 @@ impl Replica {
                 ("br", &port.br),
                 ("sa_bl", &port.sense_bl),
                 ("sa_br", &port.sense_br),
+                ("latch", &port.latch),
+                ("latch_bar", &port.latch_bar),
             ] {
                 named.insert(net.clone(), format!("{name}{p}"));
             }

@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the requirements and the plan, and the change of the extraction and the replica made in the first issue was read again by one fresh reviewer with the requirements and the change. Each row names the test or run that covers it, or says that nothing covers it yet; every row not covered yet also stands in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - The kit median at tt cannot pass: the shipped tables are OpenRAM analytical placeholders, and the simulated stages alone exceed them.
+     - high
+     - The kit-median check runs and reports pooled and per-table medians; a corner that misses is left out of the library and listed with its error.
+     - ``report::tests`` (median just inside and just past the bound, pooled in both orders); the run report ``reports/kit_median_tt_025C_1v80.md``; the output-stage transition at 1.72 fF against a hand calculation (``pins`` tests).
+   * - 2
+     - The replica left out what sets ``s_en``: the second replica cell on ``rbl_bl``, the 32 sense amplifiers on ``s_en``, the 44 flops on ``clk_buf``.
+     - high
+     - The replica is reduced from the whole extracted source by explicit rules, so every terminal of a path net stays; ``axle replica`` compares the terminal count of each path net with the kit's SPICE.
+     - ``extract::tests`` (short-counted, garbled and matching netlists); the check in ``axle replica`` on every run. The replica against the full column at one tt point: not covered yet (the full column is not built).
+   * - 3
+     - dout returns to zero; a ``cell_fall`` after the falling edge finds no edge; the first read of a deck differs.
+     - high
+     - Windowed measures; the return to zero is a ``rising_edge`` arc; each measured read follows an unmeasured read of each value; every deck checks that dout is low while the clock is high.
+     - ``measure::tests`` (no edge in a window is an error); ``deck::tests`` (swapped edge, dout high while the clock is high); the tt run report, whose every point shows dout rising after the falling edge and falling after the rising edge.
+   * - 4
+     - The doubled pull-down at L = 0.30 um is outside the model's bin and stops ngspice.
+     - high
+     - A model-bin error is an error, never a catch. The fault itself comes with the full column.
+     - ``measure::tests`` on ``tests/cases/measure/model_bin.log``. The fault: not covered yet.
+   * - 5
+     - Setup at the pin is negative, so a search from 0 passes at both ends.
+     - high
+     - Not built yet (setup and hold are the next issue).
+     - Not covered yet.
+   * - 6
+     - The planned coupling proof compared lines that never move; forcing a bitline writes the victim.
+     - high
+     - The neighbouring columns are the ones whose lines couple most to the victim in the extraction; aggressors are set only through stored data. The tile's coupling table is in the extraction summary.
+     - ``build/extract/summary.md`` (tile table); the deck pair at the lowest corner: not covered yet.
+   * - 7
+     - OpenSTA reads the constraint sigma but does not apply it.
+     - medium
+     - Not built yet (LVF comes with Monte Carlo).
+     - Not covered yet.
+   * - 8
+     - ``signoff`` reads every dout bit, and its arcs check on a netlist with the read path does not fit a session.
+     - high
+     - The CI configuration uses ``signoff``'s last resort (``bench`` and ``reason``) with the unseen-point check against the full column.
+     - Not covered yet: the bench and the timed run on the macro view come with the full column.
+   * - 9
+     - Setup and hold by bisection on replica decks cost about 2,340 transients a corner.
+     - high
+     - Not built yet.
+     - Not covered yet.
+   * - 10
+     - Monte Carlo did not fit; read-window decks were to stand in for full cycles.
+     - high
+     - Measured at tt: a read measured straight after the operating point agreed with the two-cycle read within 0.6 ps on port 0 and came out 566 ps early on port 1, so every table uses the two-cycle deck.
+     - The comparison run recorded in ``doc/budget.md``. Monte Carlo: not covered yet.
+   * - 11
+     - CI recounted at about 76 minutes with no rule for what leaves CI.
+     - high
+     - The budget is kept in transients per deck and measured cost in ``doc/budget.md``, with a unit test on the dry-run count.
+     - ``deck::tests::ci_fits_its_budget``.
+   * - 12
+     - A fault that re-characterises in a copy takes hours.
+     - medium
+     - Each fault's command is one small own test.
+     - The ``worst_as_min`` fault runs ``cargo test --release --lib worst::``.
+   * - 13
+     - Shared model cards without ``nrd``, ``nrs`` and ``delvto`` make the sense amplifier 7 to 12 % fast.
+     - high
+     - Not built yet: the decks use the kit's subcircuit-wrapped devices.
+     - Not covered yet.
+   * - 14
+     - A small comparison could not see a wrong shared card.
+     - high
+     - Not built yet.
+     - Not covered yet.
+   * - 15
+     - A shared card draws its mismatch once for every device on it.
+     - high
+     - Not built yet.
+     - Not covered yet.
+   * - 16
+     - ``signoff``'s arcs check reads every bus bit on its own, about 495 transients a corner.
+     - high
+     - As row 8.
+     - Not covered yet.
+
+Review of the change to extraction and replica
+----------------------------------------------
+
+The change: the replica is reduced from the extracted blocks instead of assembled from leaf cells, the bit cell array is built from tile unit cells, the decks start from an operating point with the clock low, and the return to zero takes the earlier scenario.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The whole-macro extraction did not finish in 20 minutes (the quoted 111 s was without Magic's hierarchical adjustment, which double-counts capacitance).
+     - high
+     - Blocks are extracted one by one (under two minutes on two workers) and the array is built from the tiles; the bank and macro wiring is not extracted and stands on the pending list.
+     - ``.ci/run`` time; ``extract::tests::small_block_and_tile_extract``.
+   * - R2
+     - The return to zero judged as the earlier scenario breaks the requirement of max(A, B).
+     - high
+     - Kept: the return to zero is a hold margin, and the earlier value is the safe one for hold (case 1 of issue 6 asks for the least). The choice is written in each Liberty file and in the method notes.
+     - ``worst::tests`` (both senses, both orders).
+   * - R3
+     - The clock-low operating point breaks the requirement of a clock-high one; the sense amplifier latch can settle either way; dout low while the clock is high was never checked.
+     - medium
+     - The clock-high operating point has no solution with the lines precharged (measured). The latch is set by ``.nodeset``, the measured read follows one read of each value, and every point checks that dout is low while the clock is high.
+     - ``deck::tests::dout_high_while_the_clock_is_high_is_refused``; the functional check of every run.
+   * - R4
+     - The selected wordline's terminal count was not checked.
+     - medium
+     - Added to the path nets of ``axle replica``.
+     - The check in ``axle replica`` on every run.
+   * - R5
+     - A storage node lost in the reduction dropped its ``.nodeset`` silently.
+     - medium
+     - A kept cell whose storage node is gone is an error.
+     - The check in ``replica::build`` on every run; no planted case yet.
+   * - R6
+     - A capacitor whose node name does not resolve goes to ground silently.
+     - medium
+     - Not fixed yet.
+     - Not covered yet.
+   * - R7
+     - The terminal count cannot catch a wrong merge.
+     - medium
+     - The replica against the full column (unmerged) is the check.
+     - Not covered yet.
+   * - R8
+     - The decoder gates fought the sources that drive the read rows.
+     - low
+     - The decoder is left out explicitly.
+     - ``replica::build``.
+   * - R9
+     - One window per name bounded every point by the earliest edges.
+     - low
+     - Windows are per point.
+     - ``measure::tests::a_window_at_one_point_leaves_the_others``.
+
+Cases from the second review of the plan (issue 6)
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 6.1
+     - The return-to-zero delay is the hold margin of the capturing flop, but was to be written at its largest value.
+     - high
+     - The return to zero takes the earlier of the two scenarios. The least over every permitted low time is not built: it needs the minimum pulse width.
+     - ``worst::tests::early_arc_takes_the_smaller``; the low times: not covered yet.
