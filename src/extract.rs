@@ -901,27 +901,13 @@ pub fn compare_devices(block: &str, kit: &Flat, ours: &Flat) -> Result<DeviceMat
 
 // TERMINAL COUNTS
 
-/// Device terminals (drain, gate, source) on each net, a device with `m` or `nf` counting once per copy.
-/// Magic writes the kit's m=39 inverter as 39 devices, so unweighted counts would differ on its nets.
-pub fn weighted_terminal_counts(flat: &Flat) -> BTreeMap<String, usize> {
-    let mut counts = BTreeMap::new();
-    for flat_device in &flat.devices {
-        let device = &flat_device.device;
-        let copies = (device.m * device.nf).round().max(1.0) as usize;
-        for node in &device.nodes[..3] {
-            *counts.entry(node.clone()).or_insert(0) += copies;
-        }
-    }
-    counts
-}
-
 /// Compares device terminals on each (kit net, our net) pair, with multipliers and fingers expanded.
 pub fn check_terminals(kit: &Flat, ours: &Flat, nets: &[(String, String)], ours_name: &str) -> Result<()> {
     if nets.is_empty() {
         bail!("{ours_name}: no nets to compare");
     }
-    let kit_counts = weighted_terminal_counts(kit);
-    let our_counts = weighted_terminal_counts(ours);
+    let kit_counts = kit.terminal_counts();
+    let our_counts = ours.terminal_counts();
     let mut problems = Vec::new();
     for (kit_net, our_net) in nets {
         let theirs = kit_counts.get(&kit_net.to_ascii_lowercase()).copied().unwrap_or(0);
@@ -1932,19 +1918,17 @@ mod magic_tests {
     fn kit_macro_terminal_counts() {
         let kit = Kit::open("sky130").unwrap();
         let flat = read_flat(&kit.macro_spice(), MACRO, Units::Scaled).unwrap();
-        let plain = flat.terminal_counts();
-        let weighted = weighted_terminal_counts(&flat);
+        let counts = flat.terminal_counts();
         for (net, count) in [
-            ("clk_buf0", 282),
-            ("wl_en0", 260),
-            ("s_en0", 98),
-            ("p_en_bar0", 197),
+            ("clk_buf0", 360),
+            ("wl_en0", 306),
+            ("s_en0", 132),
+            ("p_en_bar0", 219),
             ("rbl_bl0", 134),
-            ("clk_buf1", 60),
-            ("s_en1", 98),
+            ("clk_buf1", 136),
+            ("s_en1", 132),
         ] {
-            assert_eq!(plain[net], count, "{net}");
-            eprintln!("{net}: {} lines, {} with m expanded", plain[net], weighted[net]);
+            assert_eq!(counts[net], count, "{net}");
         }
         let nets: Vec<(String, String)> = ["clk_buf0", "s_en1"]
             .iter()

@@ -156,10 +156,22 @@ fn characterise(cli: &Cli) -> Result<()> {
     }
     let jobs: Vec<_> = pilots.iter().map(|(_, deck)| deck.job.clone()).collect();
     let mut failing: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    let mut checked: BTreeMap<String, Vec<String>> = BTreeMap::new();
     for ((corner, pilot), outcome) in pilots.iter().zip(pool.run_each(&jobs)?) {
         let verdict = outcome.and_then(|outcome| {
+            let timing = &pilot.timings[0];
             for port in 0..2 {
-                deck::figures(&outcome.values, &pilot.job.name, 0, port, &pilot.timings[0], corner.vdd)?;
+                let figures = deck::figures(&outcome.values, &pilot.job.name, 0, port, timing, corner.vdd)?;
+                checked.entry(corner.name.clone()).or_default().push(format!(
+                    "| {} | {port} | {:.4} | {:.4} | {:.4} | {:.4} | {:.3} | {:.3} |",
+                    pilot.job.name,
+                    timing.fall * 1e9,
+                    (timing.fall + figures.cell_rise) * 1e9,
+                    timing.rise * 1e9,
+                    (timing.rise + figures.cell_fall) * 1e9,
+                    figures.quiet_before,
+                    figures.quiet_after
+                ));
             }
             Ok(())
         });
@@ -225,7 +237,12 @@ fn characterise(cli: &Cli) -> Result<()> {
         };
         let result = judge(corner, &slews, &loads, a, b)?;
         let path = Path::new("reports").join(format!("run_{}.md", corner.name));
-        std::fs::write(&path, result.markdown(&run)).with_context(|| format!("cannot write {}", path.display()))?;
+        let check = checked.get(&corner.name).map(|rows| rows.join("\n")).unwrap_or_default();
+        let text = format!(
+            "{}\n## Functional check\n\nOne read of '1' after a read of '0' and a read of '1', at the middle of the table. Times in ns from the start of the transient; dout must rise after the falling clock edge, fall after the next rising edge, and stay below 10 % of VDD while the clock is high (highest level in V before the read and at the end).\n\n| Deck | Port | Clock falls | dout rises | Clock rises | dout falls | dout before | dout at the end |\n|---|---|---|---|---|---|---|---|\n{check}\n",
+            result.markdown(&run)
+        );
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
         eprintln!("{} written", path.display());
         results.push(result);
     }
@@ -244,9 +261,10 @@ fn characterise(cli: &Cli) -> Result<()> {
         .map(|(name, reasons)| (name.clone(), format!("functional check failed: {}", reasons[0].replace('\n', " "))))
         .collect();
     for result in &results {
-        let library = result.library(&run, pin_capacitance(&result.corner)?);
         if kit_corner(&kit_library, &result.corner) {
-            let report = axle::report::kit_median(&kit.macro_liberty(), &library, spec.limits.reference_extracted_pct)?;
+            // The comparison reads only the tables, so the pins are not needed for it.
+            let tables = result.library(&run, BTreeMap::new());
+            let report = axle::report::kit_median(&kit.macro_liberty(), &tables, spec.limits.reference_extracted_pct)?;
             let path = Path::new("reports").join(format!("kit_median_{}.md", result.corner.name));
             report.write(&path, &run)?;
             eprintln!("{}: kit median {:.1} % (bound {} %), {}", result.corner.name, report.pooled_median_pct(), spec.limits.reference_extracted_pct, path.display());
@@ -257,8 +275,13 @@ fn characterise(cli: &Cli) -> Result<()> {
                 );
             }
         }
+    }
+    for result in &results {
+        let library = result.library(&run, pin_capacitance(&result.corner)?);
         let folder = if misses.contains_key(&result.corner.name) { &left_out } else { &built };
         let file = axle::liberty::write_library(&kit, &library, folder)?;
+        axle::liberty::sta_reads(&file)?;
+        axle::liberty::yosys_reads(&file)?;
         eprintln!("{} written", file.display());
     }
 

@@ -1077,20 +1077,3 @@ C2 out q1 1f
     }
 }
 
-#[cfg(test)]
-mod kit_tests {
-    use super::*;
-
-    #[test]
-    #[ignore]
-    fn kit_macro_parses() {
-        let kit = crate::kit::Kit::open("sky130").unwrap();
-        let netlist = Netlist::read(&kit.macro_spice(), Units::Scaled).unwrap();
-        let flat = netlist.flatten(crate::kit::MACRO, &mut |_, _| Keep::All).unwrap();
-        let counts = flat.terminal_counts();
-        for net in ["clk_buf0", "xbank0/s_en0", "s_en0", "wl_en0", "p_en_bar0", "rbl_bl0", "clk_buf1", "s_en1"] {
-            eprintln!("{net}: {:?}", counts.get(net));
-        }
-        eprintln!("devices {}", flat.devices.len());
-    }
-}
