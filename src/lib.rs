@@ -5,6 +5,7 @@ pub mod kit;
 pub mod liberty;
 pub mod measure;
 pub mod netlist;
+pub mod pins;
 pub mod pool;
 pub mod replica;
 pub mod report;

@@ -1,0 +1,27 @@
+* AXLE input pin capacitance, {{ corner }}
+.lib "{{ models }}" {{ section }}
+.temp {{ temp }}
+
+* SUPPLIES
+Vvdd vccd1 0 {{ vdd }}
+Vvss vssd1 0 0
+
+* PINS
+{%- for source in sources %}
+V{{ source.net }} {{ source.net }} 0 {{ source.level }}
+{%- endfor %}
+
+* INPUT LOADS
+.include "{{ netlist }}"
+
+.control
+set noaskquit
+tran {{ step }} {{ stop }} 0 {{ step }}
+{%- for measure in measures %}
+meas tran m_{{ measure.net }} integ i(v{{ measure.net }}) from={{ measure.from }} to={{ measure.to }}
+{%- endfor %}
+{%- for measure in measures %}
+echo "axle 0 {{ measure.name }} = $&m_{{ measure.net }}"
+{%- endfor %}
+.endc
+.end
