@@ -86,12 +86,16 @@ struct Written {
 fn replicas(cli: &Cli) -> Result<Vec<Written>> {
     let (_, kit) = open(cli)?;
     let source = extracted(cli, &kit)?;
+    write_replicas(cli, &kit, &source)
+}
+
+fn write_replicas(cli: &Cli, kit: &Kit, source: &replica::Source) -> Result<Vec<Written>> {
     let reference = Netlist::read(&kit.macro_spice(), Units::Scaled)?.flatten(MACRO, &mut |_, _| axle::netlist::Keep::All)?;
     let folder = cli.build.join("replica");
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let mut written = Vec::new();
     for scenario in [Scenario::A, Scenario::B] {
-        let replica = replica::build(&source, scenario)?;
+        let replica = replica::build(source, scenario)?;
         let file = std::path::absolute(folder.join(format!("replica_{scenario}.sp")))?;
         let (text, names) = replica.spice(&replica.deck_names());
         std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))?;
@@ -127,7 +131,8 @@ fn check_path_nets(reference: &Flat, replica: &Replica, file: &Path) -> Result<(
 
 fn characterise(cli: &Cli) -> Result<()> {
     let (spec, kit) = open(cli)?;
-    let written = replicas(cli)?;
+    let source = extracted(cli, &kit)?;
+    let written = write_replicas(cli, &kit, &source)?;
     let kit_library = KitLiberty::read(&kit.macro_liberty())?;
     let template = kit_library
         .templates
@@ -141,7 +146,7 @@ fn characterise(cli: &Cli) -> Result<()> {
         .collect();
     let middle = points[points.len() / 2];
     let pool = Pool::new(&cli.build, cli.workers)?;
-    let pending = Pending::read(Path::new("signoff/pending"))?;
+    let pending = axle::report::Pending::read(Path::new("signoff/pending"))?;
 
     // FUNCTIONAL CHECK
     // One read at the middle of the table for each corner and scenario, before the tables.
@@ -190,21 +195,48 @@ fn characterise(cli: &Cli) -> Result<()> {
         }
     }
 
-    // TABLES
+    // TABLES AND PIN CAPACITANCE
+    let working: Vec<&axle::kit::Corner> = spec.corners.iter().filter(|corner| !failing.contains_key(&corner.name)).collect();
     let mut decks = Vec::new();
-    for corner in spec.corners.iter().filter(|corner| !failing.contains_key(&corner.name)) {
+    for corner in &working {
         let phases = deck::phases(Path::new("decks/read.toml"), &corner.name)?;
         for replica in &written {
-            decks.push((corner.clone(), replica.replica.scenario, read(&kit, corner, replica, &points, &phases)?));
+            decks.push(((*corner).clone(), replica.replica.scenario, read(&kit, corner, replica, &points, &phases)?));
         }
     }
-    let jobs: Vec<_> = decks.iter().map(|(_, _, deck)| deck.job.clone()).collect();
-    let outcomes = pool.run(&jobs)?;
+    let pin_netlist = axle::pins::netlist(&source)?;
+    let pin_folder = cli.build.join("pins");
+    std::fs::create_dir_all(&pin_folder).with_context(|| format!("cannot create {}", pin_folder.display()))?;
+    let pin_file = std::path::absolute(pin_folder.join("pins.sp"))?;
+    std::fs::write(&pin_file, pin_netlist.spice()).with_context(|| format!("cannot write {}", pin_file.display()))?;
+    let pin_decks: Vec<axle::pins::PinDeck> = working
+        .iter()
+        .map(|corner| axle::pins::deck(&kit, corner, &pin_netlist.pins, &pin_netlist.pins, &pin_file))
+        .collect::<Result<_>>()?;
+    let mut jobs: Vec<_> = pin_decks.iter().map(|deck| deck.job.clone()).collect();
+    jobs.extend(decks.iter().map(|(_, _, deck)| deck.job.clone()));
+    let mut outcomes = pool.run(&jobs)?;
+    let tables = outcomes.split_off(pin_decks.len());
+    let mut capacitance: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+    let mut pin_results = Vec::new();
+    for ((corner, deck), outcome) in working.iter().zip(&pin_decks).zip(&outcomes) {
+        let bits = axle::pins::bit_capacitance(&deck.ramped, &outcome.values, &deck.job.name, corner.vdd)?;
+        let pins = axle::pins::capacitance(&bits).with_context(|| format!("deck {}", deck.job.name))?;
+        capacitance.insert(corner.name.clone(), pins.clone());
+        pin_results.push(axle::pins::CornerPins { corner: corner.name.clone(), bits, pins, seconds: outcome.seconds });
+    }
+    let outcomes = tables;
     let all_decks: Vec<&str> = pilots.iter().map(|(_, deck)| deck.job.deck.as_str()).chain(jobs.iter().map(|job| job.deck.as_str())).collect();
     let run = run_id(&written, &all_decks)?;
     eprintln!("run {run}");
 
     std::fs::create_dir_all("reports")?;
+    let path = Path::new("reports/pins.md");
+    let text = format!(
+        "# Input pin capacitance\n\nRun {run}. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.\n\n{}",
+        axle::pins::report(&pin_results)
+    );
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
     let mut results = Vec::new();
     for corner in &spec.corners {
         if let Some(reasons) = failing.get(&corner.name) {
@@ -277,7 +309,11 @@ fn characterise(cli: &Cli) -> Result<()> {
         }
     }
     for result in &results {
-        let library = result.library(&run, pin_capacitance(&result.corner)?);
+        let pins = capacitance
+            .get(&result.corner.name)
+            .cloned()
+            .with_context(|| format!("no pin capacitance at {}", result.corner.name))?;
+        let library = result.library(&run, pins);
         let folder = if misses.contains_key(&result.corner.name) { &left_out } else { &built };
         let file = axle::liberty::write_library(&kit, &library, folder)?;
         axle::liberty::sta_reads(&file)?;
@@ -326,33 +362,6 @@ fn kit_corner(kit: &KitLiberty, corner: &axle::kit::Corner) -> bool {
     corner.process == "tt" && (kit.voltage - corner.vdd).abs() < 1e-9 && (kit.temperature - corner.temp).abs() < 1e-9
 }
 
-/// Rows of the pending list, by key.
-struct Pending {
-    keys: Vec<String>,
-}
-
-impl Pending {
-    fn read(path: &Path) -> Result<Pending> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-        let mut keys = Vec::new();
-        for (number, line) in text.lines().enumerate() {
-            let line = line.trim();
-            if line.is_empty() || line.starts_with('#') {
-                continue;
-            }
-            let (key, reason) = line.split_once(char::is_whitespace).with_context(|| format!("{} line {}: a key without its reason", path.display(), number + 1))?;
-            if reason.split_whitespace().count() < 3 {
-                bail!("{} line {}: the reason of {key} needs three words or more", path.display(), number + 1);
-            }
-            keys.push(key.to_string());
-        }
-        Ok(Pending { keys })
-    }
-
-    fn has(&self, key: &str) -> bool {
-        self.keys.iter().any(|existing| existing == key)
-    }
-}
 
 /// Identifies a run by what its numbers depend on: the replica netlists and the decks
 /// without their file paths, and the simulator.
@@ -382,10 +391,7 @@ struct CornerResult {
     stages: Vec<(usize, usize, [ReadFigures; 2])>,
 }
 
-/// Input pin capacitance of a corner, in pF.
-fn pin_capacitance(corner: &axle::kit::Corner) -> Result<BTreeMap<String, f64>> {
-    bail!("pin capacitance at {} is not characterised yet", corner.name)
-}
+
 
 fn judge(
     corner: &axle::kit::Corner,
@@ -439,7 +445,6 @@ impl CornerResult {
             format!("Generated by axle {} (`axle characterise`), run {run}; do not edit.", env!("CARGO_PKG_VERSION")),
             "Delays and transitions come from ngspice runs of the critical-path replica built from the kit's layout (Magic, C and coupling C, no R).".to_string(),
             "Each entry is the judged value of two scenarios: the later for the read arc, the earlier for the return to zero.".to_string(),
-            "Not characterised yet: setup and hold, minimum period and pulse width, power and leakage.".to_string(),
         ];
         if self.corner.extrapolated() {
             header.push(format!("{} lies outside the -40 to 125 C range of the kit's models: extrapolated.", self.corner.name));

@@ -323,65 +323,8 @@ impl Netlist {
         let subckt = self.get(top)?;
         let mut flat = Flat::default();
         let map: HashMap<String, String> = subckt.ports.iter().map(|p| (p.clone(), p.clone())).collect();
-        self.flatten_into(subckt, "", &map, choose, &mut flat, 0)?;
+        self.elaborate_into(subckt, "", &map, choose, &mut |_, _, _, _| {}, &mut flat, 0)?;
         Ok(flat)
-    }
-
-    fn flatten_into(
-        &self,
-        subckt: &Subckt,
-        prefix: &str,
-        map: &HashMap<String, String>,
-        choose: &mut dyn FnMut(&str, &Instance) -> Keep,
-        flat: &mut Flat,
-        depth: usize,
-    ) -> Result<()> {
-        if depth > 64 {
-            bail!("subcircuit {} nests deeper than 64 levels", subckt.name);
-        }
-        let resolve = |net: &str| -> String { self.resolve(subckt, prefix, map, net, 0) };
-        for element in &subckt.elements {
-            match element {
-                Element::Device(device) => {
-                    let mut device = device.clone();
-                    for node in device.nodes.iter_mut() {
-                        *node = resolve(node);
-                    }
-                    flat.devices.push(FlatDevice { path: format!("{prefix}{}", device.name), device });
-                }
-                Element::Capacitor(capacitor) => flat.capacitors.push(FlatCapacitor {
-                    path: format!("{prefix}{}", capacitor.name),
-                    a: resolve(&capacitor.a),
-                    b: resolve(&capacitor.b),
-                    value: capacitor.value,
-                }),
-                Element::Instance(instance) => {
-                    let path = format!("{prefix}{}", instance.name);
-                    if choose(&path, instance) == Keep::Drop {
-                        continue;
-                    }
-                    let child = self
-                        .get(&instance.cell)
-                        .with_context(|| format!("instance {path}"))?;
-                    if child.ports.len() != instance.nodes.len() {
-                        bail!(
-                            "instance {path} of {} has {} nodes for {} ports",
-                            child.name,
-                            instance.nodes.len(),
-                            child.ports.len()
-                        );
-                    }
-                    let inner: HashMap<String, String> = child
-                        .ports
-                        .iter()
-                        .zip(&instance.nodes)
-                        .map(|(port, node)| (port.clone(), resolve(node)))
-                        .collect();
-                    self.flatten_into(child, &format!("{path}/"), &inner, choose, flat, depth + 1)?;
-                }
-            }
-        }
-        Ok(())
     }
 }
 
@@ -534,15 +477,17 @@ impl Netlist {
         let subckt = self.get(top)?;
         let mut flat = Flat::default();
         let map: HashMap<String, String> = subckt.ports.iter().map(|p| (p.clone(), p.clone())).collect();
-        self.elaborate_into(subckt, "", &map, &mut record, &mut flat, 0)?;
+        self.elaborate_into(subckt, "", &map, &mut |_, _| Keep::All, &mut record, &mut flat, 0)?;
         Ok(Elaborated { flat, instances })
     }
 
+    #[allow(clippy::too_many_arguments)]
     fn elaborate_into(
         &self,
         subckt: &Subckt,
         prefix: &str,
         map: &HashMap<String, String>,
+        choose: &mut dyn FnMut(&str, &Instance) -> Keep,
         record: &mut dyn FnMut(&str, &Instance, &[String], &[String]),
         flat: &mut Flat,
         depth: usize,
@@ -568,6 +513,9 @@ impl Netlist {
                 }),
                 Element::Instance(instance) => {
                     let path = format!("{prefix}{}", instance.name);
+                    if choose(&path, instance) == Keep::Drop {
+                        continue;
+                    }
                     let child = self.get(&instance.cell).with_context(|| format!("instance {path}"))?;
                     if child.ports.len() != instance.nodes.len() {
                         bail!(
@@ -581,7 +529,7 @@ impl Netlist {
                     record(&path, instance, &nets, &child.ports);
                     let inner: HashMap<String, String> =
                         child.ports.iter().cloned().zip(nets.iter().cloned()).collect();
-                    self.elaborate_into(child, &format!("{path}/"), &inner, record, flat, depth + 1)?;
+                    self.elaborate_into(child, &format!("{path}/"), &inner, choose, record, flat, depth + 1)?;
                 }
             }
         }
@@ -862,6 +810,35 @@ impl Elaborated {
         }
         flat.merge_parallel();
         Reduced { flat, groups }
+    }
+}
+
+impl Flat {
+    /// SPICE lines for a deck to include: the nets in `named` under the names given there,
+    /// every other net numbered. Returns the text and the name of every net.
+    pub fn spice(&self, title: &str, named: &BTreeMap<String, String>) -> (String, HashMap<String, String>) {
+        let mut names: HashMap<String, String> = named.iter().map(|(flat, deck)| (flat.clone(), deck.clone())).collect();
+        let mut next = 0usize;
+        let mut name_of = |net: &str, names: &mut HashMap<String, String>| -> String {
+            if let Some(existing) = names.get(net) {
+                return existing.clone();
+            }
+            next += 1;
+            let short = format!("n{next}");
+            names.insert(net.to_string(), short.clone());
+            short
+        };
+        let mut text = format!("* {title}: {} devices, {} capacitors\n", self.devices.len(), self.capacitors.len());
+        for (index, flat) in self.devices.iter().enumerate() {
+            let nodes = flat.device.nodes.clone().map(|node| name_of(&node, &mut names));
+            let _ = writeln!(text, "{}", device_line(&format!("m{index}"), &flat.device, &nodes, ""));
+        }
+        for (index, capacitor) in self.capacitors.iter().enumerate() {
+            let a = name_of(&capacitor.a, &mut names);
+            let b = name_of(&capacitor.b, &mut names);
+            let _ = writeln!(text, "C{index} {} {} {:.6e}", spice_name(&a), spice_name(&b), capacitor.value);
+        }
+        (text, names)
     }
 }
 

@@ -165,39 +165,11 @@ pub fn netlist(source: &Source) -> Result<PinNetlist> {
 impl PinNetlist {
     /// SPICE lines of the netlist: pins under their deck names, other nets numbered.
     pub fn spice(&self) -> String {
-        let mut names: HashMap<String, String> = HashMap::new();
-        names.insert(VDD.to_string(), VDD.to_string());
-        names.insert(GND.to_string(), GND.to_string());
-        for pin in &self.pins {
-            names.insert(pin.name.clone(), pin.net.clone());
+        let mut named: BTreeMap<String, String> = self.pins.iter().map(|pin| (pin.name.clone(), pin.net.clone())).collect();
+        for supply in [VDD, GND] {
+            named.insert(supply.to_string(), supply.to_string());
         }
-        let mut next = 0usize;
-        let mut name_of = |net: &str| -> String {
-            if let Some(existing) = names.get(net) {
-                return existing.clone();
-            }
-            next += 1;
-            let short = format!("n{next}");
-            names.insert(net.to_string(), short.clone());
-            short
-        };
-        let mut text = String::new();
-        let _ = writeln!(
-            text,
-            "* input pin loads: {} devices, {} capacitors",
-            self.reduced.flat.devices.len(),
-            self.reduced.flat.capacitors.len()
-        );
-        for (index, flat) in self.reduced.flat.devices.iter().enumerate() {
-            let nodes = flat.device.nodes.clone().map(|node| name_of(&node));
-            let _ = writeln!(text, "{}", device_line(&format!("m{index}"), &flat.device, &nodes, ""));
-        }
-        for (index, capacitor) in self.reduced.flat.capacitors.iter().enumerate() {
-            let a = name_of(&capacitor.a);
-            let b = name_of(&capacitor.b);
-            let _ = writeln!(text, "C{index} {} {} {:.6e}", spice_name(&a), spice_name(&b), capacitor.value);
-        }
-        text
+        self.reduced.flat.spice("input pin loads", &named).0
     }
 
     pub fn pin(&self, name: &str) -> Result<&Pin> {
@@ -1080,7 +1052,12 @@ mod tests {
         static SOURCE: OnceLock<Source> = OnceLock::new();
         SOURCE.get_or_init(|| {
             let kit = Kit::open("sky130").unwrap();
-            let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/extract");
+            let build = Path::new(env!("CARGO_MANIFEST_DIR")).join("build");
+            let folder = build.join("extract");
+            // A fresh checkout has no extraction yet; the one made here serves the main job too.
+            if !folder.join("summary.md").is_file() {
+                crate::extract::run(&kit, &build).unwrap();
+            }
             Source::load(&kit.macro_spice(), &folder).unwrap()
         })
     }

@@ -1,12 +1,11 @@
 use std::collections::{BTreeMap, HashMap, HashSet};
-use std::fmt::Write as _;
 use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::kit::MACRO;
 pub use crate::worst::Scenario;
-use crate::netlist::{device_line, spice_name, Elaborated, Flat, InstanceInfo, Netlist, Reduced, Reduction, Subckt, Units};
+use crate::netlist::{Elaborated, Flat, InstanceInfo, Netlist, Reduced, Reduction, Subckt, Units};
 
 pub const VDD: &str = "vccd1";
 pub const GND: &str = "vssd1";
@@ -662,40 +661,11 @@ impl Replica {
     /// The netlist as SPICE lines for a deck, with short names for every net a deck does
     /// not name. Returns the text and the map from flat net to deck name.
     pub fn spice(&self, named: &BTreeMap<String, String>) -> (String, HashMap<String, String>) {
-        let mut names: HashMap<String, String> = HashMap::new();
-        names.insert(VDD.to_string(), VDD.to_string());
-        names.insert(GND.to_string(), GND.to_string());
-        for (flat, deck) in named {
-            names.insert(flat.clone(), deck.clone());
+        let mut named = named.clone();
+        for supply in [VDD, GND] {
+            named.insert(supply.to_string(), supply.to_string());
         }
-        let mut next = 0usize;
-        let mut name_of = |net: &str, names: &mut HashMap<String, String>| -> String {
-            if let Some(existing) = names.get(net) {
-                return existing.clone();
-            }
-            next += 1;
-            let short = format!("n{next}");
-            names.insert(net.to_string(), short.clone());
-            short
-        };
-        let mut text = String::new();
-        let _ = writeln!(
-            text,
-            "* replica, scenario {}: {} devices, {} capacitors",
-            self.scenario,
-            self.reduced.flat.devices.len(),
-            self.reduced.flat.capacitors.len()
-        );
-        for (index, flat) in self.reduced.flat.devices.iter().enumerate() {
-            let nodes = flat.device.nodes.clone().map(|node| name_of(&node, &mut names));
-            let _ = writeln!(text, "{}", device_line(&format!("m{index}"), &flat.device, &nodes, ""));
-        }
-        for (index, capacitor) in self.reduced.flat.capacitors.iter().enumerate() {
-            let a = name_of(&capacitor.a, &mut names);
-            let b = name_of(&capacitor.b, &mut names);
-            let _ = writeln!(text, "C{index} {} {} {:.6e}", spice_name(&a), spice_name(&b), capacitor.value);
-        }
-        (text, names)
+        self.reduced.flat.spice(&format!("replica, scenario {}", self.scenario), &named)
     }
 }
 

@@ -310,6 +310,81 @@ impl MedianReport {
     }
 }
 
+// PENDING LIST
+
+/// Keys of the accuracy gates; a corner that misses one is left out and listed by its own key.
+pub const ACCURACY_GATES: [&str; 3] = ["axle:kit_median", "axle:unseen_points", "axle:timed_paths"];
+
+/// Rows of the pending list, by key.
+#[derive(Debug)]
+pub struct Pending {
+    pub keys: Vec<String>,
+}
+
+impl Pending {
+    pub fn read(path: &Path) -> Result<Pending> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+        let mut keys = Vec::new();
+        for (number, line) in text.lines().enumerate() {
+            let line = line.trim();
+            if line.is_empty() || line.starts_with('#') {
+                continue;
+            }
+            let (key, reason) = line.split_once(char::is_whitespace).with_context(|| format!("{} line {}: a key without its reason", path.display(), number + 1))?;
+            if reason.split_whitespace().count() < 3 {
+                bail!("{} line {}: the reason of {key} needs three words or more", path.display(), number + 1);
+            }
+            if ACCURACY_GATES.contains(&key) {
+                bail!("{} line {}: {key} is an accuracy gate, which fails the run when missed and never stands on the list", path.display(), number + 1);
+            }
+            keys.push(key.to_string());
+        }
+        Ok(Pending { keys })
+    }
+
+    pub fn has(&self, key: &str) -> bool {
+        self.keys.iter().any(|existing| existing == key)
+    }
+}
+
+#[cfg(test)]
+mod pending_tests {
+    use super::*;
+
+    fn read(text: &str) -> Result<Pending> {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("pending");
+        std::fs::write(&path, text).unwrap();
+        Pending::read(&path)
+    }
+
+    #[test]
+    fn rows_are_read_by_key() {
+        let pending = read("# comment\naxle:corner:tt  left out: kit median 4200 %\n\nsram1k:logic  not built yet here\n").unwrap();
+        assert!(pending.has("axle:corner:tt"));
+        assert!(pending.has("sram1k:logic"));
+        assert!(!pending.has("axle:corner:ss"));
+    }
+
+    #[test]
+    fn an_accuracy_gate_may_not_stand_on_the_list() {
+        let error = format!("{:#}", read("axle:kit_median  missed by a lot here\n").unwrap_err());
+        assert!(error.contains("accuracy gate"), "{error}");
+    }
+
+    #[test]
+    fn a_row_needs_a_reason_of_three_words() {
+        assert!(read("axle:corner:tt  too short\n").is_err());
+        assert!(read("axle:corner:tt\n").is_err());
+        assert!(read("axle:corner:tt  now it is long\n").is_ok());
+    }
+
+    #[test]
+    fn a_missing_list_is_an_error() {
+        assert!(Pending::read(Path::new("/nonexistent/pending")).is_err());
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

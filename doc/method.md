@@ -80,3 +80,16 @@ The read arc keeps the kit's form (`falling_edge`, `non_unate`, `related_pin` th
 ## Functional check and gates
 
 Before the tables, one read at the middle of the table runs for each corner and scenario. A corner whose read fails (dout does not return low, or never rises) gets no tables; its run report gives the failure and the corner stands on the pending list. At the corner where the kit ships its Liberty (tt, 1.8 V, 25 C) the tables are compared with the shipped ones, pooled as `signoff` pools delays and slews and per table; a corner that misses is written to `build/left_out/` instead of `build/lib/` and stands on the pending list with its measured error.
+
+## Input pin capacitance
+
+The pin netlist holds the blocks that load the input pins (the address, data and mask flops and both control logic blocks) with their extracted capacitors, and leaves the bank out; the replica bitline input of the control logic is held at its precharged level. With both clocks low, each pin rises from 0 to VDD in turn (100 ps ramp, one pin every 2 ns) while every other pin stays put, and the charge drawn from the pin's own source over its window, divided by the swing, is its capacitance. A bus takes its largest bit. Each window opens 100 ps before its ramp, because ngspice's `integ` comes out about 1 % short when a window starts on a breakpoint.
+
+Two hand calculations hold the method at one point each at tt, to 30 % of the simulated value:
+
+| figure | hand | simulated |
+|---|---|---|
+| capacitance of `addr0[3]` (wire plus W·L·Cox + 2·W·Cov of the flop's input gates, from the model cards of their bins) | 6.51 fF | 5.68 fF |
+| 10-90 % rise of the sense amplifier's output inverter at 1.72 fF, 0.8·VDD·C / I from a DC sweep of its pfet | 28.5 ps | 33.6 ps |
+
+The read arc's transition is 0.65 ns at the same load, because dout follows the bitline through the sense amplifier until `s_en` fires, not the inverter's own edge.

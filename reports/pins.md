@@ -1,0 +1,18 @@
+# Input pin capacitance
+
+Run 3ff0cfc946c0. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.
+
+## tt_025C_1v80
+
+| Pin | Bits | Capacitance (pF) | Smallest bit (pF) | Largest bit |
+|---|---|---|---|---|
+| din0 | 32 | 0.00569 | 0.00569 | din0[29] |
+| addr0 | 8 | 0.00569 | 0.00568 | addr0[1] |
+| wmask0 | 4 | 0.00569 | 0.00569 | wmask0[2] |
+| csb0 | 1 | 0.00568 | 0.00568 | csb0 |
+| web0 | 1 | 0.00568 | 0.00568 | web0 |
+| addr1 | 8 | 0.00569 | 0.00568 | addr1[1] |
+| csb1 | 1 | 0.00568 | 0.00568 | csb1 |
+| clk0 | 1 | 0.00302 | 0.00302 | clk0 |
+| clk1 | 1 | 0.00302 | 0.00302 | clk1 |
+
