@@ -52,14 +52,19 @@ pub fn corner_transients(points: usize) -> usize {
     2 * (1 + points)
 }
 
-/// Measured cost of one two-cycle read transient on one core, in seconds, by corner, with
-/// the replica of scenario B (doc/budget.md).
-pub const READ_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 41.0), ("ss_n40C_1v40", 122.0)];
+/// Measured cost of one two-cycle read transient, set-up included, in seconds, on CI's two
+/// cores with both busy (doc/budget.md).
+pub const READ_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 60.0), ("ss_n40C_1v40", 178.0)];
 
-/// CPU seconds that CI can give the read decks: its 60 minutes on two cores, less the targets
-/// of every other step (build and tests 5, extraction 2, pin capacitance 2, signoff 15,
-/// OpenSTA, Yosys and timed path 5 minutes).
-pub const CI_READ_SECONDS: f64 = (60.0 - 29.0) * 60.0 * 2.0;
+/// Measured cost of the pin capacitance deck of a corner on CI's two cores, in seconds.
+pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 446.0), ("ss_n40C_1v40", 452.0)];
+
+/// Minutes that CI spends outside the decks: building, the unit tests with the extraction,
+/// and `signoff run` (measured, doc/budget.md).
+pub const CI_OTHER_MINUTES: f64 = 11.7;
+
+/// The plan's target for the read tables of the sample corners, in minutes on two cores.
+pub const READ_TARGET_MINUTES: f64 = 8.0;
 
 /// Clock phases of a corner, in nanoseconds.
 #[derive(Debug, Clone, Copy, Deserialize, Serialize, PartialEq)]
@@ -372,15 +377,39 @@ mod tests {
         Phases { high_ns: 3.0, low_ns: 5.0, tail_ns: 2.0 }
     }
 
-    #[test]
-    fn ci_fits_its_budget() {
+    fn cost(table: &[(&str, f64)], corner: &str) -> f64 {
+        table.iter().find(|(name, _)| *name == corner).map(|(_, seconds)| *seconds).expect("a measured cost for every CI corner")
+    }
+
+    /// Minutes on two cores of every deck CI would run if every sample corner passed its check.
+    fn dry_run() -> (f64, f64) {
         let spec = crate::kit::Spec::read(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/sram1k_sample.limits.toml"))).unwrap();
-        let mut seconds = 0.0;
+        let mut reads = 0.0;
+        let mut pins = 0.0;
         for corner in &spec.corners {
-            let (_, cost) = READ_SECONDS.iter().find(|(name, _)| *name == corner.name).expect("a measured cost for every CI corner");
-            seconds += corner_transients(9) as f64 * cost;
+            reads += corner_transients(9) as f64 * cost(&READ_SECONDS, &corner.name);
+            pins += cost(&PIN_SECONDS, &corner.name);
         }
-        assert!(seconds <= CI_READ_SECONDS, "{seconds} s of read transients against {CI_READ_SECONDS} s");
+        (reads / 60.0 / 2.0, pins / 60.0 / 2.0)
+    }
+
+    #[test]
+    fn ci_fits_its_hour() {
+        let (reads, pins) = dry_run();
+        let total = reads + pins + CI_OTHER_MINUTES;
+        assert!(total <= 60.0, "CI would take {total:.1} minutes on two cores: reads {reads:.1}, pins {pins:.1}, the rest {CI_OTHER_MINUTES}");
+    }
+
+    #[test]
+    fn a_read_budget_miss_stands_on_the_pending_list() {
+        let (reads, _) = dry_run();
+        let pending = crate::report::Pending::read(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/pending"))).unwrap();
+        let listed = pending.has("axle:budget:read_tables");
+        if reads > READ_TARGET_MINUTES {
+            assert!(listed, "the read tables take {reads:.1} minutes against {READ_TARGET_MINUTES}, and axle:budget:read_tables is not listed");
+        } else {
+            assert!(!listed, "the read tables take {reads:.1} minutes, within {READ_TARGET_MINUTES}: remove axle:budget:read_tables");
+        }
     }
 
     #[test]
@@ -405,18 +434,9 @@ mod tests {
         assert!(super::phases(&dir.path().join("missing.toml"), "tt_025C_1v80").is_err());
     }
 
-    fn values(pairs: &[(&str, f64)]) -> Values {
-        let mut values = Values::default();
-        for (name, value) in pairs {
-            values.insert(0, name, *value);
-        }
-        values
-    }
-
-    #[test]
-    fn figures_are_taken_from_the_edges() {
-        let timing = Timing::new(&phases(), 5e-12, 1);
-        let values = values(&[
+    /// Crossing times of a sound read at point 0 of port 0, with some values replaced.
+    fn read_values(timing: &Timing, replaced: &[(&str, f64)]) -> Values {
+        let mut pairs = vec![
             ("read0", timing.fall + 2e-9),
             ("rise10_0", timing.fall + 1.9e-9),
             ("rise90_0", timing.fall + 2.1e-9),
@@ -430,9 +450,26 @@ mod tests {
             ("s_en0", timing.fall + 2.5e-9),
             ("split0", 0.3),
             ("quiet_before0", 0.01),
-            ("quiet_after0", 0.179),
-        ]);
-        let figures = figures(&values, "deck", 0, 0, &timing, 1.8).unwrap();
+            ("quiet_after0", 0.01),
+        ];
+        for (name, value) in replaced {
+            pairs.iter_mut().find(|(own, _)| own == name).expect("a known name").1 = *value;
+        }
+        values(&pairs)
+    }
+
+    fn values(pairs: &[(&str, f64)]) -> Values {
+        let mut values = Values::default();
+        for (name, value) in pairs {
+            values.insert(0, name, *value);
+        }
+        values
+    }
+
+    #[test]
+    fn figures_are_taken_from_the_edges() {
+        let timing = Timing::new(&phases(), 5e-12, 1);
+        let figures = figures(&read_values(&timing, &[("quiet_after0", 0.179)]), "deck", 0, 0, &timing, 1.8).unwrap();
         assert!((figures.cell_rise - 2e-9).abs() < 1e-15);
         assert!((figures.rise_transition - 0.2e-9).abs() < 1e-15);
         assert!((figures.cell_fall - 0.5e-9).abs() < 1e-15);
@@ -442,50 +479,18 @@ mod tests {
     #[test]
     fn dout_high_while_the_clock_is_high_is_refused() {
         let timing = Timing::new(&phases(), 5e-12, 1);
-        let mut pairs = vec![
-            ("read0", timing.fall + 2e-9),
-            ("rise10_0", timing.fall + 1.9e-9),
-            ("rise90_0", timing.fall + 2.1e-9),
-            ("return0", timing.rise + 0.5e-9),
-            ("fall90_0", timing.rise + 0.45e-9),
-            ("fall10_0", timing.rise + 0.6e-9),
-            ("clk_buf0", timing.fall),
-            ("wl_en0", timing.fall),
-            ("wl0", timing.fall),
-            ("rbl_bl0", timing.fall),
-            ("s_en0", timing.fall),
-            ("split0", 0.3),
-            ("quiet_before0", 0.181),
-            ("quiet_after0", 0.01),
-        ];
-        let error = figures(&values(&pairs), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
+        let error = figures(&read_values(&timing, &[("quiet_before0", 0.181)]), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
         assert!(error.contains("quiet_before"), "{error}");
-        pairs[12].1 = 0.179;
-        pairs[13].1 = 0.181;
-        let error = figures(&values(&pairs), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
+        let replaced = [("quiet_before0", 0.179), ("quiet_after0", 0.181)];
+        let error = figures(&read_values(&timing, &replaced), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
         assert!(error.contains("quiet_after"), "{error}");
     }
 
     #[test]
     fn a_swapped_edge_is_refused() {
         let timing = Timing::new(&phases(), 5e-12, 1);
-        let values = values(&[
-            ("read0", timing.fall + 2e-9),
-            ("rise10_0", timing.fall + 2.1e-9),
-            ("rise90_0", timing.fall + 1.9e-9),
-            ("return0", timing.rise + 0.5e-9),
-            ("fall90_0", timing.rise + 0.45e-9),
-            ("fall10_0", timing.rise + 0.6e-9),
-            ("clk_buf0", timing.fall),
-            ("wl_en0", timing.fall),
-            ("wl0", timing.fall),
-            ("rbl_bl0", timing.fall),
-            ("s_en0", timing.fall),
-            ("split0", 0.3),
-            ("quiet_before0", 0.01),
-            ("quiet_after0", 0.01),
-        ]);
-        let error = figures(&values, "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
+        let replaced = [("rise10_0", timing.fall + 2.1e-9), ("rise90_0", timing.fall + 1.9e-9)];
+        let error = figures(&read_values(&timing, &replaced), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
         assert!(error.contains("rise_transition"), "{error}");
     }
 }

@@ -791,7 +791,9 @@ impl Elaborated {
         };
 
         // Capacitors, summed per node pair
-        let mut summed: BTreeMap<(String, String), (String, f64)> = BTreeMap::new();
+        // Magic does not list capacitors in the same order every run, so each pair's values
+        // are added in sorted order to give the same sum every time.
+        let mut summed: BTreeMap<(String, String), (String, Vec<f64>)> = BTreeMap::new();
         for capacitor in &self.flat.capacitors {
             let remap = |net: &str| -> String {
                 let net = rename(&onto_representative(net, &representative));
@@ -802,11 +804,11 @@ impl Elaborated {
                 continue;
             }
             let key = if a < b { (a, b) } else { (b, a) };
-            let entry = summed.entry(key).or_insert((capacitor.path.clone(), 0.0));
-            entry.1 += capacitor.value;
+            summed.entry(key).or_insert_with(|| (capacitor.path.clone(), Vec::new())).1.push(capacitor.value);
         }
-        for ((a, b), (path, value)) in summed {
-            flat.capacitors.push(FlatCapacitor { path, a, b, value });
+        for ((a, b), (path, mut values)) in summed {
+            values.sort_by(f64::total_cmp);
+            flat.capacitors.push(FlatCapacitor { path, a, b, value: values.iter().sum() });
         }
         flat.merge_parallel();
         Reduced { flat, groups }

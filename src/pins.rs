@@ -108,15 +108,6 @@ pub struct PinNetlist {
     pub pins: Vec<Pin>,
 }
 
-fn port(instance: &crate::netlist::InstanceInfo, name: &str) -> Result<String> {
-    instance
-        .ports
-        .iter()
-        .position(|p| p == name)
-        .map(|index| instance.nets[index].clone())
-        .ok_or_else(|| anyhow!("instance {} ({}) has no port {name}", instance.path, instance.cell))
-}
-
 pub fn netlist(source: &Source) -> Result<PinNetlist> {
     let pins = input_pins();
     let top = source.netlist.get(MACRO)?;
@@ -140,7 +131,7 @@ pub fn netlist(source: &Source) -> Result<PinNetlist> {
             // Nothing drives the replica bit line once the bank is left out, so it is tied
             // to VDD, its precharged level while the clock is low.
             if cell.starts_with("control_logic") {
-                reduction.rename.insert(port(instance, "rbl_bl")?, VDD.to_string());
+                reduction.rename.insert(crate::replica::port(instance, "rbl_bl")?, VDD.to_string());
             }
         } else {
             bail!("top-level instance {} of {cell} is neither the bank nor a block that loads the pins", instance.path);
@@ -864,7 +855,7 @@ pub fn output_inverter(source: &Source) -> Result<OutputInverter> {
             i.path.starts_with(&inside)
                 && i.cell.rsplit_once("::").map(|(_, cell)| cell).unwrap_or(&i.cell).starts_with("sky130_fd_bd_sram__openram_sense_amp")
         }) {
-            let dout = port(amplifier, "dout")?;
+            let dout = crate::replica::port(amplifier, "dout")?;
             wires.insert(amplifier.path.clone(), totals.get(&dout).copied().unwrap_or(0.0));
             cells.insert(amplifier.path.clone(), amplifier.cell.clone());
         }

@@ -112,7 +112,8 @@ fn child<'a>(elaborated: &'a Elaborated, parent: &InstanceInfo, cell_name: &str)
         .ok_or_else(|| anyhow!("{} has no child of {wanted}", parent.path))
 }
 
-fn port(instance: &InstanceInfo, name: &str) -> Result<String> {
+/// The net on a port of an instance.
+pub(crate) fn port(instance: &InstanceInfo, name: &str) -> Result<String> {
     instance
         .ports
         .iter()
