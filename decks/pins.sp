@@ -23,5 +23,6 @@ meas tran m_{{ measure.net }} integ i(v{{ measure.net }}) from={{ measure.from }
 {%- for measure in measures %}
 echo "axle 0 {{ measure.name }} = $&m_{{ measure.net }}"
 {%- endfor %}
+echo "axle end"
 .endc
 .end

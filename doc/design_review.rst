@@ -123,8 +123,8 @@ The change: the replica is reduced from the extracted blocks instead of assemble
    * - R3
      - The clock-low operating point breaks the requirement of a clock-high one; the sense amplifier latch can settle either way; dout low while the clock is high was never checked.
      - medium
-     - The clock-high operating point has no solution with the lines precharged (measured). The latch is set by ``.nodeset``, the measured read follows one read of each value, and every point checks that dout is low while the clock is high.
-     - ``deck::tests::dout_high_while_the_clock_is_high_is_refused``; the functional check of every run.
+     - The clock-high operating point has no solution with the lines precharged (measured). The latch, the cells and the control flops are held by ``.ic`` through the operating point and measured right after it, the measured read follows one read of each value, and every point checks that dout is low while the clock is high.
+     - ``deck::tests::each_criterion_fails_just_past_its_limit``, ``deck::tests::a_start_state_just_past_its_band_is_a_deck_error``; the functional check of every run.
    * - R4
      - The selected wordline's terminal count was not checked.
      - medium
@@ -156,6 +156,46 @@ The change: the replica is reduced from the extracted blocks instead of assemble
      - Windows are per point.
      - ``measure::tests::a_window_at_one_point_leaves_the_others``.
 
+Operating limits and the new CI sample
+--------------------------------------
+
+These rows come from the review of the plan after the macro was found not to read at ss and -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 17
+     - The doubled pull-down is no longer caught at tt: the read is timed by the replica column and the delay chain, and halving the victim's current stretches only the last 0.10 ns of 4.80 ns.
+     - high
+     - Not built yet. The paired replica and full-column point must compare the read margin (the split at the sense amplifier inputs when ``s_en`` crosses 50 %) within 5 % as well as the delays; the decks already print it as ``split``.
+     - Not covered yet: the full column and the fault come with issue 3, and ``axle:fault:doubled_pulldown`` stands in ``signoff/pending``.
+   * - 18
+     - Monte Carlo at tt fed no library, because tt is left out on the kit median and the lowest corner does not read.
+     - high
+     - Not built yet. Monte Carlo runs at ff_n40C_1v95, the corner whose library CI writes.
+     - Not covered yet: no issue holds Monte Carlo yet, and ``axle:monte_carlo`` stands in ``signoff/pending``.
+   * - 19
+     - The budget rows added to 67 minutes, and the dry-run test compared against typed-in rows.
+     - high
+     - Not built yet. The dry-run test must count the real deck plan at the measured cost per transient.
+     - Not covered yet: issue 9 rewrites ``ci_fits_its_hour``.
+   * - 20
+     - The functional verdict depends on the clock-high time, and ``min_pulse_width`` and ``minimum_period`` were undefined.
+     - high
+     - The criteria of the functional check are fixed (``reads_zero``, ``reads_one``, ``returns_to_zero``, ``latch_restored``) and each is measured at the corner's stated phases. The check at four times the high time and the phases with their margins are not built yet; the minimum period and pulse width are not built yet.
+     - ``deck::tests::each_criterion_fails_just_past_its_limit``. The rest: not covered yet (issue 10 for the phases and the check at four times the high time, issue 4 for the minimum period and pulse width).
+   * - 21
+     - The lowest-VDD bisection checked neither end, so it could report 1.95 V without one passing run.
+     - medium
+     - Not built yet.
+     - Not covered yet: issue 11 builds the search with its tests on synthetic functions.
+
 Cases from the second review of the plan (issue 6)
 --------------------------------------------------
 
@@ -169,7 +209,32 @@ Cases from the second review of the plan (issue 6)
      - Fix, or reason for none
      - Test or run that covers it
    * - 6.1
-     - The return-to-zero delay is the hold margin of the capturing flop, but was to be written at its largest value.
+     - The return-to-zero delay is the hold margin of the capturing flop, but was to be written at its largest value, and a shorter low time leaves the bitline less discharged, so dout falls sooner.
      - high
-     - The return to zero takes the earlier of the two scenarios. The least over every permitted low time is not built: it needs the minimum pulse width.
-     - ``worst::tests::early_arc_takes_the_smaller``; the low times: not covered yet.
+     - The return to zero takes the earlier of the two scenarios. The case holds for the low time: at tt_025C_1v80, middle point, a low time of 5.3 ns instead of 6 ns brought the return to zero 73 and 90 ps earlier in scenario A (ports 0 and 1) and 28 and 40 ps earlier in scenario B. The least over every permitted low time is not built: it needs the minimum pulse width.
+     - ``worst::tests::early_arc_takes_the_smaller``; the low times: not covered yet (``axle:return_to_zero_low_time``).
+   * - 6.2
+     - The derate that stands in for the ignored setup sigma multiplies the setup value, which loosens a negative setup (a 1.15 late derate on -200 ps gives -230 ps where 3 sigma of 10 ps asks for -170 ps), and the derate file refuses to load in POCV mode, where OpenSTA ignores the constraint sigma too.
+     - high
+     - Not built yet. The rule is written in the method notes: the stand-in is an additive margin of 3 sigma per pin and table point in the setup values that OpenSTA reads, in both modes, tested on a negative setup.
+     - Not covered yet: ``axle:lvf`` and ``axle:setup_hold`` stand in ``signoff/pending``.
+   * - 6.3
+     - Nothing limits the clock's high and low times, and the minimum period has no measurement, so a clock that is high for too short a time to decode and precharge passes OpenSTA.
+     - high
+     - Not built yet. The rule is written in the method notes: ``min_pulse_width`` high and low and ``minimum_period`` per clock and corner, each searched on the read path and on a write path with back-to-back opposite data.
+     - Not covered yet: issue 4 builds them; ``axle:minimum_period`` stands in ``signoff/pending``.
+   * - 6.4
+     - The sigma and the derates describe one cell, while each dout bit reads any of 256 cells, so about 0.135 % of the cells of every die lie past a 3-sigma late bound.
+     - high
+     - Not built yet. The rule is written in the method notes: variation of the cell is kept apart from variation shared by a bit's words, and the written sigma and late derate come from the slowest of 256 cells per dout bit, checked against a sampled maximum.
+     - Not covered yet: ``axle:sigma_per_bit`` stands in ``signoff/pending``.
+   * - 6.5
+     - The Monte Carlo step counted for CI needs more than 48 minutes, and decks that stop before the rising edge give no return-to-zero sigma.
+     - high
+     - Not built yet. The rule is written in the method notes: CI runs 10 replica samples of the worse scenario; a release runs 50 samples of both scenarios with decks that go on through the return to zero; the budget test counts them.
+     - Not covered yet: ``axle:monte_carlo`` and ``axle:budget:dry_run`` stand in ``signoff/pending``.
+   * - 6.6
+     - The kit-median gate cannot be met at tt, because the shipped tables are placeholders, so CI could never be green and no release could be cut.
+     - high
+     - CI can be green: a corner whose model misses the gate is left out of the library and stands on the pending list by name with its measured error, and the main job fails when a corner left out is not listed. A release stays blocked while the tt row stands, and a better model cannot clear it; no owner of the specification can be asked from here, so the row states the cause.
+     - The tt run report ``reports/kit_median_tt_025C_1v80.md``; the pending check at the end of every main job.

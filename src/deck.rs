@@ -11,56 +11,57 @@ use crate::worst::Scenario;
 
 pub const READ_TEMPLATE: &str = include_str!("../decks/read.sp");
 
-/// Measures of the read deck, per port; each is printed as NAME followed by the port.
-pub const READ_MEASURES: [&str; 14] = [
-    "read",
-    "rise10_",
-    "rise90_",
-    "return",
-    "fall90_",
-    "fall10_",
-    "quiet_before",
-    "quiet_after",
-    "clk_buf",
-    "wl_en",
-    "wl",
-    "rbl_bl",
-    "s_en",
-    "split",
+/// Crossings of the read deck, per port, each printed as NAME followed by the port. They are
+/// optional in the functional check, where a read that fails leaves some of them uncrossed.
+pub const EDGES: [&str; 12] =
+    ["read", "rise10_", "rise90_", "return", "fall90_", "fall10_", "clk_buf", "wl_en", "wl", "rbl_bl", "s_en", "split"];
+
+/// Crossings after the falling edge of the measured read, before the next rising edge.
+const READ_WINDOW: [&str; 8] = ["read", "rise10_", "rise90_", "clk_buf", "wl_en", "wl", "rbl_bl", "s_en"];
+
+/// Crossings after the rising edge that ends the measured read.
+const RETURN_WINDOW: [&str; 3] = ["return", "fall90_", "fall10_"];
+
+/// Levels that every run of the deck prints, per port: `1` marks the falling edge of the read
+/// of '0' and `2` that of the measured read of '1'.
+pub const MONITORS: [&str; 11] = [
+    "zero_read",
+    "one_read",
+    "dout_fall1_",
+    "dout_high2_",
+    "dout_end",
+    "latch1_",
+    "latch_bar1_",
+    "sa_bl1_",
+    "sa_br1_",
+    "latch2_",
+    "latch_bar2_",
 ];
-
-/// Measures taken after the falling edge, whose edge must come before the next rising edge.
-const READ_WINDOW: [&str; 9] = ["read", "rise10_", "rise90_", "clk_buf", "wl_en", "wl", "rbl_bl", "s_en", "split"];
-
-/// Largest time step of the read decks. At tt, 20 ps with ngspice's default tolerances
-/// moved the read delay by 1.9 ps and its transition by 1 ps against 20 ps at reltol 1e-4,
-/// while 50 ps moved the delay by 26 ps.
-pub const STEP: f64 = 20e-12;
-
-/// ngspice messages that mean the simulation itself broke, as opposed to a circuit that did
-/// not do what the measures wait for.
-pub fn simulator_failed(message: &str) -> bool {
-    ["could not find a valid modelname", "Simulation interrupted", "Timestep too small", "simulation(s) aborted", "cannot run", "cannot read", "cannot write"]
-        .iter()
-        .any(|pattern| message.contains(pattern))
-}
 
 // BUDGET
 
-/// Read transients of one corner: the functional check and the table, for both scenarios.
+/// Read transients of one corner that reads: the functional check and the table, for both
+/// scenarios.
 pub fn corner_transients(points: usize) -> usize {
     2 * (1 + points)
 }
 
-/// Measured cost of one two-cycle read transient, set-up included, in seconds, on CI's two
-/// cores with both busy (doc/budget.md).
-pub const READ_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 60.0), ("ss_n40C_1v40", 178.0)];
+/// Measured cost of one two-cycle read transient with its share of the set-up, in seconds,
+/// on two cores with both busy (doc/budget.md).
+pub const READ_SECONDS: [(&str, f64); 4] =
+    [("tt_025C_1v80", 60.0), ("ff_n40C_1v95", 65.0), ("ss_100C_1v60", 85.0), ("ss_n40C_1v40", 110.0)];
 
-/// Measured cost of the pin capacitance deck of a corner on CI's two cores, in seconds.
+/// Measured cost of the pin capacitance deck of a corner on two cores, in seconds.
 pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 446.0), ("ss_n40C_1v40", 452.0)];
 
+/// Read transients that the tests and the faults of CI run beyond the main job, by corner:
+/// the ff check in the tests and in the two copies of its fault (2 + 4), the loop over the grid
+/// at ss_100C_1v60 and its last point alone (9 + 1), and the last tt point alone (the tt loop
+/// is the main job's own table deck, which the test leaves in the cache).
+pub const TEST_TRANSIENTS: [(&str, usize); 3] = [("ff_n40C_1v95", 6), ("ss_100C_1v60", 10), ("tt_025C_1v80", 1)];
+
 /// Minutes that CI spends outside the decks: building, the unit tests with the extraction,
-/// and `signoff run` (measured, doc/budget.md).
+/// and `signoff run` with the builds of its fault copies (measured, doc/budget.md).
 pub const CI_OTHER_MINUTES: f64 = 11.7;
 
 /// The plan's target for the read tables of the sample corners, in minutes on two cores.
@@ -103,6 +104,11 @@ pub fn phases(path: &Path, corner: &str) -> Result<Phases> {
     Ok(phases)
 }
 
+/// Largest time step of the read decks. At tt, 20 ps with ngspice's default tolerances
+/// moved the read delay by 1.9 ps and its transition by 1 ps against 20 ps at reltol 1e-4,
+/// while 50 ps moved the delay by 26 ps.
+pub const STEP: f64 = 20e-12;
+
 /// One table point: the clock's 10-90 % transition and the load on dout, in SI units.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Point {
@@ -110,15 +116,21 @@ pub struct Point {
     pub load: f64,
 }
 
-/// Edge times of one point, in seconds.
+/// Edge times of one point, in seconds. The operating point is a finished read of '1' with
+/// the clock low; the clock rises at `start`, the read of '0' runs from `zero_fall` to
+/// `zero_rise`, and the measured read of '1' from `fall` to `rise`.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize)]
 pub struct Timing {
     pub start: f64,
     pub ramp: f64,
     pub period: f64,
-    /// 50 % of the measured falling edge.
+    /// 50 % of the falling edge that starts the read of '0'.
+    pub zero_fall: f64,
+    /// 50 % of the rising edge that ends it.
+    pub zero_rise: f64,
+    /// 50 % of the falling edge of the measured read.
     pub fall: f64,
-    /// 50 % of the rising edge that ends the read.
+    /// 50 % of the rising edge that ends the measured read.
     pub rise: f64,
     pub stop: f64,
 }
@@ -127,66 +139,59 @@ const START: f64 = 0.1e-9;
 const SWITCH_RAMP: f64 = 50e-12;
 
 impl Timing {
-    /// Edges of a deck whose measured read is the read of clock cycle `cycles`.
-    pub fn new(phases: &Phases, slew: f64, cycles: usize) -> Timing {
+    pub fn new(phases: &Phases, slew: f64) -> Timing {
         // A straight ramp whose 10-90 % time is the table's transition.
         let ramp = slew / 0.8;
         let high = phases.high_ns * 1e-9;
         let low = phases.low_ns * 1e-9;
         let period = 2.0 * ramp + high + low;
-        let before = (cycles - 1) as f64 * period;
+        let zero_fall = START + ramp + high + ramp / 2.0;
         Timing {
             start: START,
             ramp,
             period,
-            fall: START + before + ramp + high + ramp / 2.0,
-            rise: START + before + period + ramp / 2.0,
-            stop: START + before + period + ramp + phases.tail_ns * 1e-9,
-        }
-    }
-
-    /// Middle of the high time before clock cycle `cycle` (counted from 1).
-    fn settle(&self, phases: &Phases, cycle: usize) -> f64 {
-        self.start + (cycle - 1) as f64 * self.period + self.ramp + phases.high_ns * 1e-9 / 2.0
-    }
-}
-
-/// Which rows a deck reads before its measured read.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum History {
-    /// The operating point is a finished read of the '0' row; the measured read is next.
-    Window,
-    /// The operating point is a finished read of the '1' row, then a read of the '0' row,
-    /// then the measured read: one unmeasured read of each value.
-    Cycle,
-}
-
-impl History {
-    pub fn cycles(self) -> usize {
-        match self {
-            History::Window => 1,
-            History::Cycle => 2,
+            zero_fall,
+            zero_rise: START + period + ramp / 2.0,
+            fall: zero_fall + period,
+            rise: START + 2.0 * period + ramp / 2.0,
+            stop: START + 2.0 * period + ramp + phases.tail_ns * 1e-9,
         }
     }
 }
 
-/// Piecewise-linear levels of the measured row's decoder output and of the '0' row's.
-fn selects(history: History, timing: &Timing, phases: &Phases, vdd: f64) -> (String, String) {
+/// Decoder switch times, in the middle of the two high times of a point.
+fn switches(timing: &Timing, phases: &Phases) -> [f64; 2] {
+    let middle = timing.start + timing.ramp + phases.high_ns * 1e-9 / 2.0;
+    [middle, middle + timing.period]
+}
+
+/// Piecewise-linear levels of the measured row's decoder output and of the '0' row's: the
+/// measured row until the first high time, the '0' row for the first read, the measured row
+/// for the second.
+fn selects(timing: &Timing, phases: &Phases, vdd: f64) -> (String, String) {
     let mut measured = Vec::new();
     let mut previous = Vec::new();
     let mut point = |time: f64, on_measured: bool| {
         measured.push(format!("{} {}", seconds(time), if on_measured { vdd } else { 0.0 }));
         previous.push(format!("{} {}", seconds(time), if on_measured { 0.0 } else { vdd }));
     };
-    let mut level = history == History::Cycle;
+    let mut level = true;
     point(0.0, level);
-    for cycle in 1..=history.cycles() {
-        let switch = timing.settle(phases, cycle);
+    for switch in switches(timing, phases) {
         point(switch, level);
         level = !level;
         point(switch + SWITCH_RAMP, level);
     }
     (measured.join(" "), previous.join(" "))
+}
+
+/// A storage node held through the operating point: its deck name, the name in the
+/// extracted macro, and the level it is set to.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Held {
+    pub net: String,
+    pub source: String,
+    pub high: bool,
 }
 
 /// A rendered read deck and what it must print.
@@ -195,38 +200,51 @@ pub struct ReadDeck {
     pub job: Job,
     pub points: Vec<Point>,
     pub timings: Vec<Timing>,
+    pub held: Vec<Held>,
 }
 
 fn seconds(value: f64) -> String {
     format!("{value:.6e}")
 }
 
-/// Renders the read deck of one corner and scenario over `points`.
+/// What a read deck is for: the functional check lets a read that fails leave its edges
+/// uncrossed, a table does not.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Purpose {
+    Check,
+    Table,
+}
+
+/// Renders the read deck of one corner and scenario over `points`. `held` lists the storage
+/// nodes of the replica; the victims' sense amplifier latches are added here, set to the '1'
+/// that the operating point has just read.
 #[allow(clippy::too_many_arguments)]
 pub fn read_deck(
     kit: &Kit,
     corner: &Corner,
     scenario: Scenario,
     netlist: &Path,
-    nodesets: &[(String, bool)],
+    held: &[Held],
     points: &[Point],
     phases: &Phases,
-    history: History,
-    step: f64,
+    purpose: Purpose,
 ) -> Result<ReadDeck> {
     if points.is_empty() {
         bail!("a read deck needs at least one point");
     }
     let vdd = corner.vdd;
-    let timings: Vec<Timing> = points.iter().map(|point| Timing::new(phases, point.slew, history.cycles())).collect();
+    let timings: Vec<Timing> = points.iter().map(|point| Timing::new(phases, point.slew)).collect();
     let first = &timings[0];
-    let (select, select_previous) = selects(history, first, phases, vdd);
+    let (first_select, first_previous) = selects(first, phases, vdd);
     let rendered_points: Vec<minijinja::Value> = points
         .iter()
         .zip(&timings)
         .enumerate()
         .map(|(index, (point, timing))| {
+            let (select, select_previous) = selects(timing, phases, vdd);
             minijinja::context! {
+                select => select,
+                select_previous => select_previous,
                 index => index,
                 slew_ps => format!("{:.3}", point.slew * 1e12),
                 load_ff => format!("{:.3}", point.load * 1e15),
@@ -234,6 +252,8 @@ pub fn read_deck(
                 start => seconds(timing.start),
                 ramp => seconds(timing.ramp),
                 period => seconds(timing.period),
+                zero_fall => seconds(timing.zero_fall),
+                zero_rise => seconds(timing.zero_rise),
                 fall => seconds(timing.fall),
                 rise => seconds(timing.rise),
                 stop => seconds(timing.stop),
@@ -242,17 +262,20 @@ pub fn read_deck(
             }
         })
         .collect();
-    // The operating point is a finished read, so each victim's sense amplifier holds what
-    // that read gave: '1' for the cycle history, '0' for the window.
-    let one = history == History::Cycle;
-    let mut nodesets = nodesets.to_vec();
+    let mut held = held.to_vec();
     for port in 0..2 {
-        nodesets.push((format!("latch{port}"), one));
-        nodesets.push((format!("latch_bar{port}"), !one));
+        held.push(Held { net: format!("latch{port}"), source: format!("sense amplifier latch, port {port}"), high: true });
+        held.push(Held { net: format!("latch_bar{port}"), source: format!("sense amplifier latch, port {port}"), high: false });
     }
-    let rendered_nodesets: Vec<minijinja::Value> = nodesets
+    let mut nets = std::collections::HashSet::new();
+    for state in &held {
+        if !nets.insert(state.net.as_str()) {
+            bail!("storage node {} is held twice in the deck of {} {scenario}", state.net, corner.name);
+        }
+    }
+    let rendered_states: Vec<minijinja::Value> = held
         .iter()
-        .map(|(net, high)| minijinja::context! { net => net, level => if *high { format!("{vdd}") } else { "0".to_string() } })
+        .map(|state| minijinja::context! { net => state.net, level => if state.high { format!("{vdd}") } else { "0".to_string() } })
         .collect();
     let mut environment = minijinja::Environment::new();
     environment.set_keep_trailing_newline(true);
@@ -268,9 +291,9 @@ pub fn read_deck(
         low => 0.1 * vdd,
         high_level => 0.9 * vdd,
         high => seconds(phases.high_ns * 1e-9),
-        select => select,
-        select_previous => select_previous,
         first => minijinja::context! {
+            select => first_select,
+            select_previous => first_previous,
             start => seconds(first.start),
             ramp => seconds(first.ramp),
             period => seconds(first.period),
@@ -278,37 +301,187 @@ pub fn read_deck(
         },
         ports => vec![0, 1],
         netlist => netlist.to_string_lossy(),
-        nodesets => rendered_nodesets,
+        states => rendered_states,
         points => rendered_points,
-        names => READ_MEASURES.to_vec(),
-        step => seconds(step),
+        edges => EDGES.to_vec(),
+        monitors => MONITORS.to_vec(),
+        step => seconds(STEP),
     })?;
 
     let mut expected = Vec::new();
     for index in 0..points.len() {
         for port in 0..2 {
-            for name in READ_MEASURES {
+            for name in EDGES {
+                let name = format!("{name}{port}");
+                expected.push(match purpose {
+                    Purpose::Check => Expect::optional(index, &name),
+                    Purpose::Table => Expect::new(index, &name),
+                });
+            }
+            for name in MONITORS {
                 expected.push(Expect::new(index, &format!("{name}{port}")));
             }
+        }
+        for state in &held {
+            expected.push(Expect::new(index, &format!("state_{}", state.net)));
         }
     }
 
     let mut windows = Vec::new();
     for (index, timing) in timings.iter().enumerate() {
         for port in 0..2 {
-            for name in READ_WINDOW.iter().filter(|name| **name != "split") {
+            for name in READ_WINDOW {
                 windows.push(Window::at(index, &format!("{name}{port}"), timing.fall, timing.rise));
             }
-            for name in ["return", "fall90_", "fall10_"] {
+            for name in RETURN_WINDOW {
                 windows.push(Window::at(index, &format!("{name}{port}"), timing.rise, timing.stop));
             }
         }
     }
-    let name = match history {
-        History::Window => format!("read_{}_{}", corner.name, scenario),
-        History::Cycle => format!("cycle_{}_{}", corner.name, scenario),
+    let name = match purpose {
+        Purpose::Check => format!("check_{}_{}", corner.name, scenario),
+        Purpose::Table => format!("table_{}_{}", corner.name, scenario),
     };
-    Ok(ReadDeck { job: Job { name, deck: text, expected, windows }, points: points.to_vec(), timings })
+    Ok(ReadDeck { job: Job { name, deck: text, expected, windows }, points: points.to_vec(), timings, held })
+}
+
+// START STATES
+
+/// Every held node, right after the operating point, must be within 10 % of VDD of the level
+/// it was set to. A node that is not is a fault of the deck, never a result.
+pub fn start_state(values: &Values, deck: &str, point: usize, held: &[Held], vdd: f64) -> Result<()> {
+    let mut wrong = Vec::new();
+    for state in held {
+        let name = format!("state_{}", state.net);
+        let level = values.get(point, &name).ok_or_else(|| anyhow!("deck {deck}, point {point}: no value for {name}"))?;
+        let as_set = if state.high { level >= 0.9 * vdd } else { level <= 0.1 * vdd };
+        if !as_set {
+            wrong.push(format!(
+                "{} ({}) is at {level:.4} V, set to {}",
+                state.net,
+                state.source,
+                if state.high { format!("{vdd} V") } else { "0 V".to_string() }
+            ));
+        }
+    }
+    if !wrong.is_empty() {
+        bail!(
+            "deck {deck}, point {point}: the start state is not as set, so the deck is at fault:\n{}",
+            wrong.join("\n")
+        );
+    }
+    Ok(())
+}
+
+// FUNCTIONAL CHECK
+
+/// A criterion of the functional check. Its name is what reports and the pending list print.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Criterion {
+    /// dout stays below 10 % of VDD through the read of '0'.
+    ReadsZero,
+    /// dout rises above 90 % of VDD in the read of '1'.
+    ReadsOne,
+    /// dout is below 10 % of VDD at the falling edge that follows the return to zero of a
+    /// '1', all through the second half of the high time after a '0', and at the end.
+    ReturnsToZero,
+    /// Both sense amplifier latch nodes are above half VDD at each falling edge, so the
+    /// precharge has reset the latch before `s_en` rises again.
+    LatchRestored,
+}
+
+impl Criterion {
+    pub const ALL: [Criterion; 4] = [Criterion::ReadsZero, Criterion::ReadsOne, Criterion::ReturnsToZero, Criterion::LatchRestored];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Criterion::ReadsZero => "reads_zero",
+            Criterion::ReadsOne => "reads_one",
+            Criterion::ReturnsToZero => "returns_to_zero",
+            Criterion::LatchRestored => "latch_restored",
+        }
+    }
+}
+
+impl std::fmt::Display for Criterion {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        f.write_str(self.name())
+    }
+}
+
+/// Levels of one port at one point, in volts.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Serialize)]
+pub struct Levels {
+    /// Highest dout in the read of '0' and in the read of '1'.
+    pub zero_read: f64,
+    pub one_read: f64,
+    /// dout at the falling edge of the read of '0', its highest level in the second half of
+    /// the high time before the read of '1', and its highest level in the last tenth of the tail.
+    pub dout_fall: f64,
+    pub dout_high: f64,
+    pub dout_end: f64,
+    /// Latch nodes at the falling edge of each read.
+    pub latch: [f64; 2],
+    pub latch_bar: [f64; 2],
+    /// Sense amplifier inputs at the falling edge of the read of '0'.
+    pub sense: [f64; 2],
+}
+
+impl Levels {
+    pub fn read(values: &Values, deck: &str, point: usize, port: usize) -> Result<Levels> {
+        let get = |name: &str| -> Result<f64> {
+            values
+                .get(point, &format!("{name}{port}"))
+                .ok_or_else(|| anyhow!("deck {deck}, point {point}: no value for the monitor {name}{port}"))
+        };
+        Ok(Levels {
+            zero_read: get("zero_read")?,
+            one_read: get("one_read")?,
+            dout_fall: get("dout_fall1_")?,
+            dout_high: get("dout_high2_")?,
+            dout_end: get("dout_end")?,
+            latch: [get("latch1_")?, get("latch2_")?],
+            latch_bar: [get("latch_bar1_")?, get("latch_bar2_")?],
+            sense: [get("sa_bl1_")?, get("sa_br1_")?],
+        })
+    }
+
+    /// The criteria these levels fail, in the order of `Criterion::ALL`.
+    pub fn failures(&self, vdd: f64) -> Vec<Criterion> {
+        let mut failed = Vec::new();
+        if !(self.zero_read < 0.1 * vdd) {
+            failed.push(Criterion::ReadsZero);
+        }
+        if !(self.one_read > 0.9 * vdd) {
+            failed.push(Criterion::ReadsOne);
+        }
+        if !(self.dout_fall < 0.1 * vdd && self.dout_high < 0.1 * vdd && self.dout_end < 0.1 * vdd) {
+            failed.push(Criterion::ReturnsToZero);
+        }
+        let lowest = self.latch.iter().chain(&self.latch_bar).copied().fold(f64::INFINITY, f64::min);
+        if !(lowest > 0.5 * vdd) {
+            failed.push(Criterion::LatchRestored);
+        }
+        failed
+    }
+
+    /// The levels as a report prints them.
+    pub fn describe(&self) -> String {
+        format!(
+            "dout {:.3} V when the read of '0' starts, up to {:.3} V in it, up to {:.3} V late in the next high time, up to {:.3} V in the read of '1' and {:.3} V at the end; latch {:.3} V and {:.3} V, latch_bar {:.3} V and {:.3} V at the two falling edges; sense amplifier inputs {:.3} V and {:.3} V before the read of '0'",
+            self.dout_fall,
+            self.zero_read,
+            self.dout_high,
+            self.one_read,
+            self.dout_end,
+            self.latch[0],
+            self.latch[1],
+            self.latch_bar[0],
+            self.latch_bar[1],
+            self.sense[0],
+            self.sense[1]
+        )
+    }
 }
 
 /// Figures of one port at one point, in seconds (split in volts).
@@ -324,17 +497,22 @@ pub struct ReadFigures {
     pub rbl_bl: f64,
     pub s_en: f64,
     pub split: f64,
-    /// Highest dout in the second half of the high time before the read, and at the end.
-    pub quiet_before: f64,
-    pub quiet_after: f64,
+    pub levels: Levels,
 }
 
-/// Turns the absolute crossing times of a point into delays and transitions.
+/// Turns the crossing times of a point into delays and transitions. The point must pass every
+/// criterion of the functional check; a table point that fails one is an error.
 pub fn figures(values: &Values, deck: &str, point: usize, port: usize, timing: &Timing, vdd: f64) -> Result<ReadFigures> {
+    let levels = Levels::read(values, deck, point, port)?;
+    let failed = levels.failures(vdd);
+    if !failed.is_empty() {
+        let names: Vec<&str> = failed.iter().map(|criterion| criterion.name()).collect();
+        bail!("deck {deck}, point {point}, port {port}: the read fails {} ({})", names.join(", "), levels.describe());
+    }
     let get = |name: &str| -> Result<f64> {
         values
             .get(point, &format!("{name}{port}"))
-            .ok_or_else(|| anyhow!("deck {deck}, point {point}: no value for {name}{port}"))
+            .ok_or_else(|| anyhow!("deck {deck}, point {point}: the read passes every criterion but {name}{port} has no value"))
     };
     let figures = ReadFigures {
         cell_rise: get("read")? - timing.fall,
@@ -347,15 +525,8 @@ pub fn figures(values: &Values, deck: &str, point: usize, port: usize, timing: &
         rbl_bl: get("rbl_bl")? - timing.fall,
         s_en: get("s_en")? - timing.fall,
         split: get("split")?,
-        quiet_before: get("quiet_before")?,
-        quiet_after: get("quiet_after")?,
+        levels,
     };
-    // dout returns to zero: it must be low while the clock is high.
-    for (name, value) in [("quiet_before", figures.quiet_before), ("quiet_after", figures.quiet_after)] {
-        if value > 0.1 * vdd {
-            bail!("deck {deck}, point {point}, port {port}: dout reaches {value:.3} V while the clock is high ({name}), above 10 % of {vdd} V");
-        }
-    }
     for (name, value) in [
         ("cell_rise", figures.cell_rise),
         ("rise_transition", figures.rise_transition),
@@ -378,47 +549,78 @@ mod tests {
     }
 
     fn cost(table: &[(&str, f64)], corner: &str) -> f64 {
-        table.iter().find(|(name, _)| *name == corner).map(|(_, seconds)| *seconds).expect("a measured cost for every CI corner")
+        table.iter().find(|(name, _)| *name == corner).map(|(_, seconds)| *seconds).unwrap_or_else(|| panic!("no measured cost for {corner}"))
     }
 
-    /// Minutes on two cores of every deck CI would run if every sample corner passed its check.
+    /// Minutes on two cores of CI's decks: the check at every sample corner, the tables and
+    /// pins of every sample corner that the pending list does not name as not reading, and
+    /// the decks of the tests and faults. Returns the table decks apart from the rest.
     fn dry_run() -> (f64, f64) {
-        let spec = crate::kit::Spec::read(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/sram1k_sample.limits.toml"))).unwrap();
-        let mut reads = 0.0;
-        let mut pins = 0.0;
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = crate::kit::Spec::read(&root.join("signoff/sram1k_sample.limits.toml")).unwrap();
+        let pending = crate::report::Pending::read(&root.join("signoff/pending")).unwrap();
+        let mut tables = 0.0;
+        let mut rest = 0.0;
         for corner in &spec.corners {
-            reads += corner_transients(9) as f64 * cost(&READ_SECONDS, &corner.name);
-            pins += cost(&PIN_SECONDS, &corner.name);
+            let read = cost(&READ_SECONDS, &corner.name);
+            rest += 2.0 * read;
+            if crate::flow::listed_failure(&pending, &corner.name).is_empty() {
+                tables += (corner_transients(9) - 2) as f64 * read;
+                rest += cost(&PIN_SECONDS, &corner.name);
+            }
         }
-        (reads / 60.0 / 2.0, pins / 60.0 / 2.0)
+        for (corner, count) in TEST_TRANSIENTS {
+            rest += count as f64 * cost(&READ_SECONDS, corner);
+        }
+        (tables / 60.0 / 2.0, rest / 60.0 / 2.0)
     }
 
     #[test]
     fn ci_fits_its_hour() {
-        let (reads, pins) = dry_run();
-        let total = reads + pins + CI_OTHER_MINUTES;
-        assert!(total <= 60.0, "CI would take {total:.1} minutes on two cores: reads {reads:.1}, pins {pins:.1}, the rest {CI_OTHER_MINUTES}");
+        let (tables, rest) = dry_run();
+        let total = tables + rest + CI_OTHER_MINUTES;
+        assert!(total <= 60.0, "CI would take {total:.1} minutes on two cores: tables {tables:.1}, other decks {rest:.1}, the rest {CI_OTHER_MINUTES}");
     }
 
     #[test]
     fn a_read_budget_miss_stands_on_the_pending_list() {
-        let (reads, _) = dry_run();
+        let (tables, _) = dry_run();
         let pending = crate::report::Pending::read(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/pending"))).unwrap();
         let listed = pending.has("axle:budget:read_tables");
-        if reads > READ_TARGET_MINUTES {
-            assert!(listed, "the read tables take {reads:.1} minutes against {READ_TARGET_MINUTES}, and axle:budget:read_tables is not listed");
+        if tables > READ_TARGET_MINUTES {
+            assert!(listed, "the read tables take {tables:.1} minutes against {READ_TARGET_MINUTES}, and axle:budget:read_tables is not listed");
         } else {
-            assert!(!listed, "the read tables take {reads:.1} minutes, within {READ_TARGET_MINUTES}: remove axle:budget:read_tables");
+            assert!(!listed, "the read tables take {tables:.1} minutes, within {READ_TARGET_MINUTES}: remove axle:budget:read_tables");
         }
     }
 
     #[test]
     fn edges_follow_the_transition() {
-        let timing = Timing::new(&phases(), 40e-12, 1);
+        let timing = Timing::new(&phases(), 40e-12);
         assert!((timing.ramp - 50e-12).abs() < 1e-18);
-        assert!((timing.fall - (0.1e-9 + 50e-12 + 3e-9 + 25e-12)).abs() < 1e-18);
-        assert!((timing.rise - (0.1e-9 + timing.period + 25e-12)).abs() < 1e-18);
-        assert!(timing.rise - timing.fall > 5e-9);
+        assert!((timing.zero_fall - (0.1e-9 + 50e-12 + 3e-9 + 25e-12)).abs() < 1e-18);
+        assert!((timing.zero_rise - (0.1e-9 + timing.period + 25e-12)).abs() < 1e-18);
+        assert!((timing.fall - timing.zero_fall - timing.period).abs() < 1e-18);
+        assert!((timing.rise - timing.zero_rise - timing.period).abs() < 1e-18);
+        assert!((timing.stop - timing.rise - 25e-12 - 2e-9).abs() < 1e-18);
+    }
+
+    #[test]
+    fn decoder_switches_sit_in_the_high_times_of_every_point() {
+        let phases = phases();
+        let high = phases.high_ns * 1e-9;
+        for slew in [1.25e-12, 40e-12, 400e-12] {
+            let timing = Timing::new(&phases, slew);
+            let [first, second] = switches(&timing, &phases);
+            let first_high = (timing.start + timing.ramp, timing.zero_fall - timing.ramp / 2.0);
+            let second_high = (timing.zero_rise + timing.ramp / 2.0, timing.fall - timing.ramp / 2.0);
+            for (switch, (from, to)) in [(first, first_high), (second, second_high)] {
+                assert!(from + 0.2 * high < switch && switch + SWITCH_RAMP < to - 0.2 * high, "{slew}: {switch:e} in ({from:e}, {to:e})");
+            }
+        }
+        let (measured, previous) = selects(&Timing::new(&phases, 5e-12), &phases, 1.8);
+        assert!(measured.starts_with("0.000000e0 1.8 "), "{measured}");
+        assert!(previous.starts_with("0.000000e0 0 "), "{previous}");
     }
 
     #[test]
@@ -434,7 +636,8 @@ mod tests {
         assert!(super::phases(&dir.path().join("missing.toml"), "tt_025C_1v80").is_err());
     }
 
-    /// Crossing times of a sound read at point 0 of port 0, with some values replaced.
+    /// Crossing times and levels of a sound read at point 0 of port 0 at 1.8 V, with some
+    /// values replaced.
     fn read_values(timing: &Timing, replaced: &[(&str, f64)]) -> Values {
         let mut pairs = vec![
             ("read0", timing.fall + 2e-9),
@@ -449,8 +652,17 @@ mod tests {
             ("rbl_bl0", timing.fall + 1.0e-9),
             ("s_en0", timing.fall + 2.5e-9),
             ("split0", 0.3),
-            ("quiet_before0", 0.01),
-            ("quiet_after0", 0.01),
+            ("zero_read0", 0.02),
+            ("one_read0", 1.8),
+            ("dout_fall1_0", 0.01),
+            ("dout_high2_0", 0.0),
+            ("dout_end0", 0.01),
+            ("latch1_0", 1.79),
+            ("latch_bar1_0", 1.2),
+            ("sa_bl1_0", 1.79),
+            ("sa_br1_0", 1.2),
+            ("latch2_0", 1.2),
+            ("latch_bar2_0", 1.79),
         ];
         for (name, value) in replaced {
             pairs.iter_mut().find(|(own, _)| own == name).expect("a known name").1 = *value;
@@ -466,31 +678,138 @@ mod tests {
         values
     }
 
+    fn failures(replaced: &[(&str, f64)]) -> Vec<Criterion> {
+        let timing = Timing::new(&phases(), 5e-12);
+        Levels::read(&read_values(&timing, replaced), "deck", 0, 0).unwrap().failures(1.8)
+    }
+
     #[test]
     fn figures_are_taken_from_the_edges() {
-        let timing = Timing::new(&phases(), 5e-12, 1);
-        let figures = figures(&read_values(&timing, &[("quiet_after0", 0.179)]), "deck", 0, 0, &timing, 1.8).unwrap();
+        let timing = Timing::new(&phases(), 5e-12);
+        let figures = figures(&read_values(&timing, &[("dout_end0", 0.179)]), "deck", 0, 0, &timing, 1.8).unwrap();
         assert!((figures.cell_rise - 2e-9).abs() < 1e-15);
         assert!((figures.rise_transition - 0.2e-9).abs() < 1e-15);
         assert!((figures.cell_fall - 0.5e-9).abs() < 1e-15);
         assert!((figures.fall_transition - 0.15e-9).abs() < 1e-15);
+        assert_eq!(figures.levels.latch, [1.79, 1.2]);
     }
 
     #[test]
-    fn dout_high_while_the_clock_is_high_is_refused() {
-        let timing = Timing::new(&phases(), 5e-12, 1);
-        let error = figures(&read_values(&timing, &[("quiet_before0", 0.181)]), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
-        assert!(error.contains("quiet_before"), "{error}");
-        let replaced = [("quiet_before0", 0.179), ("quiet_after0", 0.181)];
-        let error = figures(&read_values(&timing, &replaced), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
-        assert!(error.contains("quiet_after"), "{error}");
+    fn a_sound_read_fails_no_criterion() {
+        assert!(failures(&[]).is_empty());
+    }
+
+    #[test]
+    fn each_criterion_fails_just_past_its_limit() {
+        for (name, inside, outside, criterion) in [
+            ("zero_read0", 0.179, 0.181, Criterion::ReadsZero),
+            ("one_read0", 1.621, 1.619, Criterion::ReadsOne),
+            ("dout_fall1_0", 0.179, 0.181, Criterion::ReturnsToZero),
+            ("dout_high2_0", 0.179, 0.181, Criterion::ReturnsToZero),
+            ("dout_end0", 0.179, 0.181, Criterion::ReturnsToZero),
+            ("latch1_0", 0.901, 0.899, Criterion::LatchRestored),
+            ("latch_bar1_0", 0.901, 0.899, Criterion::LatchRestored),
+            ("latch2_0", 0.901, 0.899, Criterion::LatchRestored),
+            ("latch_bar2_0", 0.901, 0.899, Criterion::LatchRestored),
+        ] {
+            assert!(failures(&[(name, inside)]).is_empty(), "{name} at {inside}");
+            assert_eq!(failures(&[(name, outside)]), vec![criterion], "{name} at {outside}");
+        }
+    }
+
+    #[test]
+    fn the_lowest_latch_node_decides_in_either_order() {
+        assert_eq!(failures(&[("latch1_0", 0.5), ("latch_bar1_0", 1.7)]), vec![Criterion::LatchRestored]);
+        assert_eq!(failures(&[("latch1_0", 1.7), ("latch_bar1_0", 0.5)]), vec![Criterion::LatchRestored]);
+        assert_eq!(failures(&[("latch2_0", 0.5), ("latch_bar2_0", 1.7)]), vec![Criterion::LatchRestored]);
+        assert_eq!(failures(&[("latch2_0", 1.7), ("latch_bar2_0", 0.5)]), vec![Criterion::LatchRestored]);
+    }
+
+    #[test]
+    fn a_latch_that_keeps_its_one_fails_three_criteria() {
+        // The levels of the lowest corner, where dout stays at VDD through the precharge.
+        let lowest = [
+            ("zero_read0", 1.8),
+            ("one_read0", 1.8),
+            ("dout_fall1_0", 1.8),
+            ("dout_high2_0", 1.8),
+            ("dout_end0", 1.8),
+            ("latch_bar1_0", -0.04),
+            ("latch_bar2_0", 0.004),
+        ];
+        assert_eq!(failures(&lowest), vec![Criterion::ReadsZero, Criterion::ReturnsToZero, Criterion::LatchRestored]);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_monitor_is_an_error() {
+        let timing = Timing::new(&phases(), 5e-12);
+        let mut values = read_values(&timing, &[]);
+        values.remove(0, "latch_bar2_0");
+        let error = Levels::read(&values, "deck", 0, 0).unwrap_err().to_string();
+        assert!(error.contains("deck deck, point 0: no value for the monitor latch_bar2_0"), "{error}");
+        let error = figures(&values, "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
+        assert!(error.contains("latch_bar2_0"), "{error}");
+        assert!(failures(&[("one_read0", f64::NAN)]).contains(&Criterion::ReadsOne));
+    }
+
+    #[test]
+    fn a_table_point_that_does_not_read_is_an_error() {
+        let timing = Timing::new(&phases(), 5e-12);
+        let error = figures(&read_values(&timing, &[("dout_high2_0", 0.181)]), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
+        assert!(error.contains("deck deck, point 0, port 0: the read fails returns_to_zero"), "{error}");
+    }
+
+    #[test]
+    fn an_edge_missing_from_a_read_that_passes_is_an_error() {
+        let timing = Timing::new(&phases(), 5e-12);
+        let mut values = read_values(&timing, &[]);
+        values.remove(0, "read0");
+        let error = figures(&values, "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
+        assert!(error.contains("passes every criterion but read0 has no value"), "{error}");
     }
 
     #[test]
     fn a_swapped_edge_is_refused() {
-        let timing = Timing::new(&phases(), 5e-12, 1);
+        let timing = Timing::new(&phases(), 5e-12);
         let replaced = [("rise10_0", timing.fall + 2.1e-9), ("rise90_0", timing.fall + 1.9e-9)];
         let error = figures(&read_values(&timing, &replaced), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
         assert!(error.contains("rise_transition"), "{error}");
+    }
+
+    // START STATES
+
+    fn held() -> Vec<Held> {
+        vec![
+            Held { net: "q_r64".into(), source: "xcell_r64_c30/q".into(), high: true },
+            Held { net: "qb_r64".into(), source: "xcell_r64_c30/qb".into(), high: false },
+        ]
+    }
+
+    #[test]
+    fn a_start_state_just_inside_its_band_passes() {
+        let values = values(&[("state_q_r64", 0.9 * 1.95 + 1e-6), ("state_qb_r64", 0.1 * 1.95 - 1e-6)]);
+        start_state(&values, "deck", 0, &held(), 1.95).unwrap();
+    }
+
+    #[test]
+    fn a_start_state_just_past_its_band_is_a_deck_error() {
+        for (high, low, wrong) in [(0.9 * 1.95 - 1e-6, 0.0, "q_r64"), (1.95, 0.1 * 1.95 + 1e-6, "qb_r64")] {
+            let values = values(&[("state_q_r64", high), ("state_qb_r64", low)]);
+            let error = start_state(&values, "deck", 0, &held(), 1.95).unwrap_err().to_string();
+            assert!(error.contains("deck deck, point 0: the start state is not as set"), "{error}");
+            assert!(error.contains(&format!("{wrong} (xcell_r64_c30/")), "{error}");
+        }
+        // The metastable start of the cells at ff_n40C_1v95 when they were only guided by .nodeset.
+        let values = values(&[("state_q_r64", 0.7187), ("state_qb_r64", 0.7187)]);
+        let error = start_state(&values, "deck", 0, &held(), 1.95).unwrap_err().to_string();
+        assert!(error.contains("q_r64 (xcell_r64_c30/q) is at 0.7187 V, set to 1.95 V"), "{error}");
+        assert!(error.contains("qb_r64 (xcell_r64_c30/qb) is at 0.7187 V, set to 0 V"), "{error}");
+    }
+
+    #[test]
+    fn a_missing_start_state_is_an_error() {
+        let values = values(&[("state_q_r64", 1.95)]);
+        let error = start_state(&values, "deck", 0, &held(), 1.95).unwrap_err().to_string();
+        assert_eq!(error, "deck deck, point 0: no value for state_qb_r64");
     }
 }

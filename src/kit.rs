@@ -62,9 +62,48 @@ impl Kit {
         self.root.join("libs.tech/combined/sky130.lib.spice")
     }
 
+    /// Section names of the model library (`.lib NAME` ... `.endl NAME`).
+    pub fn model_sections(&self) -> Result<Vec<String>> {
+        let path = self.model_library();
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        Ok(sections(&text))
+    }
+
+    /// Every corner's process must be a section of the model library; ngspice would
+    /// otherwise run its decks with no models at all.
+    pub fn check_processes(&self, corners: &[Corner], limits: &Path) -> Result<()> {
+        let sections = self.model_sections()?;
+        for corner in corners {
+            if !sections.contains(&corner.process) {
+                bail!(
+                    "{}: corner {} has process '{}', which is no section of {} ({})",
+                    limits.display(),
+                    corner.name,
+                    corner.process,
+                    self.model_library().display(),
+                    sections.join(", ")
+                );
+            }
+        }
+        Ok(())
+    }
+
     pub fn hd_liberty(&self, corner: &str) -> PathBuf {
         self.root.join(format!("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"))
     }
+}
+
+/// Names of the sections that a SPICE library file opens with a one-word `.lib` line.
+fn sections(text: &str) -> Vec<String> {
+    text.lines()
+        .filter_map(|line| {
+            let mut words = line.split_whitespace();
+            match (words.next(), words.next(), words.next()) {
+                (Some(first), Some(name), None) if first.eq_ignore_ascii_case(".lib") => Some(name.to_string()),
+                _ => None,
+            }
+        })
+        .collect()
 }
 
 /// One characterisation corner of the specification.
@@ -193,6 +232,23 @@ mod tests {
         assert_eq!(spec.corners.len(), 1);
         assert_eq!(spec.limits.arc_error_ps, 2.0);
         assert!(spec.corner("ss_n40C_1v40").is_err());
+    }
+
+    #[test]
+    fn sections_are_the_one_word_lib_lines() {
+        let text = ".lib tt\n.include x\n.endl tt\n.LIB ss\n.lib \"file\" tt\n* .lib ff\n";
+        assert_eq!(sections(text), ["tt", "ss"]);
+    }
+
+    #[test]
+    fn a_process_without_a_model_section_is_refused() {
+        let kit = Kit::open("sky130").unwrap();
+        let good = Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let bad = Corner { name: "xx_025C_1v80".into(), process: "xx".into(), vdd: 1.8, temp: 25.0 };
+        kit.check_processes(std::slice::from_ref(&good), Path::new("limits.toml")).unwrap();
+        let error = kit.check_processes(&[good, bad], Path::new("limits.toml")).unwrap_err().to_string();
+        assert!(error.contains("corner xx_025C_1v80 has process 'xx'"), "{error}");
+        assert!(error.starts_with("limits.toml"), "{error}");
     }
 
     #[test]

@@ -1,6 +1,7 @@
 pub mod cache;
 pub mod deck;
 pub mod extract;
+pub mod flow;
 pub mod kit;
 pub mod liberty;
 pub mod measure;

@@ -4,12 +4,12 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
-use axle::deck::{self, Point, ReadFigures};
-use axle::kit::{Kit, Spec, MACRO};
+use axle::deck::{self, Point, Purpose, ReadFigures};
+use axle::flow::{self, Written};
+use axle::kit::{Kit, Spec};
 use axle::liberty::KitLiberty;
-use axle::netlist::{Flat, Netlist, Units};
 use axle::pool::Pool;
-use axle::replica::{self, Replica, Scenario};
+use axle::replica::Scenario;
 use axle::extract;
 use axle::worst::{self, Sense};
 
@@ -35,6 +35,8 @@ enum Command {
     Extract,
     /// Write the replica netlists of both scenarios and check their path nets.
     Replica,
+    /// Run the functional check at every corner of the limits file and report it.
+    Check,
     /// Characterise every corner of the limits file and write Liberty (the default).
     Characterise,
 }
@@ -44,6 +46,7 @@ fn main() {
     let result = match cli.command.as_ref().unwrap_or(&Command::Characterise) {
         Command::Extract => run_extract(&cli).map(|_| ()),
         Command::Replica => replicas(&cli).map(|_| ()),
+        Command::Check => check(&cli),
         Command::Characterise => characterise(&cli),
     };
     if let Err(error) = result {
@@ -55,6 +58,7 @@ fn main() {
 fn open(cli: &Cli) -> Result<(Spec, Kit)> {
     let spec = Spec::read(&cli.limits)?;
     let kit = Kit::open(&spec.kit)?;
+    kit.check_processes(&spec.corners, &cli.limits)?;
     Ok((spec, kit))
 }
 
@@ -67,72 +71,46 @@ fn run_extract(cli: &Cli) -> Result<extract::Summary> {
     Ok(summary)
 }
 
-fn extracted(cli: &Cli, kit: &Kit) -> Result<replica::Source> {
-    let folder = cli.build.join("extract");
-    if !folder.join("summary.md").is_file() {
-        run_extract(cli)?;
-    }
-    replica::Source::load(&kit.macro_spice(), &folder)
-}
-
-// REPLICA
-
-struct Written {
-    replica: Replica,
-    file: PathBuf,
-    nodesets: Vec<(String, bool)>,
-}
-
 fn replicas(cli: &Cli) -> Result<Vec<Written>> {
     let (_, kit) = open(cli)?;
-    let source = extracted(cli, &kit)?;
-    write_replicas(cli, &kit, &source)
+    flow::replicas(&kit, &cli.build)
 }
 
-fn write_replicas(cli: &Cli, kit: &Kit, source: &replica::Source) -> Result<Vec<Written>> {
-    let reference = Netlist::read(&kit.macro_spice(), Units::Scaled)?.flatten(MACRO, &mut |_, _| axle::netlist::Keep::All)?;
-    let folder = cli.build.join("replica");
-    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    let mut written = Vec::new();
-    for scenario in [Scenario::A, Scenario::B] {
-        let replica = replica::build(source, scenario)?;
-        let file = std::path::absolute(folder.join(format!("replica_{scenario}.sp")))?;
-        let (text, names) = replica.spice(&replica.deck_names());
-        std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))?;
-        let mut map: Vec<String> = names.iter().map(|(flat, deck)| format!("{deck} {flat}")).collect();
-        map.sort();
-        let names_file = folder.join(format!("replica_{scenario}.names"));
-        std::fs::write(&names_file, map.join("\n") + "\n").with_context(|| format!("cannot write {}", names_file.display()))?;
-        let nodesets: Vec<(String, bool)> = replica
-            .nodesets
-            .iter()
-            .filter_map(|nodeset| names.get(&nodeset.net).map(|deck| (deck.clone(), nodeset.high)))
-            .collect();
-        let nodeset_file = folder.join(format!("replica_{scenario}.nodesets"));
-        let text: String = nodesets.iter().map(|(net, high)| format!("{net} {}\n", u8::from(*high))).collect();
-        std::fs::write(&nodeset_file, text).with_context(|| format!("cannot write {}", nodeset_file.display()))?;
-        check_path_nets(&reference, &replica, &file)?;
-        eprintln!(
-            "replica {scenario}: {} devices, {} capacitors, written to {}",
-            replica.reduced.flat.devices.len(),
-            replica.reduced.flat.capacitors.len(),
-            file.display()
-        );
-        written.push(Written { replica, file, nodesets });
-    }
-    Ok(written)
-}
+// FUNCTIONAL CHECK
 
-fn check_path_nets(reference: &Flat, replica: &Replica, file: &Path) -> Result<()> {
-    extract::check_terminals(reference, &replica.reduced.flat, &replica.path_nets(), &file.to_string_lossy())
-}
-
-// CHARACTERISATION
-
-fn characterise(cli: &Cli) -> Result<()> {
+fn check(cli: &Cli) -> Result<()> {
     let (spec, kit) = open(cli)?;
-    let source = extracted(cli, &kit)?;
-    let written = write_replicas(cli, &kit, &source)?;
+    let written = flow::replicas(&kit, &cli.build)?;
+    let (_, _, points) = grid(&kit)?;
+    let middle = points[points.len() / 2];
+    let pool = Pool::new(&cli.build, cli.workers)?;
+    let decks = flow::check_decks(&kit, &spec.corners, &written, middle, Path::new("decks/read.toml"))?;
+    let check = flow::functional_check(&pool, &decks)?;
+    let run = run_id(&written, &decks.iter().map(|(_, deck)| deck.job.deck.as_str()).collect::<Vec<_>>())?;
+    let stem = cli.limits.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+    let stem = stem.strip_suffix(".limits").unwrap_or(&stem).to_string();
+    let path = Path::new("reports").join(format!("check_{stem}.md"));
+    std::fs::create_dir_all("reports")?;
+    let mut text = flow::check_report(&run, &spec.corners, &check);
+    for (corner, failures) in &check.failing {
+        text.push_str(&format!("\n## {corner}\n\n"));
+        for failure in failures {
+            text.push_str(&format!("- {} port {}: {}\n", failure.deck, failure.port, failure.levels.describe()));
+        }
+    }
+    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    for corner in &spec.corners {
+        match check.failing.get(&corner.name) {
+            Some(failures) => eprintln!("{}: does not read ({})", corner.name, flow::criteria(failures).join(", ")),
+            None => eprintln!("{}: reads", corner.name),
+        }
+    }
+    eprintln!("{} written", path.display());
+    Ok(())
+}
+
+/// The kit's table grid: clock transitions, loads, and every point of the two.
+fn grid(kit: &Kit) -> Result<(Vec<f64>, Vec<f64>, Vec<Point>)> {
     let kit_library = KitLiberty::read(&kit.macro_liberty())?;
     let template = kit_library
         .templates
@@ -144,55 +122,51 @@ fn characterise(cli: &Cli) -> Result<()> {
         .iter()
         .flat_map(|slew| loads.iter().map(move |load| Point { slew: slew * 1e-9, load: load * 1e-12 }))
         .collect();
+    Ok((slews, loads, points))
+}
+
+// CHARACTERISATION
+
+fn characterise(cli: &Cli) -> Result<()> {
+    let (spec, kit) = open(cli)?;
+    let source = flow::extracted(&kit, &cli.build)?;
+    let written = flow::write_replicas(&kit, &cli.build, &source)?;
+    let kit_library = KitLiberty::read(&kit.macro_liberty())?;
+    let (slews, loads, points) = grid(&kit)?;
     let middle = points[points.len() / 2];
     let pool = Pool::new(&cli.build, cli.workers)?;
     let pending = axle::report::Pending::read(Path::new("signoff/pending"))?;
 
     // FUNCTIONAL CHECK
     // One read at the middle of the table for each corner and scenario, before the tables.
-    let mut pilots = Vec::new();
-    for corner in &spec.corners {
-        let phases = deck::phases(Path::new("decks/read.toml"), &corner.name)?;
-        for replica in &written {
-            let mut pilot = read(&kit, corner, replica, &[middle], &phases)?;
-            pilot.job.name = format!("check_{}_{}", corner.name, replica.replica.scenario);
-            pilots.push((corner.clone(), pilot));
-        }
-    }
-    let jobs: Vec<_> = pilots.iter().map(|(_, deck)| deck.job.clone()).collect();
-    let mut failing: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    let pilots = flow::check_decks(&kit, &spec.corners, &written, middle, Path::new("decks/read.toml"))?;
+    let flow::Check { failing, passed } = flow::functional_check(&pool, &pilots)?;
     let mut checked: BTreeMap<String, Vec<String>> = BTreeMap::new();
-    for ((corner, pilot), outcome) in pilots.iter().zip(pool.run_each(&jobs)?) {
-        let verdict = outcome.and_then(|outcome| {
-            let timing = &pilot.timings[0];
-            for port in 0..2 {
-                let figures = deck::figures(&outcome.values, &pilot.job.name, 0, port, timing, corner.vdd)?;
-                checked.entry(corner.name.clone()).or_default().push(format!(
-                    "| {} | {port} | {:.4} | {:.4} | {:.4} | {:.4} | {:.3} | {:.3} |",
-                    pilot.job.name,
-                    timing.fall * 1e9,
-                    (timing.fall + figures.cell_rise) * 1e9,
-                    timing.rise * 1e9,
-                    (timing.rise + figures.cell_fall) * 1e9,
-                    figures.quiet_before,
-                    figures.quiet_after
-                ));
-            }
-            Ok(())
-        });
-        if let Err(error) = verdict {
-            let text = format!("{error:#}");
-            if deck::simulator_failed(&text) {
-                return Err(error.context(format!("the functional check of {} could not run", corner.name)));
-            }
-            let log = cli.build.join("run/failed").join(format!("{}.log", pilot.job.name));
-            let seen = std::fs::read_to_string(&log).map(|text| printed(&text)).unwrap_or_default();
-            let first = text.lines().next().unwrap_or_default().to_string();
-            failing.entry(corner.name.clone()).or_default().push(format!(
-                "{first}; printed: {}",
-                if seen.is_empty() { "nothing".to_string() } else { seen }
+    for (corner, rows) in &passed {
+        for row in rows {
+            let (timing, figures, levels) = (&row.timing, &row.figures, &row.figures.levels);
+            checked.entry(corner.clone()).or_default().push(format!(
+                "| {} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.3} | {:.3} | {:.3} | {:.3} |",
+                row.deck,
+                row.port,
+                timing.fall * 1e9,
+                (timing.fall + figures.cell_rise) * 1e9,
+                timing.rise * 1e9,
+                (timing.rise + figures.cell_fall) * 1e9,
+                levels.zero_read,
+                levels.dout_high,
+                levels.dout_end,
+                levels.latch.iter().chain(&levels.latch_bar).copied().fold(f64::INFINITY, f64::min),
             ));
         }
+    }
+    for (corner, failures) in &failing {
+        eprintln!("{corner}: the macro does not read ({})", flow::criteria(failures).join(", "));
+    }
+    if let Err(error) = flow::expected_failures(&pending, &spec.corners, &failing) {
+        let check_run = run_id(&written, &pilots.iter().map(|(_, deck)| deck.job.deck.as_str()).collect::<Vec<_>>())?;
+        flow::write_failures(&failing, &check_run)?;
+        return Err(error);
     }
 
     // TABLES AND PIN CAPACITANCE
@@ -201,7 +175,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     for corner in &working {
         let phases = deck::phases(Path::new("decks/read.toml"), &corner.name)?;
         for replica in &written {
-            decks.push(((*corner).clone(), replica.replica.scenario, read(&kit, corner, replica, &points, &phases)?));
+            decks.push(((*corner).clone(), replica.replica.scenario, flow::read(&kit, corner, replica, &points, &phases, Purpose::Table)?));
         }
     }
     let pin_netlist = axle::pins::netlist(&source)?;
@@ -230,7 +204,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     let run = run_id(&written, &all_decks)?;
     eprintln!("run {run}");
 
-    std::fs::create_dir_all("reports")?;
+    flow::write_failures(&failing, &run)?;
     let path = Path::new("reports/pins.md");
     let text = format!(
         "# Input pin capacitance\n\nRun {run}. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.\n\n{}",
@@ -239,15 +213,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
     let mut results = Vec::new();
     for corner in &spec.corners {
-        if let Some(reasons) = failing.get(&corner.name) {
-            let path = Path::new("reports").join(format!("run_{}.md", corner.name));
-            let text = format!(
-                "# Read at {}\n\nRun {run}. The functional check (one read of '1' after a read of '0' at the middle of the table, both ports, scenarios A and B) failed, so no table was characterised at this corner:\n\n{}\n",
-                corner.name,
-                reasons.iter().map(|reason| format!("- {}", reason.replace('\n', " "))).collect::<Vec<_>>().join("\n")
-            );
-            std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
-            eprintln!("{}: functional check failed, see {}", corner.name, path.display());
+        if failing.contains_key(&corner.name) {
             continue;
         }
         let mut per_scenario: BTreeMap<Scenario, Vec<[ReadFigures; 2]>> = BTreeMap::new();
@@ -257,6 +223,7 @@ fn characterise(cli: &Cli) -> Result<()> {
             }
             let mut rows = Vec::new();
             for (index, timing) in deck.timings.iter().enumerate() {
+                deck::start_state(&outcome.values, &deck.job.name, index, &deck.held, corner.vdd)?;
                 rows.push([
                     deck::figures(&outcome.values, &deck.job.name, index, 0, timing, corner.vdd)?,
                     deck::figures(&outcome.values, &deck.job.name, index, 1, timing, corner.vdd)?,
@@ -271,7 +238,7 @@ fn characterise(cli: &Cli) -> Result<()> {
         let path = Path::new("reports").join(format!("run_{}.md", corner.name));
         let check = checked.get(&corner.name).map(|rows| rows.join("\n")).unwrap_or_default();
         let text = format!(
-            "{}\n## Functional check\n\nOne read of '1' after a read of '0' and a read of '1', at the middle of the table. Times in ns from the start of the transient; dout must rise after the falling clock edge, fall after the next rising edge, and stay below 10 % of VDD while the clock is high (highest level in V before the read and at the end).\n\n| Deck | Port | Clock falls | dout rises | Clock rises | dout falls | dout before | dout at the end |\n|---|---|---|---|---|---|---|---|\n{check}\n",
+            "{}\n## Functional check\n\nAt the middle of the table: the operating point is a finished read of '1', the first clock cycle reads a '0' and the second the measured '1'. Times in ns from the start of the transient, levels in V. dout must stay below 10 % of VDD in the read of '0', in the high times and at the end, and rise above 90 % in the read of '1'; both latch nodes of the sense amplifier must be above half VDD at each falling edge.\n\n| Deck | Port | Clock falls | dout rises | Clock rises | dout falls | dout in the read of '0' | dout late in the high time | dout at the end | lowest latch node |\n|---|---|---|---|---|---|---|---|---|---|\n{check}\n",
             result.markdown(&run)
         );
         std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
@@ -288,10 +255,8 @@ fn characterise(cli: &Cli) -> Result<()> {
         }
         std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
     }
-    let mut misses: BTreeMap<String, String> = failing
-        .iter()
-        .map(|(name, reasons)| (name.clone(), format!("functional check failed: {}", reasons[0].replace('\n', " "))))
-        .collect();
+    let mut misses: BTreeMap<String, String> =
+        failing.iter().map(|(name, failures)| (name.clone(), format!("the macro does not read ({})", flow::criteria(failures).join(", ")))).collect();
     for result in &results {
         if kit_corner(&kit_library, &result.corner) {
             // The comparison reads only the tables, so the pins are not needed for it.
@@ -338,24 +303,6 @@ fn characterise(cli: &Cli) -> Result<()> {
     Ok(())
 }
 
-/// The figures a failed deck did print, in volts and ns after the clock edges, for its report.
-fn printed(log: &str) -> String {
-    let mut found = Vec::new();
-    for line in log.lines() {
-        let Some(rest) = line.strip_prefix("axle 0 ") else { continue };
-        let Some((name, value)) = rest.split_once(" = ") else { continue };
-        if let Ok(value) = value.trim().parse::<f64>() {
-            if ["quiet_before", "quiet_after", "split"].iter().any(|wanted| name.starts_with(wanted)) {
-                found.push(format!("{name} {value:.3} V"));
-            }
-        }
-    }
-    found.join(", ")
-}
-
-fn read(kit: &Kit, corner: &axle::kit::Corner, replica: &Written, points: &[Point], phases: &deck::Phases) -> Result<deck::ReadDeck> {
-    deck::read_deck(kit, corner, replica.replica.scenario, &replica.file, &replica.nodesets, points, phases, deck::History::Cycle, deck::STEP)
-}
 
 /// The kit ships its Liberty at one corner only; the check compares against it there.
 fn kit_corner(kit: &KitLiberty, corner: &axle::kit::Corner) -> bool {

@@ -4,16 +4,23 @@ use std::fmt::Write as _;
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
-/// One result a deck must print.
+/// One result a deck must print. An optional result is an edge that a circuit which does
+/// not work never makes: its measure may find no crossing, and nothing else.
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
 pub struct Expect {
     pub point: usize,
     pub name: String,
+    #[serde(default)]
+    pub optional: bool,
 }
 
 impl Expect {
     pub fn new(point: usize, name: &str) -> Expect {
-        Expect { point, name: name.to_string() }
+        Expect { point, name: name.to_string(), optional: false }
+    }
+
+    pub fn optional(point: usize, name: &str) -> Expect {
+        Expect { point, name: name.to_string(), optional: true }
     }
 
     /// Every name at every point from 0 to `points - 1`.
@@ -57,6 +64,10 @@ impl Values {
         self.points.entry(point).or_default().insert(name.to_string(), value)
     }
 
+    pub fn remove(&mut self, point: usize, name: &str) -> Option<f64> {
+        self.points.get_mut(&point)?.remove(name)
+    }
+
     pub fn len(&self) -> usize {
         self.points.values().map(BTreeMap::len).sum()
     }
@@ -88,9 +99,36 @@ const FAULTS: &[&str] = &[
 
 const MODEL_BIN: &str = "could not find a valid modelname";
 
+/// The last line every deck prints; a log without it was cut short.
+pub const END: &str = "axle end";
+
+/// The result a measure failure names, when the failure is a missed crossing: the two lines
+/// ngspice prints for the measure, and the echo of its unset result. Any other failure, such
+/// as a missing vector, is never attributed.
+fn missed_crossing(line: &str) -> Option<String> {
+    let text = line.split_whitespace().collect::<Vec<_>>().join(" ");
+    let name = if let Some(rest) = text.strip_prefix("Error: measure ") {
+        if !rest.ends_with(": out of interval") {
+            return None;
+        }
+        rest.split_whitespace().next()?
+    } else if let Some(rest) = text.strip_prefix("meas tran ") {
+        if !rest.ends_with(" failed!") {
+            return None;
+        }
+        rest.split_whitespace().next()?
+    } else if let Some(rest) = text.strip_prefix("Error: &") {
+        rest.strip_suffix(": no such variable.")?
+    } else {
+        return None;
+    };
+    Some(name.strip_prefix("m_").unwrap_or(name).to_string())
+}
+
 fn is_fault(line: &str) -> bool {
     let lower = line.to_lowercase();
     line.contains("Error")
+        || lower.trim_start().starts_with("error")
         || FAULTS.iter().any(|fault| lower.contains(fault))
         || (lower.contains("meas") && lower.contains("failed"))
 }
@@ -169,6 +207,12 @@ pub fn read(log: &str, deck: &str, expected: &[Expect], windows: &[Window]) -> R
     let mut values = Values::default();
     let mut unreadable = HashSet::new();
     let lines: Vec<&str> = log.lines().collect();
+    let optional = |point: Option<usize>, name: &str| {
+        point.is_some_and(|point| expected.iter().any(|expect| expect.optional && expect.point == point && expect.name == name))
+    };
+    if !lines.iter().any(|line| line.trim() == END) {
+        problems.add(None, format!("the log has no line '{END}', so ngspice stopped before the end of the deck"));
+    }
 
     // Decks echo a point's results after its analysis and measures, so an ngspice
     // message belongs to the first point printed below it.
@@ -181,12 +225,18 @@ pub fn read(log: &str, deck: &str, expected: &[Expect], windows: &[Window]) -> R
     }
 
     for (index, line) in lines.iter().enumerate() {
+        if line.trim() == END {
+            continue;
+        }
         match printed(line) {
             Some(Ok(result)) => match number(result.value) {
                 Some(value) => {
                     if values.insert(result.point, result.name, value).is_some() {
                         problems.add(Some(result.point), format!("{} is printed twice", result.name));
                     }
+                }
+                None if result.value.is_empty() && optional(Some(result.point), result.name) => {
+                    unreadable.insert((result.point, result.name.to_string()));
                 }
                 None => {
                     unreadable.insert((result.point, result.name.to_string()));
@@ -206,6 +256,7 @@ pub fn read(log: &str, deck: &str, expected: &[Expect], windows: &[Window]) -> R
                     .unwrap_or_default();
                 problems.add(next_point[index], format!("model bin error, {MODEL_BIN} for '{device}'"));
             }
+            None if missed_crossing(line).is_some_and(|name| optional(next_point[index], &name)) => {}
             None if is_fault(line) => {
                 problems.add(next_point[index], format!("ngspice reported '{}'", collapse(line)));
             }
@@ -248,7 +299,7 @@ fn compare(
 
     for expect in expected {
         let Some(value) = values.get(expect.point, &expect.name) else {
-            if !unreadable.contains(&(expect.point, expect.name.clone())) {
+            if !expect.optional && !unreadable.contains(&(expect.point, expect.name.clone())) {
                 problems.add(Some(expect.point), format!("{} is missing", expect.name));
             }
             continue;
@@ -279,7 +330,7 @@ mod tests {
 
     #[test]
     fn a_window_at_one_point_leaves_the_others() {
-        let log = "axle 0 t = 1.5e-9\naxle 1 t = 3.5e-9\n";
+        let log = "axle 0 t = 1.5e-9\naxle 1 t = 3.5e-9\naxle end\n";
         let expected = Expect::grid(2, &["t"]);
         let windows = [Window::at(0, "t", 1e-9, 2e-9), Window::at(1, "t", 3e-9, 4e-9)];
         assert!(read(log, "deck", &expected, &windows).is_ok());
@@ -302,7 +353,7 @@ mod tests {
         }
     }
 
-    const TWO: &str = "axle 0 tpd = 1.5E-10\naxle 1 tpd = 2.5E-10\n";
+    const TWO: &str = "axle 0 tpd = 1.5E-10\naxle 1 tpd = 2.5E-10\naxle end\n";
 
     // LOGS FROM NGSPICE 45
 
@@ -352,6 +403,13 @@ mod tests {
         let error = failure(&log, &Expect::grid(2, &["tpd"]), &[]);
         assert!(error.contains("point 0: model bin error"), "{error}");
         assert!(error.contains("m.x1.m0"), "{error}");
+    }
+
+    #[test]
+    fn a_missing_model_section_fails() {
+        let error = failure(&case("no_section.log"), &Expect::grid(2, &["tpd_fall"]), &[]);
+        assert!(error.contains("ngspice reported 'ERROR, library file /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice, section definition xx not found'"), "{error}");
+        assert!(error.contains("stopped before the end of the deck"), "{error}");
     }
 
     #[test]
@@ -414,7 +472,7 @@ mod tests {
 
     #[test]
     fn missing_result_names_the_point() {
-        let error = failure("axle 0 tpd = 1.5E-10\n", &Expect::grid(2, &["tpd"]), &[]);
+        let error = failure("axle 0 tpd = 1.5E-10\naxle end\n", &Expect::grid(2, &["tpd"]), &[]);
         assert_eq!(error, "deck deck_x, point 1: tpd is missing");
     }
 
@@ -427,7 +485,7 @@ mod tests {
     #[test]
     fn values_that_are_not_finite_fail() {
         for text in ["nan", "NaN", "inf", "-inf", "1.2.3", "", "1e-10 2e-10", "$&tpd"] {
-            let log = format!("axle 0 tpd = 1e-10\naxle 1 tpd = {text}\n");
+            let log = format!("axle 0 tpd = 1e-10\naxle 1 tpd = {text}\naxle end\n");
             let error = failure(&log, &Expect::grid(2, &["tpd"]), &[]);
             assert_eq!(error, format!("deck deck_x, point 1: tpd = '{text}' is not a finite number"));
         }
@@ -453,6 +511,70 @@ mod tests {
             format!("Circuit: * axle title\naxlexyz 0 tpd = 1\n{TWO}Note: Simulation executed from .control section\n");
         let values = read(&log, "deck_x", &Expect::grid(2, &["tpd"]), &[]).unwrap();
         assert_eq!(values.get(1, "tpd"), Some(2.5e-10));
+    }
+
+    // END OF THE LOG
+
+    #[test]
+    fn a_log_cut_short_fails() {
+        let cut = "axle 0 tpd = 1.5E-10\naxle 1 tpd = 2.5E-10\n";
+        let error = failure(cut, &Expect::grid(2, &["tpd"]), &[]);
+        assert_eq!(error, "deck deck_x: the log has no line 'axle end', so ngspice stopped before the end of the deck");
+        let log = case("two_points.log");
+        let cut = &log[..log.find("axle end").unwrap()];
+        let names = ["tpd_fall", "tpd_rise", "slew_fall", "slew_rise"];
+        let error = failure(cut, &Expect::grid(2, &names), &[]);
+        assert!(error.contains("stopped before the end of the deck"), "{error}");
+    }
+
+    // OPTIONAL RESULTS
+
+    fn optional_cross() -> Vec<Expect> {
+        vec![Expect::new(0, "cross"), Expect::new(1, "cross"), Expect::new(0, "delay"), Expect::optional(1, "delay")]
+    }
+
+    #[test]
+    fn an_optional_edge_may_find_no_crossing() {
+        let expected = [Expect::new(0, "cross"), Expect::optional(1, "cross"), Expect::new(0, "delay"), Expect::optional(1, "delay")];
+        let values = read(&case("no_crossing.log"), "deck_x", &expected, &[]).unwrap();
+        assert_eq!(values.get(0, "delay"), Some(3.35368e-11));
+        assert_eq!(values.get(1, "delay"), None);
+        assert_eq!(values.get(1, "cross"), None);
+    }
+
+    #[test]
+    fn only_the_optional_edge_is_excused() {
+        let error = failure(&case("no_crossing.log"), &optional_cross(), &[]);
+        assert!(error.contains("point 1: ngspice reported 'Error: measure cross when(WHEN) : out of interval'"), "{error}");
+        assert!(error.contains("point 1: cross = '' is not a finite number"), "{error}");
+        assert!(!error.contains("delay"), "{error}");
+    }
+
+    #[test]
+    fn a_missing_vector_is_never_excused() {
+        let expected = vec![Expect::new(0, "settle"), Expect::optional(0, "stray")];
+        let error = failure(&case("no_vector.log"), &expected, &[]);
+        assert!(error.contains("no such vector as 'v(nosuch)'"), "{error}");
+    }
+
+    #[test]
+    fn an_optional_value_that_is_printed_must_be_a_number() {
+        let log = "axle 0 tpd = 1e-10\naxle 1 tpd = nan\naxle end\n";
+        let expected = vec![Expect::new(0, "tpd"), Expect::optional(1, "tpd")];
+        assert_eq!(failure(log, &expected, &[]), "deck deck_x, point 1: tpd = 'nan' is not a finite number");
+        let log = "axle 0 tpd = 1e-10\naxle end\n";
+        assert!(read(log, "deck_x", &expected, &[]).is_ok());
+    }
+
+    #[test]
+    fn missed_crossings_are_told_from_other_measure_failures() {
+        assert_eq!(missed_crossing("Error: measure  m_read0  when(WHEN) : out of interval").as_deref(), Some("read0"));
+        assert_eq!(missed_crossing(" meas tran m_read0 when v(dout0)=0.7 rise=1 td=4.4e-08 failed!").as_deref(), Some("read0"));
+        assert_eq!(missed_crossing("Error: &m_read0: no such variable.").as_deref(), Some("read0"));
+        assert_eq!(missed_crossing("Error: measure  m_split0  find(AT) : out of interval").as_deref(), Some("split0"));
+        assert_eq!(missed_crossing("Error: measure stray when(WHEN) : no such vector as 'v(nosuch)'"), None);
+        assert_eq!(missed_crossing("Error: measure cross when(WHEN) : out of memory"), None);
+        assert_eq!(missed_crossing("tran simulation(s) aborted"), None);
     }
 
     // WINDOWS

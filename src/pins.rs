@@ -954,7 +954,7 @@ fn output_dc_deck(kit: &Kit, corner: &Corner, pfet: &Device) -> Job {
          Vvdd {VDD} 0 {vdd}\nVin in 0 0\nVout out 0 0\n{device}\n\n\
          .control\nset noaskquit\ndc vout {low} {high} {step}\n\
          meas dc m_current avg i(vout) from={low} to={high}\n\
-         echo \"axle 0 current = $&m_current\"\n.endc\n.end\n",
+         echo \"axle 0 current = $&m_current\"\necho \"axle end\"\n.endc\n.end\n",
         corner = corner.name,
         models = kit.model_library().to_string_lossy(),
         section = corner.process,
@@ -977,7 +977,7 @@ fn output_tran_deck(kit: &Kit, corner: &Corner, inverter: &OutputInverter, load:
          {pfet}\n{nfet}\nCload out 0 {load:.6e}\n\n\
          .control\nset noaskquit\ntran 0.1p 600p\n\
          meas tran m_rise trig v(out) val={low} rise=1 targ v(out) val={high} rise=1\n\
-         echo \"axle 0 rise = $&m_rise\"\n.endc\n.end\n",
+         echo \"axle 0 rise = $&m_rise\"\necho \"axle end\"\n.endc\n.end\n",
         corner = corner.name,
         models = kit.model_library().to_string_lossy(),
         section = corner.process,

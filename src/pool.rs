@@ -179,12 +179,15 @@ impl Pool {
             std::fs::write(&log, &text).with_context(|| format!("cannot write {}", log.display()))?;
         }
 
-        let values = match measure::read(&text, &job.name, &job.expected, &job.windows) {
-            Ok(values) if output.status.success() => values,
-            Ok(_) => {
-                let kept = self.keep_failed(job, &folder).unwrap_or(log);
-                bail!("deck {}: ngspice ended with {}\n(log {})", job.name, output.status, kept.display())
-            }
+        // A run that did not end well is a fault of the simulation, whatever its log holds.
+        let read = measure::read(&text, &job.name, &job.expected, &job.windows);
+        if !output.status.success() {
+            let kept = self.keep_failed(job, &folder).unwrap_or(log);
+            let seen = read.err().map(|error| format!("\n{error}")).unwrap_or_default();
+            bail!("deck {}: ngspice ended with {}{seen}\n(log {})", job.name, output.status, kept.display())
+        }
+        let values = match read {
+            Ok(values) => values,
             Err(error) => {
                 let kept = self.keep_failed(job, &folder).unwrap_or(log);
                 bail!("{error}\n(log {})", kept.display())
@@ -337,6 +340,25 @@ mod tests {
         let error = format!("{:#}", pool.run(&[rc]).unwrap_err());
         assert!(error.contains("deck rc, point 1: settle found no edge between 1e-10 and 2e-10"), "{error}");
         assert!(!error.contains("point 0"), "{error}");
+        assert_eq!(entries(build.path()), 0);
+    }
+
+    #[test]
+    fn a_missing_model_section_is_an_error() {
+        let _turn = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        let build = tempfile::tempdir().unwrap();
+        let names = ["tpd_fall", "tpd_rise", "slew_fall", "slew_rise"];
+        let jobs = [job("no_section", "no_section.sp", Expect::grid(2, &names))];
+
+        // The cache key follows the deck into the model library, so the run stops there.
+        let pool = Pool::new(build.path(), 1).unwrap();
+        let error = format!("{:#}", pool.run(&jobs).unwrap_err());
+        assert!(error.contains("deck no_section: ") && error.contains("has no section xx"), "{error}");
+
+        let pool = Pool::new(build.path(), 1).unwrap().without_cache();
+        let error = format!("{:#}", pool.run(&jobs).unwrap_err());
+        assert!(error.contains("deck no_section: ngspice ended with exit status: 1"), "{error}");
+        assert!(error.contains("section definition xx not found"), "{error}");
         assert_eq!(entries(build.path()), 0);
     }
 

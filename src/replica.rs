@@ -28,9 +28,9 @@ impl Placement {
     }
 }
 
-/// A stored value forced on a cell's inner nodes before the operating point.
+/// A stored state: a storage node and the level it is held at through the operating point.
 #[derive(Debug, Clone, PartialEq)]
-pub struct Nodeset {
+pub struct State {
     pub net: String,
     pub high: bool,
 }
@@ -69,7 +69,9 @@ pub struct Replica {
     pub placement: Placement,
     pub reduced: Reduced,
     pub ports: [PortNets; 2],
-    pub nodesets: Vec<Nodeset>,
+    pub states: Vec<State>,
+    /// Storage nodes (q, qb) of the victim column's cells in the rows that are read, by row.
+    pub read_cells: BTreeMap<usize, (String, String)>,
     /// Coupling of each neighbouring line to the victim's lines, in farads, strongest first.
     pub neighbours: Vec<(String, f64)>,
     /// Stored value of every cell in the selected rows that is not the victim, by column.
@@ -484,7 +486,8 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
         let on_bl_side = columns[index].lines.iter().any(|pair| pair[0] == strongest);
         neighbour_states.insert(index, on_bl_side);
     }
-    let mut nodesets = Vec::new();
+    let mut states = Vec::new();
+    let mut read_cells = BTreeMap::new();
     let mut storage_cache: HashMap<String, (String, String)> = HashMap::new();
     for instance in elaborated.instances.iter().filter(|i| is_bitcell(&i.cell)) {
         let wl0 = port(instance, "wl0")?;
@@ -505,8 +508,11 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
             storage_cache.insert(instance.cell.clone(), storage_nodes(netlist, &instance.cell)?);
         }
         let (q, qb) = &storage_cache[&instance.cell];
-        nodesets.push(Nodeset { net: format!("{}/{}", instance.path, q), high: stored });
-        nodesets.push(Nodeset { net: format!("{}/{}", instance.path, qb), high: !stored });
+        states.push(State { net: format!("{}/{}", instance.path, q), high: stored });
+        states.push(State { net: format!("{}/{}", instance.path, qb), high: !stored });
+        if column == victim && read_rows.contains(&row) {
+            read_cells.insert(row, (format!("{}/{}", instance.path, q), format!("{}/{}", instance.path, qb)));
+        }
     }
 
     // The slave latches of the control flops hold at the operating point (clock low), so
@@ -520,11 +526,11 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
         {
             let input = port(flop, "d")?;
             let high = reduction.rename.get(&input).map(|net| net == VDD).unwrap_or(false);
-            nodesets.push(Nodeset { net: port(flop, "q")?, high });
+            states.push(State { net: port(flop, "q")?, high });
         }
     }
-    nodesets.sort_by(|a, b| a.net.cmp(&b.net));
-    nodesets.dedup();
+    states.sort_by(|a, b| a.net.cmp(&b.net));
+    states.dedup();
 
     let reduced = elaborated.reduce(&reduction);
     let present: HashSet<&str> = reduced
@@ -534,10 +540,10 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
         .flat_map(|d| d.device.nodes.iter().map(String::as_str))
         .collect();
     // A bit cell that is kept must keep its stored value, and a control flop its state.
-    let lost: Vec<&str> = nodesets
+    let lost: Vec<&str> = states
         .iter()
-        .filter(|nodeset| !present.contains(nodeset.net.as_str()))
-        .map(|nodeset| nodeset.net.as_str())
+        .filter(|state| !present.contains(state.net.as_str()))
+        .map(|state| state.net.as_str())
         .filter(|net| {
             let owner = net.rsplit_once('/').map(|(owner, _)| owner).unwrap_or("");
             reduced.flat.devices.iter().any(|device| device.path.starts_with(&format!("{owner}/")))
@@ -546,7 +552,12 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
     if !lost.is_empty() {
         bail!("the replica keeps cells whose storage nodes it lost: {}", lost.join(", "));
     }
-    nodesets.retain(|nodeset| present.contains(nodeset.net.as_str()));
+    states.retain(|state| present.contains(state.net.as_str()));
+    for (row, (q, qb)) in &read_cells {
+        if !present.contains(q.as_str()) || !present.contains(qb.as_str()) {
+            bail!("the replica lost the storage nodes of the victim column's cell in row {row}");
+        }
+    }
 
     // PORT NETS
     let mut ports: [PortNets; 2] = Default::default();
@@ -575,7 +586,7 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
             bit: bits[p],
         };
     }
-    Ok(Replica { scenario, placement, reduced, ports, nodesets, neighbours, neighbour_states })
+    Ok(Replica { scenario, placement, reduced, ports, states, read_cells, neighbours, neighbour_states })
 }
 
 /// Latch nodes of the sense amplifier on `bl` inside the block at `data`: the node that the
@@ -640,6 +651,10 @@ impl Replica {
             ] {
                 named.insert(net.clone(), format!("{name}{p}"));
             }
+        }
+        for (row, (q, qb)) in &self.read_cells {
+            named.insert(q.clone(), format!("q_r{row}"));
+            named.insert(qb.clone(), format!("qb_r{row}"));
         }
         named
     }

@@ -319,12 +319,14 @@ pub const ACCURACY_GATES: [&str; 3] = ["axle:kit_median", "axle:unseen_points", 
 #[derive(Debug)]
 pub struct Pending {
     pub keys: Vec<String>,
+    pub reasons: Vec<String>,
 }
 
 impl Pending {
     pub fn read(path: &Path) -> Result<Pending> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
         let mut keys = Vec::new();
+        let mut reasons = Vec::new();
         for (number, line) in text.lines().enumerate() {
             let line = line.trim();
             if line.is_empty() || line.starts_with('#') {
@@ -337,13 +339,21 @@ impl Pending {
             if ACCURACY_GATES.contains(&key) {
                 bail!("{} line {}: {key} is an accuracy gate, which fails the run when missed and never stands on the list", path.display(), number + 1);
             }
+            if keys.iter().any(|existing| existing == key) {
+                bail!("{} line {}: {key} stands on the list twice", path.display(), number + 1);
+            }
             keys.push(key.to_string());
+            reasons.push(reason.trim().to_string());
         }
-        Ok(Pending { keys })
+        Ok(Pending { keys, reasons })
     }
 
     pub fn has(&self, key: &str) -> bool {
         self.keys.iter().any(|existing| existing == key)
+    }
+
+    pub fn reason(&self, key: &str) -> Option<&str> {
+        self.keys.iter().position(|existing| existing == key).map(|index| self.reasons[index].as_str())
     }
 }
 

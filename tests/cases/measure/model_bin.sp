@@ -12,6 +12,7 @@ let point = 0
 tran 1p 2n
 meas tran tpd_fall trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1
 echo "axle $&point tpd_fall = $&tpd_fall"
+echo "axle end"
 .endc
 
 .end

@@ -21,6 +21,7 @@ while point < 2
   echo "axle $&point delay = $&delay"
   let point = point + 1
 end
+echo "axle end"
 .endc
 
 .end

@@ -10,6 +10,7 @@ meas tran settle when v(out)=0.5 rise=1
 meas tran stray when v(nosuch)=0.5 rise=1
 echo "axle $&point settle = $&settle"
 echo "axle $&point stray = $&stray"
+echo "axle end"
 .endc
 
 .end

@@ -15,6 +15,7 @@ while point < 2
   echo "axle $&point settle = $&settle"
   let point = point + 1
 end
+echo "axle end"
 .endc
 
 .end

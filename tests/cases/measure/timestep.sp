@@ -11,6 +11,7 @@ let point = 0
 tran 1p 3n
 meas tran cross when v(c)=0.5 rise=1
 echo "axle $&point cross = $&cross"
+echo "axle end"
 .endc
 
 .end

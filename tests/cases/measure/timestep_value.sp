@@ -11,6 +11,7 @@ let point = 0
 tran 1p 3n
 meas tran cross when v(a)=0.1 rise=1
 echo "axle $&point cross = $&cross"
+echo "axle end"
 .endc
 
 .end

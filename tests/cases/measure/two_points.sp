@@ -25,6 +25,7 @@ while point < 2
   echo "axle $&point slew_rise = $&slew_rise"
   let point = point + 1
 end
+echo "axle end"
 .endc
 
 .end

@@ -10,5 +10,6 @@ meas tran m_addr0_3_ integ i(vaddr0_3_) from=0.1n to=2.1n
 meas tran m_clk0 integ i(vclk0) from=2.1n to=4.1n
 echo "axle 0 addr0[3] = $&m_addr0_3_"
 echo "axle 0 clk0 = $&m_clk0"
+echo "axle end"
 .endc
 .end

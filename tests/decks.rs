@@ -1,0 +1,125 @@
+use std::path::{Path, PathBuf};
+use std::sync::{Mutex, OnceLock};
+
+use axle::deck::{self, Point, Purpose};
+use axle::flow::{self, Written};
+use axle::kit::{Corner, Kit, Spec};
+use axle::pool::Pool;
+use axle::replica::Scenario;
+
+// These tests simulate the replica, so they share the repository's build folder with the main
+// job: the extraction is made once, and a table deck simulated here is a cache hit there.
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn build() -> PathBuf {
+    root().join("build")
+}
+
+fn kit() -> Kit {
+    Kit::open("sky130").unwrap()
+}
+
+fn corner(name: &str) -> Corner {
+    Spec::read(&root().join("signoff/sram1k.limits.toml")).unwrap().corner(name).unwrap().clone()
+}
+
+/// The replica netlists, written once for every test of this file.
+fn replicas() -> &'static [Written] {
+    static WRITTEN: OnceLock<Vec<Written>> = OnceLock::new();
+    WRITTEN.get_or_init(|| flow::replicas(&kit(), &build()).unwrap())
+}
+
+/// Tests that start ngspice take turns, so a test run never has more than two at once.
+fn turn() -> std::sync::MutexGuard<'static, ()> {
+    static NGSPICE: Mutex<()> = Mutex::new(());
+    NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
+fn scenario(wanted: Scenario) -> &'static Written {
+    replicas().iter().find(|written| written.replica.scenario == wanted).unwrap()
+}
+
+/// The kit's table grid, clock transition by load, in the order the tables take it.
+fn grid() -> Vec<Point> {
+    let slews = [1.25e-12, 5e-12, 40e-12];
+    let loads = [1.7225e-15, 6.89e-15, 27.56e-15];
+    slews.iter().flat_map(|slew| loads.iter().map(move |load| Point { slew: *slew, load: *load })).collect()
+}
+
+fn phases(corner: &str) -> deck::Phases {
+    deck::phases(&root().join("decks/read.toml"), corner).unwrap()
+}
+
+#[test]
+fn ff_check_starts_from_the_stored_states() {
+    let written = replicas();
+    let _turn = turn();
+    let ff = corner("ff_n40C_1v95");
+    let middle = grid()[4];
+    let decks: Vec<(Corner, deck::ReadDeck)> = written
+        .iter()
+        .map(|replica| (ff.clone(), flow::read(&kit(), &ff, replica, &[middle], &phases(&ff.name), Purpose::Check).unwrap()))
+        .collect();
+    let pool = Pool::new(&build(), 2).unwrap();
+    let jobs: Vec<_> = decks.iter().map(|(_, deck)| deck.job.clone()).collect();
+    let outcomes = pool.run(&jobs).unwrap();
+    for ((_, deck), outcome) in decks.iter().zip(&outcomes) {
+        deck::start_state(&outcome.values, &deck.job.name, 0, &deck.held, ff.vdd).unwrap();
+        let written = written.iter().find(|written| deck.job.name.ends_with(&written.replica.scenario.to_string())).unwrap();
+        for row in written.replica.placement.rows {
+            let q = outcome.values.get(0, &format!("state_q_r{row}")).unwrap();
+            let qb = outcome.values.get(0, &format!("state_qb_r{row}")).unwrap();
+            assert!((q - ff.vdd).abs() < 0.01 * ff.vdd && qb.abs() < 0.01 * ff.vdd, "{}: victim of row {row} starts at q {q} V, qb {qb} V", deck.job.name);
+        }
+    }
+    let check = flow::functional_check(&pool, &decks).unwrap();
+    assert!(check.failing.is_empty(), "{:?}", check.failing);
+    assert_eq!(check.passed[&ff.name].len(), 4);
+}
+
+#[test]
+fn a_point_alone_equals_the_last_point_of_the_loop() {
+    let written = scenario(Scenario::A);
+    let _turn = turn();
+    let grid = grid();
+    let last = *grid.last().unwrap();
+    let mut decks = Vec::new();
+    for name in ["ss_100C_1v60", "tt_025C_1v80"] {
+        let corner = corner(name);
+        let phases = phases(name);
+        let looped = flow::read(&kit(), &corner, written, &grid, &phases, Purpose::Table).unwrap();
+        let mut alone = flow::read(&kit(), &corner, written, &[last], &phases, Purpose::Table).unwrap();
+        alone.job.name = format!("alone_{name}_A");
+        decks.push((corner, looped, alone));
+    }
+    let mut jobs: Vec<_> = decks.iter().map(|(_, looped, _)| looped.job.clone()).collect();
+    jobs.extend(decks.iter().map(|(_, _, alone)| alone.job.clone()));
+    let outcomes = Pool::new(&build(), 2).unwrap().run(&jobs).unwrap();
+    for (index, (corner, looped, alone)) in decks.iter().enumerate() {
+        let (in_loop, by_itself) = (&outcomes[index], &outcomes[decks.len() + index]);
+        let point = grid.len() - 1;
+        let (timing, own) = (looped.timings[point], alone.timings[0]);
+        assert_eq!(timing, own);
+
+        // The read delay of each port, as the issue of the loop was seen.
+        for port in 0..2 {
+            let read = |values: &axle::measure::Values, at: usize| values.get(at, &format!("read{port}")).unwrap() - timing.fall;
+            let (x, y) = (read(&in_loop.values, point), read(&by_itself.values, 0));
+            assert!((x - y).abs() <= 0.1e-12, "{}, port {port}: read delay {x:e} s as the last point of the loop, {y:e} s alone", corner.name);
+        }
+
+        // Every other value the point prints: crossings to 0.1 ps, levels to 0.1 mV.
+        let mut compared = 0;
+        for (at, name, x) in in_loop.values.iter().filter(|(at, _, _)| *at == point) {
+            let y = by_itself.values.get(0, name).unwrap_or_else(|| panic!("{}: {name} is printed in the loop only", corner.name));
+            let level = name.starts_with("state_") || deck::MONITORS.iter().any(|monitor| name.starts_with(monitor)) || name.starts_with("split");
+            let bound = if level { 1e-4 } else { 0.1e-12 };
+            assert!((x - y).abs() <= bound, "{}, point {at}, {name}: {x:e} in the loop, {y:e} alone", corner.name);
+            compared += 1;
+        }
+        assert_eq!(compared, by_itself.values.len(), "{}", corner.name);
+    }
+}

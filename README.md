@@ -11,7 +11,9 @@ cargo run --release            # characterise the sample corners and write build
 cargo test --release           # the tests, which .ci/run calls
 ```
 
-The first command extracts the blocks, builds the replica netlists, runs the decks on two workers and writes the Liberty files, the run reports in `reports/` and the libraries of corners left out in `build/left_out/`. It fails when a corner is left out and `signoff/pending` does not list it. Simulation results are cached under `build/cache/`, so a second run only simulates what changed.
+The first command extracts the blocks, builds the replica netlists, runs the functional check and the decks on two workers and writes the Liberty files, the run reports in `reports/` and the libraries of corners left out in `build/left_out/`. It fails when a corner is left out and `signoff/pending` does not list it with its reason, and when a deck cannot run: a non-zero exit of ngspice, a log cut short, a start state other than the one set or a garbled cache entry is an error naming the deck, never a verdict on the macro. Simulation results are cached under `build/cache/`, so a second run only simulates what changed.
+
+The tests share `build/` with the main job. Besides the unit tests they simulate the replica's functional check at ff_n40C_1v95 and one table point alone and at the end of a loop over the whole grid at tt_025C_1v80 and ss_100C_1v60, so they take about 20 minutes on two cores. `axle check --limits signoff/sram1k.limits.toml` runs the functional check alone at every corner of the specification and writes `reports/check_sram1k.md`.
 
 ## Tools
 

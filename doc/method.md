@@ -47,13 +47,17 @@ The replica keeps about 1,750 (A) and 2,140 (B) device lines. Its number of devi
 
 ## Decks
 
-With the clock high this macro's self-timed precharge has ended and every bitline floats at VDD. An operating point cannot hold a floating node: it settled with the replica bitline leaked to 0.29 V and the precharge held off, a state no clocked cycle reaches. The operating point is therefore taken with the clock low, inside a finished read of the victim's '1', with the cell states, the slave latches of the control flops and the victim's sense amplifier latch set by `.nodeset`. The transient then runs two clock cycles:
+With the clock high this macro's self-timed precharge has ended and every bitline floats at VDD. An operating point cannot hold a floating node: it settled with the replica bitline leaked to 0.29 V and the precharge held off, a state no clocked cycle reaches. The operating point is therefore taken with the clock low, inside a finished read of the victim's '1'. The stored states are held there by `.ic`: every cell's storage nodes, the slave latches of the control flops and the victim's sense amplifier latch. `.ic` holds a node through the operating point and releases it for the transient, where `.nodeset` only guides the solver. With `.nodeset` alone the operating point at ff_n40C_1v95 left every bit cell at its metastable point (q = qb = 0.72 V), the victim fell to '0' and the corner seemed not to read. The transient then runs two clock cycles:
 
 1. The clock rises, the flops capture `csb` and `web`, and the precharge pulse restores the lines. The decoder moves to a row that stores '0' in the victim's column in the middle of the high time.
 2. The falling edge reads that '0' (not measured). The rising edge and the high time follow, and the decoder moves back to the victim's row.
 3. The falling edge reads the victim's '1', which is measured, and the next rising edge ends it.
 
-So each measured read follows one unmeasured read of each value. A deck that measured the first read after a '0' operating point agreed within 0.6 ps on port 0 at tt, but port 1 came out 566 ps earlier, because the sense amplifier's history differs; the tables use the two-cycle deck. One ngspice input runs every table point of a corner and scenario in a `.control` loop, with `alter` on the clock source and the loads.
+So each measured read follows one unmeasured read of each value. A deck that measured the first read after a '0' operating point agreed within 0.6 ps on port 0 at tt, but port 1 came out 566 ps earlier, because the sense amplifier's history differs; the tables use the two-cycle deck.
+
+One ngspice input runs every table point of a corner and scenario in a `.control` loop. Each point starts with `reset`, which builds the circuit afresh from the parsed deck, and then sets its clock, its decoder sources and its loads with `alter`. Without `reset` a point's transient depended on the points run before it, although its operating point did not (all 2,839 node voltages and branch currents of the operating point agreed exactly): at ss_100C_1v60, scenario A, the read of point 4 came out 16.6 ps late when point 0 ran before it. With `reset` the last point of the loop over the whole grid gives every printed value of the same point run alone, at tt_025C_1v80 and at ss_100C_1v60; `reset` costs nothing measurable, because ngspice keeps the expanded netlist. The decoder switches sit in the middle of each point's own high times.
+
+Right after the operating point, before the first clock edge, every deck measures each node it held. A node that is not within 10 % of VDD of its level is an error of the deck, never a result. The deck prints `axle end` as its last line, so a log that was cut short is an error too.
 
 The clock is a straight ramp whose 10-90 % time is the table's transition, with the high, low and tail times of each corner from `decks/read.toml`. Each point runs at most 20 ps per time step.
 
@@ -65,11 +69,28 @@ The clock is a straight ramp whose 10-90 % time is the table's transition, with 
 | `rise_transition` | dout 10 % to 90 % in the same window |
 | `cell_fall` of the return to zero | 50 % of the rising clock to 50 % of dout falling, after that edge |
 | `fall_transition` | dout 90 % to 10 % in the same window |
-| dout low while the clock is high | the highest dout in the second half of the high time before the read, and in the last tenth of the tail, each below 10 % of VDD |
+| functional levels | dout at the falling edge of the read of '0' and its highest level in that read, its highest level in the second half of the next high time, in the read of '1' and in the last tenth of the tail; the latch nodes at both falling edges; the sense amplifier inputs before the read of '0' |
 | stage delays | 50 % of the falling clock to 50 % of `clk_buf`, `wl_en`, the wordline, `rbl_bl` and `s_en` |
 | read margin | the split between the victim's sense amplifier inputs when `s_en` crosses 50 % |
 
 A measure with no edge in its window, a missing value and any ngspice error are errors that name the deck and the point.
+
+## Functional check
+
+Before the tables, one deck per corner and scenario runs the middle point of the table. Its verdict comes from levels, which every deck that runs to its end prints, and never from a missing edge. Per port:
+
+| criterion | passes when |
+|---|---|
+| `reads_zero` | dout stays below 10 % of VDD through the read of '0' |
+| `reads_one` | dout rises above 90 % of VDD in the read of '1' |
+| `returns_to_zero` | dout is below 10 % of VDD at the falling edge after the return to zero of the '1', all through the second half of the high time before the read of '1', and in the last tenth of the tail |
+| `latch_restored` | both latch nodes of the sense amplifier are above half VDD at each falling edge, so the precharge has reset the latch before `s_en` rises |
+
+The macro fails at a corner only on positive evidence: the deck ran and exited with status 0, its log is complete, every held state started as set, every level was printed, and a criterion failed. The check then reports the criteria with the levels it saw, and the corner gets no tables. Anything else is an error that stops the run and names the deck: a non-zero exit of ngspice, a log cut short, a missing or garbled level, a missing model section, a garbled cache entry, a log that vanished from its run folder, or a crossing missing from a read whose levels pass. In the check deck only the crossings may be absent, and only with ngspice's own message of a measure that found no crossing.
+
+A corner that does not read must stand in `signoff/pending` as `axle:corner:NAME` with the names of exactly the criteria it fails, and a row that names criteria must see them fail; a run that differs stops with an error. At the lowest corner the check fails `reads_zero`, `returns_to_zero` and `latch_restored` on both ports and in both scenarios: after the read of '1' the mux output on the side of the '0' rises only to 0.72 V, below the |Vtp| of the isolation device, so the latch keeps its '1' and dout stays at 1.40 V. `axle check` runs the check alone at every corner of a limits file and writes `reports/check_NAME.md`; it does not compare with the pending list.
+
+A table point is held to the same criteria and start states, and a point that fails one is an error.
 
 ## Judged values
 
@@ -77,9 +98,9 @@ For each point and port the read arc and its transition take the later of scenar
 
 The read arc keeps the kit's form (`falling_edge`, `non_unate`, `related_pin` the port's clock) with `cell_rise` and `rise_transition`. dout returns to zero: it is low while the clock is high and falls after the rising edge once `s_en` drops, so the return to zero is a second arc on the same pin with `timing_type : rising_edge` and `cell_fall` and `fall_transition`.
 
-## Functional check and gates
+## Gates
 
-Before the tables, one read at the middle of the table runs for each corner and scenario. A corner whose read fails (dout does not return low, or never rises) gets no tables; its run report gives the failure and the corner stands on the pending list. At the corner where the kit ships its Liberty (tt, 1.8 V, 25 C) the tables are compared with the shipped ones, pooled as `signoff` pools delays and slews and per table; a corner that misses is written to `build/left_out/` instead of `build/lib/` and stands on the pending list with its measured error.
+At the corner where the kit ships its Liberty (tt, 1.8 V, 25 C) the tables are compared with the shipped ones, pooled as `signoff` pools delays and slews and per table; a corner that misses is written to `build/left_out/` instead of `build/lib/` and stands on the pending list with its measured error.
 
 ## Input pin capacitance
 
@@ -93,3 +114,13 @@ Two hand calculations hold the method at one point each at tt, to 30 % of the si
 | 10-90 % rise of the sense amplifier's output inverter at 1.72 fF, 0.8·VDD·C / I from a DC sweep of its pfet | 28.5 ps | 33.6 ps |
 
 The read arc's transition is 0.65 ns at the same load, because dout follows the bitline through the sense amplifier until `s_en` fires, not the inverter's own edge.
+
+## Rules for parts not built yet
+
+These rules hold for parts that later issues build, and each part stands in `signoff/pending` until then.
+
+- Minimum pulse widths and period. `min_pulse_width` (high and low) and `minimum_period` are written per clock and corner. Each is the least value at which a read and a write with back-to-back opposite data still give the right data, and both paths are searched, because decoding and precharge need the high time and the read and the write need the low time.
+- Setup sigma. OpenSTA reads the constraint sigma and does not apply it. The stand-in is an additive margin of 3 sigma per pin and table point in the setup values that OpenSTA reads, in POCV mode and without it. A factor on the setup value is not used: on a negative setup it loosens the check.
+- Sigma per dout bit. A dout bit reads any of 256 cells. Variation of the cell is kept apart from the variation that a bit's words share, and the written sigma and late derate come from the slowest of the 256 cells, checked against a sampled maximum.
+- Monte Carlo in CI. CI runs 10 replica samples of the worse scenario; a release runs 50 samples of both scenarios with decks that go on through the return to zero, so that the return to zero gets its own sigma.
+- Return to zero. The return to zero is a hold margin, so its table is the least over the scenarios and over every permitted low time, and the reference benches simulate that same case.

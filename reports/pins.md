@@ -1,6 +1,6 @@
 # Input pin capacitance
 
-Run 3ff0cfc946c0. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.
+Run 828ab2456e7c. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.
 
 ## tt_025C_1v80
 

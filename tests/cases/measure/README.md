@@ -18,6 +18,7 @@ With stdout and stderr redirected to one file instead, the errors of a point com
 | `timestep.sp` | hard step into a stiff load, the transient stops with "Timestep too small" |
 | `timestep_value.sp` | the same stop, after the measured edge, so a value is printed |
 | `no_vector.sp` | a measure of `v(nosuch)`, a node the circuit does not have |
+| `no_section.sp` | the inverter of `two_points.sp` with the model section `xx`, which the library does not have; ngspice stops before any analysis and exits with status 1 |
 
 ## What a failed measure looks like
 
@@ -27,5 +28,7 @@ The loop goes on with the next point and ngspice exits with status 0, so the exi
 
 A transient that stops early prints `Timestep too small` and `tran simulation(s) aborted`, and the loop also goes on.
 A measure can still succeed on the part that was simulated, so the reader fails the deck on the message itself.
+
+Every deck ends its control section with `echo "axle end"`, so a log without that line was cut short.
 
 A model bin error ends the run before any analysis, with `could not find a valid modelname` after the expanded device line and exit status 1.
