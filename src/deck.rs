@@ -46,23 +46,28 @@ pub fn corner_transients(points: usize) -> usize {
     2 * (1 + points)
 }
 
-/// Measured cost of one two-cycle read transient with its share of the set-up, in seconds,
-/// on two cores with both busy (doc/budget.md).
-pub const READ_SECONDS: [(&str, f64); 4] =
-    [("tt_025C_1v80", 60.0), ("ff_n40C_1v95", 65.0), ("ss_100C_1v60", 85.0), ("ss_n40C_1v40", 110.0)];
+/// Measured cost of one point of a table deck (a two-cycle read transient with its share of
+/// the set-up), in seconds, on two cores with both busy (doc/budget.md).
+pub const READ_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 61.0), ("ss_100C_1v60", 96.0)];
+
+/// Measured cost of a deck of one point (a functional check, a point alone) with its whole
+/// set-up, in seconds, on two cores with both busy.
+pub const DECK_SECONDS: [(&str, f64); 4] =
+    [("tt_025C_1v80", 82.0), ("ff_n40C_1v95", 130.0), ("ss_100C_1v60", 102.0), ("ss_n40C_1v40", 124.0)];
 
 /// Measured cost of the pin capacitance deck of a corner on two cores, in seconds.
-pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 446.0), ("ss_n40C_1v40", 452.0)];
+pub const PIN_SECONDS: [(&str, f64); 1] = [("tt_025C_1v80", 382.0)];
 
-/// Read transients that the tests and the faults of CI run beyond the main job, by corner:
-/// the ff check in the tests and in the two copies of its fault (2 + 4), the loop over the grid
-/// at ss_100C_1v60 and its last point alone (9 + 1), and the last tt point alone (the tt loop
-/// is the main job's own table deck, which the test leaves in the cache).
-pub const TEST_TRANSIENTS: [(&str, usize); 3] = [("ff_n40C_1v95", 6), ("ss_100C_1v60", 10), ("tt_025C_1v80", 1)];
+/// Decks that the tests and the faults of CI run beyond the main job, by corner, as decks of
+/// one point and points of table decks: the ff check in the tests and in the patched copy of
+/// its fault (the clean copy finds it in the cache), the loop over the grid at ss_100C_1v60
+/// and its last point alone, and the last tt point alone. The tt loop is the main job's own
+/// table deck of scenario A, which the test leaves in the cache.
+pub const TEST_DECKS: [(&str, usize, usize); 3] = [("ff_n40C_1v95", 4, 0), ("ss_100C_1v60", 1, 9), ("tt_025C_1v80", 1, 0)];
 
-/// Minutes that CI spends outside the decks: building, the unit tests with the extraction,
-/// and `signoff run` with the builds of its fault copies (measured, doc/budget.md).
-pub const CI_OTHER_MINUTES: f64 = 11.7;
+/// Minutes that CI spends outside the decks: building, the unit tests, the extraction, and
+/// `signoff run` with the builds of its fault copies (measured, doc/budget.md).
+pub const CI_OTHER_MINUTES: f64 = 14.7;
 
 /// The plan's target for the read tables of the sample corners, in minutes on two cores.
 pub const READ_TARGET_MINUTES: f64 = 8.0;
@@ -562,15 +567,17 @@ mod tests {
         let mut tables = 0.0;
         let mut rest = 0.0;
         for corner in &spec.corners {
-            let read = cost(&READ_SECONDS, &corner.name);
-            rest += 2.0 * read;
+            rest += 2.0 * cost(&DECK_SECONDS, &corner.name);
             if crate::flow::listed_failure(&pending, &corner.name).is_empty() {
-                tables += (corner_transients(9) - 2) as f64 * read;
+                tables += (corner_transients(9) - 2) as f64 * cost(&READ_SECONDS, &corner.name);
                 rest += cost(&PIN_SECONDS, &corner.name);
             }
         }
-        for (corner, count) in TEST_TRANSIENTS {
-            rest += count as f64 * cost(&READ_SECONDS, corner);
+        for (corner, decks, points) in TEST_DECKS {
+            rest += decks as f64 * cost(&DECK_SECONDS, corner);
+            if points > 0 {
+                rest += points as f64 * cost(&READ_SECONDS, corner);
+            }
         }
         (tables / 60.0 / 2.0, rest / 60.0 / 2.0)
     }

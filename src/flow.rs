@@ -6,6 +6,7 @@ use anyhow::{bail, Context, Result};
 use crate::deck::{self, Criterion, Held, Levels, Phases, Point, Purpose, ReadDeck, ReadFigures};
 use crate::extract;
 use crate::kit::{Corner, Kit, MACRO};
+use crate::liberty::KitLiberty;
 use crate::netlist::{Keep, Netlist, Units};
 use crate::pool::Pool;
 use crate::replica::{self, Replica, Scenario};
@@ -68,6 +69,22 @@ pub fn write_replicas(kit: &Kit, build: &Path, source: &replica::Source) -> Resu
         written.push(Written { replica, file, held });
     }
     Ok(written)
+}
+
+/// The kit's table grid: clock transitions in ns, loads in pF, and every point of the two in
+/// SI units, clock transition by load.
+pub fn grid(kit_library: &KitLiberty) -> Result<(Vec<f64>, Vec<f64>, Vec<Point>)> {
+    let template = kit_library
+        .templates
+        .iter()
+        .find(|template| template.name == "CELL_TABLE")
+        .context("the kit's Liberty has no CELL_TABLE template")?;
+    let (slews, loads) = (template.index_1.clone(), template.index_2.clone());
+    let points: Vec<Point> = slews
+        .iter()
+        .flat_map(|slew| loads.iter().map(move |load| Point { slew: slew * 1e-9, load: load * 1e-12 }))
+        .collect();
+    Ok((slews, loads, points))
 }
 
 /// The read deck of one replica at one corner.

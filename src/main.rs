@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
-use axle::deck::{self, Point, Purpose, ReadFigures};
+use axle::deck::{self, Purpose, ReadFigures};
 use axle::flow::{self, Written};
 use axle::kit::{Kit, Spec};
 use axle::liberty::KitLiberty;
@@ -81,7 +81,7 @@ fn replicas(cli: &Cli) -> Result<Vec<Written>> {
 fn check(cli: &Cli) -> Result<()> {
     let (spec, kit) = open(cli)?;
     let written = flow::replicas(&kit, &cli.build)?;
-    let (_, _, points) = grid(&kit)?;
+    let (_, _, points) = flow::grid(&KitLiberty::read(&kit.macro_liberty())?)?;
     let middle = points[points.len() / 2];
     let pool = Pool::new(&cli.build, cli.workers)?;
     let decks = flow::check_decks(&kit, &spec.corners, &written, middle, Path::new("decks/read.toml"))?;
@@ -109,22 +109,6 @@ fn check(cli: &Cli) -> Result<()> {
     Ok(())
 }
 
-/// The kit's table grid: clock transitions, loads, and every point of the two.
-fn grid(kit: &Kit) -> Result<(Vec<f64>, Vec<f64>, Vec<Point>)> {
-    let kit_library = KitLiberty::read(&kit.macro_liberty())?;
-    let template = kit_library
-        .templates
-        .iter()
-        .find(|template| template.name == "CELL_TABLE")
-        .context("the kit's Liberty has no CELL_TABLE template")?;
-    let (slews, loads) = (template.index_1.clone(), template.index_2.clone());
-    let points: Vec<Point> = slews
-        .iter()
-        .flat_map(|slew| loads.iter().map(move |load| Point { slew: slew * 1e-9, load: load * 1e-12 }))
-        .collect();
-    Ok((slews, loads, points))
-}
-
 // CHARACTERISATION
 
 fn characterise(cli: &Cli) -> Result<()> {
@@ -132,7 +116,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     let source = flow::extracted(&kit, &cli.build)?;
     let written = flow::write_replicas(&kit, &cli.build, &source)?;
     let kit_library = KitLiberty::read(&kit.macro_liberty())?;
-    let (slews, loads, points) = grid(&kit)?;
+    let (slews, loads, points) = flow::grid(&kit_library)?;
     let middle = points[points.len() / 2];
     let pool = Pool::new(&cli.build, cli.workers)?;
     let pending = axle::report::Pending::read(Path::new("signoff/pending"))?;

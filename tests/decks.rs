@@ -42,11 +42,11 @@ fn scenario(wanted: Scenario) -> &'static Written {
     replicas().iter().find(|written| written.replica.scenario == wanted).unwrap()
 }
 
-/// The kit's table grid, clock transition by load, in the order the tables take it.
+/// The kit's table grid, as the main job takes it, so that the tt loop below is the main
+/// job's own table deck of scenario A and a cache hit there.
 fn grid() -> Vec<Point> {
-    let slews = [1.25e-12, 5e-12, 40e-12];
-    let loads = [1.7225e-15, 6.89e-15, 27.56e-15];
-    slews.iter().flat_map(|slew| loads.iter().map(move |load| Point { slew: *slew, load: *load })).collect()
+    let library = axle::liberty::KitLiberty::read(&kit().macro_liberty()).unwrap();
+    flow::grid(&library).unwrap().2
 }
 
 fn phases(corner: &str) -> deck::Phases {

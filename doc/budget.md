@@ -1,21 +1,19 @@
 # Budget
 
-CI must end within 60 minutes on two cores. The budget is kept in transients per deck and the measured cost of each deck. `deck::tests::ci_fits_its_hour` fails when every deck CI would run if both sample corners passed their functional check, at the costs below, does not fit the hour; `deck::tests::a_read_budget_miss_stands_on_the_pending_list` fails when the read tables miss the plan's 8-minute target and the miss is not listed (or is listed and met).
+CI must end within 60 minutes on two cores. The budget is kept in decks and the measured cost of each. `deck::tests::ci_fits_its_hour` adds up the decks CI runs, at the costs below, and fails when they do not fit the hour: the functional check at every sample corner, the tables and pins of every sample corner that `signoff/pending` does not name as not reading, and the decks of the tests and faults (`deck::TEST_DECKS`). `deck::tests::a_read_budget_miss_stands_on_the_pending_list` fails when the read tables miss the plan's 8-minute target and the miss is not listed (or is listed and met).
 
 ## Measured cost
 
-Set-up and transient of one deck with one ngspice thread, replica of scenario B (2,138 device lines, 6,102 capacitors), on the development machine (8 cores, other runs beside it):
+Seconds per deck on two cores with both busy, from the clean-clone run below (`taskset -c 0,1`, empty HOME). A table deck runs 9 points, and its set-up is shared by them; a deck of one point pays its whole set-up.
 
-| deck | set-up | simulated | transient | per simulated ns |
-|---|---|---|---|---|
-| tt_025C_1v80, two-cycle read, one point | 15 s | 25 ns | 41 s | 1.6 s |
-| ss_n40C_1v40, two-cycle read, one point | 18 s | 72 ns | 122 s | 1.7 s |
-| tt_025C_1v80, one-cycle read (not used) | 15 s | 14.6 ns | 25 s | 1.7 s |
-| pin capacitance, one corner (57 pins, 1,420 devices) | 85 s | 114 ns | 457 s | 4.0 s |
+| corner | point of a table deck | deck of one point | pin capacitance deck |
+|---|---|---|---|
+| tt_025C_1v80 | 61 (550 s for scenario A, 538 s for B) | 78 to 87 (check), 63 (point alone) | 382 |
+| ff_n40C_1v95 | | 113 and 145 (check, both at once) | |
+| ss_100C_1v60 | 96 (868 s for scenario A) | 102 (point alone) | |
+| ss_n40C_1v40 | | 122 and 126 (check) | |
 
-The set-up grows about with the square of the number of subcircuit-wrapped kit devices (500 nfets took 7.6 s, 1,000 took 27.7 s); one deck runs every point of a corner and scenario, so it is paid once per deck.
-
-On CI's two cores (a clean clone run with `taskset -c 0,1`, both cores busy) the decks of tt_025C_1v80 took: functional check 108 s and 124 s, read tables 538 s and 557 s (9 points, so 60 s a point with the set-up), pin capacitance 446 s. The ss_n40C_1v40 costs used by the test are scaled from tt by the ratio measured on the development machine (2.98 for a read, 1.0 for the pins): 178 s a read point and 452 s for the pins.
+Each point starts with `reset`, which costs nothing measurable: a deck of two points at ss_100C_1v60 took 140 s with it and 149 s without it, run beside other decks. The set-up grows about with the square of the number of subcircuit-wrapped kit devices (500 nfets took 7.6 s, 1,000 took 27.7 s), so it is paid once per deck.
 
 The time step was chosen on one tt point against reltol 1e-4 with a 20 ps step (1,333 time points):
 
@@ -27,14 +25,14 @@ The time step was chosen on one tt point against reltol 1e-4 with a 20 ps step (
 
 ## CI
 
-The clean-clone run of `.ci/run` on two cores took 37.5 minutes, with a second build of the binary (3.3 minutes) that a common feature resolution (`resolver = "1"`) now avoids.
+The clean-clone run of `.ci/run` (commit f1f331a, `taskset -c 0,1`, empty HOME) took 49.5 minutes. Its main job simulated the tt table of scenario A a second time, because the tests took the grid from typed-in numbers whose last bits differ from the kit's; the tests now take the main job's grid, which saves about 8 minutes of one core.
 
-| step | count | target (two cores) | measured |
-|---|---|---|---|
-| build and unit tests (with the extraction: 14 blocks, two tiles, three bit cells) | | 5 + 2 min | 8.9 min |
-| functional check | 4 transients | | about 7 min |
-| read tables | 18 transients per corner that passes its check | 8 min | 9.3 min (tt only) |
-| pin capacitance | 1 deck per corner that passes its check | | 7.4 min (tt only) |
-| `signoff run` (the fault copy builds and tests) | | 15 min | 2.5 min |
+| step | decks | measured |
+|---|---|---|
+| build, with the crates fetched | | 5.0 min |
+| unit tests | ngspice cases, pin decks, one block extracted | 2.5 min |
+| deck tests | extraction, the ff check (2), the loops at tt and ss_100C_1v60 (2 of 9 points) and their last points alone (2) | 17.1 min |
+| main job | the check at both sample corners (4), the tt table of scenario B (the one of A a second time, see above), the tt pins | 16.9 min |
+| `signoff run` | two faults in copies: the scenario unit test, and the ff check of the tests with the stored states only guided by `.nodeset` (the clean copy found its decks in the cache) | 8.0 min |
 
-The dry-run count of read transients is 20 a corner, 40 for the two sample corners. At the costs above that is 40 minutes of two cores against the plan's 8 minutes for the read tables; the miss stands on the pending list. With the pin decks and the other steps it comes to 59 minutes, inside the hour but with no room for another corner, so the next cells and corners need cheaper decks (shared model cards, fewer device lines).
+`deck::tests::ci_fits_its_hour` counts 43.5 minutes for the same decks without the second tt table. The loop at ss_100C_1v60 is one deck of 14.5 minutes on one core, so the deck tests cannot end sooner than that. The next corner of the sample (ff_n40C_1v95, with 18 points at about 130 s) does not fit beside these decks, so it needs cheaper decks first (shared model cards, fewer device lines).

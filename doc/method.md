@@ -88,7 +88,7 @@ Before the tables, one deck per corner and scenario runs the middle point of the
 
 The macro fails at a corner only on positive evidence: the deck ran and exited with status 0, its log is complete, every held state started as set, every level was printed, and a criterion failed. The check then reports the criteria with the levels it saw, and the corner gets no tables. Anything else is an error that stops the run and names the deck: a non-zero exit of ngspice, a log cut short, a missing or garbled level, a missing model section, a garbled cache entry, a log that vanished from its run folder, or a crossing missing from a read whose levels pass. In the check deck only the crossings may be absent, and only with ngspice's own message of a measure that found no crossing.
 
-A corner that does not read must stand in `signoff/pending` as `axle:corner:NAME` with the names of exactly the criteria it fails, and a row that names criteria must see them fail; a run that differs stops with an error. At the lowest corner the check fails `reads_zero`, `returns_to_zero` and `latch_restored` on both ports and in both scenarios: after the read of '1' the mux output on the side of the '0' rises only to 0.72 V, below the |Vtp| of the isolation device, so the latch keeps its '1' and dout stays at 1.40 V. `axle check` runs the check alone at every corner of a limits file and writes `reports/check_NAME.md`; it does not compare with the pending list.
+A corner that does not read must stand in `signoff/pending` as `axle:corner:NAME` with the names of exactly the criteria it fails, and a row that names criteria must see them fail; a run that differs stops with an error. At the lowest corner the check fails `reads_zero`, `returns_to_zero` and `latch_restored` on both ports and in both scenarios: after the read of '1' the mux output on the side of the '0' rises only to 0.72 V, below the |Vtp| of the isolation device, so the latch keeps its '1' and dout stays at 1.40 V. At ss_100C_1v60 and ss_150C_1v60 scenario A fails too, while scenario B reads. At ss_100C_1v60 port 1 latched '1' in the read of '0'. A diagnostic run of that check deck with added measures found its inputs at 0.76 V and 0.99 V when `s_en` rose, the right way round by 0.23 V, and the '0' cell keeping its state (its q rose to 0.24 V at most). Both inputs then lie low, the higher one at the level the previous read of '1' left, and the cause is not settled. `axle check` runs the check alone at every corner of a limits file and writes `reports/check_NAME.md`; it does not compare with the pending list.
 
 A table point is held to the same criteria and start states, and a point that fails one is an error.
 
