@@ -188,8 +188,8 @@ These rows come from the review of the plan after the macro was found not to rea
    * - 20
      - The functional verdict depends on the clock-high time, and ``min_pulse_width`` and ``minimum_period`` were undefined.
      - high
-     - The criteria of the functional check are fixed (``reads_zero``, ``reads_one``, ``returns_to_zero``, ``latch_restored``) and each is measured at the corner's stated phases. The check at four times the high time and the phases with their margins are not built yet; the minimum period and pulse width are not built yet.
-     - ``deck::tests::each_criterion_fails_just_past_its_limit``. The rest: not covered yet (issue 10 for the phases and the check at four times the high time, issue 4 for the minimum period and pulse width).
+     - The criteria of the functional check are fixed (``reads_zero``, ``reads_one``, ``returns_to_zero``, ``latch_restored``) and each is measured at the corner's stated phases. A corner that fails is checked again at four times its high time, and its report says "never restored" or "restored only with N ns high". That recheck found scenario A restored only with 56 ns high at ss_100C_1v60 and ss_150C_1v60 (14 ns failed), and ss_n40C_1v60 and ss_n40C_1v40 never restored, so the high times of the two hot corners were lengthened (method notes, Functional check). The minimum period and pulse width are not built yet.
+     - ``deck::tests::each_criterion_fails_just_past_its_limit``; ``flow::tests::restored_only_with_the_longer_high_time``, ``never_restored_when_it_fails_at_both``, ``a_recheck_without_a_verdict_is_an_error`` and ``the_recheck_phases_have_four_times_the_high_time``; the release check ``reports/check_sram1k_ca3d0de1259a.md`` (run ca3d0de1259a). The minimum period and pulse width: not covered yet (issue 4).
    * - 21
      - The lowest-VDD bisection checked neither end, so it could report 1.95 V without one passing run.
      - medium

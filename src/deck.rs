@@ -48,22 +48,27 @@ pub fn corner_transients(points: usize) -> usize {
 
 /// Measured cost of one point of a table deck (a two-cycle read transient with its share of
 /// the set-up), in seconds, on two cores with both busy (doc/budget.md).
-pub const READ_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 61.0), ("ss_100C_1v60", 96.0)];
+pub const READ_SECONDS: [(&str, f64); 3] = [("tt_025C_1v80", 61.0), ("ff_n40C_1v95", 65.0), ("ss_100C_1v60", 96.0)];
 
 /// Measured cost of a deck of one point (a functional check, a point alone) with its whole
 /// set-up, in seconds, on two cores with both busy.
 pub const DECK_SECONDS: [(&str, f64); 4] =
     [("tt_025C_1v80", 82.0), ("ff_n40C_1v95", 130.0), ("ss_100C_1v60", 102.0), ("ss_n40C_1v40", 124.0)];
 
+/// Measured cost of a check deck run again at four times the high time, in seconds, on two
+/// cores with both busy.
+pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 300.0)];
+
 /// Measured cost of the pin capacitance deck of a corner on two cores, in seconds.
-pub const PIN_SECONDS: [(&str, f64); 1] = [("tt_025C_1v80", 382.0)];
+pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 382.0), ("ff_n40C_1v95", 390.0)];
 
 /// Decks that the tests and the faults of CI run beyond the main job, by corner, as decks of
 /// one point and points of table decks: the ff check in the tests and in the patched copy of
-/// its fault (the clean copy finds it in the cache), the loop over the grid at ss_100C_1v60
-/// and its last point alone, and the last tt point alone. The tt loop is the main job's own
-/// table deck of scenario A, which the test leaves in the cache.
-pub const TEST_DECKS: [(&str, usize, usize); 3] = [("ff_n40C_1v95", 4, 0), ("ss_100C_1v60", 1, 9), ("tt_025C_1v80", 1, 0)];
+/// its fault (the clean copy finds it in the cache), the last point alone at ff and tt, and at
+/// ss_100C_1v60 a deck of two points (its set-up counted as a deck of one point) and its
+/// second point alone. The loops at ff and tt are the main job's own table decks of scenario
+/// A, which the test leaves in the cache.
+pub const TEST_DECKS: [(&str, usize, usize); 3] = [("ff_n40C_1v95", 5, 0), ("ss_100C_1v60", 2, 1), ("tt_025C_1v80", 1, 0)];
 
 /// Minutes that CI spends outside the decks: building, the unit tests, the extraction, and
 /// `signoff run` with the builds of its fault copies (measured, doc/budget.md).
@@ -562,7 +567,8 @@ mod tests {
     /// the decks of the tests and faults. Returns the table decks apart from the rest.
     fn dry_run() -> (f64, f64) {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let spec = crate::kit::Spec::read(&root.join("signoff/sram1k_sample.limits.toml")).unwrap();
+        // The sample as the main job reads it: the configuration that CI signs off.
+        let spec = crate::kit::Spec::configuration_in(root, Path::new("signoff/sram1k_sample.toml")).unwrap();
         let pending = crate::report::Pending::read(&root.join("signoff/pending")).unwrap();
         let mut tables = 0.0;
         let mut rest = 0.0;
@@ -571,6 +577,9 @@ mod tests {
             if crate::flow::listed_failure(&pending, &corner.name).is_empty() {
                 tables += (corner_transients(9) - 2) as f64 * cost(&READ_SECONDS, &corner.name);
                 rest += cost(&PIN_SECONDS, &corner.name);
+            } else {
+                // The first failed deck again at the longer high time.
+                rest += cost(&RECHECK_SECONDS, &corner.name);
             }
         }
         for (corner, decks, points) in TEST_DECKS {

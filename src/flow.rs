@@ -137,8 +137,16 @@ pub struct Check {
 pub fn functional_check(pool: &Pool, decks: &[(Corner, ReadDeck)]) -> Result<Check> {
     let jobs: Vec<_> = decks.iter().map(|(_, deck)| deck.job.clone()).collect();
     let outcomes = pool.run(&jobs).context("the functional check could not run")?;
+    judge_check(decks, &outcomes)
+}
+
+/// Judges check decks that have run, one outcome per deck in the same order.
+pub fn judge_check(decks: &[(Corner, ReadDeck)], outcomes: &[crate::pool::Outcome]) -> Result<Check> {
+    if decks.len() != outcomes.len() {
+        bail!("{} check decks but {} outcomes", decks.len(), outcomes.len());
+    }
     let mut check = Check::default();
-    for ((corner, deck), outcome) in decks.iter().zip(&outcomes) {
+    for ((corner, deck), outcome) in decks.iter().zip(outcomes) {
         deck::start_state(&outcome.values, &deck.job.name, 0, &deck.held, corner.vdd)?;
         let timing = deck.timings[0];
         for port in 0..2 {
@@ -155,6 +163,148 @@ pub fn functional_check(pool: &Pool, decks: &[(Corner, ReadDeck)]) -> Result<Che
     Ok(check)
 }
 
+// CHECK AT A LONGER HIGH TIME
+
+/// A corner that fails its check is checked again with its high time multiplied by this, so
+/// that a macro that is never restored is told from clock phases that are too short (design
+/// review finding 20).
+pub const RECHECK_HIGH_FACTOR: f64 = 4.0;
+
+/// What the check at the longer high time found for a corner that failed at its phases.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Restoration {
+    /// A deck failed again with the longer high time.
+    Never { high_ns: f64, deck: String, failed: Vec<&'static str>, not_rerun: Vec<String> },
+    /// Every deck that had failed reads with the longer high time.
+    OnlyWith { high_ns: f64 },
+}
+
+impl Restoration {
+    pub fn describe(&self) -> String {
+        match self {
+            Restoration::Never { high_ns, deck, failed, not_rerun } => {
+                let mut text = format!("never restored: {deck} fails {} again with {high_ns} ns high", failed.join(", "));
+                if !not_rerun.is_empty() {
+                    text.push_str(&format!(" ({} not run again once one deck failed)", not_rerun.join(", ")));
+                }
+                text
+            }
+            Restoration::OnlyWith { high_ns } => format!("restored only with {high_ns} ns high"),
+        }
+    }
+}
+
+/// The scenarios whose check deck failed at a corner, in deck order, each once.
+pub fn failed_decks(failures: &[Failure]) -> Vec<String> {
+    let mut decks: Vec<String> = Vec::new();
+    for failure in failures {
+        if !decks.contains(&failure.deck) {
+            decks.push(failure.deck.clone());
+        }
+    }
+    decks
+}
+
+/// A corner's phases with the high time multiplied by `RECHECK_HIGH_FACTOR`.
+pub fn longer(phases: Phases) -> Phases {
+    Phases { high_ns: phases.high_ns * RECHECK_HIGH_FACTOR, ..phases }
+}
+
+/// The check deck of one failed deck again, with the high time multiplied by
+/// `RECHECK_HIGH_FACTOR` and the rest of the phases as they are.
+pub fn recheck_deck(kit: &Kit, corner: &Corner, written: &[Written], middle: Point, phases: &Path, failed_deck: &str) -> Result<(Corner, ReadDeck)> {
+    let long = longer(deck::phases(phases, &corner.name)?);
+    let replica = written
+        .iter()
+        .find(|replica| format!("check_{}_{}", corner.name, replica.replica.scenario) == failed_deck)
+        .with_context(|| format!("no replica for the failed check deck {failed_deck}"))?;
+    let mut deck = read(kit, corner, replica, &[middle], &long, Purpose::Check)?;
+    deck.job.name = format!("recheck_{}_{}", corner.name, replica.replica.scenario);
+    Ok((corner.clone(), deck))
+}
+
+/// The verdict of the check again at the longer high time, from the checks of the decks run
+/// again so far, in order. The first deck that fails again decides "never restored"; every
+/// deck that had failed must read again for "restored only with". A deck run again that has
+/// no verdict, or a corner that had not failed, is an error.
+pub fn restoration(corner: &str, high_ns: f64, failures: &[Failure], again: &[(String, Check)]) -> Result<Restoration> {
+    let decks = failed_decks(failures);
+    if decks.is_empty() {
+        bail!("{corner} did not fail its check, so there is nothing to check again");
+    }
+    let long = high_ns * RECHECK_HIGH_FACTOR;
+    for (index, deck) in decks.iter().enumerate() {
+        let Some((_, check)) = again.iter().find(|(name, _)| name == deck) else {
+            bail!("{corner}: {deck} failed and was not run again with {long} ns high");
+        };
+        let failed = check.failing.get(corner).map(|failures| criteria(failures)).unwrap_or_default();
+        let passed = check.passed.get(corner).map_or(0, Vec::len);
+        if !failed.is_empty() {
+            let not_rerun = decks[index + 1..].iter().filter(|other| !again.iter().any(|(name, _)| name == *other)).cloned().collect();
+            return Ok(Restoration::Never { high_ns: long, deck: deck.clone(), failed, not_rerun });
+        }
+        if passed != 2 {
+            bail!("{corner}: {deck} run again with {long} ns high gave {passed} ports that read and none that failed");
+        }
+    }
+    Ok(Restoration::OnlyWith { high_ns: long })
+}
+
+/// The first failed deck of every failing corner, to run again at the longer high time.
+pub fn first_rechecks(
+    kit: &Kit,
+    corners: &[Corner],
+    written: &[Written],
+    middle: Point,
+    phases: &Path,
+    failing: &BTreeMap<String, Vec<Failure>>,
+) -> Result<Vec<(Corner, ReadDeck)>> {
+    let mut decks = Vec::new();
+    for corner in corners {
+        if let Some(failures) = failing.get(&corner.name) {
+            let first = failed_decks(failures).into_iter().next().with_context(|| format!("{} fails with no deck named", corner.name))?;
+            decks.push(recheck_deck(kit, corner, written, middle, phases, &first)?);
+        }
+    }
+    Ok(decks)
+}
+
+/// The verdict at the longer high time of every failing corner, from the first decks run
+/// again (`first`, with their outcomes); a corner whose first deck reads again has its other
+/// failed decks run again, one after another, until one fails or all read.
+#[allow(clippy::too_many_arguments)]
+pub fn finish_rechecks(
+    pool: &Pool,
+    kit: &Kit,
+    written: &[Written],
+    middle: Point,
+    phases: &Path,
+    failing: &BTreeMap<String, Vec<Failure>>,
+    first: &[(Corner, ReadDeck)],
+    outcomes: &[crate::pool::Outcome],
+) -> Result<BTreeMap<String, Restoration>> {
+    if first.len() != outcomes.len() {
+        bail!("{} decks run again but {} outcomes", first.len(), outcomes.len());
+    }
+    let mut verdicts = BTreeMap::new();
+    for (index, (corner, _)) in first.iter().enumerate() {
+        let failures = failing.get(&corner.name).with_context(|| format!("{} was run again but did not fail", corner.name))?;
+        let decks = failed_decks(failures);
+        let high_ns = deck::phases(phases, &corner.name)?.high_ns;
+        let mut again = vec![(decks[0].clone(), judge_check(&first[index..=index], &outcomes[index..=index])?)];
+        for deck in &decks[1..] {
+            if again.last().is_some_and(|(_, check)| check.failing.contains_key(&corner.name)) {
+                break;
+            }
+            let next = recheck_deck(kit, corner, written, middle, phases, deck)?;
+            let check = functional_check(pool, std::slice::from_ref(&next))?;
+            again.push((deck.clone(), check));
+        }
+        verdicts.insert(corner.name.clone(), restoration(&corner.name, high_ns, failures, &again)?);
+    }
+    Ok(verdicts)
+}
+
 /// Every criterion that some deck and port of a corner failed, by name.
 pub fn criteria(failures: &[Failure]) -> Vec<&'static str> {
     let mut names: Vec<Criterion> = failures.iter().flat_map(|failure| failure.failed.iter().copied()).collect();
@@ -163,7 +313,7 @@ pub fn criteria(failures: &[Failure]) -> Vec<&'static str> {
     names.into_iter().map(Criterion::name).collect()
 }
 
-pub fn failure_report(corner: &str, run: &str, failures: &[Failure]) -> String {
+pub fn failure_report(corner: &Corner, run: &str, failures: &[Failure], restoration: Option<&Restoration>) -> String {
     let mut text = format!(
         "# Read at {corner}\n\nRun {run}. The functional check (at the middle of the table, both ports, scenarios A and B: a read of '0' after the '1' of the operating point, then a read of '1') started from the stored states as set and ran to its end, and the macro did not read, so no table was characterised at this corner.\n\n| Deck | Port | Fails | Levels |\n|---|---|---|---|\n"
     );
@@ -171,11 +321,18 @@ pub fn failure_report(corner: &str, run: &str, failures: &[Failure]) -> String {
         let names: Vec<&str> = failure.failed.iter().map(|criterion| criterion.name()).collect();
         text.push_str(&format!("| {} | {} | {} | {} |\n", failure.deck, failure.port, names.join(", "), failure.levels.describe()));
     }
+    if corner.extrapolated() {
+        text.push_str(&format!("\n{} lies outside the -40 to 125 C range of the device models: extrapolated.\n", corner.name));
+    }
+    text.push_str(&format!(
+        "\n## At {RECHECK_HIGH_FACTOR} times the high time\n\nThe failed decks run again with the high time multiplied by {RECHECK_HIGH_FACTOR} and the rest as before (design review finding 20): {}.\n",
+        restoration.map_or_else(|| "not run".to_string(), Restoration::describe)
+    ));
     text
 }
 
 /// The verdict of every corner, deck and port, as the check report prints it.
-pub fn check_report(run: &str, corners: &[Corner], check: &Check) -> String {
+pub fn check_report(run: &str, corners: &[Corner], check: &Check, restorations: &BTreeMap<String, Restoration>) -> String {
     let mut text = format!(
         "# Functional check\n\nRun {run}. One read deck per corner and scenario at the middle of the table: the operating point is a finished read of '1' with the stored states held, the first clock cycle reads a '0' and the second a '1'. Times in ns after the clock edge.\n\n| Corner | Deck | Port | Verdict | Read | Return to zero |\n|---|---|---|---|---|---|\n"
     );
@@ -195,14 +352,28 @@ pub fn check_report(run: &str, corners: &[Corner], check: &Check) -> String {
             text.push_str(&format!("| {} | {} | {} | fails {} | | |\n", corner.name, row.deck, row.port, names.join(", ")));
         }
     }
+    let failing: Vec<&Corner> = corners.iter().filter(|corner| check.failing.contains_key(&corner.name)).collect();
+    if !failing.is_empty() {
+        text.push_str(&format!("\n## At {RECHECK_HIGH_FACTOR} times the high time\n\nA corner that fails is checked again with its high time multiplied by {RECHECK_HIGH_FACTOR} (design review finding 20).\n\n| Corner | Verdict |\n|---|---|\n"));
+        for corner in failing {
+            let verdict = restorations.get(&corner.name).map_or_else(|| "not run".to_string(), Restoration::describe);
+            text.push_str(&format!("| {} | {verdict} |\n", corner.name));
+        }
+    }
+    let outside: Vec<&str> = corners.iter().filter(|corner| corner.extrapolated()).map(|corner| corner.name.as_str()).collect();
+    if !outside.is_empty() {
+        text.push_str(&format!("\n{} lies outside the -40 to 125 C range of the device models: extrapolated.\n", outside.join(", ")));
+    }
     text
 }
 
-pub fn write_failures(failing: &BTreeMap<String, Vec<Failure>>, run: &str) -> Result<()> {
+pub fn write_failures(corners: &[Corner], failing: &BTreeMap<String, Vec<Failure>>, restorations: &BTreeMap<String, Restoration>, run: &str) -> Result<()> {
     std::fs::create_dir_all("reports")?;
-    for (corner, failures) in failing {
-        let path = Path::new("reports").join(format!("run_{corner}.md"));
-        std::fs::write(&path, failure_report(corner, run, failures)).with_context(|| format!("cannot write {}", path.display()))?;
+    for corner in corners {
+        let Some(failures) = failing.get(&corner.name) else { continue };
+        let path = Path::new("reports").join(format!("run_{}.md", corner.name));
+        std::fs::write(&path, failure_report(corner, run, failures, restorations.get(&corner.name)))
+            .with_context(|| format!("cannot write {}", path.display()))?;
         eprintln!("{} written", path.display());
     }
     Ok(())
@@ -281,12 +452,22 @@ mod tests {
 
     /// An `ngspice` for the pool: `-v` prints a version, and a run executes `body` with the log
     /// file as `$3`.
+    ///
+    /// A child process writes the file, so that no file descriptor of it is open in this
+    /// process when another test thread forks: a child holding it open made the exec fail with
+    /// "Text file busy" (os error 26), one run in about ten.
     fn wrapper(folder: &Path, body: &str) -> String {
-        use std::os::unix::fs::PermissionsExt;
+        use std::io::Write as _;
         let path = folder.join("ngspice");
         let text = format!("#!/bin/sh\nif [ \"$1\" = \"-v\" ]; then echo 'ngspice-45 wrapper for tests'; exit 0; fi\n{body}\n");
-        std::fs::write(&path, text).unwrap();
-        std::fs::set_permissions(&path, std::fs::Permissions::from_mode(0o755)).unwrap();
+        let mut writer = std::process::Command::new("sh")
+            .args(["-c", "cat > \"$0\" && chmod 755 \"$0\""])
+            .arg(&path)
+            .stdin(std::process::Stdio::piped())
+            .spawn()
+            .unwrap();
+        writer.stdin.take().unwrap().write_all(text.as_bytes()).unwrap();
+        assert!(writer.wait().unwrap().success(), "cannot write {}", path.display());
         path.to_string_lossy().into_owned()
     }
 
@@ -408,5 +589,87 @@ mod tests {
         std::fs::write(&results, &text[..text.len() / 2]).unwrap();
         let message = error(run(&program, folder.path()));
         assert!(message.contains("deck check_ss_n40C_1v40_A: garbled cache entry"), "{message}");
+    }
+
+    // CHECK AT A LONGER HIGH TIME
+
+    fn failed(deck: &str, port: usize) -> Failure {
+        Failure { deck: deck.to_string(), port, failed: vec![Criterion::ReadsZero, Criterion::ReturnsToZero], levels: Levels::default() }
+    }
+
+    fn timing() -> deck::Timing {
+        deck::Timing::new(&Phases { high_ns: 14.0, low_ns: 16.0, tail_ns: 12.0 }, 5e-12)
+    }
+
+    /// A check of one deck run again: both ports read, or both fail.
+    fn again(corner: &str, deck: &str, reads: bool) -> (String, Check) {
+        let mut check = Check::default();
+        for port in 0..2 {
+            let name = deck.replacen("check_", "recheck_", 1);
+            if reads {
+                let row = Passed { deck: name, port, timing: timing(), figures: ReadFigures::default() };
+                check.passed.entry(corner.to_string()).or_default().push(row);
+            } else {
+                check.failing.entry(corner.to_string()).or_default().push(failed(&name, port));
+            }
+        }
+        (deck.to_string(), check)
+    }
+
+    #[test]
+    fn restored_only_with_the_longer_high_time() {
+        let failures = [failed("check_ss_100C_1v60_A", 1)];
+        let verdict = restoration("ss_100C_1v60", 14.0, &failures, &[again("ss_100C_1v60", "check_ss_100C_1v60_A", true)]).unwrap();
+        assert_eq!(verdict, Restoration::OnlyWith { high_ns: 56.0 });
+        assert_eq!(verdict.describe(), "restored only with 56 ns high");
+    }
+
+    #[test]
+    fn never_restored_when_it_fails_at_both() {
+        let failures = [failed("check_ss_n40C_1v40_A", 0), failed("check_ss_n40C_1v40_A", 1), failed("check_ss_n40C_1v40_B", 0)];
+        let verdict = restoration(LOWEST, 14.0, &failures, &[again(LOWEST, "check_ss_n40C_1v40_A", false)]).unwrap();
+        assert_eq!(
+            verdict.describe(),
+            "never restored: check_ss_n40C_1v40_A fails reads_zero, returns_to_zero again with 56 ns high (check_ss_n40C_1v40_B not run again once one deck failed)"
+        );
+        // Scenario A reads again and B does not, in either order of the failed decks.
+        for order in [["check_ss_n40C_1v40_A", "check_ss_n40C_1v40_B"], ["check_ss_n40C_1v40_B", "check_ss_n40C_1v40_A"]] {
+            let failures = [failed(order[0], 0), failed(order[1], 0)];
+            let runs = [again(LOWEST, "check_ss_n40C_1v40_A", true), again(LOWEST, "check_ss_n40C_1v40_B", false)];
+            let verdict = restoration(LOWEST, 14.0, &failures, &runs).unwrap();
+            assert!(matches!(&verdict, Restoration::Never { deck, .. } if deck == "check_ss_n40C_1v40_B"), "{order:?}: {verdict:?}");
+        }
+        let runs = [again(LOWEST, "check_ss_n40C_1v40_A", true), again(LOWEST, "check_ss_n40C_1v40_B", true)];
+        let failures = [failed("check_ss_n40C_1v40_A", 0), failed("check_ss_n40C_1v40_B", 1)];
+        assert_eq!(restoration(LOWEST, 14.0, &failures, &runs).unwrap(), Restoration::OnlyWith { high_ns: 56.0 });
+    }
+
+    #[test]
+    fn a_recheck_without_a_verdict_is_an_error() {
+        let failures = [failed("check_ss_n40C_1v40_A", 0), failed("check_ss_n40C_1v40_B", 0)];
+        // The second failed deck was never run again.
+        let message = restoration(LOWEST, 14.0, &failures, &[again(LOWEST, "check_ss_n40C_1v40_A", true)]).unwrap_err().to_string();
+        assert!(message.contains("check_ss_n40C_1v40_B failed and was not run again with 56 ns high"), "{message}");
+        // A deck run again whose check holds nothing for the corner.
+        let empty = ("check_ss_n40C_1v40_A".to_string(), Check::default());
+        let message = restoration(LOWEST, 14.0, &failures[..1], &[empty]).unwrap_err().to_string();
+        assert!(message.contains("gave 0 ports that read"), "{message}");
+        // A corner that did not fail.
+        let message = restoration(LOWEST, 14.0, &[], &[]).unwrap_err().to_string();
+        assert!(message.contains("did not fail its check"), "{message}");
+    }
+
+    #[test]
+    fn the_recheck_phases_have_four_times_the_high_time() {
+        let phases = deck::phases(&Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/read.toml"), LOWEST).unwrap();
+        let long = longer(phases);
+        assert_eq!((long.high_ns, long.low_ns, long.tail_ns), (4.0 * phases.high_ns, phases.low_ns, phases.tail_ns));
+        let folder = tempfile::tempdir().unwrap();
+        let (corner, _) = lowest_deck(folder.path());
+        let kit = Kit::open("sky130").unwrap();
+        let netlist = folder.path().join("replica_A.sp");
+        let deck = deck::read_deck(&kit, &corner, Scenario::A, &netlist, &[], &[Point { slew: 5e-12, load: 6.89e-15 }], &long, Purpose::Check).unwrap();
+        let pulse = deck.job.deck.lines().find(|line| line.starts_with("Vclk0")).unwrap().to_string();
+        assert!(pulse.contains(" 5.600000e-8 "), "{pulse}");
     }
 }

@@ -158,6 +158,22 @@ pub struct Limits {
     pub arc_error_ps: f64,
 }
 
+impl Limits {
+    /// Each bound at the tighter of two files, as `signoff` lets a file tighten a bar and
+    /// never loosen it.
+    fn tighter(&self, other: &Limits) -> Limits {
+        Limits {
+            reference_extracted_pct: self.reference_extracted_pct.min(other.reference_extracted_pct),
+            arc_error_pct: self.arc_error_pct.min(other.arc_error_pct),
+            arc_error_ps: self.arc_error_ps.min(other.arc_error_ps),
+        }
+    }
+}
+
+fn number(value: &toml::Value) -> Option<f64> {
+    value.as_float().or_else(|| value.as_integer().map(|integer| integer as f64))
+}
+
 #[derive(Debug, Clone)]
 pub struct Spec {
     pub kit: String,
@@ -178,6 +194,115 @@ impl Spec {
             bail!("no [[corner]] is given");
         }
         Ok(Spec { kit: file.kit, corners: file.corner, limits: file.limits })
+    }
+
+    /// The corners and limits of a `signoff` configuration: those of the limits files it
+    /// includes, and the corners it adds with their process, supply and temperature. A corner
+    /// given by name only (with its `lib`) must be one of the included ones. A file with no
+    /// `include` is read as a limits file. Paths are taken from the working folder, the
+    /// project's root, as `signoff` takes them.
+    pub fn configuration(path: &Path) -> Result<Spec> {
+        Spec::configuration_in(Path::new(""), path)
+    }
+
+    /// As `configuration`, with the paths of the file and its includes taken from `root`.
+    pub fn configuration_in(root: &Path, path: &Path) -> Result<Spec> {
+        let path = root.join(path);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read the configuration {}", path.display()))?;
+        Spec::from_configuration(&text, &|included: &Path| Spec::read(&root.join(included)))
+            .with_context(|| format!("in {}", path.display()))
+    }
+
+    fn from_configuration(text: &str, read: &dyn Fn(&Path) -> Result<Spec>) -> Result<Spec> {
+        let table: toml::Table = toml::from_str(text)?;
+        let includes: Vec<String> = match table.get("include") {
+            None => return Spec::parse(text),
+            Some(toml::Value::String(one)) => vec![one.clone()],
+            Some(toml::Value::Array(many)) => many
+                .iter()
+                .map(|value| value.as_str().map(str::to_string).context("include holds a value that is not a path"))
+                .collect::<Result<_>>()?,
+            Some(_) => bail!("include is neither a path nor a list of paths"),
+        };
+        let mut spec: Option<Spec> = None;
+        for include in &includes {
+            let part = read(Path::new(include))?;
+            spec = Some(match spec {
+                None => part,
+                Some(mut whole) => {
+                    if whole.kit != part.kit {
+                        bail!("{include} is for kit {}, the files before it for {}", part.kit, whole.kit);
+                    }
+                    for corner in part.corners {
+                        whole.add(corner, include)?;
+                    }
+                    whole.limits = whole.limits.tighter(&part.limits);
+                    whole
+                }
+            });
+        }
+        let mut spec = spec.context("include names no file")?;
+        if let Some(kit) = table.get("kit").and_then(toml::Value::as_str) {
+            if kit != spec.kit {
+                bail!("kit {kit} differs from the included kit {}", spec.kit);
+            }
+        }
+        if let Some(limits) = table.get("limits") {
+            let limits = limits.as_table().context("[limits] is not a table")?;
+            let mut own = spec.limits.clone();
+            for (key, bound) in [
+                ("reference_extracted_pct", &mut own.reference_extracted_pct),
+                ("arc_error_pct", &mut own.arc_error_pct),
+                ("arc_error_ps", &mut own.arc_error_ps),
+            ] {
+                if let Some(value) = limits.get(key) {
+                    *bound = number(value).with_context(|| format!("[limits] {key} is not a number"))?;
+                }
+            }
+            spec.limits = spec.limits.tighter(&own);
+        }
+        for corner in table.get("corner").and_then(toml::Value::as_array).map(Vec::as_slice).unwrap_or_default() {
+            let name = corner.get("name").and_then(toml::Value::as_str).context("a [[corner]] has no name")?;
+            let given = ["process", "vdd", "temp"].iter().filter(|key| corner.get(**key).is_some()).count();
+            match given {
+                0 if spec.corners.iter().any(|known| known.name == name) => {}
+                0 => bail!("[[corner]] {name} gives no process, vdd and temp, and no included file has it"),
+                3 => {
+                    let own = Corner {
+                        name: name.to_string(),
+                        process: corner["process"].as_str().with_context(|| format!("corner {name}: process is not a string"))?.to_string(),
+                        vdd: number(&corner["vdd"]).with_context(|| format!("corner {name}: vdd is not a number"))?,
+                        temp: number(&corner["temp"]).with_context(|| format!("corner {name}: temp is not a number"))?,
+                    };
+                    spec.add(own, "the configuration")?;
+                }
+                _ => bail!("[[corner]] {name} gives only some of process, vdd and temp"),
+            }
+        }
+        Ok(spec)
+    }
+
+    /// Adds a corner; one of the same name must be the same corner.
+    fn add(&mut self, corner: Corner, from: &str) -> Result<()> {
+        match self.corners.iter().find(|known| known.name == corner.name) {
+            Some(known) if *known == corner => Ok(()),
+            Some(known) => bail!("{from} gives corner {} as {:?}, an earlier file as {:?}", corner.name, corner, known),
+            None => {
+                self.corners.push(corner);
+                Ok(())
+            }
+        }
+    }
+
+    /// Keeps the named corners, in the specification's order; no names keeps them all.
+    pub fn select(mut self, names: &[String]) -> Result<Spec> {
+        for name in names {
+            self.corner(name)?;
+        }
+        if !names.is_empty() {
+            self.corners.retain(|corner| names.contains(&corner.name));
+        }
+        Ok(self)
     }
 
     pub fn corner(&self, name: &str) -> Result<&Corner> {
@@ -224,6 +349,14 @@ mod tests {
     }
 
     #[test]
+    fn extrapolated_only_past_the_models_range() {
+        let at = |temp: f64| Corner { name: "ss_x".into(), process: "ss".into(), vdd: 1.6, temp };
+        for (temp, outside) in [(150.0, true), (125.0, false), (125.1, true), (-40.0, false), (-40.1, true), (100.0, false)] {
+            assert_eq!(at(temp).extrapolated(), outside, "{temp} C");
+        }
+    }
+
+    #[test]
     fn limits_file_is_read() {
         let spec = Spec::parse(
             "kind = \"models\"\nkit = \"sky130\"\n[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\nvdd = 1.80\ntemp = 25\n[limits]\nreference_extracted_pct = 10\narc_error_pct = 5\narc_error_ps = 2\n",
@@ -249,6 +382,76 @@ mod tests {
         let error = kit.check_processes(&[good, bad], Path::new("limits.toml")).unwrap_err().to_string();
         assert!(error.contains("corner xx_025C_1v80 has process 'xx'"), "{error}");
         assert!(error.starts_with("limits.toml"), "{error}");
+    }
+
+    const LIMITS: &str = "kind = \"models\"\nkit = \"sky130\"\n[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\nvdd = 1.80\ntemp = 25\n[[corner]]\nname = \"ss_n40C_1v40\"\nprocess = \"ss\"\nvdd = 1.40\ntemp = -40\n[limits]\nreference_extracted_pct = 10\narc_error_pct = 5\narc_error_ps = 2\n";
+
+    fn included(path: &Path) -> Result<Spec> {
+        match path.to_str() {
+            Some("sample.limits.toml") => Spec::parse(LIMITS),
+            _ => bail!("cannot read the limits file {}", path.display()),
+        }
+    }
+
+    #[test]
+    fn configuration_adds_its_corners_to_the_included_ones() {
+        let text = "include = \"sample.limits.toml\"\n[[corner]]\nname = \"ff_n40C_1v95\"\nprocess = \"ff\"\nvdd = 1.95\ntemp = -40\nlib = [\"build/lib/x.lib\"]\n[[corner]]\nname = \"tt_025C_1v80\"\nlib = [\"build/lib/y.lib\"]\n";
+        let spec = Spec::from_configuration(text, &included).unwrap();
+        let names: Vec<&str> = spec.corners.iter().map(|corner| corner.name.as_str()).collect();
+        assert_eq!(names, ["tt_025C_1v80", "ss_n40C_1v40", "ff_n40C_1v95"]);
+        assert_eq!(spec.corner("ff_n40C_1v95").unwrap().temp, -40.0);
+        let picked = spec.select(&["ff_n40C_1v95".to_string(), "tt_025C_1v80".to_string()]).unwrap();
+        let names: Vec<&str> = picked.corners.iter().map(|corner| corner.name.as_str()).collect();
+        assert_eq!(names, ["tt_025C_1v80", "ff_n40C_1v95"]);
+    }
+
+    #[test]
+    fn configuration_errors_name_the_corner_or_file() {
+        let cases = [
+            ("include = \"missing.limits.toml\"\n", "missing.limits.toml"),
+            ("include = 3\n", "neither a path"),
+            ("include = \"sample.limits.toml\"\n[[corner]]\nname = \"ss_150C_1v60\"\nlib = []\n", "ss_150C_1v60 gives no process"),
+            ("include = \"sample.limits.toml\"\n[[corner]]\nname = \"ff_n40C_1v95\"\nprocess = \"ff\"\nvdd = 1.95\n", "only some of"),
+            ("include = \"sample.limits.toml\"\n[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\nvdd = 1.75\ntemp = 25\n", "gives corner tt_025C_1v80"),
+            ("include = \"sample.limits.toml\"\nkit = \"nokit\"\n", "kit nokit"),
+            ("include = \"sample.limits.toml\"\n[limits]\narc_error_ps = \"two\"\n", "arc_error_ps is not a number"),
+            ("include = \"sample.limits.toml\"\n[[corner]]\nname = \"ff_n40C_1v95\"\nprocess = \"ff\"\nvdd = \"x\"\ntemp = -40\n", "vdd is not a number"),
+        ];
+        for (text, says) in cases {
+            let error = format!("{:#}", Spec::from_configuration(text, &included).unwrap_err());
+            assert!(error.contains(says), "{text}: {error}");
+        }
+        let spec = Spec::from_configuration(&format!("include = \"sample.limits.toml\"\n"), &included).unwrap();
+        let error = spec.select(&["nokit_corner".to_string()]).unwrap_err().to_string();
+        assert!(error.contains("nokit_corner"), "{error}");
+    }
+
+    #[test]
+    fn configuration_limits_only_tighten() {
+        let tighter = "include = \"sample.limits.toml\"\n[limits]\narc_error_ps = 1.5\n";
+        assert_eq!(Spec::from_configuration(tighter, &included).unwrap().limits.arc_error_ps, 1.5);
+        let looser = "include = \"sample.limits.toml\"\n[limits]\narc_error_ps = 2.5\nreference_extracted_pct = 9.5\n";
+        let limits = Spec::from_configuration(looser, &included).unwrap().limits;
+        assert_eq!((limits.arc_error_ps, limits.reference_extracted_pct), (2.0, 9.5));
+    }
+
+    #[test]
+    fn the_sample_adds_ff_as_the_release_gives_it() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let sample = Spec::configuration_in(root, Path::new("signoff/sram1k_sample.toml")).unwrap();
+        let names: Vec<&str> = sample.corners.iter().map(|corner| corner.name.as_str()).collect();
+        assert_eq!(names, ["tt_025C_1v80", "ss_n40C_1v40", "ff_n40C_1v95"]);
+        let release = Spec::configuration_in(root, Path::new("signoff/sram1k.toml")).unwrap();
+        assert_eq!(release.corners.len(), 6);
+        for corner in &sample.corners {
+            assert_eq!(corner, release.corner(&corner.name).unwrap());
+        }
+    }
+
+    #[test]
+    fn a_file_without_include_is_a_limits_file() {
+        let spec = Spec::from_configuration(LIMITS, &included).unwrap();
+        assert_eq!(spec.corners.len(), 2);
     }
 
     #[test]

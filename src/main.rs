@@ -16,9 +16,14 @@ use axle::worst::{self, Sense};
 #[derive(Parser)]
 #[command(name = "axle", about = "Characterises the sky130 dual-port SRAM macro from a critical-path replica")]
 struct Cli {
-    /// Limits file of the specification, with the corners to characterise.
-    #[arg(long, default_value = "signoff/sram1k_sample.limits.toml", global = true)]
-    limits: PathBuf,
+    /// `signoff` configuration whose corners are characterised: those of the limits files it
+    /// includes and those it adds. The default is the CI sample; `signoff/sram1k.toml` holds
+    /// every corner of the release. A limits file may be given instead.
+    #[arg(long, default_value = "signoff/sram1k_sample.toml", global = true)]
+    config: PathBuf,
+    /// Only this corner of the configuration (repeat for more); all of them when not given.
+    #[arg(long = "corner", value_name = "NAME", global = true)]
+    corners: Vec<String>,
     /// Folder for extraction, netlists, decks and the simulation cache.
     #[arg(long, default_value = "build", global = true)]
     build: PathBuf,
@@ -35,9 +40,9 @@ enum Command {
     Extract,
     /// Write the replica netlists of both scenarios and check their path nets.
     Replica,
-    /// Run the functional check at every corner of the limits file and report it.
+    /// Run the functional check at every corner of the configuration and report it.
     Check,
-    /// Characterise every corner of the limits file and write Liberty (the default).
+    /// Characterise every corner of the configuration and write Liberty (the default).
     Characterise,
 }
 
@@ -56,9 +61,9 @@ fn main() {
 }
 
 fn open(cli: &Cli) -> Result<(Spec, Kit)> {
-    let spec = Spec::read(&cli.limits)?;
+    let spec = Spec::configuration(&cli.config)?.select(&cli.corners)?;
     let kit = Kit::open(&spec.kit)?;
-    kit.check_processes(&spec.corners, &cli.limits)?;
+    kit.check_processes(&spec.corners, &cli.config)?;
     Ok((spec, kit))
 }
 
@@ -86,12 +91,19 @@ fn check(cli: &Cli) -> Result<()> {
     let pool = Pool::new(&cli.build, cli.workers)?;
     let decks = flow::check_decks(&kit, &spec.corners, &written, middle, Path::new("decks/read.toml"))?;
     let check = flow::functional_check(&pool, &decks)?;
-    let run = run_id(&written, &decks.iter().map(|(_, deck)| deck.job.deck.as_str()).collect::<Vec<_>>())?;
-    let stem = cli.limits.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+    let phases = Path::new("decks/read.toml");
+    let again = flow::first_rechecks(&kit, &spec.corners, &written, middle, phases, &check.failing)?;
+    let jobs: Vec<_> = again.iter().map(|(_, deck)| deck.job.clone()).collect();
+    let outcomes = pool.run(&jobs).context("the check at the longer high time could not run")?;
+    let restorations = flow::finish_rechecks(&pool, &kit, &written, middle, phases, &check.failing, &again, &outcomes)?;
+    let all: Vec<&str> = decks.iter().chain(&again).map(|(_, deck)| deck.job.deck.as_str()).collect();
+    let run = run_id(&written, &all)?;
+    let stem = cli.config.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
     let stem = stem.strip_suffix(".limits").unwrap_or(&stem).to_string();
+    let stem = if cli.corners.is_empty() { stem } else { format!("{stem}_{}", cli.corners.join("_")) };
     let path = Path::new("reports").join(format!("check_{stem}.md"));
     std::fs::create_dir_all("reports")?;
-    let mut text = flow::check_report(&run, &spec.corners, &check);
+    let mut text = flow::check_report(&run, &spec.corners, &check, &restorations);
     for (corner, failures) in &check.failing {
         text.push_str(&format!("\n## {corner}\n\n"));
         for failure in failures {
@@ -100,9 +112,12 @@ fn check(cli: &Cli) -> Result<()> {
     }
     std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
     for corner in &spec.corners {
-        match check.failing.get(&corner.name) {
-            Some(failures) => eprintln!("{}: does not read ({})", corner.name, flow::criteria(failures).join(", ")),
-            None => eprintln!("{}: reads", corner.name),
+        match (check.failing.get(&corner.name), restorations.get(&corner.name)) {
+            (Some(failures), Some(restoration)) => {
+                eprintln!("{}: does not read ({}); {}", corner.name, flow::criteria(failures).join(", "), restoration.describe())
+            }
+            (Some(failures), None) => eprintln!("{}: does not read ({})", corner.name, flow::criteria(failures).join(", ")),
+            (None, _) => eprintln!("{}: reads", corner.name),
         }
     }
     eprintln!("{} written", path.display());
@@ -149,9 +164,13 @@ fn characterise(cli: &Cli) -> Result<()> {
     }
     if let Err(error) = flow::expected_failures(&pending, &spec.corners, &failing) {
         let check_run = run_id(&written, &pilots.iter().map(|(_, deck)| deck.job.deck.as_str()).collect::<Vec<_>>())?;
-        flow::write_failures(&failing, &check_run)?;
+        flow::write_failures(&spec.corners, &failing, &BTreeMap::new(), &check_run)?;
         return Err(error);
     }
+    // The first failed deck of each failing corner again at the longer high time, run with
+    // the tables below.
+    let phases_file = Path::new("decks/read.toml");
+    let again = flow::first_rechecks(&kit, &spec.corners, &written, middle, phases_file, &failing)?;
 
     // TABLES AND PIN CAPACITANCE
     let working: Vec<&axle::kit::Corner> = spec.corners.iter().filter(|corner| !failing.contains_key(&corner.name)).collect();
@@ -173,7 +192,13 @@ fn characterise(cli: &Cli) -> Result<()> {
         .collect::<Result<_>>()?;
     let mut jobs: Vec<_> = pin_decks.iter().map(|deck| deck.job.clone()).collect();
     jobs.extend(decks.iter().map(|(_, _, deck)| deck.job.clone()));
+    jobs.extend(again.iter().map(|(_, deck)| deck.job.clone()));
     let mut outcomes = pool.run(&jobs)?;
+    let rechecked = outcomes.split_off(pin_decks.len() + decks.len());
+    let restorations = flow::finish_rechecks(&pool, &kit, &written, middle, phases_file, &failing, &again, &rechecked)?;
+    for (corner, restoration) in &restorations {
+        eprintln!("{corner}: {}", restoration.describe());
+    }
     let tables = outcomes.split_off(pin_decks.len());
     let mut capacitance: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
     let mut pin_results = Vec::new();
@@ -188,7 +213,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     let run = run_id(&written, &all_decks)?;
     eprintln!("run {run}");
 
-    flow::write_failures(&failing, &run)?;
+    flow::write_failures(&spec.corners, &failing, &restorations, &run)?;
     let path = Path::new("reports/pins.md");
     let text = format!(
         "# Input pin capacitance\n\nRun {run}. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.\n\n{}",
@@ -390,6 +415,9 @@ impl CornerResult {
 Run {run}. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
 
 ", self.corner.name);
+        if self.corner.extrapolated() {
+            let _ = writeln!(text, "{} lies outside the -40 to 125 C range of the device models: extrapolated.\n", self.corner.name);
+        }
         text.push_str("| Port | Clock transition index | Load index | Arc | A | B | Judged | Pick |\n|---|---|---|---|---|---|---|---|\n");
         for (port, i, j, arc, va, vb, scenario) in &self.picks {
             let judged = if *scenario == Scenario::A { va } else { vb };

@@ -85,12 +85,18 @@ fn a_point_alone_equals_the_last_point_of_the_loop() {
     let written = scenario(Scenario::A);
     let _turn = turn();
     let grid = grid();
-    let last = *grid.last().unwrap();
+    // At the two sample corners where the macro reads, the loop is the main job's own table
+    // deck of scenario A, so the main job finds it in the cache. At ss_100C_1v60 it is point 0
+    // and point 4, the pair in which point 4 read 16.6 ps late before every point was reset.
     let mut decks = Vec::new();
-    for name in ["ss_100C_1v60", "tt_025C_1v80"] {
+    for (name, points) in [("ff_n40C_1v95", grid.clone()), ("tt_025C_1v80", grid.clone()), ("ss_100C_1v60", vec![grid[0], grid[4]])] {
         let corner = corner(name);
         let phases = phases(name);
-        let looped = flow::read(&kit(), &corner, written, &grid, &phases, Purpose::Table).unwrap();
+        let mut looped = flow::read(&kit(), &corner, written, &points, &phases, Purpose::Table).unwrap();
+        if points.len() != grid.len() {
+            looped.job.name = format!("pair_{name}_A");
+        }
+        let last = *points.last().unwrap();
         let mut alone = flow::read(&kit(), &corner, written, &[last], &phases, Purpose::Table).unwrap();
         alone.job.name = format!("alone_{name}_A");
         decks.push((corner, looped, alone));
@@ -100,7 +106,7 @@ fn a_point_alone_equals_the_last_point_of_the_loop() {
     let outcomes = Pool::new(&build(), 2).unwrap().run(&jobs).unwrap();
     for (index, (corner, looped, alone)) in decks.iter().enumerate() {
         let (in_loop, by_itself) = (&outcomes[index], &outcomes[decks.len() + index]);
-        let point = grid.len() - 1;
+        let point = looped.timings.len() - 1;
         let (timing, own) = (looped.timings[point], alone.timings[0]);
         assert_eq!(timing, own);
 

@@ -88,7 +88,11 @@ Before the tables, one deck per corner and scenario runs the middle point of the
 
 The macro fails at a corner only on positive evidence: the deck ran and exited with status 0, its log is complete, every held state started as set, every level was printed, and a criterion failed. The check then reports the criteria with the levels it saw, and the corner gets no tables. Anything else is an error that stops the run and names the deck: a non-zero exit of ngspice, a log cut short, a missing or garbled level, a missing model section, a garbled cache entry, a log that vanished from its run folder, or a crossing missing from a read whose levels pass. In the check deck only the crossings may be absent, and only with ngspice's own message of a measure that found no crossing.
 
-A corner that does not read must stand in `signoff/pending` as `axle:corner:NAME` with the names of exactly the criteria it fails, and a row that names criteria must see them fail; a run that differs stops with an error. At the lowest corner the check fails `reads_zero`, `returns_to_zero` and `latch_restored` on both ports and in both scenarios: after the read of '1' the mux output on the side of the '0' rises only to 0.72 V, below the |Vtp| of the isolation device, so the latch keeps its '1' and dout stays at 1.40 V. At ss_100C_1v60 and ss_150C_1v60 scenario A fails too, while scenario B reads. At ss_100C_1v60 port 1 latched '1' in the read of '0'. A diagnostic run of that check deck with added measures found its inputs at 0.76 V and 0.99 V when `s_en` rose, the right way round by 0.23 V, and the '0' cell keeping its state (its q rose to 0.24 V at most). Both inputs then lie low, the higher one at the level the previous read of '1' left, and the cause is not settled. `axle check` runs the check alone at every corner of a limits file and writes `reports/check_NAME.md`; it does not compare with the pending list.
+A corner that does not read must stand in `signoff/pending` as `axle:corner:NAME` with the names of exactly the criteria it fails, and a row that names criteria must see them fail; a run that differs stops with an error. At the lowest corner the check fails `reads_zero`, `returns_to_zero` and `latch_restored` on both ports and in both scenarios: after the read of '1' the mux output on the side of the '0' rises only to 0.72 V, below the |Vtp| of the isolation device, so the latch keeps its '1' and dout stays at 1.40 V. At ss_100C_1v60 and ss_150C_1v60 with 14 ns high, scenario A failed too, while scenario B read. At ss_100C_1v60 port 1 latched '1' in the read of '0'. A diagnostic run of that check deck with added measures found its inputs at 0.76 V and 0.99 V when `s_en` rose, the right way round by 0.23 V, and the '0' cell keeping its state (its q rose to 0.24 V at most): both inputs lay low, the higher one at the level the previous read of '1' left.
+
+A corner that fails is checked again with its high time four times as long and the rest of its phases as they were (design review finding 20). The first failed deck of the corner runs again; if it fails again the corner is "never restored" and the other failed decks are not run again; if it reads, the next failed deck runs, and when all read the corner is "restored only with N ns high". In run ca3d0de1259a (`axle check --config signoff/sram1k.toml` at the phases before this change, reports/check_sram1k_ca3d0de1259a.md) ss_n40C_1v60 and ss_n40C_1v40 were never restored at 56 ns, and ss_100C_1v60 and ss_150C_1v60 were restored only with 56 ns high: their failure at 14 ns came from a high time too short for the precharge to reset the sense amplifier in scenario A, where both ports read one row. Checks at other high times, each a separate run of the middle point: ss_100C_1v60 read at 20 ns, and ss_150C_1v60 failed at 20 ns; at 28 and 40 ns both corners' decks stopped with ngspice's "timestep too small" at the measured falling edge, which is a deck error and no verdict. `decks/read.toml` therefore holds 20 ns high at ss_100C_1v60 and 56 ns at ss_150C_1v60, the shortest high times seen to read; the margin below them is not resolved, and the searched minimum pulse width replaces them once it exists (issue 4).
+
+`axle check` runs the check alone at every corner of a configuration (`--config`, `--corner`) and writes `reports/check_NAME.md`; it does not compare with the pending list.
 
 A table point is held to the same criteria and start states, and a point that fails one is an error.
 

@@ -1,6 +1,6 @@
 # Functional check
 
-Run e49c3c1d3288. One read deck per corner and scenario at the middle of the table: the operating point is a finished read of '1' with the stored states held, the first clock cycle reads a '0' and the second a '1'. Times in ns after the clock edge.
+Run ca3d0de1259a. One read deck per corner and scenario at the middle of the table: the operating point is a finished read of '1' with the stored states held, the first clock cycle reads a '0' and the second a '1'. Times in ns after the clock edge.
 
 | Corner | Deck | Port | Verdict | Read | Return to zero |
 |---|---|---|---|---|---|
@@ -28,6 +28,19 @@ Run e49c3c1d3288. One read deck per corner and scenario at the middle of the tab
 | ss_150C_1v60 | check_ss_150C_1v60_B | 1 | reads | 7.163 | 4.676 |
 | ss_150C_1v60 | check_ss_150C_1v60_A | 0 | fails reads_one | | |
 | ss_150C_1v60 | check_ss_150C_1v60_A | 1 | fails reads_zero | | |
+
+## At 4 times the high time
+
+A corner that fails is checked again with its high time multiplied by 4 (design review finding 20).
+
+| Corner | Verdict |
+|---|---|
+| ss_100C_1v60 | restored only with 56 ns high |
+| ss_n40C_1v60 | never restored: check_ss_n40C_1v60_A fails reads_zero, returns_to_zero, latch_restored again with 56 ns high (check_ss_n40C_1v60_B not run again once one deck failed) |
+| ss_n40C_1v40 | never restored: check_ss_n40C_1v40_A fails reads_zero, returns_to_zero, latch_restored again with 56 ns high (check_ss_n40C_1v40_B not run again once one deck failed) |
+| ss_150C_1v60 | restored only with 56 ns high |
+
+ss_150C_1v60 lies outside the -40 to 125 C range of the device models: extrapolated.
 
 ## ss_100C_1v60
 

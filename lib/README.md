@@ -1,0 +1,9 @@
+# Committed libraries
+
+Generated files: each Liberty file here was written by `axle` (`cargo run --release`, or `axle --config signoff/sram1k.toml --corner NAME` for a corner outside the CI sample), and its header names the run that made it. Do not edit them; run `axle` again.
+
+| file | corner | run | command |
+|---|---|---|---|
+| `sky130_sram_1kbyte_1rw1r_32x256_8_FF_1p95V_n40C.lib` | ff_n40C_1v95 | 76ce0d53ab63 | the main job with ff_n40C_1v95 alone, run from a clone of commit 285a9cf with a limits file holding only that corner (the read decks are those of this commit); CI characterises the same corner and `signoff run signoff/sram1k_sample.toml` judges its library |
+
+A corner whose library misses an accuracy gate, or where the macro does not read, has no file here and stands in `signoff/pending`.
