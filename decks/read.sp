@@ -1,6 +1,11 @@
 * AXLE read, {{ corner }}, scenario {{ scenario }}
 .lib "{{ models }}" {{ section }}
 .temp {{ temp }}
+* The operating point without gmin stepping: when Newton's first attempt fails, ngspice goes
+* to source stepping. At ff_n40C_1v95 gmin stepping took 1,011 iterations and 61 s of a
+* point's 124 s; source stepping took 385 iterations and 17 s, and the point printed the same
+* values. Every point pays its operating point, because it starts with reset.
+.options gminsteps=0
 
 * SUPPLIES AND INPUTS
 Vvdd vccd1 0 {{ vdd }}

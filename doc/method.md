@@ -55,11 +55,11 @@ With the clock high this macro's self-timed precharge has ended and every bitlin
 
 So each measured read follows one unmeasured read of each value. A deck that measured the first read after a '0' operating point agreed within 0.6 ps on port 0 at tt, but port 1 came out 566 ps earlier, because the sense amplifier's history differs; the tables use the two-cycle deck.
 
-One ngspice input runs every table point of a corner and scenario in a `.control` loop. Each point starts with `reset`, which builds the circuit afresh from the parsed deck, and then sets its clock, its decoder sources and its loads with `alter`. Without `reset` a point's transient depended on the points run before it, although its operating point did not (all 2,839 node voltages and branch currents of the operating point agreed exactly): at ss_100C_1v60, scenario A, the read of point 4 came out 16.6 ps late when point 0 ran before it. With `reset` the last point of the loop over the whole grid gives every printed value of the same point run alone, at tt_025C_1v80 and at ss_100C_1v60; `reset` costs nothing measurable, because ngspice keeps the expanded netlist. The decoder switches sit in the middle of each point's own high times.
+One ngspice input runs every table point of a corner and scenario in a `.control` loop. Each point starts with `reset`, which builds the circuit afresh from the parsed deck, and then sets its clock, its decoder sources and its loads with `alter`. Without `reset` a point's transient depended on the points run before it, although its operating point did not (all 2,839 node voltages and branch currents of the operating point agreed exactly): at ss_100C_1v60, scenario A, the read of point 4 came out 16.6 ps late when point 0 ran before it. With `reset` the last point of the loop over the whole grid gives every printed value of the same point run alone, at tt_025C_1v80 and at ss_100C_1v60 (the deck test now runs the whole grid at tt_025C_1v80 and ff_n40C_1v95, and points 0 and 4 at ss_100C_1v60, the pair in which the order was seen). `reset` keeps the expanded netlist, but every point solves its operating point again from the start. Where Newton's first attempt converges (tt_025C_1v80 in 69 iterations, the ss corners in 57 to 66) that costs a few seconds. At ff_n40C_1v95 it did not, and ngspice's gmin stepping took 1,011 iterations and 61 s of the point's 124 s. The decks therefore set `gminsteps=0`, so that ngspice goes from a failed first attempt to source stepping: 385 iterations and 17 s at ff_n40C_1v95, with every printed value of that point unchanged, and the check decks of ss_n40C_1v40 (A), ss_100C_1v60 (A) and ss_150C_1v60 (B) printed every value as their earlier logs without the option did. The decoder switches sit in the middle of each point's own high times.
 
 Right after the operating point, before the first clock edge, every deck measures each node it held. A node that is not within 10 % of VDD of its level is an error of the deck, never a result. The deck prints `axle end` as its last line, so a log that was cut short is an error too.
 
-The clock is a straight ramp whose 10-90 % time is the table's transition, with the high, low and tail times of each corner from `decks/read.toml`. Each point runs at most 20 ps per time step.
+The clock is a straight ramp whose 10-90 % time is the table's transition, with the high, low and tail times of each corner from `decks/read.toml`. Each point runs at most 20 ps per time step. With long high times this step met ngspice's breakpoint handling badly: the middle point at ss_100C_1v60 and at ss_150C_1v60 with 28 and 40 ns high, and the three points with 40 ps clock transition at ss_150C_1v60 with 56 ns high, stopped with "timestep too small" (a step of 2.5e-23 s) at the start of the measured falling edge, at the same time whatever the corner and scenario. The same middle-point deck with the clock as a piecewise-linear source stopped the same way, and with 19.9 ps as the largest step it ran through and read. The stop is a deck error, not a verdict; the step is not changed yet (`axle:corners` in the pending list).
 
 ## Measurements
 

@@ -1,6 +1,6 @@
 # Functional check
 
-Run ca3d0de1259a. One read deck per corner and scenario at the middle of the table: the operating point is a finished read of '1' with the stored states held, the first clock cycle reads a '0' and the second a '1'. Times in ns after the clock edge.
+Run 8d51906c23b9. One read deck per corner and scenario at the middle of the table: the operating point is a finished read of '1' with the stored states held, the first clock cycle reads a '0' and the second a '1'. Times in ns after the clock edge.
 
 | Corner | Deck | Port | Verdict | Read | Return to zero |
 |---|---|---|---|---|---|
@@ -8,10 +8,10 @@ Run ca3d0de1259a. One read deck per corner and scenario at the middle of the tab
 | tt_025C_1v80 | check_tt_025C_1v80_A | 1 | reads | 5.201 | 3.291 |
 | tt_025C_1v80 | check_tt_025C_1v80_B | 0 | reads | 4.803 | 3.425 |
 | tt_025C_1v80 | check_tt_025C_1v80_B | 1 | reads | 4.474 | 3.389 |
-| ss_100C_1v60 | check_ss_100C_1v60_A | 0 | reads | 8.260 | 6.091 |
-| ss_100C_1v60 | check_ss_100C_1v60_B | 0 | reads | 7.514 | 6.130 |
-| ss_100C_1v60 | check_ss_100C_1v60_B | 1 | reads | 7.443 | 6.064 |
-| ss_100C_1v60 | check_ss_100C_1v60_A | 1 | fails reads_zero | | |
+| ss_100C_1v60 | check_ss_100C_1v60_A | 0 | reads | 8.218 | 6.087 |
+| ss_100C_1v60 | check_ss_100C_1v60_A | 1 | reads | 8.938 | 6.026 |
+| ss_100C_1v60 | check_ss_100C_1v60_B | 0 | reads | 7.478 | 6.131 |
+| ss_100C_1v60 | check_ss_100C_1v60_B | 1 | reads | 7.414 | 6.065 |
 | ss_n40C_1v60 | check_ss_n40C_1v60_A | 0 | fails reads_zero, returns_to_zero, latch_restored | | |
 | ss_n40C_1v60 | check_ss_n40C_1v60_A | 1 | fails reads_zero, returns_to_zero, latch_restored | | |
 | ss_n40C_1v60 | check_ss_n40C_1v60_B | 0 | fails reads_zero, returns_to_zero, latch_restored | | |
@@ -24,10 +24,10 @@ Run ca3d0de1259a. One read deck per corner and scenario at the middle of the tab
 | ff_n40C_1v95 | check_ff_n40C_1v95_A | 1 | reads | 3.646 | 2.185 |
 | ff_n40C_1v95 | check_ff_n40C_1v95_B | 0 | reads | 3.440 | 2.212 |
 | ff_n40C_1v95 | check_ff_n40C_1v95_B | 1 | reads | 3.640 | 2.197 |
-| ss_150C_1v60 | check_ss_150C_1v60_B | 0 | reads | 7.207 | 4.756 |
-| ss_150C_1v60 | check_ss_150C_1v60_B | 1 | reads | 7.163 | 4.676 |
-| ss_150C_1v60 | check_ss_150C_1v60_A | 0 | fails reads_one | | |
-| ss_150C_1v60 | check_ss_150C_1v60_A | 1 | fails reads_zero | | |
+| ss_150C_1v60 | check_ss_150C_1v60_A | 0 | reads | 8.161 | 4.701 |
+| ss_150C_1v60 | check_ss_150C_1v60_A | 1 | reads | 8.421 | 4.634 |
+| ss_150C_1v60 | check_ss_150C_1v60_B | 0 | reads | 7.106 | 4.758 |
+| ss_150C_1v60 | check_ss_150C_1v60_B | 1 | reads | 7.066 | 4.680 |
 
 ## At 4 times the high time
 
@@ -35,21 +35,10 @@ A corner that fails is checked again with its high time multiplied by 4 (design 
 
 | Corner | Verdict |
 |---|---|
-| ss_100C_1v60 | restored only with 56 ns high |
 | ss_n40C_1v60 | never restored: check_ss_n40C_1v60_A fails reads_zero, returns_to_zero, latch_restored again with 56 ns high (check_ss_n40C_1v60_B not run again once one deck failed) |
 | ss_n40C_1v40 | never restored: check_ss_n40C_1v40_A fails reads_zero, returns_to_zero, latch_restored again with 56 ns high (check_ss_n40C_1v40_B not run again once one deck failed) |
-| ss_150C_1v60 | restored only with 56 ns high |
 
 ss_150C_1v60 lies outside the -40 to 125 C range of the device models: extrapolated.
-
-## ss_100C_1v60
-
-- check_ss_100C_1v60_A port 1: dout 0.021 V when the read of '0' starts, up to 1.600 V in it, up to 0.042 V late in the next high time, up to 1.600 V in the read of '1' and 0.028 V at the end; latch 1.602 V and 1.602 V, latch_bar 0.999 V and 1.005 V at the two falling edges; sense amplifier inputs 1.602 V and 0.999 V before the read of '0'
-
-## ss_150C_1v60
-
-- check_ss_150C_1v60_A port 0: dout 0.032 V when the read of '0' starts, up to 0.044 V in it, up to 0.000 V late in the next high time, up to 0.024 V in the read of '1' and 0.000 V at the end; latch 1.601 V and 1.053 V, latch_bar 1.043 V and 1.601 V at the two falling edges; sense amplifier inputs 1.601 V and 1.043 V before the read of '0'
-- check_ss_150C_1v60_A port 1: dout 0.031 V when the read of '0' starts, up to 1.600 V in it, up to 0.051 V late in the next high time, up to 1.600 V in the read of '1' and 0.038 V at the end; latch 1.601 V and 1.601 V, latch_bar 1.046 V and 1.051 V at the two falling edges; sense amplifier inputs 1.601 V and 1.046 V before the read of '0'
 
 ## ss_n40C_1v40
 
