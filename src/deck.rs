@@ -48,31 +48,32 @@ pub fn corner_transients(points: usize) -> usize {
 
 /// Measured cost of one point of a table deck (a two-cycle read transient with its share of
 /// the set-up), in seconds, on two cores with both busy (doc/budget.md).
-pub const READ_SECONDS: [(&str, f64); 3] = [("tt_025C_1v80", 61.0), ("ff_n40C_1v95", 65.0), ("ss_100C_1v60", 96.0)];
+pub const READ_SECONDS: [(&str, f64); 3] = [("tt_025C_1v80", 56.4), ("ff_n40C_1v95", 76.9), ("ss_100C_1v60", 117.9)];
 
 /// Measured cost of a deck of one point (a functional check, a point alone) with its whole
 /// set-up, in seconds, on two cores with both busy.
 pub const DECK_SECONDS: [(&str, f64); 4] =
-    [("tt_025C_1v80", 82.0), ("ff_n40C_1v95", 130.0), ("ss_100C_1v60", 102.0), ("ss_n40C_1v40", 124.0)];
+    [("tt_025C_1v80", 80.7), ("ff_n40C_1v95", 117.4), ("ss_100C_1v60", 111.1), ("ss_n40C_1v40", 135.8)];
 
 /// Measured cost of a check deck run again at four times the high time, in seconds, on two
 /// cores with both busy.
-pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 300.0)];
+pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 176.6)];
 
 /// Measured cost of the pin capacitance deck of a corner on two cores, in seconds.
-pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 382.0), ("ff_n40C_1v95", 390.0)];
+pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 403.0), ("ff_n40C_1v95", 401.9)];
 
 /// Decks that the tests and the faults of CI run beyond the main job, by corner, as decks of
-/// one point and points of table decks: the ff check in the tests and in the patched copy of
-/// its fault (the clean copy finds it in the cache), the last point alone at ff and tt, and at
-/// ss_100C_1v60 a deck of two points (its set-up counted as a deck of one point) and its
-/// second point alone. The loops at ff and tt are the main job's own table decks of scenario
-/// A, which the test leaves in the cache.
-pub const TEST_DECKS: [(&str, usize, usize); 3] = [("ff_n40C_1v95", 5, 0), ("ss_100C_1v60", 2, 1), ("tt_025C_1v80", 1, 0)];
+/// one point and points of table decks: the ff check in the patched copy of its fault (the
+/// tests' own ff check is the main job's, found in the cache), the last point alone at ff and
+/// tt, and at ss_100C_1v60 a deck of two points (its set-up counted as a deck of one point) and
+/// its second point alone. The loops at ff and tt are the main job's own table decks of
+/// scenario A, which the test leaves in the cache.
+pub const TEST_DECKS: [(&str, usize, usize); 3] = [("ff_n40C_1v95", 3, 0), ("ss_100C_1v60", 2, 1), ("tt_025C_1v80", 1, 0)];
 
-/// Minutes that CI spends outside the decks: building, the unit tests, the extraction, and
-/// `signoff run` with the builds of its fault copies (measured, doc/budget.md).
-pub const CI_OTHER_MINUTES: f64 = 14.7;
+/// Minutes that CI spends outside the decks: building, the unit tests, the extraction,
+/// `signoff run` with the builds of its fault copies, and a worker waiting for the other at the
+/// end of a batch (measured, doc/budget.md).
+pub const CI_OTHER_MINUTES: f64 = 16.6;
 
 /// The plan's target for the read tables of the sample corners, in minutes on two cores.
 pub const READ_TARGET_MINUTES: f64 = 8.0;
@@ -86,6 +87,16 @@ pub struct Phases {
     pub low_ns: f64,
     /// Time simulated after the rising edge that ends the read.
     pub tail_ns: f64,
+    /// Largest time step, in ps, where a corner needs one below `STEP` (never above it).
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub step_ps: Option<f64>,
+}
+
+impl Phases {
+    /// The largest time step of the corner's decks, in seconds.
+    pub fn step(&self) -> f64 {
+        self.step_ps.map_or(STEP, |ps| ps * 1e-12)
+    }
 }
 
 #[derive(Debug, Deserialize)]
@@ -105,6 +116,11 @@ pub fn phases(path: &Path, corner: &str) -> Result<Phases> {
     for (name, value) in [("high_ns", phases.high_ns), ("low_ns", phases.low_ns), ("tail_ns", phases.tail_ns)] {
         if !(value.is_finite() && value > 0.0) {
             bail!("{}: corner {corner} has {name} = {value}, which is not a positive time", path.display());
+        }
+    }
+    if let Some(ps) = phases.step_ps {
+        if !(ps.is_finite() && ps > 0.0 && ps * 1e-12 <= STEP) {
+            bail!("{}: corner {corner} has step_ps = {ps}, which is not a positive step of at most {} ps", path.display(), STEP * 1e12);
         }
     }
     // The clock is periodic, so a tail longer than the high time would add a falling edge.
@@ -315,7 +331,7 @@ pub fn read_deck(
         points => rendered_points,
         edges => EDGES.to_vec(),
         monitors => MONITORS.to_vec(),
-        step => seconds(STEP),
+        step => seconds(phases.step()),
     })?;
 
     let mut expected = Vec::new();
@@ -555,7 +571,7 @@ mod tests {
     use super::*;
 
     fn phases() -> Phases {
-        Phases { high_ns: 3.0, low_ns: 5.0, tail_ns: 2.0 }
+        Phases { high_ns: 3.0, low_ns: 5.0, tail_ns: 2.0, step_ps: None }
     }
 
     fn cost(table: &[(&str, f64)], corner: &str) -> f64 {
@@ -649,6 +665,15 @@ mod tests {
         assert!(error.contains("ss_n40C_1v40"), "{error}");
         std::fs::write(&path, "[corner.tt_025C_1v80]\nhigh_ns = 0\nlow_ns = 5\ntail_ns = 2\n").unwrap();
         assert!(super::phases(&path, "tt_025C_1v80").is_err());
+        // A corner's own largest step: below STEP is read, just past it and zero are refused.
+        std::fs::write(&path, "[corner.tt_025C_1v80]\nhigh_ns = 3\nlow_ns = 5\ntail_ns = 2\nstep_ps = 19.9\n").unwrap();
+        let own = super::phases(&path, "tt_025C_1v80").unwrap();
+        assert!((own.step() - 19.9e-12).abs() < 1e-20 && phases().step() == STEP);
+        for bad in ["20.01", "0", "-1"] {
+            std::fs::write(&path, format!("[corner.tt_025C_1v80]\nhigh_ns = 3\nlow_ns = 5\ntail_ns = 2\nstep_ps = {bad}\n")).unwrap();
+            let error = super::phases(&path, "tt_025C_1v80").unwrap_err().to_string();
+            assert!(error.contains("step_ps"), "{bad}: {error}");
+        }
         assert!(super::phases(&dir.path().join("missing.toml"), "tt_025C_1v80").is_err());
     }
 

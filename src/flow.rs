@@ -598,7 +598,7 @@ mod tests {
     }
 
     fn timing() -> deck::Timing {
-        deck::Timing::new(&Phases { high_ns: 14.0, low_ns: 16.0, tail_ns: 12.0 }, 5e-12)
+        deck::Timing::new(&Phases { high_ns: 14.0, low_ns: 16.0, tail_ns: 12.0, step_ps: None }, 5e-12)
     }
 
     /// A check of one deck run again: both ports read, or both fail.

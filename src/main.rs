@@ -190,16 +190,19 @@ fn characterise(cli: &Cli) -> Result<()> {
         .iter()
         .map(|corner| axle::pins::deck(&kit, corner, &pin_netlist.pins, &pin_netlist.pins, &pin_file))
         .collect::<Result<_>>()?;
-    let mut jobs: Vec<_> = pin_decks.iter().map(|deck| deck.job.clone()).collect();
-    jobs.extend(decks.iter().map(|(_, _, deck)| deck.job.clone()));
+    // The longest decks first, so that the workers end together: the tables, then the pins,
+    // then the checks at the longer high time (in CI's clean-clone run the pins first left one
+    // worker idle for 6 minutes at the end).
+    let mut jobs: Vec<_> = decks.iter().map(|(_, _, deck)| deck.job.clone()).collect();
+    jobs.extend(pin_decks.iter().map(|deck| deck.job.clone()));
     jobs.extend(again.iter().map(|(_, deck)| deck.job.clone()));
-    let mut outcomes = pool.run(&jobs)?;
-    let rechecked = outcomes.split_off(pin_decks.len() + decks.len());
+    let mut tables = pool.run(&jobs)?;
+    let rechecked = tables.split_off(decks.len() + pin_decks.len());
+    let outcomes = tables.split_off(decks.len());
     let restorations = flow::finish_rechecks(&pool, &kit, &written, middle, phases_file, &failing, &again, &rechecked)?;
     for (corner, restoration) in &restorations {
         eprintln!("{corner}: {}", restoration.describe());
     }
-    let tables = outcomes.split_off(pin_decks.len());
     let mut capacitance: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
     let mut pin_results = Vec::new();
     for ((corner, deck), outcome) in working.iter().zip(&pin_decks).zip(&outcomes) {

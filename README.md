@@ -15,7 +15,7 @@ The first command reads the corners of `signoff/sram1k_sample.toml`, the configu
 
 `--config signoff/sram1k.toml` takes every corner of the release instead, and `--corner NAME` (repeated) some of them; a release runs one or two corners at a time. `axle check --config signoff/sram1k.toml` runs the functional check alone at every corner and writes `reports/check_sram1k.md`. The libraries of `lib/` come from such runs and name the run that made them.
 
-The tests share `build/` with the main job. Besides the unit tests they simulate the replica's functional check at ff_n40C_1v95, the table decks of scenario A at tt_025C_1v80 and ff_n40C_1v95 with their last point alone, and a pair of points at ss_100C_1v60 with its second point alone. The main job then finds those decks in the cache. The tests take about 20 minutes on two cores, and the whole of `.ci/run` about 50.
+The tests share `build/` with the main job. Besides the unit tests they simulate the replica's functional check at ff_n40C_1v95, the table decks of scenario A at tt_025C_1v80 and ff_n40C_1v95 with their last point alone, and a pair of points at ss_100C_1v60 with its second point alone. The main job then finds those decks in the cache. The tests take about 20 minutes on two cores (16.5 of them the deck tests), the main job about 28 after them, and the whole of `.ci/run` about 57 (doc/budget.md).
 
 ## Tools
 

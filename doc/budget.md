@@ -1,19 +1,19 @@
 # Budget
 
-CI must end within 60 minutes on two cores. The budget is kept in decks and the measured cost of each. `deck::tests::ci_fits_its_hour` adds up the decks CI runs, at the costs below, and fails when they do not fit the hour: the functional check at every sample corner, the tables and pins of every sample corner that `signoff/pending` does not name as not reading, and the decks of the tests and faults (`deck::TEST_DECKS`). `deck::tests::a_read_budget_miss_stands_on_the_pending_list` fails when the read tables miss the plan's 8-minute target and the miss is not listed (or is listed and met).
+CI must end within 60 minutes on two cores. The budget is kept in decks and the measured cost of each. `deck::tests::ci_fits_its_hour` adds up the decks CI runs, at the costs below, and fails when they do not fit the hour: the functional check at every corner of `signoff/sram1k_sample.toml`, the tables and pins of every such corner that `signoff/pending` does not name as not reading, the check at four times the high time of every corner that it does name, and the decks of the tests and faults (`deck::TEST_DECKS`, typed in; design review finding 19 asks for the real plan). `deck::tests::a_read_budget_miss_stands_on_the_pending_list` fails when the read tables miss the plan's 8-minute target and the miss is not listed (or is listed and met).
 
 ## Measured cost
 
-Seconds per deck on two cores with both busy, from the clean-clone run below (`taskset -c 0,1`, empty HOME). A table deck runs 9 points, and its set-up is shared by them; a deck of one point pays its whole set-up.
+Seconds per deck on two cores with both busy, from the clean-clone run of commit 14e77e1 below (`taskset -c 0,1`, empty HOME; `seconds` of each cache entry). A table deck runs 9 points, and its set-up is shared by them; a deck of one point pays its whole set-up. Scenario B's replica has 2,138 devices against A's 1,750, so its points cost more.
 
 | corner | point of a table deck | deck of one point | pin capacitance deck |
 |---|---|---|---|
-| tt_025C_1v80 | 61 (550 s for scenario A, 538 s for B) | 78 to 87 (check), 63 (point alone) | 382 |
-| ff_n40C_1v95 | | 113 and 145 (check, both at once) | |
-| ss_100C_1v60 | 96 (868 s for scenario A) | 102 (point alone) | |
-| ss_n40C_1v40 | | 122 and 126 (check) | |
+| tt_025C_1v80 | 56.4 (448 s for scenario A, 568 s for B) | 82.5 and 78.9 (check), 71.5 (point alone) | 403 |
+| ff_n40C_1v95 | 76.9 (616 s for A, 768 s for B) | 104 and 130 (check), 101 (point alone) | 402 |
+| ss_100C_1v60 (20 ns high) | 117.9 (a deck of two points, 229 s, less the point alone) | 111 (point alone) | |
+| ss_n40C_1v40 | | 133 and 139 (check), 177 (the check of A at 56 ns high) | |
 
-Each point starts with `reset`, which costs nothing measurable: a deck of two points at ss_100C_1v60 took 140 s with it and 149 s without it, run beside other decks. The set-up grows about with the square of the number of subcircuit-wrapped kit devices (500 nfets took 7.6 s, 1,000 took 27.7 s), so it is paid once per deck.
+Each point starts with `reset`, and so solves its operating point again. Where Newton's first attempt converges that costs a few seconds (tt_025C_1v80: 69 iterations). At ff_n40C_1v95 it did not, and gmin stepping took 1,011 iterations and 61 s of the point's 124 s; the decks now set `gminsteps=0`, and source stepping took 385 iterations and 17 s with the same printed values (doc/method.md, Decks). In the clean-clone run before that option (commit 48af4a6) the ff table of scenario A took 1,127 s, 125 s a point, and the two ff checks 159 and 195 s. The set-up grows about with the square of the number of subcircuit-wrapped kit devices (500 nfets took 7.6 s, 1,000 took 27.7 s), so it is paid once per deck.
 
 The time step was chosen on one tt point against reltol 1e-4 with a 20 ps step (1,333 time points):
 
@@ -25,14 +25,16 @@ The time step was chosen on one tt point against reltol 1e-4 with a 20 ps step (
 
 ## CI
 
-The clean-clone run of `.ci/run` (commit f1f331a, `taskset -c 0,1`, empty HOME) took 49.5 minutes. Its main job simulated the tt table of scenario A a second time, because the tests took the grid from typed-in numbers whose last bits differ from the kit's; the tests now take the main job's grid, which saves about 8 minutes of one core.
+The clean-clone run of `.ci/run` of commit 14e77e1 (`taskset -c 0,1`, empty HOME, `../shared` beside the clone) took 56.6 minutes and ended with SIGNOFF OPEN, every open item on the pending list. The decks took 80 minutes of one core (76 in the clone's cache, about 4 in the fault's patched copy), so 16.6 minutes went to the rest, which `deck::CI_OTHER_MINUTES` holds.
 
 | step | decks | measured |
 |---|---|---|
-| build, with the crates fetched | | 5.0 min |
-| unit tests | ngspice cases, pin decks, one block extracted | 2.5 min |
-| deck tests | extraction, the ff check (2), the loops at tt and ss_100C_1v60 (2 of 9 points) and their last points alone (2) | 17.1 min |
-| main job | the check at both sample corners (4), the tt table of scenario B (the one of A a second time, see above), the tt pins | 16.9 min |
-| `signoff run` | two faults in copies: the scenario unit test, and the ff check of the tests with the stored states only guided by `.nodeset` (the clean copy found its decks in the cache) | 8.0 min |
+| build, with the crates fetched | | 4.9 min |
+| unit tests | ngspice cases, pin decks, one block extracted | 2.7 min |
+| deck tests | extraction, the ff check (2), the table decks of scenario A at tt and ff (9 points each) and their last points alone (2), points 0 and 4 at ss_100C_1v60 and point 4 alone | 16.5 min |
+| main job | the check at tt and ss_n40C_1v40 (4; ff's is the tests'), the table decks of scenario B at tt and ff, the pins at tt and ff, the check of ss_n40C_1v40 A at 56 ns high | 27.6 min |
+| `signoff run` | the liberty check of the ff library, and two faults in copies: the scenario unit test, and the ff check with the stored states only guided by `.nodeset` (a build of 2.4 minutes and the two ff checks, 132 s) | 5.0 min |
 
-`deck::tests::ci_fits_its_hour` counts 43.5 minutes for the same decks without the second tt table. The loop at ss_100C_1v60 is one deck of 14.5 minutes on one core, so the deck tests cannot end sooner than that. The next corner of the sample (ff_n40C_1v95, with 18 points at about 130 s) does not fit beside these decks, so it needs cheaper decks first (shared model cards, fewer device lines).
+In that run the main job gave its workers the pins first: one worker ended its pins and the check at 56 ns high 6 minutes before the other ended the ff table of scenario B. The main job now hands out the table decks first, then the pins, then the checks at the longer high time, which at the costs above ends the batch about 2.7 minutes sooner; that is not measured yet. The run before it (commit 48af4a6, before `gminsteps=0`) was stopped in its main job: the ff table of scenario A alone had taken 1,127 s.
+
+`deck::tests::ci_fits_its_hour` counts these decks at the costs above: 20.0 minutes of tables, 20.2 of other decks and 16.6 of the rest, 56.8 minutes against the hour. That leaves no room for the next step: the clock-transition index of issue 10, the full column and Monte Carlo need cheaper decks first (shared model cards, fewer device lines, one operating point per deck).

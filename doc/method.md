@@ -59,7 +59,7 @@ One ngspice input runs every table point of a corner and scenario in a `.control
 
 Right after the operating point, before the first clock edge, every deck measures each node it held. A node that is not within 10 % of VDD of its level is an error of the deck, never a result. The deck prints `axle end` as its last line, so a log that was cut short is an error too.
 
-The clock is a straight ramp whose 10-90 % time is the table's transition, with the high, low and tail times of each corner from `decks/read.toml`. Each point runs at most 20 ps per time step. With long high times this step met ngspice's breakpoint handling badly: the middle point at ss_100C_1v60 and at ss_150C_1v60 with 28 and 40 ns high, and the three points with 40 ps clock transition at ss_150C_1v60 with 56 ns high, stopped with "timestep too small" (a step of 2.5e-23 s) at the start of the measured falling edge, at the same time whatever the corner and scenario. The same middle-point deck with the clock as a piecewise-linear source stopped the same way, and with 19.9 ps as the largest step it ran through and read. The stop is a deck error, not a verdict; the step is not changed yet (`axle:corners` in the pending list).
+The clock is a straight ramp whose 10-90 % time is the table's transition, with the high, low and tail times of each corner from `decks/read.toml`. Each point runs at most 20 ps per time step. With long high times this step met ngspice's breakpoint handling badly: the middle point at ss_100C_1v60 and at ss_150C_1v60 with 28 and 40 ns high, and the three points with 40 ps clock transition at ss_150C_1v60 with 56 ns high, stopped with "timestep too small" (a step of 2.5e-23 s) at the start of the measured falling edge, at the same time whatever the corner and scenario. The same middle-point deck with the clock as a piecewise-linear source stopped the same way, and with 19.9 ps as the largest step it ran through and read; so did the three points at ss_150C_1v60, each run alone. The stop is a deck error, not a verdict. A corner may therefore set a smaller largest step of its own in `decks/read.toml` (`step_ps`, never above 20 ps), and ss_150C_1v60 runs at 19.9 ps; the other corners keep 20 ps, on which their tables were measured.
 
 ## Measurements
 
@@ -105,6 +105,10 @@ The read arc keeps the kit's form (`falling_edge`, `non_unate`, `related_pin` th
 ## Gates
 
 At the corner where the kit ships its Liberty (tt, 1.8 V, 25 C) the tables are compared with the shipped ones, pooled as `signoff` pools delays and slews and per table; a corner that misses is written to `build/left_out/` instead of `build/lib/` and stands on the pending list with its measured error.
+
+The kit ships no Liberty at the other corners, so no accuracy gate runs there yet: the unseen-point comparison with the full column is pending (issue 3). The libraries of ff_n40C_1v95 (which CI writes and `signoff` reads and judges), ss_100C_1v60 and ss_150C_1v60 are committed under `lib/`, each naming its run. ss_150C_1v60 lies outside the -40 to 125 C range of the device models: its library, its run report and the check report say that it is extrapolated. At ff_n40C_1v95 CI's run (a83c5ae6a422, with `gminsteps=0`) wrote every table value and capacitance of the committed library (76ce0d53ab63, without it) again, to the last printed digit.
+
+Read delays at the middle point of the functional check, ns after the falling clock edge (reports/check_sram1k.md): ff_n40C_1v95 3.44 to 3.65, tt_025C_1v80 4.47 to 5.20, ss_150C_1v60 7.07 to 8.42, ss_100C_1v60 7.41 to 8.94; ss_n40C_1v60 and ss_n40C_1v40 do not read.
 
 ## Input pin capacitance
 

@@ -1,6 +1,6 @@
 # Functional check
 
-Run 8d51906c23b9. One read deck per corner and scenario at the middle of the table: the operating point is a finished read of '1' with the stored states held, the first clock cycle reads a '0' and the second a '1'. Times in ns after the clock edge.
+Run 981493f2da35. One read deck per corner and scenario at the middle of the table: the operating point is a finished read of '1' with the stored states held, the first clock cycle reads a '0' and the second a '1'. Times in ns after the clock edge.
 
 | Corner | Deck | Port | Verdict | Read | Return to zero |
 |---|---|---|---|---|---|

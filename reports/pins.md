@@ -1,6 +1,6 @@
 # Input pin capacitance
 
-Run 828ab2456e7c. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.
+Run a83c5ae6a422. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.
 
 ## tt_025C_1v80
 
@@ -15,4 +15,18 @@ Run 828ab2456e7c. Charge drawn from each pin's source over a full swing, divided
 | csb1 | 1 | 0.00568 | 0.00568 | csb1 |
 | clk0 | 1 | 0.00302 | 0.00302 | clk0 |
 | clk1 | 1 | 0.00302 | 0.00302 | clk1 |
+
+## ff_n40C_1v95
+
+| Pin | Bits | Capacitance (pF) | Smallest bit (pF) | Largest bit |
+|---|---|---|---|---|
+| din0 | 32 | 0.00577 | 0.00577 | din0[29] |
+| addr0 | 8 | 0.00577 | 0.00575 | addr0[1] |
+| wmask0 | 4 | 0.00577 | 0.00577 | wmask0[3] |
+| csb0 | 1 | 0.00576 | 0.00576 | csb0 |
+| web0 | 1 | 0.00576 | 0.00576 | web0 |
+| addr1 | 8 | 0.00577 | 0.00575 | addr1[1] |
+| csb1 | 1 | 0.00575 | 0.00575 | csb1 |
+| clk0 | 1 | 0.00303 | 0.00303 | clk0 |
+| clk1 | 1 | 0.00303 | 0.00303 | clk1 |
 
