@@ -37,4 +37,6 @@ The clean-clone run of `.ci/run` of commit 14e77e1 (`taskset -c 0,1`, empty HOME
 
 In that run the main job gave its workers the pins first: one worker ended its pins and the check at 56 ns high 6 minutes before the other ended the ff table of scenario B. The main job now hands out the table decks first, then the pins, then the checks at the longer high time, which at the costs above ends the batch about 2.7 minutes sooner; that is not measured yet. The run before it (commit 48af4a6, before `gminsteps=0`) was stopped in its main job: the ff table of scenario A alone had taken 1,127 s.
 
+The clean-clone run of commit 7064430, the same decks with the tables handed out first, took 60.4 minutes on the same machine: build 3.8, unit tests 2.7, deck tests 18.1, main job 29.1, `signoff run` 6.9 (its fault copy built in 3.4 minutes against 2.4). Every deck ran 15 to 36 % slower than in the run before (the tt table of scenario A 565 s against 448, the ff table of B 960 against 768, the pins 424 and 455 against 403 and 402), so the spread between runs on one machine is larger than the margin to the hour. That miss stands in `signoff/pending` as `axle:budget:ci_hour`.
+
 `deck::tests::ci_fits_its_hour` counts these decks at the costs above: 20.0 minutes of tables, 20.2 of other decks and 16.6 of the rest, 56.8 minutes against the hour. That leaves no room for the next step: the clock-transition index of issue 10, the full column and Monte Carlo need cheaper decks first (shared model cards, fewer device lines, one operating point per deck).
