@@ -12,6 +12,7 @@ V{{ source.net }} {{ source.net }} 0 {{ source.level }}
 {%- endfor %}
 
 * INPUT LOADS
+.include "{{ cards }}"
 .include "{{ netlist }}"
 
 .control

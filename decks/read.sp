@@ -18,6 +18,7 @@ Cload{{ port }} dout{{ port }} 0 {{ first.load }}
 {%- endfor %}
 
 * REPLICA
+.include "{{ cards }}"
 .include "{{ netlist }}"
 
 * STORED STATES

@@ -69,7 +69,7 @@ Review of the plan
      - CI recounted at about 76 minutes with no rule for what leaves CI.
      - high
      - The budget is kept in transients per deck and measured cost in ``doc/budget.md``, with a unit test on the dry-run count.
-     - ``deck::tests::ci_fits_its_budget``.
+     - ``deck::tests::ci_fits_its_hour``.
    * - 12
      - A fault that re-characterises in a copy takes hours.
      - medium
@@ -78,13 +78,13 @@ Review of the plan
    * - 13
      - Shared model cards without ``nrd``, ``nrs`` and ``delvto`` make the sense amplifier 7 to 12 % fast.
      - high
-     - Not built yet: the decks use the kit's subcircuit-wrapped devices.
-     - Not covered yet.
+     - Every M line carries what the kit's subcircuit sets outside its card, from the subcircuit's own parameters at the key's l, w and nf; cards are keyed by device, l, w, nf and corner, and the bin is picked as ngspice picks it (method notes, Shared model cards).
+     - ``cards::tests::a_card_carries_the_subcircuit_parameters``; the card check of every key at every corner that a run simulates; ``cards::tests::planted_cards_fail_the_check`` (``nrd`` dropped).
    * - 14
      - A small comparison could not see a wrong shared card.
      - high
-     - Not built yet.
-     - Not covered yet.
+     - The check is generated from the netlists AXLE writes and compares on current, off current (gmin 1e-15) and gate charge of every key at every corner to 1e-6; a card the check has not covered is an error. The probe of each mismatch term at +1 sigma comes with Monte Carlo.
+     - ``cards::tests::planted_cards_fail_the_check`` (threshold 150 mV low, L = 0.08 um on the L = 0.15 um card, ``nrd`` dropped: each fails, unmodified cards pass); ``cards::tests::a_card_that_was_not_checked_is_refused``; the mismatch probes are on the pending list (``axle:monte_carlo``).
    * - 15
      - A shared card draws its mismatch once for every device on it.
      - high

@@ -4,6 +4,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::cards::Checked;
 use crate::kit::{Corner, Kit};
 use crate::measure::{Expect, Values, Window};
 use crate::pool::Job;
@@ -48,19 +49,19 @@ pub fn corner_transients(points: usize) -> usize {
 
 /// Measured cost of one point of a table deck (a two-cycle read transient with its share of
 /// the set-up), in seconds, on two cores with both busy (doc/budget.md).
-pub const READ_SECONDS: [(&str, f64); 3] = [("tt_025C_1v80", 56.4), ("ff_n40C_1v95", 76.9), ("ss_100C_1v60", 117.9)];
+pub const READ_SECONDS: [(&str, f64); 3] = [("tt_025C_1v80", 53.6), ("ff_n40C_1v95", 81.0), ("ss_100C_1v60", 118.9)];
 
 /// Measured cost of a deck of one point (a functional check, a point alone) with its whole
 /// set-up, in seconds, on two cores with both busy.
 pub const DECK_SECONDS: [(&str, f64); 4] =
-    [("tt_025C_1v80", 80.7), ("ff_n40C_1v95", 117.4), ("ss_100C_1v60", 111.1), ("ss_n40C_1v40", 135.8)];
+    [("tt_025C_1v80", 78.7), ("ff_n40C_1v95", 77.8), ("ss_100C_1v60", 141.7), ("ss_n40C_1v40", 135.8)];
 
 /// Measured cost of a check deck run again at four times the high time, in seconds, on two
 /// cores with both busy.
 pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 176.6)];
 
-/// Measured cost of the pin capacitance deck of a corner on two cores, in seconds.
-pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 403.0), ("ff_n40C_1v95", 401.9)];
+/// Measured cost of the pin capacitance deck of a corner, in seconds.
+pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 249.0), ("ff_n40C_1v95", 336.1)];
 
 /// Decks that the tests and the faults of CI run beyond the main job, by corner, as decks of
 /// one point and points of table decks: the ff check in the patched copy of its fault (the
@@ -250,6 +251,7 @@ pub fn read_deck(
     corner: &Corner,
     scenario: Scenario,
     netlist: &Path,
+    cards: &Checked,
     held: &[Held],
     points: &[Point],
     phases: &Phases,
@@ -258,6 +260,7 @@ pub fn read_deck(
     if points.is_empty() {
         bail!("a read deck needs at least one point");
     }
+    let bound = cards.bound(corner, netlist)?;
     let vdd = corner.vdd;
     let timings: Vec<Timing> = points.iter().map(|point| Timing::new(phases, point.slew)).collect();
     let first = &timings[0];
@@ -326,7 +329,8 @@ pub fn read_deck(
             load => seconds(points[0].load),
         },
         ports => vec![0, 1],
-        netlist => netlist.to_string_lossy(),
+        cards => cards.file.to_string_lossy(),
+        netlist => bound.to_string_lossy(),
         states => rendered_states,
         points => rendered_points,
         edges => EDGES.to_vec(),
@@ -586,12 +590,16 @@ mod tests {
         // The sample as the main job reads it: the configuration that CI signs off.
         let spec = crate::kit::Spec::configuration_in(root, Path::new("signoff/sram1k_sample.toml")).unwrap();
         let pending = crate::report::Pending::read(&root.join("signoff/pending")).unwrap();
+        let kit = Kit::open("sky130").unwrap();
+        let library = crate::liberty::KitLiberty::read(&kit.macro_liberty()).unwrap();
         let mut tables = 0.0;
         let mut rest = 0.0;
         for corner in &spec.corners {
             rest += 2.0 * cost(&DECK_SECONDS, &corner.name);
             if crate::flow::listed_failure(&pending, &corner.name).is_empty() {
-                tables += (corner_transients(9) - 2) as f64 * cost(&READ_SECONDS, &corner.name);
+                let grid = crate::flow::corner_grid(&kit, &library, corner).unwrap();
+                let points = grid.points.len() + grid.between.len();
+                tables += (corner_transients(points) - 2) as f64 * cost(&READ_SECONDS, &corner.name);
                 rest += cost(&PIN_SECONDS, &corner.name);
             } else {
                 // The first failed deck again at the longer high time.

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
+use crate::cards::{self, Cards};
 use crate::deck::{self, Criterion, Held, Levels, Phases, Point, Purpose, ReadDeck, ReadFigures};
 use crate::extract;
 use crate::kit::{Corner, Kit, MACRO};
@@ -71,6 +72,24 @@ pub fn write_replicas(kit: &Kit, build: &Path, source: &replica::Source) -> Resu
     Ok(written)
 }
 
+/// The pin netlist, written to `build/pins/pins.sp` in the kit's form.
+pub fn pin_netlist(source: &replica::Source, build: &Path) -> Result<(crate::pins::PinNetlist, PathBuf)> {
+    let netlist = crate::pins::netlist(source)?;
+    let folder = build.join("pins");
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let file = std::path::absolute(folder.join("pins.sp"))?;
+    std::fs::write(&file, netlist.spice()).with_context(|| format!("cannot write {}", file.display()))?;
+    Ok((netlist, file))
+}
+
+/// Shared model cards for the replicas and `others` (netlists in the kit's form) at every
+/// corner, each key checked against the kit's form before any deck may use it.
+pub fn bind_cards(kit: &Kit, corners: &[Corner], written: &[Written], others: &[PathBuf], build: &Path, pool: &Pool) -> Result<Cards> {
+    let mut netlists: Vec<PathBuf> = written.iter().map(|replica| replica.file.clone()).collect();
+    netlists.extend(others.iter().cloned());
+    cards::prepare(kit, corners, &netlists, build, pool).context("the shared model cards")
+}
+
 /// The kit's table grid: clock transitions in ns, loads in pF, and every point of the two in
 /// SI units, clock transition by load.
 pub fn grid(kit_library: &KitLiberty) -> Result<(Vec<f64>, Vec<f64>, Vec<Point>)> {
@@ -87,20 +106,149 @@ pub fn grid(kit_library: &KitLiberty) -> Result<(Vec<f64>, Vec<f64>, Vec<Point>)
     Ok((slews, loads, points))
 }
 
+/// A corner's table grid: the kit's clock transitions with those added up to the largest that
+/// the hd library's flops take at the corner, the kit's loads, and the points between the
+/// added clock transitions where the interpolation is checked.
+#[derive(Debug, Clone)]
+pub struct Grid {
+    /// Clock transitions in ns, loads in pF.
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// Every point, clock transition by load, in SI units.
+    pub points: Vec<Point>,
+    pub between: Vec<Point>,
+    /// The largest flop clock transition (ns) and the hd library it was read from, where the
+    /// index is extended.
+    pub flop_clock: Option<(f64, PathBuf)>,
+}
+
+/// Clock transitions (ns) past the kit's largest up to `largest`: `largest` itself, and where it
+/// is more than `SPAN` times the kit's largest, their geometric mean to three digits before it.
+/// The points between them check that interpolation holds over the span.
+pub fn extended(kit_slews: &[f64], largest: f64) -> Result<Vec<f64>> {
+    let last = *kit_slews.last().context("the kit's clock-transition index is empty")?;
+    if !(largest.is_finite() && largest > 0.0) {
+        bail!("a largest clock transition of {largest} ns");
+    }
+    let mut slews = kit_slews.to_vec();
+    if largest <= last {
+        return Ok(slews);
+    }
+    if largest > SPAN * last {
+        let mean = (last * largest).sqrt();
+        let digits = 10f64.powf(mean.log10().floor() - 2.0);
+        slews.push((mean / digits).round() * digits);
+    }
+    slews.push(largest);
+    Ok(slews)
+}
+
+/// The largest ratio of an added clock transition to the one before it: 37.5 at
+/// ff_n40C_1v95 and tt_025C_1v80 (1.5 ns), 125 at the ss corners at 1.6 V (5 ns).
+pub const SPAN: f64 = 40.0;
+
+/// The kit ships the macro's Liberty at one corner only (tt_025C_1v80), whose tables are
+/// compared entry by entry with ours.
+pub fn kit_corner(kit_library: &KitLiberty, corner: &Corner) -> bool {
+    corner.process == "tt" && (kit_library.voltage - corner.vdd).abs() < 1e-9 && (kit_library.temperature - corner.temp).abs() < 1e-9
+}
+
+/// The table grid of a corner. The corner at which the kit ships the macro's Liberty keeps the
+/// kit's grid, which is all that the comparison with the kit's tables reads.
+pub fn corner_grid(kit: &Kit, kit_library: &KitLiberty, corner: &Corner) -> Result<Grid> {
+    let (kit_slews, loads, kit_points) = grid(kit_library)?;
+    if kit_corner(kit_library, corner) {
+        return Ok(Grid { slews: kit_slews, loads, points: kit_points, between: Vec::new(), flop_clock: None });
+    }
+    let (flop_clock, hd_library) = crate::hd::clock_transition(kit, corner)?;
+    let slews = extended(&kit_slews, flop_clock)?;
+    let points = slews.iter().flat_map(|slew| loads.iter().map(move |load| Point { slew: slew * 1e-9, load: load * 1e-12 })).collect();
+    let middle_load = loads[loads.len() / 2];
+    let between = slews[kit_slews.len() - 1..]
+        .windows(2)
+        .map(|pair| Point { slew: (pair[0] + pair[1]) / 2.0 * 1e-9, load: middle_load * 1e-12 })
+        .collect();
+    Ok(Grid { slews, loads, points, between, flop_clock: Some((flop_clock, hd_library)) })
+}
+
+/// The table interpolated against the point simulated, for one point between the added clock
+/// transitions, one port and one arc.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Between {
+    pub port: usize,
+    pub arc: &'static str,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+    pub table_ns: f64,
+    pub simulated_ns: f64,
+    pub limit_ns: f64,
+}
+
+impl Between {
+    pub fn error_ns(&self) -> f64 {
+        (self.table_ns - self.simulated_ns).abs()
+    }
+
+    pub fn passed(&self) -> bool {
+        self.error_ns() <= self.limit_ns
+    }
+}
+
+/// The row that misses its limit by the largest share of it, if any misses.
+pub fn worst_miss(rows: &[Between]) -> Option<&Between> {
+    rows.iter().filter(|row| !row.passed()).max_by(|a, b| (a.error_ns() / a.limit_ns).total_cmp(&(b.error_ns() / b.limit_ns)))
+}
+
+/// Compares the tables of both ports with the judged value of scenarios A and B at every
+/// point between added clock transitions; the limit is the larger of `pct` of the simulated
+/// value and `ps`.
+pub fn between_errors(
+    arcs: &[crate::liberty::ReadArcs; 2],
+    between: &[Point],
+    a: &[[ReadFigures; 2]],
+    b: &[[ReadFigures; 2]],
+    pct: f64,
+    ps: f64,
+) -> Result<Vec<Between>> {
+    if a.len() != between.len() || b.len() != between.len() {
+        bail!("{} points between the added clock transitions, but {} and {} results", between.len(), a.len(), b.len());
+    }
+    let mut rows = Vec::new();
+    for ((point, row_a), row_b) in between.iter().zip(a).zip(b) {
+        let (slew, load) = (point.slew * 1e9, point.load * 1e12);
+        for port in 0..2 {
+            let (fa, fb) = (&row_a[port], &row_b[port]);
+            for (arc, table, va, vb) in [
+                ("cell_rise", &arcs[port].cell_rise, fa.cell_rise, fb.cell_rise),
+                ("rise_transition", &arcs[port].rise_transition, fa.rise_transition, fb.rise_transition),
+                ("cell_fall", &arcs[port].cell_fall, fa.cell_fall, fb.cell_fall),
+                ("fall_transition", &arcs[port].fall_transition, fa.fall_transition, fb.fall_transition),
+            ] {
+                let simulated = crate::worst::pick(arc, crate::worst::Sense::of_arc(arc)?, va, vb)?.value * 1e9;
+                let table_ns = table.at(slew, load).with_context(|| format!("port {port} {arc}"))?;
+                let limit_ns = (pct / 100.0 * simulated.abs()).max(ps * 1e-3);
+                rows.push(Between { port, arc, slew_ns: slew, load_pf: load, table_ns, simulated_ns: simulated, limit_ns });
+            }
+        }
+    }
+    Ok(rows)
+}
+
 /// The read deck of one replica at one corner.
-pub fn read(kit: &Kit, corner: &Corner, replica: &Written, points: &[Point], phases: &Phases, purpose: Purpose) -> Result<ReadDeck> {
-    deck::read_deck(kit, corner, replica.replica.scenario, &replica.file, &replica.held, points, phases, purpose)
+pub fn read(kit: &Kit, corner: &Corner, replica: &Written, cards: &Cards, points: &[Point], phases: &Phases, purpose: Purpose) -> Result<ReadDeck> {
+    let checked = cards::at(cards, corner)?;
+    deck::read_deck(kit, corner, replica.replica.scenario, &replica.file, checked, &replica.held, points, phases, purpose)
 }
 
 // FUNCTIONAL CHECK
 
 /// The read decks of the functional check: the middle of the table, every corner and scenario.
-pub fn check_decks(kit: &Kit, corners: &[Corner], written: &[Written], middle: Point, phases: &Path) -> Result<Vec<(Corner, ReadDeck)>> {
+pub fn check_decks(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Cards, middle: Point, phases: &Path) -> Result<Vec<(Corner, ReadDeck)>> {
     let mut decks = Vec::new();
     for corner in corners {
         let corner_phases = deck::phases(phases, &corner.name)?;
         for replica in written {
-            decks.push((corner.clone(), read(kit, corner, replica, &[middle], &corner_phases, Purpose::Check)?));
+            decks.push((corner.clone(), read(kit, corner, replica, cards, &[middle], &corner_phases, Purpose::Check)?));
         }
     }
     Ok(decks)
@@ -212,13 +360,13 @@ pub fn longer(phases: Phases) -> Phases {
 
 /// The check deck of one failed deck again, with the high time multiplied by
 /// `RECHECK_HIGH_FACTOR` and the rest of the phases as they are.
-pub fn recheck_deck(kit: &Kit, corner: &Corner, written: &[Written], middle: Point, phases: &Path, failed_deck: &str) -> Result<(Corner, ReadDeck)> {
+pub fn recheck_deck(kit: &Kit, corner: &Corner, written: &[Written], cards: &Cards, middle: Point, phases: &Path, failed_deck: &str) -> Result<(Corner, ReadDeck)> {
     let long = longer(deck::phases(phases, &corner.name)?);
     let replica = written
         .iter()
         .find(|replica| format!("check_{}_{}", corner.name, replica.replica.scenario) == failed_deck)
         .with_context(|| format!("no replica for the failed check deck {failed_deck}"))?;
-    let mut deck = read(kit, corner, replica, &[middle], &long, Purpose::Check)?;
+    let mut deck = read(kit, corner, replica, cards, &[middle], &long, Purpose::Check)?;
     deck.job.name = format!("recheck_{}_{}", corner.name, replica.replica.scenario);
     Ok((corner.clone(), deck))
 }
@@ -255,6 +403,7 @@ pub fn first_rechecks(
     kit: &Kit,
     corners: &[Corner],
     written: &[Written],
+    cards: &Cards,
     middle: Point,
     phases: &Path,
     failing: &BTreeMap<String, Vec<Failure>>,
@@ -263,7 +412,7 @@ pub fn first_rechecks(
     for corner in corners {
         if let Some(failures) = failing.get(&corner.name) {
             let first = failed_decks(failures).into_iter().next().with_context(|| format!("{} fails with no deck named", corner.name))?;
-            decks.push(recheck_deck(kit, corner, written, middle, phases, &first)?);
+            decks.push(recheck_deck(kit, corner, written, cards, middle, phases, &first)?);
         }
     }
     Ok(decks)
@@ -277,6 +426,7 @@ pub fn finish_rechecks(
     pool: &Pool,
     kit: &Kit,
     written: &[Written],
+    cards: &Cards,
     middle: Point,
     phases: &Path,
     failing: &BTreeMap<String, Vec<Failure>>,
@@ -296,7 +446,7 @@ pub fn finish_rechecks(
             if again.last().is_some_and(|(_, check)| check.failing.contains_key(&corner.name)) {
                 break;
             }
-            let next = recheck_deck(kit, corner, written, middle, phases, deck)?;
+            let next = recheck_deck(kit, corner, written, cards, middle, phases, deck)?;
             let check = functional_check(pool, std::slice::from_ref(&next))?;
             again.push((deck.clone(), check));
         }
@@ -446,7 +596,8 @@ mod tests {
         // The stand-in simulator never reads the netlist, but the cache key takes its bytes.
         let netlist = folder.join("replica_A.sp");
         std::fs::write(&netlist, "* stand-in for the replica of scenario A\n").unwrap();
-        let deck = deck::read_deck(&kit, &corner, Scenario::A, &netlist, &held, &[middle], &phases, Purpose::Check).unwrap();
+        let cards = crate::cards::stand_in(LOWEST, &netlist);
+        let deck = deck::read_deck(&kit, &corner, Scenario::A, &netlist, &cards, &held, &[middle], &phases, Purpose::Check).unwrap();
         (corner, deck)
     }
 
@@ -659,6 +810,103 @@ mod tests {
         assert!(message.contains("did not fail its check"), "{message}");
     }
 
+    // GRID
+
+    #[test]
+    fn the_clock_transitions_run_to_the_flops_largest() {
+        let kit = [0.00125, 0.005, 0.04];
+        assert_eq!(extended(&kit, 1.5).unwrap(), vec![0.00125, 0.005, 0.04, 1.5]);
+        assert_eq!(extended(&kit, 5.0).unwrap(), vec![0.00125, 0.005, 0.04, 0.447, 5.0]);
+        // at the span and just past it
+        assert_eq!(extended(&kit, 1.6).unwrap(), vec![0.00125, 0.005, 0.04, 1.6]);
+        assert_eq!(extended(&kit, 1.61).unwrap(), vec![0.00125, 0.005, 0.04, 0.254, 1.61]);
+        assert_eq!(extended(&kit, 0.04).unwrap(), kit.to_vec());
+        assert!(extended(&kit, f64::NAN).is_err());
+        assert!(extended(&[], 1.5).is_err());
+    }
+
+    #[test]
+    fn the_grid_of_a_corner_holds_the_kits_points() {
+        let kit = Kit::open("sky130").unwrap();
+        let library = KitLiberty::read(&kit.macro_liberty()).unwrap();
+        let spec = Spec::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/sram1k.limits.toml")).unwrap();
+        let grid = corner_grid(&kit, &library, spec.corner("ff_n40C_1v95").unwrap()).unwrap();
+        assert_eq!(grid.slews, vec![0.00125, 0.005, 0.04, 1.5]);
+        assert_eq!(grid.points.len(), 12);
+        assert_eq!(grid.between.len(), 1);
+        assert!((grid.between[0].slew - 0.77e-9).abs() < 1e-18);
+        assert!((grid.between[0].load - grid.loads[1] * 1e-12).abs() < 1e-21);
+        let kit_points = super::grid(&library).unwrap().2;
+        assert!(kit_points.iter().all(|point| grid.points.contains(point)));
+        let hot = corner_grid(&kit, &library, spec.corner("ss_150C_1v60").unwrap()).unwrap();
+        assert_eq!((hot.slews.len(), hot.between.len()), (5, 2));
+        assert!(hot.flop_clock.unwrap().1.ends_with("sky130_fd_sc_hd__ss_100C_1v60.lib"));
+        // the kit's own corner keeps the kit's grid
+        let typical = corner_grid(&kit, &library, spec.corner("tt_025C_1v80").unwrap()).unwrap();
+        assert_eq!((typical.points, typical.between.len(), typical.flop_clock), (kit_points, 0, None));
+    }
+
+    fn figures(cell_rise: f64, cell_fall: f64) -> [ReadFigures; 2] {
+        let one = ReadFigures { cell_rise, rise_transition: cell_rise / 4.0, cell_fall, fall_transition: cell_fall / 4.0, ..Default::default() };
+        [one, one]
+    }
+
+    fn flat(value: f64) -> crate::liberty::ReadArcs {
+        let table = crate::liberty::Table { index_1: vec![0.04, 0.245], index_2: vec![0.001, 0.01], values: vec![vec![value; 2]; 2] };
+        crate::liberty::ReadArcs { cell_rise: table.clone(), rise_transition: table.clone(), cell_fall: table.clone(), fall_transition: table }
+    }
+
+    #[test]
+    fn between_points_just_past_the_limit_miss() {
+        let between = [Point { slew: 0.1425e-9, load: 0.005e-12 }];
+        let arcs = [flat(1.0), flat(1.0)];
+        let rows = between_errors(&arcs, &between, &[figures(1.05e-9, 1.0e-9)], &[figures(1.0e-9, 1.0e-9)], 5.0, 2.0).unwrap();
+        let rise = rows.iter().find(|row| row.port == 0 && row.arc == "cell_rise").unwrap();
+        assert!(rise.passed(), "{rise:?}");
+        let rows = between_errors(&arcs, &between, &[figures(1.06e-9, 1.0e-9)], &[figures(1.0e-9, 1.0e-9)], 5.0, 2.0).unwrap();
+        let rise = rows.iter().find(|row| row.port == 0 && row.arc == "cell_rise").unwrap();
+        assert!(!rise.passed() && (rise.simulated_ns - 1.06).abs() < 1e-12, "{rise:?}");
+        // below 40 ps the 2 ps bound holds
+        let small = [flat(0.02), flat(0.02)];
+        let rows = between_errors(&small, &between, &[figures(0.0219e-9, 0.02e-9)], &[figures(0.0219e-9, 0.02e-9)], 5.0, 2.0).unwrap();
+        assert!(rows.iter().filter(|row| row.arc == "cell_rise").all(Between::passed));
+        let rows = between_errors(&small, &between, &[figures(0.0221e-9, 0.02e-9)], &[figures(0.0221e-9, 0.02e-9)], 5.0, 2.0).unwrap();
+        assert!(rows.iter().filter(|row| row.arc == "cell_rise").all(|row| !row.passed()));
+    }
+
+    #[test]
+    fn between_points_take_the_judged_scenario_in_either_order() {
+        let between = [Point { slew: 0.1425e-9, load: 0.005e-12 }];
+        let arcs = [flat(1.0), flat(1.0)];
+        for (a, b) in [(figures(1.2e-9, 0.9e-9), figures(1.1e-9, 0.8e-9)), (figures(1.1e-9, 0.8e-9), figures(1.2e-9, 0.9e-9))] {
+            let rows = between_errors(&arcs, &between, &[a], &[b], 5.0, 2.0).unwrap();
+            let value = |arc: &str| rows.iter().find(|row| row.port == 1 && row.arc == arc).unwrap().simulated_ns;
+            assert!((value("cell_rise") - 1.2).abs() < 1e-12 && (value("cell_fall") - 0.8).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn the_worst_miss_whatever_the_order() {
+        let row = |arc: &'static str, table_ns: f64| Between { port: 0, arc, slew_ns: 0.77, load_pf: 0.0069, table_ns, simulated_ns: 1.0, limit_ns: 0.05 };
+        let (small, large, within) = (row("cell_rise", 1.06), row("cell_fall", 1.2), row("rise_transition", 1.01));
+        for rows in [vec![small.clone(), large.clone(), within.clone()], vec![within.clone(), large.clone(), small.clone()]] {
+            assert_eq!(worst_miss(&rows).unwrap().arc, "cell_fall");
+        }
+        assert!(worst_miss(&[within]).is_none());
+    }
+
+    #[test]
+    fn between_points_without_results_are_an_error() {
+        let between = [Point { slew: 0.1425e-9, load: 0.005e-12 }];
+        let arcs = [flat(1.0), flat(1.0)];
+        assert!(between_errors(&arcs, &between, &[], &[figures(1.0e-9, 1.0e-9)], 5.0, 2.0).is_err());
+        let outside = [Point { slew: 1.5e-9, load: 0.005e-12 }];
+        assert!(between_errors(&arcs, &outside, &[figures(1.0e-9, 1.0e-9)], &[figures(1.0e-9, 1.0e-9)], 5.0, 2.0).is_err());
+        let mut nan = figures(1.0e-9, 1.0e-9);
+        nan[0].cell_rise = f64::NAN;
+        assert!(between_errors(&arcs, &between, &[nan], &[figures(1.0e-9, 1.0e-9)], 5.0, 2.0).is_err());
+    }
+
     #[test]
     fn the_recheck_phases_have_four_times_the_high_time() {
         let phases = deck::phases(&Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/read.toml"), LOWEST).unwrap();
@@ -668,7 +916,8 @@ mod tests {
         let (corner, _) = lowest_deck(folder.path());
         let kit = Kit::open("sky130").unwrap();
         let netlist = folder.path().join("replica_A.sp");
-        let deck = deck::read_deck(&kit, &corner, Scenario::A, &netlist, &[], &[Point { slew: 5e-12, load: 6.89e-15 }], &long, Purpose::Check).unwrap();
+        let cards = crate::cards::stand_in(LOWEST, &netlist);
+        let deck = deck::read_deck(&kit, &corner, Scenario::A, &netlist, &cards, &[], &[Point { slew: 5e-12, load: 6.89e-15 }], &long, Purpose::Check).unwrap();
         let pulse = deck.job.deck.lines().find(|line| line.starts_with("Vclk0")).unwrap().to_string();
         assert!(pulse.contains(" 5.600000e-8 "), "{pulse}");
     }

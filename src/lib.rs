@@ -1,7 +1,9 @@
 pub mod cache;
+pub mod cards;
 pub mod deck;
 pub mod extract;
 pub mod flow;
+pub mod hd;
 pub mod kit;
 pub mod liberty;
 pub mod measure;

@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
-use axle::deck::{self, Purpose, ReadFigures};
+use axle::deck::{self, Point, Purpose, ReadFigures};
 use axle::flow::{self, Written};
 use axle::kit::{Kit, Spec};
 use axle::liberty::KitLiberty;
@@ -89,15 +89,16 @@ fn check(cli: &Cli) -> Result<()> {
     let (_, _, points) = flow::grid(&KitLiberty::read(&kit.macro_liberty())?)?;
     let middle = points[points.len() / 2];
     let pool = Pool::new(&cli.build, cli.workers)?;
-    let decks = flow::check_decks(&kit, &spec.corners, &written, middle, Path::new("decks/read.toml"))?;
+    let cards = flow::bind_cards(&kit, &spec.corners, &written, &[], &cli.build, &pool)?;
+    let decks = flow::check_decks(&kit, &spec.corners, &written, &cards, middle, Path::new("decks/read.toml"))?;
     let check = flow::functional_check(&pool, &decks)?;
     let phases = Path::new("decks/read.toml");
-    let again = flow::first_rechecks(&kit, &spec.corners, &written, middle, phases, &check.failing)?;
+    let again = flow::first_rechecks(&kit, &spec.corners, &written, &cards, middle, phases, &check.failing)?;
     let jobs: Vec<_> = again.iter().map(|(_, deck)| deck.job.clone()).collect();
     let outcomes = pool.run(&jobs).context("the check at the longer high time could not run")?;
-    let restorations = flow::finish_rechecks(&pool, &kit, &written, middle, phases, &check.failing, &again, &outcomes)?;
+    let restorations = flow::finish_rechecks(&pool, &kit, &written, &cards, middle, phases, &check.failing, &again, &outcomes)?;
     let all: Vec<&str> = decks.iter().chain(&again).map(|(_, deck)| deck.job.deck.as_str()).collect();
-    let run = run_id(&written, &all)?;
+    let run = run_id(&written, &cards, &all)?;
     let stem = cli.config.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
     let stem = stem.strip_suffix(".limits").unwrap_or(&stem).to_string();
     let stem = if cli.corners.is_empty() { stem } else { format!("{stem}_{}", cli.corners.join("_")) };
@@ -131,14 +132,16 @@ fn characterise(cli: &Cli) -> Result<()> {
     let source = flow::extracted(&kit, &cli.build)?;
     let written = flow::write_replicas(&kit, &cli.build, &source)?;
     let kit_library = KitLiberty::read(&kit.macro_liberty())?;
-    let (slews, loads, points) = flow::grid(&kit_library)?;
-    let middle = points[points.len() / 2];
+    let (_, _, kit_points) = flow::grid(&kit_library)?;
+    let middle = kit_points[kit_points.len() / 2];
     let pool = Pool::new(&cli.build, cli.workers)?;
     let pending = axle::report::Pending::read(Path::new("signoff/pending"))?;
+    let (pin_netlist, pin_file) = flow::pin_netlist(&source, &cli.build)?;
+    let cards = flow::bind_cards(&kit, &spec.corners, &written, std::slice::from_ref(&pin_file), &cli.build, &pool)?;
 
     // FUNCTIONAL CHECK
     // One read at the middle of the table for each corner and scenario, before the tables.
-    let pilots = flow::check_decks(&kit, &spec.corners, &written, middle, Path::new("decks/read.toml"))?;
+    let pilots = flow::check_decks(&kit, &spec.corners, &written, &cards, middle, Path::new("decks/read.toml"))?;
     let flow::Check { failing, passed } = flow::functional_check(&pool, &pilots)?;
     let mut checked: BTreeMap<String, Vec<String>> = BTreeMap::new();
     for (corner, rows) in &passed {
@@ -163,32 +166,32 @@ fn characterise(cli: &Cli) -> Result<()> {
         eprintln!("{corner}: the macro does not read ({})", flow::criteria(failures).join(", "));
     }
     if let Err(error) = flow::expected_failures(&pending, &spec.corners, &failing) {
-        let check_run = run_id(&written, &pilots.iter().map(|(_, deck)| deck.job.deck.as_str()).collect::<Vec<_>>())?;
+        let check_run = run_id(&written, &cards, &pilots.iter().map(|(_, deck)| deck.job.deck.as_str()).collect::<Vec<_>>())?;
         flow::write_failures(&spec.corners, &failing, &BTreeMap::new(), &check_run)?;
         return Err(error);
     }
     // The first failed deck of each failing corner again at the longer high time, run with
     // the tables below.
     let phases_file = Path::new("decks/read.toml");
-    let again = flow::first_rechecks(&kit, &spec.corners, &written, middle, phases_file, &failing)?;
+    let again = flow::first_rechecks(&kit, &spec.corners, &written, &cards, middle, phases_file, &failing)?;
 
     // TABLES AND PIN CAPACITANCE
     let working: Vec<&axle::kit::Corner> = spec.corners.iter().filter(|corner| !failing.contains_key(&corner.name)).collect();
+    // The table points of a corner, then the points between its added clock transitions.
+    let mut grids = BTreeMap::new();
     let mut decks = Vec::new();
     for corner in &working {
+        let grid = flow::corner_grid(&kit, &kit_library, corner)?;
         let phases = deck::phases(Path::new("decks/read.toml"), &corner.name)?;
+        let points: Vec<Point> = grid.points.iter().chain(&grid.between).copied().collect();
         for replica in &written {
-            decks.push(((*corner).clone(), replica.replica.scenario, flow::read(&kit, corner, replica, &points, &phases, Purpose::Table)?));
+            decks.push(((*corner).clone(), replica.replica.scenario, flow::read(&kit, corner, replica, &cards, &points, &phases, Purpose::Table)?));
         }
+        grids.insert(corner.name.clone(), grid);
     }
-    let pin_netlist = axle::pins::netlist(&source)?;
-    let pin_folder = cli.build.join("pins");
-    std::fs::create_dir_all(&pin_folder).with_context(|| format!("cannot create {}", pin_folder.display()))?;
-    let pin_file = std::path::absolute(pin_folder.join("pins.sp"))?;
-    std::fs::write(&pin_file, pin_netlist.spice()).with_context(|| format!("cannot write {}", pin_file.display()))?;
     let pin_decks: Vec<axle::pins::PinDeck> = working
         .iter()
-        .map(|corner| axle::pins::deck(&kit, corner, &pin_netlist.pins, &pin_netlist.pins, &pin_file))
+        .map(|corner| axle::pins::deck(&kit, corner, &pin_netlist.pins, &pin_netlist.pins, &pin_file, axle::cards::at(&cards, corner)?))
         .collect::<Result<_>>()?;
     // The longest decks first, so that the workers end together: the tables, then the pins,
     // then the checks at the longer high time (in CI's clean-clone run the pins first left one
@@ -199,7 +202,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     let mut tables = pool.run(&jobs)?;
     let rechecked = tables.split_off(decks.len() + pin_decks.len());
     let outcomes = tables.split_off(decks.len());
-    let restorations = flow::finish_rechecks(&pool, &kit, &written, middle, phases_file, &failing, &again, &rechecked)?;
+    let restorations = flow::finish_rechecks(&pool, &kit, &written, &cards, middle, phases_file, &failing, &again, &rechecked)?;
     for (corner, restoration) in &restorations {
         eprintln!("{corner}: {}", restoration.describe());
     }
@@ -213,7 +216,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     }
     let outcomes = tables;
     let all_decks: Vec<&str> = pilots.iter().map(|(_, deck)| deck.job.deck.as_str()).chain(jobs.iter().map(|job| job.deck.as_str())).collect();
-    let run = run_id(&written, &all_decks)?;
+    let run = run_id(&written, &cards, &all_decks)?;
     eprintln!("run {run}");
 
     flow::write_failures(&spec.corners, &failing, &restorations, &run)?;
@@ -246,7 +249,11 @@ fn characterise(cli: &Cli) -> Result<()> {
         let (Some(a), Some(b)) = (per_scenario.get(&Scenario::A), per_scenario.get(&Scenario::B)) else {
             bail!("corner {}: a scenario's deck is missing", corner.name);
         };
-        let result = judge(corner, &slews, &loads, a, b)?;
+        let grid = &grids[&corner.name];
+        let table = grid.points.len();
+        let mut result = judge(corner, &grid.slews, &grid.loads, &a[..table], &b[..table])?;
+        result.between = flow::between_errors(&result.arcs, &grid.between, &a[table..], &b[table..], spec.limits.arc_error_pct, spec.limits.arc_error_ps)?;
+        result.grid = Some(grid.clone());
         let path = Path::new("reports").join(format!("run_{}.md", corner.name));
         let check = checked.get(&corner.name).map(|rows| rows.join("\n")).unwrap_or_default();
         let text = format!(
@@ -270,7 +277,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     let mut misses: BTreeMap<String, String> =
         failing.iter().map(|(name, failures)| (name.clone(), format!("the macro does not read ({})", flow::criteria(failures).join(", ")))).collect();
     for result in &results {
-        if kit_corner(&kit_library, &result.corner) {
+        if flow::kit_corner(&kit_library, &result.corner) {
             // The comparison reads only the tables, so the pins are not needed for it.
             let tables = result.library(&run, BTreeMap::new());
             let report = axle::report::kit_median(&kit.macro_liberty(), &tables, spec.limits.reference_extracted_pct)?;
@@ -283,6 +290,17 @@ fn characterise(cli: &Cli) -> Result<()> {
                     format!("kit median {:.0} % against the bound of {} %", report.pooled_median_pct(), spec.limits.reference_extracted_pct),
                 );
             }
+        }
+    }
+    for result in &results {
+        let missed = result.between.iter().filter(|row| !row.passed()).count();
+        if let Some(worst) = flow::worst_miss(&result.between) {
+            let reason = format!(
+                "interpolation between the added clock transitions misses at {missed} points, worst port {} {} at {} ns: table {:.4} ns against {:.4} ns simulated (limit {:.4} ns)",
+                worst.port, worst.arc, worst.slew_ns, worst.table_ns, worst.simulated_ns, worst.limit_ns
+            );
+            eprintln!("{}: {reason}", result.corner.name);
+            misses.entry(result.corner.name.clone()).or_insert(reason);
         }
     }
     for result in &results {
@@ -316,19 +334,17 @@ fn characterise(cli: &Cli) -> Result<()> {
 }
 
 
-/// The kit ships its Liberty at one corner only; the check compares against it there.
-fn kit_corner(kit: &KitLiberty, corner: &axle::kit::Corner) -> bool {
-    corner.process == "tt" && (kit.voltage - corner.vdd).abs() < 1e-9 && (kit.temperature - corner.temp).abs() < 1e-9
-}
-
 
 /// Identifies a run by what its numbers depend on: the replica netlists and the decks
 /// without their file paths, and the simulator.
-fn run_id(written: &[Written], decks: &[&str]) -> Result<String> {
+fn run_id(written: &[Written], cards: &axle::cards::Cards, decks: &[&str]) -> Result<String> {
     use sha2::{Digest, Sha256};
     let mut hash = Sha256::new();
     for replica in written {
         hash.update(std::fs::read(&replica.file).with_context(|| format!("cannot read {}", replica.file.display()))?);
+    }
+    for checked in cards.values() {
+        hash.update(std::fs::read(&checked.file).with_context(|| format!("cannot read {}", checked.file.display()))?);
     }
     for deck in decks {
         for line in deck.lines().filter(|line| !line.starts_with(".include") && !line.starts_with(".lib")) {
@@ -348,6 +364,8 @@ struct CornerResult {
     arcs: [axle::liberty::ReadArcs; 2],
     picks: Vec<(usize, usize, usize, &'static str, f64, f64, Scenario)>,
     stages: Vec<(usize, usize, [ReadFigures; 2])>,
+    between: Vec<flow::Between>,
+    grid: Option<flow::Grid>,
 }
 
 
@@ -395,7 +413,7 @@ fn judge(
         }
         stages.push((i, j, row_a.clone()));
     }
-    Ok(CornerResult { corner: corner.clone(), arcs, picks, stages })
+    Ok(CornerResult { corner: corner.clone(), arcs, picks, stages, between: Vec::new(), grid: None })
 }
 
 impl CornerResult {
@@ -405,6 +423,12 @@ impl CornerResult {
             "Delays and transitions come from ngspice runs of the critical-path replica built from the kit's layout (Magic, C and coupling C, no R).".to_string(),
             "Each entry is the judged value of two scenarios: the later for the read arc, the earlier for the return to zero.".to_string(),
         ];
+        if let Some((flop_clock, library)) = self.grid.as_ref().and_then(|grid| grid.flop_clock.as_ref()) {
+            let hd = library.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
+            header.push(format!(
+                "The clock-transition index runs to {flop_clock} ns, the largest clock transition of the flops of {hd}; interpolation between the added points is checked against the replica."
+            ));
+        }
         if self.corner.extrapolated() {
             header.push(format!("{} lies outside the -40 to 125 C range of the kit's models: extrapolated.", self.corner.name));
         }
@@ -425,6 +449,23 @@ Run {run}. Every entry is the judged value of scenarios A (shared pull-down) and
         for (port, i, j, arc, va, vb, scenario) in &self.picks {
             let judged = if *scenario == Scenario::A { va } else { vb };
             let _ = writeln!(text, "| {port} | {i} | {j} | {arc} | {:.4} | {:.4} | {:.4} | {scenario} |", va * 1e9, vb * 1e9, judged * 1e9);
+        }
+        if let (Some(grid), Some((flop_clock, library))) = (&self.grid, self.grid.as_ref().and_then(|grid| grid.flop_clock.as_ref())) {
+            let _ = write!(
+                text,
+                "\n## Between the added clock transitions\n\nThe clock-transition index adds {} ns to the kit's, up to {} ns, the largest clock transition of the flops of {}. At the middle of each added interval, at the middle load, the judged value of scenarios A and B is simulated and set against the table's bilinear interpolation; the limit is the larger of 5 % and 2 ps. Times in ns.\n\n| Port | Clock transition | Load (pF) | Arc | Table | Simulated | Error | Limit | |\n|---|---|---|---|---|---|---|---|---|\n",
+                grid.slews[grid.slews.len() - grid.between.len()..].iter().map(|slew| format!("{slew}")).collect::<Vec<_>>().join(" and "),
+                flop_clock,
+                library.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default(),
+            );
+            for row in &self.between {
+                let _ = writeln!(
+                    text,
+                    "| {} | {:.4} | {:.5} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {} |",
+                    row.port, row.slew_ns, row.load_pf, row.arc, row.table_ns, row.simulated_ns, row.error_ns(), row.limit_ns,
+                    if row.passed() { "within" } else { "missed" }
+                );
+            }
         }
         text.push_str("\n## Stages of scenario A\n\nFrom the falling clock edge (50 %) to each stage's 50 % crossing, in ns, and the split between the sense amplifier inputs when s_en crosses 50 %, in V.\n\n| Port | Point | clk_buf | wl_en | wordline | rbl_bl | s_en | dout | split |\n|---|---|---|---|---|---|---|---|---|\n");
         for (i, j, row) in &self.stages {

@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::cards::Checked;
 use crate::kit::{Corner, Kit, MACRO};
 use crate::measure::{Expect, Values};
 use crate::netlist::{device_line, parse_value, spice_name, Device, Reduced, Reduction};
@@ -30,8 +31,9 @@ pub const BLOCKS: [&str; 6] = ["row_addr_dff", "col_addr_dff", "data_dff", "wmas
 
 /// Straight ramp of every pin edge, in seconds.
 pub const RAMP: f64 = 100e-12;
-/// Time from the start of one pin's ramp to the start of the next.
-pub const SLOT: f64 = 2e-9;
+/// Time from the start of one pin's ramp to the start of the next. Every charge at tt_025C_1v80
+/// came within 0.14 % of its value with 2 ns slots, in half the time.
+pub const SLOT: f64 = 1e-9;
 const START: f64 = 0.2e-9;
 /// A window opens this long ahead of its ramp and closes as long ahead of the next one. An
 /// `integ` bound on a breakpoint of the ramp loses up to a step of charge (1 % in a test).
@@ -183,7 +185,8 @@ fn seconds(value: f64) -> String {
 
 /// Renders the deck of one corner. Every pin has a source; those in `ramped` rise in turn,
 /// in the order given, and the others stay at 0.
-pub fn deck(kit: &Kit, corner: &Corner, pins: &[Pin], ramped: &[Pin], netlist: &Path) -> Result<PinDeck> {
+pub fn deck(kit: &Kit, corner: &Corner, pins: &[Pin], ramped: &[Pin], netlist: &Path, cards: &Checked) -> Result<PinDeck> {
+    let bound = cards.bound(corner, netlist)?;
     if ramped.is_empty() {
         bail!("a pin deck needs at least one pin to ramp");
     }
@@ -234,7 +237,8 @@ pub fn deck(kit: &Kit, corner: &Corner, pins: &[Pin], ramped: &[Pin], netlist: &
         vdd => vdd,
         sources => sources,
         measures => measures,
-        netlist => netlist.to_string_lossy(),
+        cards => cards.file.to_string_lossy(),
+        netlist => bound.to_string_lossy(),
         step => seconds(STEP),
         stop => seconds(stop),
     })?;
@@ -333,10 +337,14 @@ pub fn run(kit: &Kit, corners: &[Corner], netlist: &PinNetlist, build: &Path, wo
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let file = std::path::absolute(folder.join("pins.sp"))?;
     std::fs::write(&file, netlist.spice()).with_context(|| format!("cannot write {}", file.display()))?;
-    let decks: Vec<PinDeck> =
-        corners.iter().map(|corner| deck(kit, corner, &netlist.pins, &netlist.pins, &file)).collect::<Result<_>>()?;
+    let pool = Pool::new(build, workers)?;
+    let cards = crate::cards::prepare(kit, corners, std::slice::from_ref(&file), build, &pool)?;
+    let decks: Vec<PinDeck> = corners
+        .iter()
+        .map(|corner| deck(kit, corner, &netlist.pins, &netlist.pins, &file, crate::cards::at(&cards, corner)?))
+        .collect::<Result<_>>()?;
     let jobs: Vec<Job> = decks.iter().map(|deck| deck.job.clone()).collect();
-    let outcomes = Pool::new(build, workers)?.run(&jobs)?;
+    let outcomes = pool.run(&jobs)?;
     let mut results = Vec::new();
     for ((corner, deck), outcome) in corners.iter().zip(&decks).zip(&outcomes) {
         let bits = bit_capacitance(&deck.ramped, &outcome.values, &deck.job.name, corner.vdd)?;
@@ -380,7 +388,7 @@ pub struct Models {
 }
 
 /// Splits `name = value name = value` at depth 0 into pairs, value text trimmed.
-fn assignments(text: &str) -> Vec<(String, String)> {
+pub(crate) fn assignments(text: &str) -> Vec<(String, String)> {
     let chars: Vec<char> = text.chars().collect();
     let mut starts: Vec<(usize, usize, String)> = Vec::new(); // (name start, value start, name)
     let mut depth = 0i32;
@@ -425,7 +433,7 @@ fn assignments(text: &str) -> Vec<(String, String)> {
 }
 
 /// Lines with continuations joined, comments removed.
-fn spice_lines(text: &str) -> Vec<String> {
+pub(crate) fn spice_lines(text: &str) -> Vec<String> {
     let mut lines: Vec<String> = Vec::new();
     for raw in text.lines() {
         let mut line = raw.trim();
@@ -1165,17 +1173,21 @@ mod tests {
     fn the_deck_ramps_pins_in_turn() {
         let kit = Kit::open("sky130").unwrap();
         let pins = two_pins();
-        let deck = deck(&kit, &typical(), &pins, &pins, Path::new("/abs/pins.sp")).unwrap();
+        let folder = tempfile::tempdir().unwrap();
+        let netlist = folder.path().join("pins.sp");
+        std::fs::write(&netlist, "* stand-in for the pin netlist\n").unwrap();
+        let cards = crate::cards::stand_in("tt_025C_1v80", &netlist);
+        let deck = deck(&kit, &typical(), &pins, &pins, &netlist, &cards).unwrap();
         let text = &deck.job.deck;
         assert_eq!(deck.job.name, "pins_tt_025C_1v80");
         assert!(text.contains("Vaddr0_3_ addr0_3_ 0 pwl(0 0 2.000000e-10 0 3.000000e-10 1.8)"), "{text}");
-        assert!(text.contains("Vclk0 clk0 0 pwl(0 0 2.200000e-9 0 2.300000e-9 1.8)"), "{text}");
-        assert!(text.contains("meas tran m_clk0 integ i(vclk0) from=2.100000e-9 to=4.100000e-9"), "{text}");
+        assert!(text.contains("Vclk0 clk0 0 pwl(0 0 1.200000e-9 0 1.300000e-9 1.8)"), "{text}");
+        assert!(text.contains("meas tran m_clk0 integ i(vclk0) from=1.100000e-9 to=2.100000e-9"), "{text}");
         assert!(text.contains("echo \"axle 0 addr0[3] = $&m_addr0_3_\""), "{text}");
-        let only = super::deck(&kit, &typical(), &pins, &pins[1..], Path::new("/abs/pins.sp")).unwrap();
+        let only = super::deck(&kit, &typical(), &pins, &pins[1..], &netlist, &cards).unwrap();
         assert!(only.job.deck.contains("Vaddr0_3_ addr0_3_ 0 0\n"), "{}", only.job.deck);
         assert_eq!(only.job.expected, vec![Expect::new(0, "clk0")]);
-        assert!(super::deck(&kit, &typical(), &pins[..1], &pins, Path::new("/abs/pins.sp")).is_err());
+        assert!(super::deck(&kit, &typical(), &pins[..1], &pins, &netlist, &cards).is_err());
     }
 
     // AGREEMENT
@@ -1256,8 +1268,10 @@ mod tests {
         let file = std::path::absolute(build.join("pins.sp")).unwrap();
         std::fs::write(&file, netlist.spice()).unwrap();
         let pin = netlist.pin("addr0[3]").unwrap().clone();
-        let deck = deck(&kit, &corner, &netlist.pins, &[pin], &file).unwrap();
-        let outcome = &Pool::new(&build, 1).unwrap().run(std::slice::from_ref(&deck.job)).unwrap()[0];
+        let pool = Pool::new(&build, 1).unwrap();
+        let cards = crate::cards::prepare(&kit, std::slice::from_ref(&corner), std::slice::from_ref(&file), &build, &pool).unwrap();
+        let deck = deck(&kit, &corner, &netlist.pins, &[pin], &file, &cards[&corner.name]).unwrap();
+        let outcome = &pool.run(std::slice::from_ref(&deck.job)).unwrap()[0];
         let simulated = bit_capacitance(&deck.ramped, &outcome.values, &deck.job.name, corner.vdd).unwrap()["addr0[3]"] * 1e-12;
 
         eprintln!("addr0[3]: wire {:.4} fF", hand.wire * 1e15);

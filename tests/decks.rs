@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::sync::{Mutex, OnceLock};
 
+use axle::cards::Cards;
 use axle::deck::{self, Point, Purpose};
 use axle::flow::{self, Written};
 use axle::kit::{Corner, Kit, Spec};
@@ -26,10 +27,28 @@ fn corner(name: &str) -> Corner {
     Spec::read(&root().join("signoff/sram1k.limits.toml")).unwrap().corner(name).unwrap().clone()
 }
 
-/// The replica netlists, written once for every test of this file.
+/// The replica netlists, written once for every test of this file, with their shared model
+/// cards as the main job writes them (for the replicas and the pin netlist) at every corner
+/// these tests simulate, so that every deck here is the main job's own.
+fn prepared() -> &'static (Vec<Written>, Cards) {
+    static PREPARED: OnceLock<(Vec<Written>, Cards)> = OnceLock::new();
+    PREPARED.get_or_init(|| {
+        let written = flow::replicas(&kit(), &build()).unwrap();
+        let source = flow::extracted(&kit(), &build()).unwrap();
+        let (_, pin_file) = flow::pin_netlist(&source, &build()).unwrap();
+        let corners: Vec<Corner> = ["ff_n40C_1v95", "tt_025C_1v80", "ss_100C_1v60"].iter().map(|name| corner(name)).collect();
+        let pool = Pool::new(&build(), 2).unwrap();
+        let cards = flow::bind_cards(&kit(), &corners, &written, &[pin_file], &build(), &pool).unwrap();
+        (written, cards)
+    })
+}
+
 fn replicas() -> &'static [Written] {
-    static WRITTEN: OnceLock<Vec<Written>> = OnceLock::new();
-    WRITTEN.get_or_init(|| flow::replicas(&kit(), &build()).unwrap())
+    &prepared().0
+}
+
+fn cards() -> &'static Cards {
+    &prepared().1
 }
 
 /// Tests that start ngspice take turns, so a test run never has more than two at once.
@@ -42,11 +61,19 @@ fn scenario(wanted: Scenario) -> &'static Written {
     replicas().iter().find(|written| written.replica.scenario == wanted).unwrap()
 }
 
-/// The kit's table grid, as the main job takes it, so that the tt loop below is the main
-/// job's own table deck of scenario A and a cache hit there.
+/// The kit's table grid.
 fn grid() -> Vec<Point> {
     let library = axle::liberty::KitLiberty::read(&kit().macro_liberty()).unwrap();
     flow::grid(&library).unwrap().2
+}
+
+/// A corner's table points and the points between its added clock transitions, as the main
+/// job takes them, so that a loop over them is the main job's own table deck and a cache hit
+/// there.
+fn table_points(name: &str) -> Vec<Point> {
+    let library = axle::liberty::KitLiberty::read(&kit().macro_liberty()).unwrap();
+    let grid = flow::corner_grid(&kit(), &library, &corner(name)).unwrap();
+    grid.points.iter().chain(&grid.between).copied().collect()
 }
 
 fn phases(corner: &str) -> deck::Phases {
@@ -55,13 +82,13 @@ fn phases(corner: &str) -> deck::Phases {
 
 #[test]
 fn ff_check_starts_from_the_stored_states() {
-    let written = replicas();
     let _turn = turn();
+    let written = replicas();
     let ff = corner("ff_n40C_1v95");
     let middle = grid()[4];
     let decks: Vec<(Corner, deck::ReadDeck)> = written
         .iter()
-        .map(|replica| (ff.clone(), flow::read(&kit(), &ff, replica, &[middle], &phases(&ff.name), Purpose::Check).unwrap()))
+        .map(|replica| (ff.clone(), flow::read(&kit(), &ff, replica, cards(), &[middle], &phases(&ff.name), Purpose::Check).unwrap()))
         .collect();
     let pool = Pool::new(&build(), 2).unwrap();
     let jobs: Vec<_> = decks.iter().map(|(_, deck)| deck.job.clone()).collect();
@@ -82,22 +109,22 @@ fn ff_check_starts_from_the_stored_states() {
 
 #[test]
 fn a_point_alone_equals_the_last_point_of_the_loop() {
-    let written = scenario(Scenario::A);
     let _turn = turn();
+    let written = scenario(Scenario::A);
     let grid = grid();
     // At the two sample corners where the macro reads, the loop is the main job's own table
     // deck of scenario A, so the main job finds it in the cache. At ss_100C_1v60 it is point 0
     // and point 4, the pair in which point 4 read 16.6 ps late before every point was reset.
     let mut decks = Vec::new();
-    for (name, points) in [("ff_n40C_1v95", grid.clone()), ("tt_025C_1v80", grid.clone()), ("ss_100C_1v60", vec![grid[0], grid[4]])] {
+    for (name, points) in [("ff_n40C_1v95", table_points("ff_n40C_1v95")), ("tt_025C_1v80", table_points("tt_025C_1v80")), ("ss_100C_1v60", vec![grid[0], grid[4]])] {
         let corner = corner(name);
         let phases = phases(name);
-        let mut looped = flow::read(&kit(), &corner, written, &points, &phases, Purpose::Table).unwrap();
-        if points.len() != grid.len() {
+        let mut looped = flow::read(&kit(), &corner, written, cards(), &points, &phases, Purpose::Table).unwrap();
+        if name == "ss_100C_1v60" {
             looped.job.name = format!("pair_{name}_A");
         }
         let last = *points.last().unwrap();
-        let mut alone = flow::read(&kit(), &corner, written, &[last], &phases, Purpose::Table).unwrap();
+        let mut alone = flow::read(&kit(), &corner, written, cards(), &[last], &phases, Purpose::Table).unwrap();
         alone.job.name = format!("alone_{name}_A");
         decks.push((corner, looped, alone));
     }

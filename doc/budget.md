@@ -13,7 +13,19 @@ Seconds per deck on two cores with both busy, from the clean-clone run of commit
 | ss_100C_1v60 (20 ns high) | 117.9 (a deck of two points, 229 s, less the point alone) | 111 (point alone) | |
 | ss_n40C_1v40 | | 133 and 139 (check), 177 (the check of A at 56 ns high) | |
 
-Each point starts with `reset`, and so solves its operating point again. Where Newton's first attempt converges that costs a few seconds (tt_025C_1v80: 69 iterations). At ff_n40C_1v95 it did not, and gmin stepping took 1,011 iterations and 61 s of the point's 124 s; the decks now set `gminsteps=0`, and source stepping took 385 iterations and 17 s with the same printed values (doc/method.md, Decks). In the clean-clone run before that option (commit 48af4a6) the ff table of scenario A took 1,127 s, 125 s a point, and the two ff checks 159 and 195 s. The set-up grows about with the square of the number of subcircuit-wrapped kit devices (500 nfets took 7.6 s, 1,000 took 27.7 s), so it is paid once per deck.
+Each point starts with `reset`, and so solves its operating point again. Where Newton's first attempt converges that costs a few seconds (tt_025C_1v80: 69 iterations). At ff_n40C_1v95 it does not, and source stepping takes about 2,500 iterations and 20 s of the point (`gminsteps=0`; gmin stepping took 61 s).
+
+## Set-up with shared model cards
+
+The decks bind every transistor to a shared card (doc/method.md, Shared model cards). Set-up of one deck, measured with ngspice's `rusage` on one core:
+
+| netlist | kit's form | shared cards |
+|---|---|---|
+| replica of scenario A at ss_100C_1v60: load, subcircuit and parameter expansion | 35.5 s (27.5 s of it expansion) | 7.6 s (6.4 s of it reading the kit's library) |
+| the same, again at every point after `reset` | 15.4 s | 0.15 s |
+| replica of scenario A at ff_n40C_1v95, a point's transient (run side by side) | 50.7 s | 49.4 s, with the transistors grouped by card (59.4 s in the netlist's order) |
+
+The pin netlist and the full column were not measured on their own; the full column is not built yet. A one-point deck at ff_n40C_1v95, with an extra operating point in both, took 99 s with shared cards against 133 s in the kit's form, side by side on one core each.
 
 The time step was chosen on one tt point against reltol 1e-4 with a 20 ps step (1,333 time points):
 

@@ -61,6 +61,24 @@ Right after the operating point, before the first clock edge, every deck measure
 
 The clock is a straight ramp whose 10-90 % time is the table's transition, with the high, low and tail times of each corner from `decks/read.toml`. Each point runs at most 20 ps per time step. With long high times this step met ngspice's breakpoint handling badly: the middle point at ss_100C_1v60 and at ss_150C_1v60 with 28 and 40 ns high, and the three points with 40 ps clock transition at ss_150C_1v60 with 56 ns high, stopped with "timestep too small" (a step of 2.5e-23 s) at the start of the measured falling edge, at the same time whatever the corner and scenario. The same middle-point deck with the clock as a piecewise-linear source stopped the same way, and with 19.9 ps as the largest step it ran through and read; so did the three points at ss_150C_1v60, each run alone. The stop is a deck error, not a verdict. A corner may therefore set a smaller largest step of its own in `decks/read.toml` (`step_ps`, never above 20 ps), and ss_150C_1v60 runs at 19.9 ps; the other corners keep 20 ps, on which their tables were measured.
 
+## Shared model cards
+
+The kit wraps every transistor in a subcircuit that holds the model cards of all its bins, so ngspice expands every bin's card for every instance. Decks therefore bind each transistor to a shared top-level card per key (the kit's device, l, w and nf) and corner. The cards are written at run time to `build/models/<corner>_<set>.sp`, where `<set>` names the set of keys, and the netlists that AXLE writes in the kit's form get a bound copy beside them (`replica_A.cards.sp`, `pins.cards.sp`), which serves every corner.
+
+A card is the kit's own bin for the key, with its expressions kept. The subcircuit's parameters become top-level parameters named after the card (`xc_nfet_01v8_l150w420n1_nrd`), and every M line carries what the subcircuit sets outside the card: `nrd`, `nrs`, `sa`, `sb`, `sd`, `nf` and, for `nfet_01v8` and `pfet_01v8`, `delvto` with the corner's threshold shift. A card that would need the instance's diffusion areas is refused. `special_nfet_01v8` comes from its per-corner file through the corner's section. The bin is picked as ngspice 45 picks it: both limits inclusive within 1 nm, and of two bins that share the boundary the one defined later in the file. With the usual reading (lower limit inclusive, upper exclusive) six of the 21 keys of the replicas took the neighbouring bin, and the check below failed them by up to 48 % in off current. Keys with more than one finger are refused, because their bin depends on ngspice's `wnflag`.
+
+Before any deck runs at a corner, one check deck per corner sets every key beside the kit's own form: on current (gate and drain at the far rail), off current at VDD with gmin at 1e-15, and gate charge over a full swing (gate ramped over 1 ns, the rest at the rail). Each pair must agree to 1e-6 of the kit's value. Each device takes the diffusion of the key's first device in the netlists. A deck whose netlist holds a card that the check has not covered, or a transistor still in the kit's form, is an error. The largest difference at tt_025C_1v80, ff_n40C_1v95 and ss_100C_1v60 was 1.3e-16. Three planted cards fail it at tt: a threshold 150 mV low (`delvto` less 0.15 V), the L = 0.08 um latch device on the card of L = 0.15 um, and `nrd` dropped from an `nfet_01v8` (on current 0.42 % high). The planted cards are patched copies made by `cards::tests::planted_cards_fail_the_check`.
+
+ngspice evaluates the devices of one model together, so the bound netlist lists the transistors grouped by card. In the netlist's order an ff_n40C_1v95 point's transient took 59.4 s against 49.4 s grouped, and 50.7 s in the kit's form. The front end of a replica deck went from 35.5 s to 7.6 s (ss_100C_1v60, one core), and `reset` from 15.4 s to 0.15 s a point, with every printed value of the point unchanged. The transient itself is not faster, and at ff_n40C_1v95 the operating point still takes about 20 s a point (source stepping, 2,562 iterations). A `.nodeset` of every node from a settle deck brought an explicit `op` down to 90 iterations, but the transient's own operating point did not take it and ran as long as before, so the decks do not use it.
+
+## Clock-transition index
+
+The kit's clock-transition index (1.25, 5 and 40 ps) is far faster than a clock tree's edges. Every library therefore adds index points up to the largest clock transition that the hd library's flops tabulate at the corner: every index of a flop's clock pin and the clock's index of every arc related to it (1.5 ns at ff_n40C_1v95, 5 ns at ss_100C_1v60). At ss_150C_1v60, where the kit ships no hd library, the one of the same process and supply at the nearest temperature stands in (ss_100C_1v60). The largest clock transition is added, and where it is more than 40 times the kit's largest, the geometric mean of the two before it (0.447 ns at the ss corners). The kit's points are kept.
+
+Between the added points the interpolation is checked on the replica: at the middle of each added interval, at the middle load, both scenarios are simulated, and the judged value of every arc of both ports must lie within the larger of 5 % and 2 ps of the table's bilinear interpolation, the arc limit of the specification. A corner that misses is left out of the library and listed with its error. The comparison with the full column at an unseen point in the last interval comes with the unseen-point bench.
+
+tt_025C_1v80 keeps the kit's grid: its tables serve only the comparison with the kit's shipped tables, and CI could not afford its added points (pending list).
+
 ## Measurements
 
 | figure | definition |
@@ -106,13 +124,13 @@ The read arc keeps the kit's form (`falling_edge`, `non_unate`, `related_pin` th
 
 At the corner where the kit ships its Liberty (tt, 1.8 V, 25 C) the tables are compared with the shipped ones, pooled as `signoff` pools delays and slews and per table; a corner that misses is written to `build/left_out/` instead of `build/lib/` and stands on the pending list with its measured error.
 
-The kit ships no Liberty at the other corners, so no accuracy gate runs there yet: the unseen-point comparison with the full column is pending (issue 3). The libraries of ff_n40C_1v95 (which CI writes and `signoff` reads and judges), ss_100C_1v60 and ss_150C_1v60 are committed under `lib/`, each naming its run. ss_150C_1v60 lies outside the -40 to 125 C range of the device models: its library, its run report and the check report say that it is extrapolated. At ff_n40C_1v95 CI's run (a83c5ae6a422, with `gminsteps=0`) wrote every table value and capacitance of the committed library (76ce0d53ab63, without it) again, to the last printed digit.
+The kit ships no Liberty at the other corners, so no accuracy gate against the kit runs there: the unseen-point comparison with the full column is pending (issue 3), and the interpolation between added clock transitions is checked on the replica (Clock-transition index). The libraries of ff_n40C_1v95 (which CI writes and `signoff` reads and judges), ss_100C_1v60 and ss_150C_1v60 are committed under `lib/` from run e38df2ff7934, with shared model cards and the added clock transitions. ss_150C_1v60 lies outside the -40 to 125 C range of the device models: its library, its run report and the check report say that it is extrapolated. Between the added clock transitions the largest error was 19 ps against a limit of 111 ps at ff_n40C_1v95 (cell_fall at 0.77 ns), 70 ps at ss_100C_1v60 and 63 ps at ss_150C_1v60 (reports/run_*.md).
 
 Read delays at the middle point of the functional check, ns after the falling clock edge (reports/check_sram1k.md): ff_n40C_1v95 3.44 to 3.65, tt_025C_1v80 4.47 to 5.20, ss_150C_1v60 7.07 to 8.42, ss_100C_1v60 7.41 to 8.94; ss_n40C_1v60 and ss_n40C_1v40 do not read.
 
 ## Input pin capacitance
 
-The pin netlist holds the blocks that load the input pins (the address, data and mask flops and both control logic blocks) with their extracted capacitors, and leaves the bank out; the replica bitline input of the control logic is held at its precharged level. With both clocks low, each pin rises from 0 to VDD in turn (100 ps ramp, one pin every 2 ns) while every other pin stays put, and the charge drawn from the pin's own source over its window, divided by the swing, is its capacitance. A bus takes its largest bit. Each window opens 100 ps before its ramp, because ngspice's `integ` comes out about 1 % short when a window starts on a breakpoint.
+The pin netlist holds the blocks that load the input pins (the address, data and mask flops and both control logic blocks) with their extracted capacitors, and leaves the bank out; the replica bitline input of the control logic is held at its precharged level. With both clocks low, each pin rises from 0 to VDD in turn (100 ps ramp, one pin every 1 ns; with 2 ns every charge at tt_025C_1v80 came within 0.14 %) while every other pin stays put, and the charge drawn from the pin's own source over its window, divided by the swing, is its capacitance. A bus takes its largest bit. Each window opens 100 ps before its ramp, because ngspice's `integ` comes out about 1 % short when a window starts on a breakpoint.
 
 Two hand calculations hold the method at one point each at tt, to 30 % of the simulated value:
 

@@ -4,8 +4,8 @@ Generated files: each Liberty file here was written by `axle` (`cargo run --rele
 
 | file | corner | run | command |
 |---|---|---|---|
-| `sky130_sram_1kbyte_1rw1r_32x256_8_FF_1p95V_n40C.lib` | ff_n40C_1v95 | 76ce0d53ab63 | the main job with ff_n40C_1v95 alone, run from a clone of commit 285a9cf with a limits file holding only that corner (the read decks are those of this commit); CI characterises the same corner and `signoff run signoff/sram1k_sample.toml` judges its library |
-| `sky130_sram_1kbyte_1rw1r_32x256_8_SS_1p6V_100C.lib` | ss_100C_1v60 | cd7c7c6b98ab | `axle --config signoff/sram1k.toml --corner ss_100C_1v60` at commit 48af4a6, with 20 ns high (reports/run_ss_100C_1v60.md) |
-| `sky130_sram_1kbyte_1rw1r_32x256_8_SS_1p6V_150C.lib` | ss_150C_1v60, extrapolated | d9e0e843921f | `axle --config signoff/sram1k.toml --corner ss_150C_1v60`, built from the commit that adds `step_ps`, with 56 ns high and a largest step of 19.9 ps (reports/run_ss_150C_1v60.md) |
+| `sky130_sram_1kbyte_1rw1r_32x256_8_FF_1p95V_n40C.lib` | ff_n40C_1v95 | e38df2ff7934 | `axle --config signoff/sram1k.toml --corner ff_n40C_1v95 --corner ss_100C_1v60 --corner ss_150C_1v60 --workers 7` at the commit that adds the shared model cards and the clock-transition index to 1.5 ns (reports/run_ff_n40C_1v95.md); CI characterises the same corner with the sample's other corners, so its run has another name, and `signoff run signoff/sram1k_sample.toml` judges its library |
+| `sky130_sram_1kbyte_1rw1r_32x256_8_SS_1p6V_100C.lib` | ss_100C_1v60 | e38df2ff7934 | the same run, with 20 ns high and the index to 5 ns (reports/run_ss_100C_1v60.md) |
+| `sky130_sram_1kbyte_1rw1r_32x256_8_SS_1p6V_150C.lib` | ss_150C_1v60, extrapolated | e38df2ff7934 | the same run, with 56 ns high, a largest step of 19.9 ps and the index to 5 ns from the hd library of ss_100C_1v60 (reports/run_ss_150C_1v60.md) |
 
 A corner whose library misses an accuracy gate, or where the macro does not read, has no file here and stands in `signoff/pending`.

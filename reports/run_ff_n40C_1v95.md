@@ -1,6 +1,6 @@
 # Read arcs at ff_n40C_1v95
 
-Run a83c5ae6a422. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
+Run e38df2ff7934. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
 
 | Port | Clock transition index | Load index | Arc | A | B | Judged | Pick |
 |---|---|---|---|---|---|---|---|
@@ -9,7 +9,7 @@ Run a83c5ae6a422. Every entry is the judged value of scenarios A (shared pull-do
 | 0 | 0 | 0 | cell_fall | 2.1288 | 2.1453 | 2.1288 | A |
 | 0 | 0 | 0 | fall_transition | 0.2158 | 0.2168 | 0.2158 | A |
 | 1 | 0 | 0 | cell_rise | 3.6255 | 3.6250 | 3.6255 | A |
-| 1 | 0 | 0 | rise_transition | 0.8912 | 1.1900 | 1.1900 | B |
+| 1 | 0 | 0 | rise_transition | 0.8913 | 1.1900 | 1.1900 | B |
 | 1 | 0 | 0 | cell_fall | 2.1177 | 2.1312 | 2.1177 | A |
 | 1 | 0 | 0 | fall_transition | 0.2176 | 0.2167 | 0.2167 | B |
 | 0 | 0 | 1 | cell_rise | 3.4404 | 3.4395 | 3.4404 | A |
@@ -76,6 +76,45 @@ Run a83c5ae6a422. Every entry is the judged value of scenarios A (shared pull-do
 | 1 | 2 | 2 | rise_transition | 0.9105 | 1.1993 | 1.1993 | B |
 | 1 | 2 | 2 | cell_fall | 2.3735 | 2.3860 | 2.3735 | A |
 | 1 | 2 | 2 | fall_transition | 0.5335 | 0.5337 | 0.5335 | A |
+| 0 | 3 | 0 | cell_rise | 3.6239 | 3.6296 | 3.6296 | B |
+| 0 | 3 | 0 | rise_transition | 0.6279 | 0.9410 | 0.9410 | B |
+| 0 | 3 | 0 | cell_fall | 2.1436 | 2.1559 | 2.1436 | A |
+| 0 | 3 | 0 | fall_transition | 0.2160 | 0.2158 | 0.2158 | B |
+| 1 | 3 | 0 | cell_rise | 3.8329 | 3.8326 | 3.8329 | A |
+| 1 | 3 | 0 | rise_transition | 0.8946 | 1.1925 | 1.1925 | B |
+| 1 | 3 | 0 | cell_fall | 2.1326 | 2.1401 | 2.1326 | A |
+| 1 | 3 | 0 | fall_transition | 0.2177 | 0.2165 | 0.2165 | B |
+| 0 | 3 | 1 | cell_rise | 3.6469 | 3.6461 | 3.6469 | A |
+| 0 | 3 | 1 | rise_transition | 0.6290 | 0.9395 | 0.9395 | B |
+| 0 | 3 | 1 | cell_fall | 2.2091 | 2.2214 | 2.2091 | A |
+| 0 | 3 | 1 | fall_transition | 0.2836 | 0.2840 | 0.2836 | A |
+| 1 | 3 | 1 | cell_rise | 3.8523 | 3.8478 | 3.8523 | A |
+| 1 | 3 | 1 | rise_transition | 0.8931 | 1.1892 | 1.1892 | B |
+| 1 | 3 | 1 | cell_fall | 2.1982 | 2.2058 | 2.1982 | A |
+| 1 | 3 | 1 | fall_transition | 0.2848 | 0.2849 | 0.2848 | A |
+| 0 | 3 | 2 | cell_rise | 3.7125 | 3.6979 | 3.7125 | A |
+| 0 | 3 | 2 | rise_transition | 0.6632 | 0.9628 | 0.9628 | B |
+| 0 | 3 | 2 | cell_fall | 2.3927 | 2.4050 | 2.3927 | A |
+| 0 | 3 | 2 | fall_transition | 0.5329 | 0.5329 | 0.5329 | A |
+| 1 | 3 | 2 | cell_rise | 3.9087 | 3.8920 | 3.9087 | A |
+| 1 | 3 | 2 | rise_transition | 0.9155 | 1.2023 | 1.2023 | B |
+| 1 | 3 | 2 | cell_fall | 2.3821 | 2.3896 | 2.3821 | A |
+| 1 | 3 | 2 | fall_transition | 0.5339 | 0.5335 | 0.5335 | B |
+
+## Between the added clock transitions
+
+The clock-transition index adds 1.5 ns to the kit's, up to 1.5 ns, the largest clock transition of the flops of sky130_fd_sc_hd__ff_n40C_1v95.lib. At the middle of each added interval, at the middle load, the judged value of scenarios A and B is simulated and set against the table's bilinear interpolation; the limit is the larger of 5 % and 2 ps. Times in ns.
+
+| Port | Clock transition | Load (pF) | Arc | Table | Simulated | Error | Limit | |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0.7700 | 0.00689 | cell_rise | 3.5469 | 3.5650 | 0.0182 | 0.1783 | within |
+| 0 | 0.7700 | 0.00689 | rise_transition | 0.9379 | 0.9384 | 0.0005 | 0.0469 | within |
+| 0 | 0.7700 | 0.00689 | cell_fall | 2.2054 | 2.2243 | 0.0189 | 0.1112 | within |
+| 0 | 0.7700 | 0.00689 | fall_transition | 0.2835 | 0.2837 | 0.0001 | 0.0142 | within |
+| 1 | 0.7700 | 0.00689 | cell_rise | 3.7532 | 3.7702 | 0.0170 | 0.1885 | within |
+| 1 | 0.7700 | 0.00689 | rise_transition | 1.1879 | 1.1880 | 0.0001 | 0.0594 | within |
+| 1 | 0.7700 | 0.00689 | cell_fall | 2.1939 | 2.2130 | 0.0191 | 0.1107 | within |
+| 1 | 0.7700 | 0.00689 | fall_transition | 0.2846 | 0.2844 | 0.0003 | 0.0142 | within |
 
 ## Stages of scenario A
 
@@ -101,6 +140,12 @@ From the falling clock edge (50 %) to each stage's 50 % crossing, in ns, and the
 | 1 | (2, 1) | 0.2486 | 0.7366 | 0.9646 | 1.6130 | 3.5834 | 3.6541 | 1.527 |
 | 0 | (2, 2) | 0.2692 | 0.7693 | 0.9925 | 1.4325 | 3.3679 | 3.5129 | 1.236 |
 | 1 | (2, 2) | 0.2486 | 0.7366 | 0.9646 | 1.6130 | 3.5834 | 3.7109 | 1.530 |
+| 0 | (3, 0) | 0.4675 | 0.9684 | 1.1921 | 1.6321 | 3.5675 | 3.6239 | 1.236 |
+| 1 | (3, 0) | 0.4470 | 0.9349 | 1.1628 | 1.8110 | 3.7813 | 3.8329 | 1.529 |
+| 0 | (3, 1) | 0.4675 | 0.9684 | 1.1921 | 1.6321 | 3.5675 | 3.6469 | 1.238 |
+| 1 | (3, 1) | 0.4470 | 0.9349 | 1.1628 | 1.8110 | 3.7813 | 3.8523 | 1.531 |
+| 0 | (3, 2) | 0.4675 | 0.9684 | 1.1921 | 1.6321 | 3.5675 | 3.7125 | 1.241 |
+| 1 | (3, 2) | 0.4470 | 0.9349 | 1.1628 | 1.8110 | 3.7813 | 3.9087 | 1.534 |
 
 ## Functional check
 

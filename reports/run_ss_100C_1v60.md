@@ -1,6 +1,6 @@
 # Read arcs at ss_100C_1v60
 
-Run cd7c7c6b98ab. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
+Run e38df2ff7934. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
 
 | Port | Clock transition index | Load index | Arc | A | B | Judged | Pick |
 |---|---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Run cd7c7c6b98ab. Every entry is the judged value of scenarios A (shared pull-do
 | 0 | 1 | 2 | cell_fall | 6.9790 | 7.0236 | 6.9790 | A |
 | 0 | 1 | 2 | fall_transition | 2.7356 | 2.7364 | 2.7356 | A |
 | 1 | 1 | 2 | cell_rise | 9.0635 | 8.4394 | 9.0635 | A |
-| 1 | 1 | 2 | rise_transition | 1.1628 | 2.2542 | 2.2542 | B |
+| 1 | 1 | 2 | rise_transition | 1.1628 | 2.2541 | 2.2541 | B |
 | 1 | 1 | 2 | cell_fall | 6.9129 | 6.9519 | 6.9129 | A |
 | 1 | 1 | 2 | fall_transition | 2.7009 | 2.7009 | 2.7009 | A |
 | 0 | 2 | 0 | cell_rise | 8.1718 | 7.1535 | 8.1718 | A |
@@ -76,6 +76,77 @@ Run cd7c7c6b98ab. Every entry is the judged value of scenarios A (shared pull-do
 | 1 | 2 | 2 | rise_transition | 1.1629 | 2.2544 | 2.2544 | B |
 | 1 | 2 | 2 | cell_fall | 6.9228 | 6.9615 | 6.9228 | A |
 | 1 | 2 | 2 | fall_transition | 2.7013 | 2.7013 | 2.7013 | A |
+| 0 | 3 | 0 | cell_rise | 8.2679 | 7.2507 | 8.2679 | A |
+| 0 | 3 | 0 | rise_transition | 0.1522 | 1.4477 | 1.4477 | B |
+| 0 | 3 | 0 | cell_fall | 5.9361 | 5.9750 | 5.9361 | A |
+| 0 | 3 | 0 | fall_transition | 1.0565 | 1.0557 | 1.0557 | B |
+| 1 | 3 | 0 | cell_rise | 8.4369 | 7.2021 | 8.4369 | A |
+| 1 | 3 | 0 | rise_transition | 1.2064 | 1.1502 | 1.2064 | A |
+| 1 | 3 | 0 | cell_fall | 5.8781 | 5.9117 | 5.8781 | A |
+| 1 | 3 | 0 | fall_transition | 1.0489 | 1.0490 | 1.0489 | A |
+| 0 | 3 | 1 | cell_rise | 8.3227 | 7.5838 | 8.3227 | A |
+| 0 | 3 | 1 | rise_transition | 0.1960 | 1.4195 | 1.4195 | B |
+| 0 | 3 | 1 | cell_fall | 6.2369 | 6.2761 | 6.2369 | A |
+| 0 | 3 | 1 | fall_transition | 1.4435 | 1.4435 | 1.4435 | A |
+| 1 | 3 | 1 | cell_rise | 9.0467 | 7.5209 | 9.0467 | A |
+| 1 | 3 | 1 | rise_transition | 1.1839 | 1.6699 | 1.6699 | B |
+| 1 | 3 | 1 | cell_fall | 6.1771 | 6.2105 | 6.1771 | A |
+| 1 | 3 | 1 | fall_transition | 1.4332 | 1.4331 | 1.4331 | B |
+| 0 | 3 | 2 | cell_rise | 8.4523 | 8.2424 | 8.4523 | A |
+| 0 | 3 | 2 | rise_transition | 0.3993 | 1.3955 | 1.3955 | B |
+| 0 | 3 | 2 | cell_fall | 7.1286 | 7.1682 | 7.1286 | A |
+| 0 | 3 | 2 | fall_transition | 2.7361 | 2.7368 | 2.7361 | A |
+| 1 | 3 | 2 | cell_rise | 9.1722 | 8.5460 | 9.1722 | A |
+| 1 | 3 | 2 | rise_transition | 1.1656 | 2.2564 | 2.2564 | B |
+| 1 | 3 | 2 | cell_fall | 7.0642 | 7.0976 | 7.0642 | A |
+| 1 | 3 | 2 | fall_transition | 2.7012 | 2.7013 | 2.7012 | A |
+| 0 | 4 | 0 | cell_rise | 8.3488 | 7.3353 | 8.3488 | A |
+| 0 | 4 | 0 | rise_transition | 0.1444 | 1.4600 | 1.4600 | B |
+| 0 | 4 | 0 | cell_fall | 6.7060 | 6.7280 | 6.7060 | A |
+| 0 | 4 | 0 | fall_transition | 1.0560 | 1.0560 | 1.0560 | A |
+| 1 | 4 | 0 | cell_rise | 8.5093 | 7.2855 | 8.5093 | A |
+| 1 | 4 | 0 | rise_transition | 1.2249 | 1.1455 | 1.2249 | A |
+| 1 | 4 | 0 | cell_fall | 6.6510 | 6.6660 | 6.6510 | A |
+| 1 | 4 | 0 | fall_transition | 1.0490 | 1.0480 | 1.0480 | B |
+| 0 | 4 | 1 | cell_rise | 8.4029 | 7.6656 | 8.4029 | A |
+| 0 | 4 | 1 | rise_transition | 0.1903 | 1.4314 | 1.4314 | B |
+| 0 | 4 | 1 | cell_fall | 7.0070 | 7.0290 | 7.0070 | A |
+| 0 | 4 | 1 | fall_transition | 1.4440 | 1.4440 | 1.4440 | A |
+| 1 | 4 | 1 | cell_rise | 9.1435 | 7.6047 | 9.1435 | A |
+| 1 | 4 | 1 | rise_transition | 1.2023 | 1.6664 | 1.6664 | B |
+| 1 | 4 | 1 | cell_fall | 6.9500 | 6.9650 | 6.9500 | A |
+| 1 | 4 | 1 | fall_transition | 1.4330 | 1.4330 | 1.4330 | A |
+| 0 | 4 | 2 | cell_rise | 8.5319 | 8.3425 | 8.5319 | A |
+| 0 | 4 | 2 | rise_transition | 0.3974 | 1.4077 | 1.4077 | B |
+| 0 | 4 | 2 | cell_fall | 7.8990 | 7.9210 | 7.8990 | A |
+| 0 | 4 | 2 | fall_transition | 2.7360 | 2.7360 | 2.7360 | A |
+| 1 | 4 | 2 | cell_rise | 9.2712 | 8.6305 | 9.2712 | A |
+| 1 | 4 | 2 | rise_transition | 1.1844 | 2.2696 | 2.2696 | B |
+| 1 | 4 | 2 | cell_fall | 7.8380 | 7.8520 | 7.8380 | A |
+| 1 | 4 | 2 | fall_transition | 2.7010 | 2.7010 | 2.7010 | A |
+
+## Between the added clock transitions
+
+The clock-transition index adds 0.447 and 5 ns to the kit's, up to 5 ns, the largest clock transition of the flops of sky130_fd_sc_hd__ss_100C_1v60.lib. At the middle of each added interval, at the middle load, the judged value of scenarios A and B is simulated and set against the table's bilinear interpolation; the limit is the larger of 5 % and 2 ps. Times in ns.
+
+| Port | Clock transition | Load (pF) | Arc | Table | Simulated | Error | Limit | |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0.2435 | 0.00689 | cell_rise | 8.2748 | 8.2843 | 0.0094 | 0.4142 | within |
+| 0 | 0.2435 | 0.00689 | rise_transition | 1.4189 | 1.4187 | 0.0002 | 0.0709 | within |
+| 0 | 0.2435 | 0.00689 | cell_fall | 6.1667 | 6.1688 | 0.0021 | 0.3084 | within |
+| 0 | 0.2435 | 0.00689 | fall_transition | 1.4434 | 1.4434 | 0.0000 | 0.0722 | within |
+| 1 | 0.2435 | 0.00689 | cell_rise | 8.9971 | 9.0054 | 0.0083 | 0.4503 | within |
+| 1 | 0.2435 | 0.00689 | rise_transition | 1.6701 | 1.6701 | 0.0000 | 0.0835 | within |
+| 1 | 0.2435 | 0.00689 | cell_fall | 6.1065 | 6.1082 | 0.0017 | 0.3054 | within |
+| 1 | 0.2435 | 0.00689 | fall_transition | 1.4331 | 1.4330 | 0.0001 | 0.0716 | within |
+| 0 | 2.7235 | 0.00689 | cell_rise | 8.3628 | 8.4271 | 0.0643 | 0.4214 | within |
+| 0 | 2.7235 | 0.00689 | rise_transition | 1.4255 | 1.4259 | 0.0004 | 0.0713 | within |
+| 0 | 2.7235 | 0.00689 | cell_fall | 6.6220 | 6.6907 | 0.0687 | 0.3345 | within |
+| 0 | 2.7235 | 0.00689 | fall_transition | 1.4437 | 1.4434 | 0.0003 | 0.0722 | within |
+| 1 | 2.7235 | 0.00689 | cell_rise | 9.0951 | 9.1606 | 0.0655 | 0.4580 | within |
+| 1 | 2.7235 | 0.00689 | rise_transition | 1.6682 | 1.6681 | 0.0000 | 0.0834 | within |
+| 1 | 2.7235 | 0.00689 | cell_fall | 6.5636 | 6.6334 | 0.0698 | 0.3317 | within |
+| 1 | 2.7235 | 0.00689 | fall_transition | 1.4330 | 1.4331 | 0.0001 | 0.0717 | within |
 
 ## Stages of scenario A
 
@@ -101,6 +172,18 @@ From the falling clock edge (50 %) to each stage's 50 % crossing, in ns, and the
 | 1 | (2, 1) | 0.5071 | 1.4910 | 1.9455 | 4.2770 | 8.7780 | 8.9475 | 0.843 |
 | 0 | (2, 2) | 0.5402 | 1.5555 | 2.0063 | 3.4360 | 7.8418 | 8.3566 | 0.283 |
 | 1 | (2, 2) | 0.5071 | 1.4910 | 1.9455 | 4.2770 | 8.7780 | 9.0732 | 0.846 |
+| 0 | (3, 0) | 0.6391 | 1.6547 | 2.1053 | 3.5350 | 7.9408 | 8.2679 | 0.283 |
+| 1 | (3, 0) | 0.6060 | 1.5904 | 2.0448 | 4.3763 | 8.8774 | 8.4369 | 0.840 |
+| 0 | (3, 1) | 0.6391 | 1.6547 | 2.1053 | 3.5350 | 7.9408 | 8.3227 | 0.283 |
+| 1 | (3, 1) | 0.6060 | 1.5904 | 2.0448 | 4.3763 | 8.8774 | 9.0467 | 0.845 |
+| 0 | (3, 2) | 0.6391 | 1.6547 | 2.1053 | 3.5350 | 7.9408 | 8.4523 | 0.284 |
+| 1 | (3, 2) | 0.6060 | 1.5904 | 2.0448 | 4.3763 | 8.8774 | 9.1722 | 0.849 |
+| 0 | (4, 0) | 0.7416 | 1.7571 | 2.2079 | 3.6374 | 8.0433 | 8.3488 | 0.293 |
+| 1 | (4, 0) | 0.7087 | 1.6928 | 2.1474 | 4.4785 | 8.9796 | 8.5093 | 0.857 |
+| 0 | (4, 1) | 0.7416 | 1.7571 | 2.2079 | 3.6374 | 8.0433 | 8.4029 | 0.293 |
+| 1 | (4, 1) | 0.7087 | 1.6928 | 2.1474 | 4.4785 | 8.9796 | 9.1435 | 0.862 |
+| 0 | (4, 2) | 0.7416 | 1.7571 | 2.2079 | 3.6374 | 8.0433 | 8.5319 | 0.293 |
+| 1 | (4, 2) | 0.7087 | 1.6928 | 2.1474 | 4.4785 | 8.9796 | 9.2712 | 0.866 |
 
 ## Functional check
 

@@ -1,6 +1,6 @@
 # Read arcs at ss_150C_1v60
 
-Run d9e0e843921f. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
+Run e38df2ff7934. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
 
 ss_150C_1v60 lies outside the -40 to 125 C range of the device models: extrapolated.
 
@@ -78,6 +78,77 @@ ss_150C_1v60 lies outside the -40 to 125 C range of the device models: extrapola
 | 1 | 2 | 2 | rise_transition | 1.1400 | 1.8850 | 1.8850 | B |
 | 1 | 2 | 2 | cell_fall | 5.4110 | 5.4560 | 5.4110 | A |
 | 1 | 2 | 2 | fall_transition | 2.4690 | 2.4690 | 2.4690 | A |
+| 0 | 3 | 0 | cell_rise | 8.1964 | 6.9944 | 8.1964 | A |
+| 0 | 3 | 0 | rise_transition | 0.1250 | 0.5900 | 0.5900 | B |
+| 0 | 3 | 0 | cell_fall | 4.5906 | 4.6396 | 4.5906 | A |
+| 0 | 3 | 0 | fall_transition | 1.0550 | 1.0550 | 1.0550 | A |
+| 1 | 3 | 0 | cell_rise | 8.2664 | 6.9534 | 8.2664 | A |
+| 1 | 3 | 0 | rise_transition | 1.0620 | 0.5870 | 1.0620 | A |
+| 1 | 3 | 0 | cell_fall | 4.5276 | 4.5646 | 4.5276 | A |
+| 1 | 3 | 0 | fall_transition | 1.0380 | 1.0380 | 1.0380 | A |
+| 0 | 3 | 1 | cell_rise | 8.2464 | 7.1914 | 8.2464 | A |
+| 0 | 3 | 1 | rise_transition | 0.1780 | 0.9700 | 0.9700 | B |
+| 0 | 3 | 1 | cell_fall | 4.8496 | 4.8996 | 4.8496 | A |
+| 0 | 3 | 1 | fall_transition | 1.3790 | 1.3790 | 1.3790 | A |
+| 1 | 3 | 1 | cell_rise | 8.5034 | 7.1514 | 8.5034 | A |
+| 1 | 3 | 1 | rise_transition | 1.0700 | 0.8950 | 1.0700 | A |
+| 1 | 3 | 1 | cell_fall | 4.7846 | 4.8226 | 4.7846 | A |
+| 1 | 3 | 1 | fall_transition | 1.3600 | 1.3610 | 1.3600 | A |
+| 0 | 3 | 2 | cell_rise | 8.3714 | 8.0304 | 8.3714 | A |
+| 0 | 3 | 2 | rise_transition | 0.3850 | 1.4410 | 1.4410 | B |
+| 0 | 3 | 2 | cell_fall | 5.6246 | 5.6736 | 5.6246 | A |
+| 0 | 3 | 2 | fall_transition | 2.4940 | 2.4940 | 2.4940 | A |
+| 1 | 3 | 2 | cell_rise | 9.0714 | 7.7784 | 9.0714 | A |
+| 1 | 3 | 2 | rise_transition | 1.1420 | 1.8850 | 1.8850 | B |
+| 1 | 3 | 2 | cell_fall | 5.5526 | 5.5896 | 5.5526 | A |
+| 1 | 3 | 2 | fall_transition | 2.4690 | 2.4690 | 2.4690 | A |
+| 0 | 4 | 0 | cell_rise | 8.0900 | 6.8880 | 8.0900 | A |
+| 0 | 4 | 0 | rise_transition | 0.1250 | 0.5900 | 0.5900 | B |
+| 0 | 4 | 0 | cell_fall | 5.4220 | 5.4440 | 5.4220 | A |
+| 0 | 4 | 0 | fall_transition | 1.0560 | 1.0550 | 1.0550 | B |
+| 1 | 4 | 0 | cell_rise | 8.1480 | 6.8450 | 8.1480 | A |
+| 1 | 4 | 0 | rise_transition | 1.0750 | 0.5860 | 1.0750 | A |
+| 1 | 4 | 0 | cell_fall | 5.3640 | 5.3710 | 5.3640 | A |
+| 1 | 4 | 0 | fall_transition | 1.0390 | 1.0390 | 1.0390 | A |
+| 0 | 4 | 1 | cell_rise | 8.1400 | 7.0850 | 8.1400 | A |
+| 0 | 4 | 1 | rise_transition | 0.1780 | 0.9640 | 0.9640 | B |
+| 0 | 4 | 1 | cell_fall | 5.6820 | 5.7030 | 5.6820 | A |
+| 0 | 4 | 1 | fall_transition | 1.3800 | 1.3790 | 1.3790 | B |
+| 1 | 4 | 1 | cell_rise | 8.3820 | 7.0420 | 8.3820 | A |
+| 1 | 4 | 1 | rise_transition | 1.0830 | 0.8950 | 1.0830 | A |
+| 1 | 4 | 1 | cell_fall | 5.6220 | 5.6290 | 5.6220 | A |
+| 1 | 4 | 1 | fall_transition | 1.3610 | 1.3610 | 1.3610 | A |
+| 0 | 4 | 2 | cell_rise | 8.2640 | 7.9190 | 8.2640 | A |
+| 0 | 4 | 2 | rise_transition | 0.3850 | 1.4440 | 1.4440 | B |
+| 0 | 4 | 2 | cell_fall | 6.4560 | 6.4780 | 6.4560 | A |
+| 0 | 4 | 2 | fall_transition | 2.4950 | 2.4940 | 2.4940 | B |
+| 1 | 4 | 2 | cell_rise | 8.9670 | 7.6700 | 8.9670 | A |
+| 1 | 4 | 2 | rise_transition | 1.1550 | 1.8800 | 1.8800 | B |
+| 1 | 4 | 2 | cell_fall | 6.3890 | 6.3960 | 6.3890 | A |
+| 1 | 4 | 2 | fall_transition | 2.4690 | 2.4690 | 2.4690 | A |
+
+## Between the added clock transitions
+
+The clock-transition index adds 0.447 and 5 ns to the kit's, up to 5 ns, the largest clock transition of the flops of sky130_fd_sc_hd__ss_100C_1v60.lib. At the middle of each added interval, at the middle load, the judged value of scenarios A and B is simulated and set against the table's bilinear interpolation; the limit is the larger of 5 % and 2 ps. Times in ns.
+
+| Port | Clock transition | Load (pF) | Arc | Table | Simulated | Error | Limit | |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0.2435 | 0.00689 | cell_rise | 8.2077 | 8.2187 | 0.0110 | 0.4109 | within |
+| 0 | 0.2435 | 0.00689 | rise_transition | 0.9705 | 0.9700 | 0.0005 | 0.0485 | within |
+| 0 | 0.2435 | 0.00689 | cell_fall | 4.7798 | 4.7813 | 0.0015 | 0.2391 | within |
+| 0 | 0.2435 | 0.00689 | fall_transition | 1.3790 | 1.3790 | 0.0000 | 0.0690 | within |
+| 1 | 0.2435 | 0.00689 | cell_rise | 8.4667 | 8.4777 | 0.0110 | 0.4239 | within |
+| 1 | 0.2435 | 0.00689 | rise_transition | 1.0690 | 1.0690 | 0.0000 | 0.0534 | within |
+| 1 | 0.2435 | 0.00689 | cell_fall | 4.7138 | 4.7163 | 0.0025 | 0.2358 | within |
+| 1 | 0.2435 | 0.00689 | fall_transition | 1.3600 | 1.3610 | 0.0010 | 0.0680 | within |
+| 0 | 2.7235 | 0.00689 | cell_rise | 8.1932 | 8.2477 | 0.0545 | 0.4124 | within |
+| 0 | 2.7235 | 0.00689 | rise_transition | 0.9670 | 0.9670 | 0.0000 | 0.0484 | within |
+| 0 | 2.7235 | 0.00689 | cell_fall | 5.2658 | 5.3273 | 0.0615 | 0.2664 | within |
+| 0 | 2.7235 | 0.00689 | fall_transition | 1.3790 | 1.3790 | 0.0000 | 0.0690 | within |
+| 1 | 2.7235 | 0.00689 | cell_rise | 8.4427 | 8.4947 | 0.0520 | 0.4247 | within |
+| 1 | 2.7235 | 0.00689 | rise_transition | 1.0765 | 1.0780 | 0.0015 | 0.0539 | within |
+| 1 | 2.7235 | 0.00689 | cell_fall | 5.2033 | 5.2663 | 0.0630 | 0.2633 | within |
+| 1 | 2.7235 | 0.00689 | fall_transition | 1.3605 | 1.3600 | 0.0005 | 0.0680 | within |
 
 ## Stages of scenario A
 
@@ -103,6 +174,18 @@ From the falling clock edge (50 %) to each stage's 50 % crossing, in ns, and the
 | 1 | (2, 1) | 0.5060 | 1.4930 | 1.9510 | 4.4230 | 8.7540 | 8.4300 | 0.948 |
 | 0 | (2, 2) | 0.5400 | 1.5570 | 2.0110 | 3.5220 | 7.8510 | 8.2940 | 0.315 |
 | 1 | (2, 2) | 0.5060 | 1.4930 | 1.9510 | 4.4230 | 8.7540 | 8.9950 | 0.950 |
+| 0 | (3, 0) | 0.6184 | 1.6354 | 2.0894 | 3.5994 | 7.9294 | 8.1964 | 0.316 |
+| 1 | (3, 0) | 0.5834 | 1.5704 | 2.0284 | 4.5004 | 8.8324 | 8.2664 | 0.947 |
+| 0 | (3, 1) | 0.6184 | 1.6354 | 2.0894 | 3.5994 | 7.9294 | 8.2464 | 0.316 |
+| 1 | (3, 1) | 0.5834 | 1.5704 | 2.0284 | 4.5004 | 8.8324 | 8.5034 | 0.949 |
+| 0 | (3, 2) | 0.6184 | 1.6354 | 2.0894 | 3.5994 | 7.9294 | 8.3714 | 0.316 |
+| 1 | (3, 2) | 0.5834 | 1.5704 | 2.0284 | 4.5004 | 8.8324 | 9.0714 | 0.951 |
+| 0 | (4, 0) | 0.5170 | 1.5340 | 1.9880 | 3.4980 | 7.8270 | 8.0900 | 0.323 |
+| 1 | (4, 0) | 0.4820 | 1.4700 | 1.9270 | 4.3980 | 8.7300 | 8.1480 | 0.953 |
+| 0 | (4, 1) | 0.5170 | 1.5340 | 1.9880 | 3.4980 | 7.8270 | 8.1400 | 0.323 |
+| 1 | (4, 1) | 0.4820 | 1.4700 | 1.9270 | 4.3980 | 8.7300 | 8.3820 | 0.956 |
+| 0 | (4, 2) | 0.5170 | 1.5340 | 1.9880 | 3.4980 | 7.8270 | 8.2640 | 0.323 |
+| 1 | (4, 2) | 0.4820 | 1.4700 | 1.9270 | 4.3980 | 8.7300 | 8.9670 | 0.957 |
 
 ## Functional check
 
