@@ -49,19 +49,19 @@ pub fn corner_transients(points: usize) -> usize {
 
 /// Measured cost of one point of a table deck (a two-cycle read transient with its share of
 /// the set-up), in seconds, on two cores with both busy (doc/budget.md).
-pub const READ_SECONDS: [(&str, f64); 3] = [("tt_025C_1v80", 53.6), ("ff_n40C_1v95", 81.0), ("ss_100C_1v60", 118.9)];
+pub const READ_SECONDS: [(&str, f64); 3] = [("tt_025C_1v80", 47.3), ("ff_n40C_1v95", 69.0), ("ss_100C_1v60", 96.8)];
 
 /// Measured cost of a deck of one point (a functional check, a point alone) with its whole
 /// set-up, in seconds, on two cores with both busy.
 pub const DECK_SECONDS: [(&str, f64); 4] =
-    [("tt_025C_1v80", 78.7), ("ff_n40C_1v95", 77.8), ("ss_100C_1v60", 141.7), ("ss_n40C_1v40", 135.8)];
+    [("tt_025C_1v80", 63.6), ("ff_n40C_1v95", 79.8), ("ss_100C_1v60", 100.9), ("ss_n40C_1v40", 105.7)];
 
 /// Measured cost of a check deck run again at four times the high time, in seconds, on two
 /// cores with both busy.
-pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 176.6)];
+pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 181.5)];
 
-/// Measured cost of the pin capacitance deck of a corner, in seconds.
-pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 249.0), ("ff_n40C_1v95", 336.1)];
+/// Measured cost of the pin capacitance deck of a corner on two cores, in seconds.
+pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 181.7), ("ff_n40C_1v95", 188.4)];
 
 /// Decks that the tests and the faults of CI run beyond the main job, by corner, as decks of
 /// one point and points of table decks: the ff check in the patched copy of its fault (the
@@ -74,7 +74,7 @@ pub const TEST_DECKS: [(&str, usize, usize); 3] = [("ff_n40C_1v95", 3, 0), ("ss_
 /// Minutes that CI spends outside the decks: building, the unit tests, the extraction,
 /// `signoff run` with the builds of its fault copies, and a worker waiting for the other at the
 /// end of a batch (measured, doc/budget.md).
-pub const CI_OTHER_MINUTES: f64 = 16.6;
+pub const CI_OTHER_MINUTES: f64 = 13.9;
 
 /// The plan's target for the read tables of the sample corners, in minutes on two cores.
 pub const READ_TARGET_MINUTES: f64 = 8.0;

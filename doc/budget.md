@@ -4,14 +4,16 @@ CI must end within 60 minutes on two cores. The budget is kept in decks and the 
 
 ## Measured cost
 
-Seconds per deck on two cores with both busy, from the clean-clone run of commit 14e77e1 below (`taskset -c 0,1`, empty HOME; `seconds` of each cache entry). A table deck runs 9 points, and its set-up is shared by them; a deck of one point pays its whole set-up. Scenario B's replica has 2,138 devices against A's 1,750, so its points cost more.
+Seconds per deck on two cores with both busy, from the clean-clone run of commit d0e7457 below (`taskset -c 0,1`, empty HOME; `seconds` of each cache entry), with shared model cards. A table deck's set-up is shared by its points; a deck of one point pays its whole set-up. Scenario B's replica has 2,138 devices against A's 1,750, so its points cost more. The ff_n40C_1v95 table runs 13 points (the kit's 9, three at 1.5 ns and one at 0.77 ns between), tt_025C_1v80 the kit's 9.
 
 | corner | point of a table deck | deck of one point | pin capacitance deck |
 |---|---|---|---|
-| tt_025C_1v80 | 56.4 (448 s for scenario A, 568 s for B) | 82.5 and 78.9 (check), 71.5 (point alone) | 403 |
-| ff_n40C_1v95 | 76.9 (616 s for A, 768 s for B) | 104 and 130 (check), 101 (point alone) | 402 |
-| ss_100C_1v60 (20 ns high) | 117.9 (a deck of two points, 229 s, less the point alone) | 111 (point alone) | |
-| ss_n40C_1v40 | | 133 and 139 (check), 177 (the check of A at 56 ns high) | |
+| tt_025C_1v80 | 47.3 (396 s for scenario A, 456 s for B) | 62.3 and 64.8 (check), 37.5 (point alone) | 182 |
+| ff_n40C_1v95 | 69.0 (816 s for A, 980 s for B) | 72.6 and 87.0 (check), 58.6 (point alone) | 188 |
+| ss_100C_1v60 (20 ns high) | 96.8 (a deck of two points, 198 s, less the point alone) | 101 (point alone) | |
+| ss_n40C_1v40 | | 130 and 82 (check), 182 (the check of A at 56 ns high) | |
+
+The card check of a corner took 5 to 10 s. In the kit's form (commit 14e77e1, the same machine) the tables cost 56.4 s a point at tt_025C_1v80 and 76.9 s at ff_n40C_1v95, a tt point alone 71.5 s, the ff checks 104 and 130 s, and the pin decks 403 and 402 s with 2 ns slots.
 
 Each point starts with `reset`, and so solves its operating point again. Where Newton's first attempt converges that costs a few seconds (tt_025C_1v80: 69 iterations). At ff_n40C_1v95 it does not, and source stepping takes about 2,500 iterations and 20 s of the point (`gminsteps=0`; gmin stepping took 61 s).
 
@@ -37,18 +39,14 @@ The time step was chosen on one tt point against reltol 1e-4 with a 20 ps step (
 
 ## CI
 
-The clean-clone run of `.ci/run` of commit 14e77e1 (`taskset -c 0,1`, empty HOME, `../shared` beside the clone) took 56.6 minutes and ended with SIGNOFF OPEN, every open item on the pending list. The decks took 80 minutes of one core (76 in the clone's cache, about 4 in the fault's patched copy), so 16.6 minutes went to the rest, which `deck::CI_OTHER_MINUTES` holds.
+The clean-clone run of `.ci/run` of commit d0e7457 (`taskset -c 0,1`, empty HOME, `../shared` beside the clone) took 48.2 minutes and ended with SIGNOFF OPEN, every open item on the pending list. Its decks took 68.6 minutes of one core in the clone's cache, so 13.9 minutes went to the rest (building, the unit tests, the extraction, `signoff run` with its fault copies and a worker waiting at the end of a batch), which `deck::CI_OTHER_MINUTES` holds.
 
 | step | decks | measured |
 |---|---|---|
-| build, with the crates fetched | | 4.9 min |
-| unit tests | ngspice cases, pin decks, one block extracted | 2.7 min |
-| deck tests | extraction, the ff check (2), the table decks of scenario A at tt and ff (9 points each) and their last points alone (2), points 0 and 4 at ss_100C_1v60 and point 4 alone | 16.5 min |
-| main job | the check at tt and ss_n40C_1v40 (4; ff's is the tests'), the table decks of scenario B at tt and ff, the pins at tt and ff, the check of ss_n40C_1v40 A at 56 ns high | 27.6 min |
-| `signoff run` | the liberty check of the ff library, and two faults in copies: the scenario unit test, and the ff check with the stored states only guided by `.nodeset` (a build of 2.4 minutes and the two ff checks, 132 s) | 5.0 min |
+| build, with the crates fetched | | 5.2 min |
+| unit tests | ngspice cases, the card check and its planted cards at tt, pin decks, one block extracted | 1.6 min |
+| deck tests | extraction, the card checks at ff, tt and ss_100C_1v60, the ff check (2), the table decks of scenario A at tt and ff and their last points alone (2), points 0 and 4 at ss_100C_1v60 and point 4 alone | 15.5 min |
+| main job | the card checks at tt, ff and ss_n40C_1v40, the check at tt and ss_n40C_1v40 (4; ff's is the tests'), the table decks of scenario B at tt and ff, the pins at tt and ff, the check of ss_n40C_1v40 A at 56 ns high | 20.8 min |
+| `signoff run` | the liberty check of the ff library, and two faults in copies: the scenario unit test, and the ff check with the stored states only guided by `.nodeset` (306 s for both faults) | 5.2 min |
 
-In that run the main job gave its workers the pins first: one worker ended its pins and the check at 56 ns high 6 minutes before the other ended the ff table of scenario B. The main job now hands out the table decks first, then the pins, then the checks at the longer high time, which at the costs above ends the batch about 2.7 minutes sooner; that is not measured yet. The run before it (commit 48af4a6, before `gminsteps=0`) was stopped in its main job: the ff table of scenario A alone had taken 1,127 s.
-
-The clean-clone run of commit 7064430, the same decks with the tables handed out first, took 60.4 minutes on the same machine: build 3.8, unit tests 2.7, deck tests 18.1, main job 29.1, `signoff run` 6.9 (its fault copy built in 3.4 minutes against 2.4). Every deck ran 15 to 36 % slower than in the run before (the tt table of scenario A 565 s against 448, the ff table of B 960 against 768, the pins 424 and 455 against 403 and 402), so the spread between runs on one machine is larger than the margin to the hour. That miss stands in `signoff/pending` as `axle:budget:ci_hour`.
-
-`deck::tests::ci_fits_its_hour` counts these decks at the costs above: 20.0 minutes of tables, 20.2 of other decks and 16.6 of the rest, 56.8 minutes against the hour. That leaves no room for the next step: the clock-transition index of issue 10, the full column and Monte Carlo need cheaper decks first (shared model cards, fewer device lines, one operating point per deck).
+`deck::tests::ci_fits_its_hour` counts these decks at the costs above: 22.0 minutes of tables, 13.8 of other decks and 13.9 of the rest, 49.7 minutes against the hour. Earlier clean-clone runs on this machine ran the same decks up to 36 % slower from one run to the next (commit 7064430 against 14e77e1); at that spread this run would have taken about 60 minutes, so the margin is about one such slow run. The full column and Monte Carlo still need cheaper decks: the transient at a largest step of 20 ps and the operating point of every point (20 s at ff_n40C_1v95) are now most of a point's cost.

@@ -67,7 +67,7 @@ The kit wraps every transistor in a subcircuit that holds the model cards of all
 
 A card is the kit's own bin for the key, with its expressions kept. The subcircuit's parameters become top-level parameters named after the card (`xc_nfet_01v8_l150w420n1_nrd`), and every M line carries what the subcircuit sets outside the card: `nrd`, `nrs`, `sa`, `sb`, `sd`, `nf` and, for `nfet_01v8` and `pfet_01v8`, `delvto` with the corner's threshold shift. A card that would need the instance's diffusion areas is refused. `special_nfet_01v8` comes from its per-corner file through the corner's section. The bin is picked as ngspice 45 picks it: both limits inclusive within 1 nm, and of two bins that share the boundary the one defined later in the file. With the usual reading (lower limit inclusive, upper exclusive) six of the 21 keys of the replicas took the neighbouring bin, and the check below failed them by up to 48 % in off current. Keys with more than one finger are refused, because their bin depends on ngspice's `wnflag`.
 
-Before any deck runs at a corner, one check deck per corner sets every key beside the kit's own form: on current (gate and drain at the far rail), off current at VDD with gmin at 1e-15, and gate charge over a full swing (gate ramped over 1 ns, the rest at the rail). Each pair must agree to 1e-6 of the kit's value. Each device takes the diffusion of the key's first device in the netlists. A deck whose netlist holds a card that the check has not covered, or a transistor still in the kit's form, is an error. The largest difference at tt_025C_1v80, ff_n40C_1v95 and ss_100C_1v60 was 1.3e-16. Three planted cards fail it at tt: a threshold 150 mV low (`delvto` less 0.15 V), the L = 0.08 um latch device on the card of L = 0.15 um, and `nrd` dropped from an `nfet_01v8` (on current 0.42 % high). The planted cards are patched copies made by `cards::tests::planted_cards_fail_the_check`.
+Before any deck runs at a corner, one check deck per corner sets every key beside the kit's own form: on current (gate and drain at the far rail), off current at VDD with gmin at 1e-15, and gate charge over a full swing (gate ramped over 1 ns, the rest at the rail). Each pair must agree to 1e-6 of the kit's value. Each device takes the diffusion of the key's first device in the netlists. A deck whose netlist holds a card that the check has not covered, or a transistor still in the kit's form, is an error. The largest difference was 0 at tt_025C_1v80 and ff_n40C_1v95, 1.3e-16 at ss_100C_1v60, 1.5e-14 at ss_n40C_1v40 and 3.0e-8 at ss_150C_1v60 (the off current of `nfet_01v8` at W = 0.55 um). Three planted cards fail it at tt: a threshold 150 mV low (`delvto` less 0.15 V), the L = 0.08 um latch device on the card of L = 0.15 um, and `nrd` dropped from an `nfet_01v8` (on current 0.42 % high). The planted cards are patched copies made by `cards::tests::planted_cards_fail_the_check`. In CI's run of commit d0e7457 (fa5fee1746b5) every table value of tt_025C_1v80 and ff_n40C_1v95 at the kit's points came out as in the kit's form, to the last printed digit.
 
 ngspice evaluates the devices of one model together, so the bound netlist lists the transistors grouped by card. In the netlist's order an ff_n40C_1v95 point's transient took 59.4 s against 49.4 s grouped, and 50.7 s in the kit's form. The front end of a replica deck went from 35.5 s to 7.6 s (ss_100C_1v60, one core), and `reset` from 15.4 s to 0.15 s a point, with every printed value of the point unchanged. The transient itself is not faster, and at ff_n40C_1v95 the operating point still takes about 20 s a point (source stepping, 2,562 iterations). A `.nodeset` of every node from a settle deck brought an explicit `op` down to 90 iterations, but the transient's own operating point did not take it and ran as long as before, so the decks do not use it.
 
@@ -77,7 +77,7 @@ The kit's clock-transition index (1.25, 5 and 40 ps) is far faster than a clock 
 
 Between the added points the interpolation is checked on the replica: at the middle of each added interval, at the middle load, both scenarios are simulated, and the judged value of every arc of both ports must lie within the larger of 5 % and 2 ps of the table's bilinear interpolation, the arc limit of the specification. A corner that misses is left out of the library and listed with its error. The comparison with the full column at an unseen point in the last interval comes with the unseen-point bench.
 
-tt_025C_1v80 keeps the kit's grid: its tables serve only the comparison with the kit's shipped tables, and CI could not afford its added points (pending list).
+tt_025C_1v80 keeps the kit's grid while it is left out on the kit median: its tables serve only the comparison with the kit's shipped tables, and its added points would cost CI about 3.5 minutes (pending list).
 
 ## Measurements
 
