@@ -6,8 +6,8 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::kit::{Corner, Kit};
 use crate::measure::Expect;
-use crate::netlist::{is_device_model, parse_value};
-use crate::pins::{assignments, spice_lines};
+use crate::netlist::{is_device_model, number_end, parse_value};
+use crate::pins::{assignments, section_lines, spice_lines};
 use crate::pool::{Job, Outcome, Pool};
 
 pub const CARDS_TEMPLATE: &str = include_str!("../decks/cards.sp");
@@ -83,27 +83,9 @@ fn rewrite(text: &str, rename: &mut dyn FnMut(&str) -> Result<Option<String>>) -
     let mut index = 0;
     while index < chars.len() {
         let c = chars[index];
-        if c.is_ascii_digit() || (c == '.' && chars.get(index + 1).is_some_and(char::is_ascii_digit)) {
-            let start = index;
-            while index < chars.len() && (chars[index].is_ascii_digit() || chars[index] == '.') {
-                index += 1;
-            }
-            if index < chars.len() && (chars[index] == 'e' || chars[index] == 'E') {
-                let mut look = index + 1;
-                if look < chars.len() && (chars[look] == '+' || chars[look] == '-') {
-                    look += 1;
-                }
-                if look < chars.len() && chars[look].is_ascii_digit() {
-                    index = look;
-                    while index < chars.len() && chars[index].is_ascii_digit() {
-                        index += 1;
-                    }
-                }
-            }
-            while index < chars.len() && chars[index].is_ascii_alphabetic() {
-                index += 1;
-            }
-            out.extend(&chars[start..index]);
+        if let Some(end) = number_end(&chars, index) {
+            out.extend(&chars[index..end]);
+            index = end;
         } else if c.is_ascii_alphabetic() || c == '_' {
             let start = index;
             while index < chars.len() && (chars[index].is_ascii_alphanumeric() || chars[index] == '_') {
@@ -182,25 +164,7 @@ impl KitDevices {
 
     fn read_section(&mut self, library: &Path, section: &str, visiting: &mut Vec<PathBuf>) -> Result<()> {
         let text = std::fs::read_to_string(library).with_context(|| format!("cannot read {}", library.display()))?;
-        let mut inside = false;
-        let mut found = false;
-        let mut lines = Vec::new();
-        for line in spice_lines(&text) {
-            let lower = line.to_ascii_lowercase();
-            let words: Vec<&str> = lower.split_whitespace().collect();
-            match words.as_slice() {
-                [".lib", name] if *name == section => {
-                    inside = true;
-                    found = true;
-                }
-                [".endl", ..] if inside => inside = false,
-                _ if inside => lines.push(line.clone()),
-                _ => {}
-            }
-        }
-        if !found {
-            bail!("{} has no section {section}", library.display());
-        }
+        let lines = section_lines(&text, section).ok_or_else(|| anyhow!("{} has no section {section}", library.display()))?;
         self.take(library, &lines, visiting)
     }
 

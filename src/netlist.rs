@@ -123,6 +123,35 @@ pub fn parse_value(text: &str) -> Option<f64> {
     Some(value * scale)
 }
 
+/// Where a SPICE number that starts at `start` ends: digits and a point, an exponent, then a
+/// scale suffix such as `u` or `meg`. None when no number starts there.
+pub(crate) fn number_end(chars: &[char], start: usize) -> Option<usize> {
+    let c = *chars.get(start)?;
+    if !(c.is_ascii_digit() || (c == '.' && chars.get(start + 1).is_some_and(char::is_ascii_digit))) {
+        return None;
+    }
+    let mut index = start;
+    while index < chars.len() && (chars[index].is_ascii_digit() || chars[index] == '.') {
+        index += 1;
+    }
+    if index < chars.len() && (chars[index] == 'e' || chars[index] == 'E') {
+        let mut look = index + 1;
+        if look < chars.len() && (chars[look] == '+' || chars[look] == '-') {
+            look += 1;
+        }
+        if look < chars.len() && chars[look].is_ascii_digit() {
+            index = look;
+            while index < chars.len() && chars[index].is_ascii_digit() {
+                index += 1;
+            }
+        }
+    }
+    while index < chars.len() && chars[index].is_ascii_alphabetic() {
+        index += 1;
+    }
+    Some(index)
+}
+
 fn logical_lines(text: &str) -> Vec<(usize, String)> {
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (index, raw) in text.lines().enumerate() {

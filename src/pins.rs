@@ -7,7 +7,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::cards::Checked;
 use crate::kit::{Corner, Kit, MACRO};
 use crate::measure::{Expect, Values};
-use crate::netlist::{device_line, parse_value, spice_name, Device, Reduced, Reduction};
+use crate::netlist::{device_line, number_end, parse_value, spice_name, Device, Reduced, Reduction};
 use crate::pool::{Job, Pool};
 use crate::replica::{Source, GND, VDD};
 
@@ -457,29 +457,41 @@ pub(crate) fn spice_lines(text: &str) -> Vec<String> {
     lines
 }
 
+/// The logical lines of section `section` (`.lib NAME` to `.endl`) of a library's text, or
+/// None when the text has no such section.
+pub(crate) fn section_lines(text: &str, section: &str) -> Option<Vec<String>> {
+    let mut inside = false;
+    let mut found = false;
+    let mut lines = Vec::new();
+    for line in spice_lines(text) {
+        let lower = line.to_ascii_lowercase();
+        let words: Vec<&str> = lower.split_whitespace().collect();
+        match words.as_slice() {
+            [".lib", name] if *name == section => {
+                inside = true;
+                found = true;
+            }
+            [".endl", ..] if inside => inside = false,
+            _ if inside => lines.push(line.clone()),
+            _ => {}
+        }
+    }
+    found.then_some(lines)
+}
+
 impl Models {
     pub fn read(library: &Path, section: &str) -> Result<Models> {
         let text = std::fs::read_to_string(library).with_context(|| format!("cannot read {}", library.display()))?;
         let mut models = Models { library: library.to_path_buf(), section: section.to_string(), ..Default::default() };
-        let mut inside = false;
-        let mut found = false;
+        let lines = section_lines(&text, section).ok_or_else(|| anyhow!("{} has no section {section}", library.display()))?;
         let mut includes = Vec::new();
-        for line in spice_lines(&text) {
+        for line in lines {
             let lower = line.to_ascii_lowercase();
             let words: Vec<&str> = lower.split_whitespace().collect();
             match words.as_slice() {
-                [".lib", name] if *name == section => {
-                    inside = true;
-                    found = true;
-                }
-                [".endl", ..] if inside => inside = false,
-                [".include", path] if inside => includes.push(path.trim_matches('"').to_string()),
-                _ if inside => models.take(&line),
-                _ => {}
+                [".include", path] => includes.push(path.trim_matches('"').to_string()),
+                _ => models.take(&line),
             }
-        }
-        if !found {
-            bail!("{} has no section {section}", library.display());
         }
         let folder = library.parent().unwrap_or(Path::new("."));
         for include in includes {
@@ -630,27 +642,9 @@ fn lex(text: &str) -> Result<Vec<Token>> {
         let c = chars[index];
         if c.is_whitespace() {
             index += 1;
-        } else if c.is_ascii_digit() || (c == '.' && chars.get(index + 1).is_some_and(char::is_ascii_digit)) {
-            let start = index;
-            while index < chars.len() && (chars[index].is_ascii_digit() || chars[index] == '.') {
-                index += 1;
-            }
-            if index < chars.len() && (chars[index] == 'e' || chars[index] == 'E') {
-                let mut look = index + 1;
-                if look < chars.len() && (chars[look] == '+' || chars[look] == '-') {
-                    look += 1;
-                }
-                if look < chars.len() && chars[look].is_ascii_digit() {
-                    index = look;
-                    while index < chars.len() && chars[index].is_ascii_digit() {
-                        index += 1;
-                    }
-                }
-            }
-            while index < chars.len() && chars[index].is_ascii_alphabetic() {
-                index += 1;
-            }
-            let word: String = chars[start..index].iter().collect();
+        } else if let Some(end) = number_end(&chars, index) {
+            let word: String = chars[index..end].iter().collect();
+            index = end;
             tokens.push(Token::Number(parse_value(&word).ok_or_else(|| anyhow!("'{word}' is not a number"))?));
         } else if c.is_ascii_alphabetic() || c == '_' {
             let start = index;
