@@ -1,6 +1,7 @@
 * AXLE input pin capacitance, {{ corner }}
 .lib "{{ models }}" {{ section }}
 .temp {{ temp }}
+.options klu
 
 * SUPPLIES
 Vvdd vccd1 0 {{ vdd }}
@@ -14,6 +15,11 @@ V{{ source.net }} {{ source.net }} 0 {{ source.level }}
 * INPUT LOADS
 .include "{{ cards }}"
 .include "{{ netlist }}"
+
+* SAVED VECTORS
+{%- for measure in measures %}
+.save i(v{{ measure.net }})
+{%- endfor %}
 
 .control
 set noaskquit

@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -11,6 +11,8 @@ use crate::pool::Job;
 use crate::worst::Scenario;
 
 pub const READ_TEMPLATE: &str = include_str!("../decks/read.sp");
+pub const CIRCUIT_TEMPLATE: &str = include_str!("../decks/circuit.sp");
+pub const START_TEMPLATE: &str = include_str!("../decks/start.sp");
 
 /// Crossings of the read deck, per port, each printed as NAME followed by the port. They are
 /// optional in the functional check, where a read that fails leaves some of them uncrossed.
@@ -55,6 +57,14 @@ pub const READ_SECONDS: [(&str, f64); 3] = [("tt_025C_1v80", 47.3), ("ff_n40C_1v
 /// set-up, in seconds, on two cores with both busy.
 pub const DECK_SECONDS: [(&str, f64); 4] =
     [("tt_025C_1v80", 63.6), ("ff_n40C_1v95", 79.8), ("ss_100C_1v60", 100.9), ("ss_n40C_1v40", 105.7)];
+
+/// Measured cost of the start-level deck of one corner and scenario, in seconds, on two cores
+/// with both busy.
+pub const START_SECONDS: [(&str, f64); 4] = [("tt_025C_1v80", 15.0), ("ff_n40C_1v95", 25.0), ("ss_100C_1v60", 20.0), ("ss_n40C_1v40", 20.0)];
+
+/// Start-level decks that the tests run beyond the main job's, by corner (the deck tests'
+/// corner that the sample does not hold).
+pub const TEST_STARTS: [(&str, usize); 1] = [("ss_100C_1v60", 2)];
 
 /// Measured cost of a check deck run again at four times the high time, in seconds, on two
 /// cores with both busy.
@@ -234,6 +244,169 @@ fn seconds(value: f64) -> String {
     format!("{value:.6e}")
 }
 
+/// Nets that the measures and monitors of a read deck read, per port; the deck saves these and
+/// the held nets only.
+const SAVED: [&str; 10] = ["dout", "clk_buf", "wl_en", "wl", "rbl_bl", "s_en", "sa_bl", "sa_br", "latch", "latch_bar"];
+
+fn templates() -> Result<minijinja::Environment<'static>> {
+    let mut environment = minijinja::Environment::new();
+    environment.set_keep_trailing_newline(true);
+    environment.add_template("circuit.sp", CIRCUIT_TEMPLATE)?;
+    environment.add_template("read.sp", READ_TEMPLATE)?;
+    environment.add_template("start.sp", START_TEMPLATE)?;
+    Ok(environment)
+}
+
+/// The storage nodes of a replica with the victims' sense amplifier latches, set to the '1'
+/// that the operating point has just read.
+fn with_latches(held: &[Held], corner: &Corner, scenario: Scenario) -> Result<Vec<Held>> {
+    let mut held = held.to_vec();
+    for port in 0..2 {
+        held.push(Held { net: format!("latch{port}"), source: format!("sense amplifier latch, port {port}"), high: true });
+        held.push(Held { net: format!("latch_bar{port}"), source: format!("sense amplifier latch, port {port}"), high: false });
+    }
+    let mut nets = std::collections::HashSet::new();
+    for state in &held {
+        if !nets.insert(state.net.as_str()) {
+            bail!("storage node {} is held twice in the deck of {} {scenario}", state.net, corner.name);
+        }
+    }
+    Ok(held)
+}
+
+/// What the circuit of a read deck needs: the corner, the sources as the first point drives
+/// them, the bound netlist and the held states.
+#[allow(clippy::too_many_arguments)]
+fn circuit(kit: &Kit, corner: &Corner, scenario: Scenario, netlist: &Path, cards: &Checked, held: &[Held], phases: &Phases, point: Point) -> Result<minijinja::Value> {
+    let bound = cards.bound(corner, netlist)?;
+    let vdd = corner.vdd;
+    let first = Timing::new(phases, point.slew);
+    let (select, select_previous) = selects(&first, phases, vdd);
+    let states: Vec<minijinja::Value> = held
+        .iter()
+        .map(|state| minijinja::context! { net => state.net, level => if state.high { format!("{vdd}") } else { "0".to_string() } })
+        .collect();
+    Ok(minijinja::context! {
+        corner => corner.name,
+        scenario => scenario.to_string(),
+        models => kit.model_library().to_string_lossy(),
+        section => corner.process,
+        temp => corner.temp,
+        vdd => vdd,
+        high => seconds(phases.high_ns * 1e-9),
+        first => minijinja::context! {
+            select => select,
+            select_previous => select_previous,
+            start => seconds(first.start),
+            ramp => seconds(first.ramp),
+            period => seconds(first.period),
+            load => seconds(point.load),
+        },
+        ports => vec![0, 1],
+        cards => cards.file.to_string_lossy(),
+        netlist => bound.to_string_lossy(),
+        states => states,
+    })
+}
+
+// START LEVELS
+
+/// The start-level deck of one corner and scenario: the read deck's circuit at `point`, whose
+/// initial transient solution gives the level of every net at t = 0. Every point of every read
+/// deck of the netlist and corner starts from that state, whatever its clock transition, load
+/// and phases, because the clock and the decoder inputs start from the same levels.
+#[allow(clippy::too_many_arguments)]
+pub fn start_deck(kit: &Kit, corner: &Corner, scenario: Scenario, netlist: &Path, cards: &Checked, held: &[Held], phases: &Phases, point: Point) -> Result<Job> {
+    let held = with_latches(held, corner, scenario)?;
+    let circuit = circuit(kit, corner, scenario, netlist, cards, &held, phases, point)?;
+    let text = templates()?.get_template("start.sp")?.render(circuit)?;
+    Ok(Job { name: format!("start_{}_{}", corner.name, scenario), deck: text, expected: Vec::new(), windows: Vec::new() })
+}
+
+/// The nets of a flat netlist in the kit's form (subcircuit calls of devices and capacitors),
+/// without ground.
+pub fn nets(text: &str) -> Result<BTreeSet<String>> {
+    let mut nets = BTreeSet::new();
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        let count = match first.chars().next().map(|c| c.to_ascii_lowercase()) {
+            Some('*') => continue,
+            Some('x') => 4,
+            Some('c') => 2,
+            _ => bail!("line {}: '{line}' is neither a device nor a capacitor", number + 1),
+        };
+        if words.len() < count + 2 {
+            bail!("line {}: '{line}' has fewer than {count} nodes", number + 1);
+        }
+        nets.extend(words[1..=count].iter().map(|net| net.to_ascii_lowercase()).filter(|net| net != "0"));
+    }
+    Ok(nets)
+}
+
+/// The level of every net at t = 0 from the log of a start-level deck: the rows of the initial
+/// transient solution, without the branch currents and the device-internal nodes (names with
+/// '#') and without the held nets, which keep their .ic. Every net of `nets` must have a row;
+/// a missing, garbled or repeated row, or a table cut short, is an error.
+pub fn start_levels(log: &str, deck: &str, nets: &BTreeSet<String>, held: &[Held]) -> Result<BTreeMap<String, f64>> {
+    let lines: Vec<&str> = log.lines().collect();
+    let titles: Vec<usize> = lines.iter().enumerate().filter(|(_, line)| line.trim() == "Initial Transient Solution").map(|(index, _)| index).collect();
+    let title = match titles.as_slice() {
+        [one] => *one,
+        [] => bail!("deck {deck}: the log holds no initial transient solution"),
+        _ => bail!("deck {deck}: the log holds {} initial transient solutions, not one", titles.len()),
+    };
+    let header = lines[title + 1..]
+        .iter()
+        .position(|line| line.split_whitespace().collect::<Vec<_>>() == ["Node", "Voltage"])
+        .map(|offset| title + 1 + offset)
+        .with_context(|| format!("deck {deck}: the initial transient solution has no header"))?;
+    if !lines.get(header + 1).is_some_and(|line| line.trim().starts_with("----")) {
+        bail!("deck {deck}: the header of the initial transient solution is not underlined");
+    }
+    let mut levels = BTreeMap::new();
+    let mut rows = BTreeSet::new();
+    let mut ended = false;
+    for line in &lines[header + 2..] {
+        if line.trim().is_empty() {
+            ended = true;
+            break;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let value = match words.as_slice() {
+            [_, value] => value.parse::<f64>().ok().filter(|value| value.is_finite()),
+            _ => None,
+        };
+        let Some(value) = value else { bail!("deck {deck}: garbled row '{}' in the initial transient solution", line.trim()) };
+        let name = words[0].to_ascii_lowercase();
+        if !rows.insert(name.clone()) {
+            bail!("deck {deck}: {name} has two rows in the initial transient solution");
+        }
+        if name.contains('#') || held.iter().any(|state| state.net.eq_ignore_ascii_case(&name)) {
+            continue;
+        }
+        levels.insert(name, value);
+    }
+    if !ended {
+        bail!("deck {deck}: the initial transient solution is cut short");
+    }
+    let missing: Vec<&str> = nets.iter().filter(|net| !rows.contains(*net)).map(String::as_str).collect();
+    if !missing.is_empty() {
+        let shown = missing.iter().take(10).copied().collect::<Vec<_>>().join(", ");
+        bail!("deck {deck}: {} nets of the netlist have no row in the initial transient solution ({shown})", missing.len());
+    }
+    Ok(levels)
+}
+
+/// The `.nodeset` file of a netlist and corner, from its start levels.
+pub fn nodeset_text(deck: &str, levels: &BTreeMap<String, f64>) -> String {
+    let mut text = format!("* Start levels from deck {deck}, written by axle\n");
+    for (net, level) in levels {
+        text.push_str(&format!(".nodeset v({net})={level:e}\n"));
+    }
+    text
+}
+
 /// What a read deck is for: the functional check lets a read that fails leave its edges
 /// uncrossed, a table does not.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -253,6 +426,7 @@ pub fn read_deck(
     netlist: &Path,
     cards: &Checked,
     held: &[Held],
+    nodeset: &Path,
     points: &[Point],
     phases: &Phases,
     purpose: Purpose,
@@ -260,11 +434,8 @@ pub fn read_deck(
     if points.is_empty() {
         bail!("a read deck needs at least one point");
     }
-    let bound = cards.bound(corner, netlist)?;
     let vdd = corner.vdd;
     let timings: Vec<Timing> = points.iter().map(|point| Timing::new(phases, point.slew)).collect();
-    let first = &timings[0];
-    let (first_select, first_previous) = selects(first, phases, vdd);
     let rendered_points: Vec<minijinja::Value> = points
         .iter()
         .zip(&timings)
@@ -291,51 +462,29 @@ pub fn read_deck(
             }
         })
         .collect();
-    let mut held = held.to_vec();
+    let held = with_latches(held, corner, scenario)?;
+    let mut saved: Vec<String> = Vec::new();
     for port in 0..2 {
-        held.push(Held { net: format!("latch{port}"), source: format!("sense amplifier latch, port {port}"), high: true });
-        held.push(Held { net: format!("latch_bar{port}"), source: format!("sense amplifier latch, port {port}"), high: false });
+        saved.extend(SAVED.iter().map(|net| format!("{net}{port}")));
     }
-    let mut nets = std::collections::HashSet::new();
     for state in &held {
-        if !nets.insert(state.net.as_str()) {
-            bail!("storage node {} is held twice in the deck of {} {scenario}", state.net, corner.name);
+        if !saved.contains(&state.net) {
+            saved.push(state.net.clone());
         }
     }
-    let rendered_states: Vec<minijinja::Value> = held
-        .iter()
-        .map(|state| minijinja::context! { net => state.net, level => if state.high { format!("{vdd}") } else { "0".to_string() } })
-        .collect();
-    let mut environment = minijinja::Environment::new();
-    environment.set_keep_trailing_newline(true);
-    environment.add_template("read.sp", READ_TEMPLATE)?;
-    let text = environment.get_template("read.sp")?.render(minijinja::context! {
-        corner => corner.name,
-        scenario => scenario.to_string(),
-        models => kit.model_library().to_string_lossy(),
-        section => corner.process,
-        temp => corner.temp,
-        vdd => vdd,
+    let circuit = circuit(kit, corner, scenario, netlist, cards, &held, phases, points[0])?;
+    let text = templates()?.get_template("read.sp")?.render(minijinja::context! {
         half => vdd / 2.0,
         low => 0.1 * vdd,
         high_level => 0.9 * vdd,
         high => seconds(phases.high_ns * 1e-9),
-        first => minijinja::context! {
-            select => first_select,
-            select_previous => first_previous,
-            start => seconds(first.start),
-            ramp => seconds(first.ramp),
-            period => seconds(first.period),
-            load => seconds(points[0].load),
-        },
-        ports => vec![0, 1],
-        cards => cards.file.to_string_lossy(),
-        netlist => bound.to_string_lossy(),
-        states => rendered_states,
+        nodeset => nodeset.to_string_lossy(),
+        saved => saved,
         points => rendered_points,
         edges => EDGES.to_vec(),
         monitors => MONITORS.to_vec(),
         step => seconds(phases.step()),
+        ..circuit
     })?;
 
     let mut expected = Vec::new();
@@ -582,9 +731,9 @@ mod tests {
         table.iter().find(|(name, _)| *name == corner).map(|(_, seconds)| *seconds).unwrap_or_else(|| panic!("no measured cost for {corner}"))
     }
 
-    /// Minutes on two cores of CI's decks: the check at every sample corner, the tables and
-    /// pins of every sample corner that the pending list does not name as not reading, and
-    /// the decks of the tests and faults. Returns the table decks apart from the rest.
+    /// Minutes on two cores of CI's decks: the start levels and the check at every sample
+    /// corner, the tables and pins of every sample corner that the pending list does not name
+    /// as not reading, and the decks of the tests and faults. Returns the table decks apart from the rest.
     fn dry_run() -> (f64, f64) {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         // The sample as the main job reads it: the configuration that CI signs off.
@@ -595,6 +744,7 @@ mod tests {
         let mut tables = 0.0;
         let mut rest = 0.0;
         for corner in &spec.corners {
+            rest += 2.0 * cost(&START_SECONDS, &corner.name);
             rest += 2.0 * cost(&DECK_SECONDS, &corner.name);
             if crate::flow::listed_failure(&pending, &corner.name).is_empty() {
                 let grid = crate::flow::corner_grid(&kit, &library, corner).unwrap();
@@ -605,6 +755,9 @@ mod tests {
                 // The first failed deck again at the longer high time.
                 rest += cost(&RECHECK_SECONDS, &corner.name);
             }
+        }
+        for (corner, decks) in TEST_STARTS {
+            rest += decks as f64 * cost(&START_SECONDS, corner);
         }
         for (corner, decks, points) in TEST_DECKS {
             rest += decks as f64 * cost(&DECK_SECONDS, corner);
@@ -823,6 +976,122 @@ mod tests {
         let replaced = [("rise10_0", timing.fall + 2.1e-9), ("rise90_0", timing.fall + 1.9e-9)];
         let error = figures(&read_values(&timing, &replaced), "deck", 0, 0, &timing, 1.8).unwrap_err().to_string();
         assert!(error.contains("rise_transition"), "{error}");
+    }
+
+    // START LEVELS
+
+    fn start_case(extension: &str) -> String {
+        let path = format!("{}/tests/cases/start/start_ff_n40C_1v95_A.{extension}", env!("CARGO_MANIFEST_DIR"));
+        std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {path}: {error}"))
+    }
+
+    /// The held nets of the committed start-level deck, from its .ic lines.
+    fn start_held() -> Vec<Held> {
+        start_case("sp")
+            .lines()
+            .filter_map(|line| line.strip_prefix(".ic v("))
+            .map(|rest| {
+                let (net, level) = rest.split_once(")=").unwrap();
+                Held { net: net.to_string(), source: net.to_string(), high: level != "0" }
+            })
+            .collect()
+    }
+
+    /// Every net of the committed log's table, as the netlist would give them.
+    fn start_nets(log: &str) -> BTreeSet<String> {
+        let all = start_levels(log, "start", &BTreeSet::new(), &[]).unwrap();
+        all.into_keys().collect()
+    }
+
+    #[test]
+    fn start_levels_leave_out_branches_and_held_nets() {
+        let log = start_case("log");
+        let held = start_held();
+        assert_eq!(held.len(), 169);
+        let nets = start_nets(&log);
+        let levels = start_levels(&log, "start", &nets, &held).unwrap();
+        assert_eq!(levels.len() + held.len(), nets.len());
+        assert!(levels.keys().all(|net| !net.contains('#')));
+        assert!(held.iter().all(|state| !levels.contains_key(&state.net)));
+        assert_eq!(levels["vccd1"], 1.95);
+        let rows = log.lines().filter(|line| line.contains("#branch")).count();
+        assert_eq!(rows, 8, "branch currents in the committed log");
+        let text = nodeset_text("start", &levels);
+        assert_eq!(text.lines().count(), levels.len() + 1);
+        assert!(text.contains("\n.nodeset v(vccd1)=1.95e0\n"), "{text}");
+    }
+
+    #[test]
+    fn a_device_internal_node_is_left_out() {
+        // ngspice 45 prints no device-internal node in this table for the kit's devices, so the
+        // row below is written for the test.
+        let log = "Initial Transient Solution\n--------------------------\n\nNode Voltage\n---- -------\na 1.8\nxm1#dbody 0.5\nv1#branch -0.0006\n\naxle end\n";
+        let nets: BTreeSet<String> = ["a".to_string()].into();
+        let levels = start_levels(log, "start", &nets, &[]).unwrap();
+        assert_eq!(levels.into_iter().collect::<Vec<_>>(), vec![("a".to_string(), 1.8)]);
+    }
+
+    #[test]
+    fn a_missing_garbled_or_cut_start_level_is_an_error() {
+        let log = start_case("log");
+        let nets = start_nets(&log);
+        let held = start_held();
+        let without = |net: &str| log.lines().filter(|line| line.split_whitespace().next() != Some(net)).collect::<Vec<_>>().join("\n");
+        let error = start_levels(&without("n7"), "start", &nets, &held).unwrap_err().to_string();
+        assert!(error.contains("1 nets of the netlist have no row in the initial transient solution (n7)"), "{error}");
+        // A held net must have its row too, though it is left out of the nodeset.
+        let error = start_levels(&without("latch0"), "start", &nets, &held).unwrap_err().to_string();
+        assert!(error.contains("(latch0)"), "{error}");
+
+        let garbled = log.replacen("\nvccd1                                     1.95\n", "\nvccd1                                     1.9x5\n", 1);
+        assert_ne!(garbled, log);
+        let error = start_levels(&garbled, "start", &nets, &held).unwrap_err().to_string();
+        assert!(error.contains("garbled row 'vccd1"), "{error}");
+        let three = log.replacen("\nvccd1                                     1.95\n", "\nvccd1 1.95 V\n", 1);
+        assert!(start_levels(&three, "start", &nets, &held).is_err());
+
+        let cut: String = log.lines().take_while(|line| !line.starts_with("n7 ")).collect::<Vec<_>>().join("\n");
+        let error = start_levels(&cut, "start", &nets, &held).unwrap_err().to_string();
+        assert!(error.contains("cut short"), "{error}");
+
+        let twice = log.replacen("\nn7 ", "\nn7 1.0\nn7 ", 1);
+        let error = start_levels(&twice, "start", &nets, &held).unwrap_err().to_string();
+        assert!(error.contains("n7 has two rows"), "{error}");
+
+        let none = log.replace("Initial Transient Solution", "Initial Solution");
+        let error = start_levels(&none, "start", &nets, &held).unwrap_err().to_string();
+        assert!(error.contains("no initial transient solution"), "{error}");
+        let error = start_levels(&format!("{log}\n{log}"), "start", &nets, &held).unwrap_err().to_string();
+        assert!(error.contains("2 initial transient solutions"), "{error}");
+        assert!(start_levels("", "start", &nets, &held).is_err());
+    }
+
+    #[test]
+    fn the_nets_of_a_flat_netlist() {
+        let text = "* replica\nXm0 vssd1 n1 n2 vssd1 sky130_fd_pr__special_nfet_latch w=0.21 l=0.15\nC0 n7 0 5.28e-14\n\nC1 N7 n8 1e-15\n";
+        let found: Vec<String> = nets(text).unwrap().into_iter().collect();
+        assert_eq!(found, ["n1", "n2", "n7", "n8", "vssd1"]);
+        assert!(nets("R1 a b 1k\n").unwrap_err().to_string().contains("neither a device nor a capacitor"));
+        assert!(nets("C1 a 1e-15\n").unwrap_err().to_string().contains("fewer than 2 nodes"));
+    }
+
+    #[test]
+    fn a_read_deck_saves_what_it_measures() {
+        let deck = start_case("sp");
+        assert!(deck.contains(".options gminsteps=0 klu\n"), "the committed start deck is not the circuit of the read decks");
+        for net in SAVED {
+            assert!(READ_TEMPLATE.contains(&format!("v({net}{{{{ port }}}})")), "{net} is saved but the read deck does not read it");
+        }
+        // Every vector the read deck reads is saved.
+        for line in READ_TEMPLATE.lines().filter(|line| line.starts_with("meas ") || line.starts_with("let ")) {
+            for (start, _) in line.match_indices("v(") {
+                let net = line[start + 2..].split(|c| c == ')' || c == '{').next().unwrap();
+                if net.is_empty() {
+                    continue;
+                }
+                assert!(SAVED.contains(&net), "{line}: v({net}...) is not saved");
+            }
+        }
     }
 
     // START STATES

@@ -235,20 +235,62 @@ pub fn between_errors(
 }
 
 /// The read deck of one replica at one corner.
-pub fn read(kit: &Kit, corner: &Corner, replica: &Written, cards: &Cards, points: &[Point], phases: &Phases, purpose: Purpose) -> Result<ReadDeck> {
+#[allow(clippy::too_many_arguments)]
+pub fn read(kit: &Kit, corner: &Corner, replica: &Written, cards: &Cards, nodesets: &Nodesets, points: &[Point], phases: &Phases, purpose: Purpose) -> Result<ReadDeck> {
     let checked = cards::at(cards, corner)?;
-    deck::read_deck(kit, corner, replica.replica.scenario, &replica.file, checked, &replica.held, points, phases, purpose)
+    let scenario = replica.replica.scenario;
+    let nodeset = nodesets
+        .get(&(corner.name.clone(), scenario))
+        .with_context(|| format!("no start levels of scenario {scenario} at {}", corner.name))?;
+    deck::read_deck(kit, corner, scenario, &replica.file, checked, &replica.held, nodeset, points, phases, purpose)
+}
+
+// START LEVELS
+
+/// The `.nodeset` file of each corner and scenario.
+pub type Nodesets = BTreeMap<(String, Scenario), PathBuf>;
+
+/// Runs the start-level deck of every corner and replica and writes the levels of each as a
+/// `.nodeset` file under `build/nodeset/`. The deck is rendered at `middle` with the corner's
+/// phases, so that the check, the tables and the check at a longer high time share it.
+#[allow(clippy::too_many_arguments)]
+pub fn nodesets(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Cards, middle: Point, phases: &Path, build: &Path, pool: &Pool) -> Result<(Nodesets, Vec<crate::pool::Job>)> {
+    let mut jobs = Vec::new();
+    let mut keys = Vec::new();
+    for corner in corners {
+        let corner_phases = deck::phases(phases, &corner.name)?;
+        for replica in written {
+            let checked = cards::at(cards, corner)?;
+            let scenario = replica.replica.scenario;
+            jobs.push(deck::start_deck(kit, corner, scenario, &replica.file, checked, &replica.held, &corner_phases, middle)?);
+            keys.push((corner.name.clone(), replica));
+        }
+    }
+    let outcomes = pool.run(&jobs).context("the start levels could not be simulated")?;
+    let folder = build.join("nodeset");
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let mut nodesets = Nodesets::new();
+    for ((corner, replica), (job, outcome)) in keys.into_iter().zip(jobs.iter().zip(&outcomes)) {
+        let text = std::fs::read_to_string(&replica.file).with_context(|| format!("cannot read {}", replica.file.display()))?;
+        let nets = deck::nets(&text).with_context(|| format!("in {}", replica.file.display()))?;
+        let log = std::fs::read_to_string(&outcome.log).with_context(|| format!("deck {}: cannot read {}", job.name, outcome.log.display()))?;
+        let levels = deck::start_levels(&log, &job.name, &nets, &replica.held).with_context(|| format!("log {}", outcome.log.display()))?;
+        let file = std::path::absolute(folder.join(format!("{corner}_{}.sp", replica.replica.scenario)))?;
+        std::fs::write(&file, deck::nodeset_text(&job.name, &levels)).with_context(|| format!("cannot write {}", file.display()))?;
+        nodesets.insert((corner, replica.replica.scenario), file);
+    }
+    Ok((nodesets, jobs))
 }
 
 // FUNCTIONAL CHECK
 
 /// The read decks of the functional check: the middle of the table, every corner and scenario.
-pub fn check_decks(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Cards, middle: Point, phases: &Path) -> Result<Vec<(Corner, ReadDeck)>> {
+pub fn check_decks(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Cards, nodesets: &Nodesets, middle: Point, phases: &Path) -> Result<Vec<(Corner, ReadDeck)>> {
     let mut decks = Vec::new();
     for corner in corners {
         let corner_phases = deck::phases(phases, &corner.name)?;
         for replica in written {
-            decks.push((corner.clone(), read(kit, corner, replica, cards, &[middle], &corner_phases, Purpose::Check)?));
+            decks.push((corner.clone(), read(kit, corner, replica, cards, nodesets, &[middle], &corner_phases, Purpose::Check)?));
         }
     }
     Ok(decks)
@@ -360,13 +402,14 @@ pub fn longer(phases: Phases) -> Phases {
 
 /// The check deck of one failed deck again, with the high time multiplied by
 /// `RECHECK_HIGH_FACTOR` and the rest of the phases as they are.
-pub fn recheck_deck(kit: &Kit, corner: &Corner, written: &[Written], cards: &Cards, middle: Point, phases: &Path, failed_deck: &str) -> Result<(Corner, ReadDeck)> {
+#[allow(clippy::too_many_arguments)]
+pub fn recheck_deck(kit: &Kit, corner: &Corner, written: &[Written], cards: &Cards, nodesets: &Nodesets, middle: Point, phases: &Path, failed_deck: &str) -> Result<(Corner, ReadDeck)> {
     let long = longer(deck::phases(phases, &corner.name)?);
     let replica = written
         .iter()
         .find(|replica| format!("check_{}_{}", corner.name, replica.replica.scenario) == failed_deck)
         .with_context(|| format!("no replica for the failed check deck {failed_deck}"))?;
-    let mut deck = read(kit, corner, replica, cards, &[middle], &long, Purpose::Check)?;
+    let mut deck = read(kit, corner, replica, cards, nodesets, &[middle], &long, Purpose::Check)?;
     deck.job.name = format!("recheck_{}_{}", corner.name, replica.replica.scenario);
     Ok((corner.clone(), deck))
 }
@@ -399,11 +442,13 @@ pub fn restoration(corner: &str, high_ns: f64, failures: &[Failure], again: &[(S
 }
 
 /// The first failed deck of every failing corner, to run again at the longer high time.
+#[allow(clippy::too_many_arguments)]
 pub fn first_rechecks(
     kit: &Kit,
     corners: &[Corner],
     written: &[Written],
     cards: &Cards,
+    nodesets: &Nodesets,
     middle: Point,
     phases: &Path,
     failing: &BTreeMap<String, Vec<Failure>>,
@@ -412,7 +457,7 @@ pub fn first_rechecks(
     for corner in corners {
         if let Some(failures) = failing.get(&corner.name) {
             let first = failed_decks(failures).into_iter().next().with_context(|| format!("{} fails with no deck named", corner.name))?;
-            decks.push(recheck_deck(kit, corner, written, cards, middle, phases, &first)?);
+            decks.push(recheck_deck(kit, corner, written, cards, nodesets, middle, phases, &first)?);
         }
     }
     Ok(decks)
@@ -427,6 +472,7 @@ pub fn finish_rechecks(
     kit: &Kit,
     written: &[Written],
     cards: &Cards,
+    nodesets: &Nodesets,
     middle: Point,
     phases: &Path,
     failing: &BTreeMap<String, Vec<Failure>>,
@@ -446,7 +492,7 @@ pub fn finish_rechecks(
             if again.last().is_some_and(|(_, check)| check.failing.contains_key(&corner.name)) {
                 break;
             }
-            let next = recheck_deck(kit, corner, written, cards, middle, phases, deck)?;
+            let next = recheck_deck(kit, corner, written, cards, nodesets, middle, phases, deck)?;
             let check = functional_check(pool, std::slice::from_ref(&next))?;
             again.push((deck.clone(), check));
         }
@@ -597,7 +643,9 @@ mod tests {
         let netlist = folder.join("replica_A.sp");
         std::fs::write(&netlist, "* stand-in for the replica of scenario A\n").unwrap();
         let cards = crate::cards::stand_in(LOWEST, &netlist);
-        let deck = deck::read_deck(&kit, &corner, Scenario::A, &netlist, &cards, &held, &[middle], &phases, Purpose::Check).unwrap();
+        let nodeset = folder.join("nodeset.sp");
+        std::fs::write(&nodeset, "* stand-in for the start levels\n").unwrap();
+        let deck = deck::read_deck(&kit, &corner, Scenario::A, &netlist, &cards, &held, &nodeset, &[middle], &phases, Purpose::Check).unwrap();
         (corner, deck)
     }
 
@@ -917,7 +965,8 @@ mod tests {
         let kit = Kit::open("sky130").unwrap();
         let netlist = folder.path().join("replica_A.sp");
         let cards = crate::cards::stand_in(LOWEST, &netlist);
-        let deck = deck::read_deck(&kit, &corner, Scenario::A, &netlist, &cards, &[], &[Point { slew: 5e-12, load: 6.89e-15 }], &long, Purpose::Check).unwrap();
+        let nodeset = folder.path().join("nodeset.sp");
+        let deck = deck::read_deck(&kit, &corner, Scenario::A, &netlist, &cards, &[], &nodeset, &[Point { slew: 5e-12, load: 6.89e-15 }], &long, Purpose::Check).unwrap();
         let pulse = deck.job.deck.lines().find(|line| line.starts_with("Vclk0")).unwrap().to_string();
         assert!(pulse.contains(" 5.600000e-8 "), "{pulse}");
     }

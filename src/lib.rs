@@ -1,5 +1,6 @@
 pub mod cache;
 pub mod cards;
+pub mod compare;
 pub mod deck;
 pub mod extract;
 pub mod flow;
