@@ -153,10 +153,15 @@ pub fn markdown(changes: &[DeckChange], old: &Path, new: &Path) -> String {
     );
     for change in changes {
         for largest in &change.largest {
+            // A change that rounds to nothing is printed without a sign.
+            let signed = |value: f64, digits: usize| {
+                let text = format!("{value:.digits$}");
+                if text.trim_start_matches(['-', '0', '.']).is_empty() { format!("{:.digits$}", 0.0) } else { text }
+            };
             let (size, old_value, new_value) = match largest.kind {
-                Kind::Time => (format!("{:.3} ps", (largest.new - largest.old) * 1e12), format!("{:.6e}", largest.old), format!("{:.6e}", largest.new)),
-                Kind::Level => (format!("{:.3} mV", (largest.new - largest.old) * 1e3), format!("{:.6}", largest.old), format!("{:.6}", largest.new)),
-                Kind::Charge => (format!("{:.2e} of it", (largest.new - largest.old) / largest.old), format!("{:.6e}", largest.old), format!("{:.6e}", largest.new)),
+                Kind::Time => (format!("{} ps", signed((largest.new - largest.old) * 1e12, 3)), format!("{:.6e}", largest.old), format!("{:.6e}", largest.new)),
+                Kind::Level => (format!("{} mV", signed((largest.new - largest.old) * 1e3, 3)), format!("{:.6}", largest.old), format!("{:.6}", largest.new)),
+                Kind::Charge => (format!("{} ppm", signed((largest.new - largest.old) / largest.old * 1e6, 1)), format!("{:.6e}", largest.old), format!("{:.6e}", largest.new)),
             };
             let _ = writeln!(
                 text,

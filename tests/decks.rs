@@ -28,10 +28,10 @@ fn corner(name: &str) -> Corner {
 }
 
 /// The replica netlists, written once for every test of this file, with their shared model
-/// cards as the main job writes them (for the replicas and the pin netlist) and their start
-/// levels at every corner these tests simulate, so that every deck here is the main job's own.
-fn prepared() -> &'static (Vec<Written>, Cards, Nodesets) {
-    static PREPARED: OnceLock<(Vec<Written>, Cards, Nodesets)> = OnceLock::new();
+/// cards as the main job writes them (for the replicas and the pin netlist) at every corner
+/// these tests simulate, so that every deck here is the main job's own.
+fn prepared() -> &'static (Vec<Written>, Cards) {
+    static PREPARED: OnceLock<(Vec<Written>, Cards)> = OnceLock::new();
     PREPARED.get_or_init(|| {
         let written = flow::replicas(&kit(), &build()).unwrap();
         let source = flow::extracted(&kit(), &build()).unwrap();
@@ -39,9 +39,7 @@ fn prepared() -> &'static (Vec<Written>, Cards, Nodesets) {
         let corners: Vec<Corner> = ["ff_n40C_1v95", "tt_025C_1v80", "ss_100C_1v60"].iter().map(|name| corner(name)).collect();
         let pool = Pool::new(&build(), 2).unwrap();
         let cards = flow::bind_cards(&kit(), &corners, &written, &[pin_file], &build(), &pool).unwrap();
-        let middle = grid()[grid().len() / 2];
-        let (nodesets, _) = flow::nodesets(&kit(), &corners, &written, &cards, middle, &root().join("decks/read.toml"), &build(), &pool).unwrap();
-        (written, cards, nodesets)
+        (written, cards)
     })
 }
 
@@ -53,8 +51,13 @@ fn cards() -> &'static Cards {
     &prepared().1
 }
 
-fn nodesets() -> &'static Nodesets {
-    &prepared().2
+/// The start levels of the named corners, as the main job takes them. Only the corners a test
+/// simulates are run, so that a copy in which the circuit is patched runs no more than it needs.
+fn nodesets(names: &[&str]) -> Nodesets {
+    let corners: Vec<Corner> = names.iter().map(|name| corner(name)).collect();
+    let middle = grid()[grid().len() / 2];
+    let pool = Pool::new(&build(), 2).unwrap();
+    flow::nodesets(&kit(), &corners, replicas(), cards(), middle, &root().join("decks/read.toml"), &build(), &pool).unwrap().0
 }
 
 /// Tests that start ngspice take turns, so a test run never has more than two at once.
@@ -91,10 +94,11 @@ fn ff_check_starts_from_the_stored_states() {
     let _turn = turn();
     let written = replicas();
     let ff = corner("ff_n40C_1v95");
+    let nodesets = nodesets(&[&ff.name]);
     let middle = grid()[4];
     let decks: Vec<(Corner, deck::ReadDeck)> = written
         .iter()
-        .map(|replica| (ff.clone(), flow::read(&kit(), &ff, replica, cards(), nodesets(), &[middle], &phases(&ff.name), Purpose::Check).unwrap()))
+        .map(|replica| (ff.clone(), flow::read(&kit(), &ff, replica, cards(), &nodesets, &[middle], &phases(&ff.name), Purpose::Check).unwrap()))
         .collect();
     let pool = Pool::new(&build(), 2).unwrap();
     let jobs: Vec<_> = decks.iter().map(|(_, deck)| deck.job.clone()).collect();
@@ -118,6 +122,7 @@ fn a_point_alone_equals_the_last_point_of_the_loop() {
     let _turn = turn();
     let written = scenario(Scenario::A);
     let grid = grid();
+    let nodesets = nodesets(&["ff_n40C_1v95", "tt_025C_1v80", "ss_100C_1v60"]);
     // At the two sample corners where the macro reads, the loop is the main job's own table
     // deck of scenario A, so the main job finds it in the cache. At ss_100C_1v60 it is point 0
     // and point 4, the pair in which point 4 read 16.6 ps late before every point was reset.
@@ -125,12 +130,12 @@ fn a_point_alone_equals_the_last_point_of_the_loop() {
     for (name, points) in [("ff_n40C_1v95", table_points("ff_n40C_1v95")), ("tt_025C_1v80", table_points("tt_025C_1v80")), ("ss_100C_1v60", vec![grid[0], grid[4]])] {
         let corner = corner(name);
         let phases = phases(name);
-        let mut looped = flow::read(&kit(), &corner, written, cards(), nodesets(), &points, &phases, Purpose::Table).unwrap();
+        let mut looped = flow::read(&kit(), &corner, written, cards(), &nodesets, &points, &phases, Purpose::Table).unwrap();
         if name == "ss_100C_1v60" {
             looped.job.name = format!("pair_{name}_A");
         }
         let last = *points.last().unwrap();
-        let mut alone = flow::read(&kit(), &corner, written, cards(), nodesets(), &[last], &phases, Purpose::Table).unwrap();
+        let mut alone = flow::read(&kit(), &corner, written, cards(), &nodesets, &[last], &phases, Purpose::Table).unwrap();
         alone.job.name = format!("alone_{name}_A");
         decks.push((corner, looped, alone));
     }

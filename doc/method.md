@@ -55,11 +55,15 @@ With the clock high this macro's self-timed precharge has ended and every bitlin
 
 So each measured read follows one unmeasured read of each value. A deck that measured the first read after a '0' operating point agreed within 0.6 ps on port 0 at tt, but port 1 came out 566 ps earlier, because the sense amplifier's history differs; the tables use the two-cycle deck.
 
-One ngspice input runs every table point of a corner and scenario in a `.control` loop. Each point starts with `reset`, which builds the circuit afresh from the parsed deck, and then sets its clock, its decoder sources and its loads with `alter`. Without `reset` a point's transient depended on the points run before it, although its operating point did not (all 2,839 node voltages and branch currents of the operating point agreed exactly): at ss_100C_1v60, scenario A, the read of point 4 came out 16.6 ps late when point 0 ran before it. With `reset` the last point of the loop over the whole grid gives every printed value of the same point run alone, at tt_025C_1v80 and at ss_100C_1v60 (the deck test now runs the whole grid at tt_025C_1v80 and ff_n40C_1v95, and points 0 and 4 at ss_100C_1v60, the pair in which the order was seen). `reset` keeps the expanded netlist, but every point solves its operating point again from the start. Where Newton's first attempt converges (tt_025C_1v80 in 69 iterations, the ss corners in 57 to 66) that costs a few seconds. At ff_n40C_1v95 it did not, and ngspice's gmin stepping took 1,011 iterations and 61 s of the point's 124 s. The decks therefore set `gminsteps=0`, so that ngspice goes from a failed first attempt to source stepping: 385 iterations and 17 s at ff_n40C_1v95, with every printed value of that point unchanged, and the check decks of ss_n40C_1v40 (A), ss_100C_1v60 (A) and ss_150C_1v60 (B) printed every value as their earlier logs without the option did. The decoder switches sit in the middle of each point's own high times.
+One ngspice input runs every table point of a corner and scenario in a `.control` loop. Each point starts with `reset`, which builds the circuit afresh from the parsed deck, and then sets its clock, its decoder sources and its loads with `alter`. Without `reset` a point's transient depended on the points run before it, although its operating point did not (all 2,839 node voltages and branch currents of the operating point agreed exactly): at ss_100C_1v60, scenario A, the read of point 4 came out 16.6 ps late when point 0 ran before it. With `reset` the last point of the loop over the whole grid gives every printed value of the same point run alone, at tt_025C_1v80 and at ss_100C_1v60 (the deck test now runs the whole grid at tt_025C_1v80 and ff_n40C_1v95, and points 0 and 4 at ss_100C_1v60, the pair in which the order was seen). `reset` keeps the expanded netlist, but every point solves its operating point again. Where Newton's first attempt converges (tt_025C_1v80 in 69 iterations, the ss corners in 57 to 66) that costs a few seconds. At ff_n40C_1v95 it did not, and ngspice's gmin stepping took 1,011 iterations and 61 s of the point's 124 s. The decks therefore set `gminsteps=0`, so that ngspice goes from a failed first attempt to source stepping: 385 iterations and 17 s at ff_n40C_1v95, with every printed value of that point unchanged, and the check decks of ss_n40C_1v40 (A), ss_100C_1v60 (A) and ss_150C_1v60 (B) printed every value as their earlier logs without the option did. The decoder switches sit in the middle of each point's own high times.
+
+The operating point of every point is guided by start levels. Once per corner and scenario a start-level deck runs the read deck's circuit, with the same sources and `.ic` lines, through a transient of 1 ps, and ngspice prints its initial transient solution: the operating point with the stored states held. Every row of it becomes a `.nodeset` line, except the branch currents and the held nets, which keep their `.ic`. The check decks, the table decks and the checks at a longer high time of that corner and scenario include the file, and the clock and decoder sources start from the same levels in all of them, whatever the point and the phases. The start-level deck is cached like any deck, and the file is part of the cache key of every deck that includes it. A log whose table is missing, cut short or garbled, or lacks a row for a net of the netlist, is an error. A plain `op` cannot give these levels because it ignores `.ic` (122 of 241 held nets came out more than 10 % of VDD off their level, in the probe of issue 20). The read decks also solve with KLU and save only the vectors that their measures read: the ten nets of each port named in `deck::SAVED` and the held nets.
+
+Against the decks before this change, the table decks of both scenarios at tt_025C_1v80 (9 points) and ff_n40C_1v95 (13 points), their check decks and the check decks of ss_100C_1v60 and ss_150C_1v60 printed every crossing within 0.1 ps and every level within 0.04 mV, with one exception (reports/decks_compared.md). At tt_025C_1v80 no value moved at all. The exception is the check deck of ss_100C_1v60, scenario A, where the highest dout level in the read of '0' went from 31.59 to 32.50 mV, against the 160 mV of `reads_zero`. The old deck with KLU alone and the old deck with the start levels alone each printed 32.4956 mV, so the old deck's own solution is the one that stands apart, and the check decks keep the new form at every corner.
 
 Right after the operating point, before the first clock edge, every deck measures each node it held. A node that is not within 10 % of VDD of its level is an error of the deck, never a result. The deck prints `axle end` as its last line, so a log that was cut short is an error too.
 
-The clock is a straight ramp whose 10-90 % time is the table's transition, with the high, low and tail times of each corner from `decks/read.toml`. Each point runs at most 20 ps per time step. With long high times this step met ngspice's breakpoint handling badly: the middle point at ss_100C_1v60 and at ss_150C_1v60 with 28 and 40 ns high, and the three points with 40 ps clock transition at ss_150C_1v60 with 56 ns high, stopped with "timestep too small" (a step of 2.5e-23 s) at the start of the measured falling edge, at the same time whatever the corner and scenario. The same middle-point deck with the clock as a piecewise-linear source stopped the same way, and with 19.9 ps as the largest step it ran through and read; so did the three points at ss_150C_1v60, each run alone. The stop is a deck error, not a verdict. A corner may therefore set a smaller largest step of its own in `decks/read.toml` (`step_ps`, never above 20 ps), and ss_150C_1v60 runs at 19.9 ps; the other corners keep 20 ps, on which their tables were measured.
+The clock is a straight ramp whose 10-90 % time is the table's transition, with the high, low and tail times of each corner from `decks/read.toml`. Each point runs at most 20 ps per time step. With long high times this step met ngspice's breakpoint handling badly: the middle point at ss_100C_1v60 and at ss_150C_1v60 with 28 and 40 ns high, and the three points with 40 ps clock transition at ss_150C_1v60 with 56 ns high, stopped with "timestep too small" (a step of 2.5e-23 s) at the start of the measured falling edge, at the same time whatever the corner and scenario. The same middle-point deck with the clock as a piecewise-linear source stopped the same way, and with 19.9 ps as the largest step it ran through and read; so did the three points at ss_150C_1v60, each run alone. With the start levels and KLU all of these configurations stop again at the same times (72.12 and 96.12 ns at ss_100C_1v60 with 28 and 40 ns high, both scenarios; 128.25 ns for the three points at ss_150C_1v60 at 20 ps, both scenarios), and ngspice names the branch of the `prev1` decoder source. The stop is a deck error, not a verdict. A corner may therefore set a smaller largest step of its own in `decks/read.toml` (`step_ps`, never above 20 ps), and ss_150C_1v60 runs at 19.9 ps; the other corners keep 20 ps, on which their tables were measured.
 
 ## Shared model cards
 
@@ -69,7 +73,7 @@ A card is the kit's own bin for the key, with its expressions kept. The subcircu
 
 Before any deck runs at a corner, one check deck per corner sets every key beside the kit's own form: on current (gate and drain at the far rail), off current at VDD with gmin at 1e-15, and gate charge over a full swing (gate ramped over 1 ns, the rest at the rail). Each pair must agree to 1e-6 of the kit's value. Each device takes the diffusion of the key's first device in the netlists. A deck whose netlist holds a card that the check has not covered, or a transistor still in the kit's form, is an error. The largest difference was 0 at tt_025C_1v80 and ff_n40C_1v95, 1.3e-16 at ss_100C_1v60, 1.5e-14 at ss_n40C_1v40 and 3.0e-8 at ss_150C_1v60 (the off current of `nfet_01v8` at W = 0.55 um). Three planted cards fail it at tt: a threshold 150 mV low (`delvto` less 0.15 V), the L = 0.08 um latch device on the card of L = 0.15 um, and `nrd` dropped from an `nfet_01v8` (on current 0.42 % high). The planted cards are patched copies made by `cards::tests::planted_cards_fail_the_check`. In CI's run of commit d0e7457 (fa5fee1746b5) every table value of tt_025C_1v80 and ff_n40C_1v95 at the kit's points came out as in the kit's form, to the last printed digit.
 
-ngspice evaluates the devices of one model together, so the bound netlist lists the transistors grouped by card. In the netlist's order an ff_n40C_1v95 point's transient took 59.4 s against 49.4 s grouped, and 50.7 s in the kit's form. The front end of a replica deck went from 35.5 s to 7.6 s (ss_100C_1v60, one core), and `reset` from 15.4 s to 0.15 s a point, with every printed value of the point unchanged. The transient itself is not faster, and at ff_n40C_1v95 the operating point still takes about 20 s a point (source stepping, 2,562 iterations). A `.nodeset` of every node from a settle deck brought an explicit `op` down to 90 iterations, but the transient's own operating point did not take it and ran as long as before, so the decks do not use it.
+ngspice evaluates the devices of one model together, so the bound netlist lists the transistors grouped by card. In the netlist's order an ff_n40C_1v95 point's transient took 59.4 s against 49.4 s grouped, and 50.7 s in the kit's form. The front end of a replica deck went from 35.5 s to 7.6 s (ss_100C_1v60, one core), and `reset` from 15.4 s to 0.15 s a point, with every printed value of the point unchanged. The transient itself is not faster, and at ff_n40C_1v95 the operating point took about 20 s a point (source stepping, 2,562 iterations) until the decks took their start levels (Decks). An earlier `.nodeset` from a settle deck with a plain `op` brought an explicit `op` down to 90 iterations but not the transient's own operating point, because a plain `op` ignores `.ic` and so solves a circuit without the stored states.
 
 ## Clock-transition index
 
@@ -130,7 +134,7 @@ Read delays at the middle point of the functional check, ns after the falling cl
 
 ## Input pin capacitance
 
-The pin netlist holds the blocks that load the input pins (the address, data and mask flops and both control logic blocks) with their extracted capacitors, and leaves the bank out; the replica bitline input of the control logic is held at its precharged level. With both clocks low, each pin rises from 0 to VDD in turn (100 ps ramp, one pin every 1 ns; with 2 ns every charge at tt_025C_1v80 came within 0.14 %) while every other pin stays put, and the charge drawn from the pin's own source over its window, divided by the swing, is its capacitance. A bus takes its largest bit. Each window opens 100 ps before its ramp, because ngspice's `integ` comes out about 1 % short when a window starts on a breakpoint.
+The pin netlist holds the blocks that load the input pins (the address, data and mask flops and both control logic blocks) with their extracted capacitors, and leaves the bank out; the replica bitline input of the control logic is held at its precharged level. With both clocks low, each pin rises from 0 to VDD in turn (100 ps ramp, one pin every 1 ns; with 2 ns every charge at tt_025C_1v80 came within 0.14 %) while every other pin stays put, and the charge drawn from the pin's own source over its window, divided by the swing, is its capacitance. A bus takes its largest bit. Each window opens 100 ps before its ramp, because ngspice's `integ` comes out about 1 % short when a window starts on a breakpoint. The pin deck solves with KLU and saves only the currents of the pin sources; every charge came within 9 ppm of the deck without them (reports/decks_compared.md). It takes no start levels, because it solves a single operating point, which a start-level deck would only move.
 
 Two hand calculations hold the method at one point each at tt, to 30 % of the simulated value:
 
