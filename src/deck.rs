@@ -51,27 +51,28 @@ pub fn corner_transients(points: usize) -> usize {
 
 /// Measured cost of one point of a table deck (a two-cycle read transient with its share of
 /// the set-up), in seconds, on two cores with both busy (doc/budget.md).
-pub const READ_SECONDS: [(&str, f64); 3] = [("tt_025C_1v80", 47.3), ("ff_n40C_1v95", 69.0), ("ss_100C_1v60", 96.8)];
+pub const READ_SECONDS: [(&str, f64); 3] = [("tt_025C_1v80", 46.6), ("ff_n40C_1v95", 52.0), ("ss_100C_1v60", 163.4)];
 
 /// Measured cost of a deck of one point (a functional check, a point alone) with its whole
 /// set-up, in seconds, on two cores with both busy.
 pub const DECK_SECONDS: [(&str, f64); 4] =
-    [("tt_025C_1v80", 63.6), ("ff_n40C_1v95", 79.8), ("ss_100C_1v60", 100.9), ("ss_n40C_1v40", 105.7)];
+    [("tt_025C_1v80", 60.0), ("ff_n40C_1v95", 65.0), ("ss_100C_1v60", 81.7), ("ss_n40C_1v40", 119.2)];
 
 /// Measured cost of the start-level deck of one corner and scenario, in seconds, on two cores
 /// with both busy.
-pub const START_SECONDS: [(&str, f64); 4] = [("tt_025C_1v80", 15.0), ("ff_n40C_1v95", 25.0), ("ss_100C_1v60", 20.0), ("ss_n40C_1v40", 20.0)];
+pub const START_SECONDS: [(&str, f64); 4] = [("tt_025C_1v80", 14.3), ("ff_n40C_1v95", 17.6), ("ss_100C_1v60", 40.7), ("ss_n40C_1v40", 15.5)];
 
-/// Start-level decks that the tests run beyond the main job's, by corner (the deck tests'
-/// corner that the sample does not hold).
-pub const TEST_STARTS: [(&str, usize); 1] = [("ss_100C_1v60", 2)];
+/// Start-level decks that CI runs beyond the main job's, by corner: those of the deck tests'
+/// corner that the sample does not hold, and those of ff_n40C_1v95 in the patched copy of the
+/// fault that changes the circuit.
+pub const TEST_STARTS: [(&str, usize); 2] = [("ss_100C_1v60", 2), ("ff_n40C_1v95", 2)];
 
 /// Measured cost of a check deck run again at four times the high time, in seconds, on two
 /// cores with both busy.
-pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 181.5)];
+pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 145.6)];
 
 /// Measured cost of the pin capacitance deck of a corner on two cores, in seconds.
-pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 181.7), ("ff_n40C_1v95", 188.4)];
+pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 192.1), ("ff_n40C_1v95", 236.4)];
 
 /// Decks that the tests and the faults of CI run beyond the main job, by corner, as decks of
 /// one point and points of table decks: the ff check in the patched copy of its fault (the
@@ -84,7 +85,7 @@ pub const TEST_DECKS: [(&str, usize, usize); 3] = [("ff_n40C_1v95", 3, 0), ("ss_
 /// Minutes that CI spends outside the decks: building, the unit tests, the extraction,
 /// `signoff run` with the builds of its fault copies, and a worker waiting for the other at the
 /// end of a batch (measured, doc/budget.md).
-pub const CI_OTHER_MINUTES: f64 = 13.9;
+pub const CI_OTHER_MINUTES: f64 = 23.1;
 
 /// The plan's target for the read tables of the sample corners, in minutes on two cores.
 pub const READ_TARGET_MINUTES: f64 = 8.0;
@@ -733,7 +734,8 @@ mod tests {
 
     /// Minutes on two cores of CI's decks: the start levels and the check at every sample
     /// corner, the tables and pins of every sample corner that the pending list does not name
-    /// as not reading, and the decks of the tests and faults. Returns the table decks apart from the rest.
+    /// as not reading, and the decks of the tests and faults. Returns the table decks apart
+    /// from the rest.
     fn dry_run() -> (f64, f64) {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         // The sample as the main job reads it: the configuration that CI signs off.

@@ -2,11 +2,12 @@ use std::collections::HashSet;
 use std::io::IsTerminal;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 use std::time::Instant;
 
 use anyhow::{bail, Context, Result};
 use indicatif::{ProgressBar, ProgressDrawTarget, ProgressStyle};
-use rayon::prelude::*;
 
 use crate::cache::{Cache, Entry};
 use crate::measure::{self, Expect, Values, Window};
@@ -79,12 +80,6 @@ impl Pool {
             std::fs::remove_dir_all(&failed).with_context(|| format!("cannot clear {}", failed.display()))?;
         }
 
-        let threads = rayon::ThreadPoolBuilder::new()
-            .num_threads(self.workers)
-            .thread_name(|index| format!("axle-ngspice-{index}"))
-            .build()
-            .context("cannot start the job pool")?;
-
         let progress = ProgressBar::with_draw_target(
             Some(jobs.len() as u64),
             if std::io::stderr().is_terminal() { ProgressDrawTarget::stderr() } else { ProgressDrawTarget::hidden() },
@@ -96,18 +91,28 @@ impl Pool {
         );
         progress.set_message(format!("{} left", jobs.len()));
 
-        let results: Vec<Result<Outcome>> = threads.install(|| {
-            jobs.par_iter()
-                .map(|job| {
-                    let worker = rayon::current_thread_index().unwrap_or(0);
+        // Each worker takes the next job in the list's order, so that a list with its longest
+        // decks first keeps both workers busy to the end.
+        let next = AtomicUsize::new(0);
+        let slots: Vec<Mutex<Option<Result<Outcome>>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
+        std::thread::scope(|scope| {
+            for worker in 0..self.workers.min(jobs.len()) {
+                let (next, slots, progress) = (&next, &slots, &progress);
+                scope.spawn(move || loop {
+                    let index = next.fetch_add(1, Ordering::Relaxed);
+                    let Some(job) = jobs.get(index) else { break };
                     let result = self.run_one(job, worker);
                     progress.inc(1);
                     progress.set_message(format!("{} left", jobs.len() as u64 - progress.position()));
-                    result
-                })
-                .collect()
+                    *slots[index].lock().unwrap_or_else(|poisoned| poisoned.into_inner()) = Some(result);
+                });
+            }
         });
         progress.finish_and_clear();
+        let results = slots
+            .into_iter()
+            .map(|slot| slot.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner()).expect("every job is taken by a worker"))
+            .collect();
 
         Ok(results)
     }
@@ -360,6 +365,40 @@ mod tests {
         assert!(error.contains("deck no_section: ngspice ended with exit status: 1"), "{error}");
         assert!(error.contains("section definition xx not found"), "{error}");
         assert_eq!(entries(build.path()), 0);
+    }
+
+    /// A stand-in `ngspice` that notes the deck it starts in `order`, runs a second for a deck
+    /// named `long` and a tenth of one for the others, and writes a complete log.
+    fn noting(folder: &Path, order: &Path) -> String {
+        use std::io::Write as _;
+        let path = folder.join("ngspice");
+        let text = format!(
+            "#!/bin/sh\nif [ \"$1\" = \"-v\" ]; then echo 'ngspice-45 stand-in'; exit 0; fi\necho \"$4\" >> '{}'\ncase \"$4\" in long*) sleep 1;; *) sleep 0.1;; esac\necho 'axle end' > \"$3\"\n",
+            order.display()
+        );
+        // A child process writes the file, so that no descriptor of it is open here when a
+        // worker forks (which made the exec fail with "Text file busy").
+        let mut writer = Command::new("sh").args(["-c", "cat > \"$0\" && chmod 755 \"$0\""]).arg(&path).stdin(Stdio::piped()).spawn().unwrap();
+        writer.stdin.take().unwrap().write_all(text.as_bytes()).unwrap();
+        assert!(writer.wait().unwrap().success());
+        path.to_string_lossy().into_owned()
+    }
+
+    #[test]
+    fn jobs_start_in_the_order_of_the_list() {
+        let build = tempfile::tempdir().unwrap();
+        let order = build.path().join("order.txt");
+        let program = noting(build.path(), &order);
+        let pool = Pool::with_program(build.path(), 2, &program).unwrap().without_cache();
+        let names = ["long", "first", "second", "third"];
+        let jobs: Vec<Job> = names.iter().map(|name| Job { name: name.to_string(), deck: String::new(), expected: Vec::new(), windows: Vec::new() }).collect();
+        let outcomes = pool.run(&jobs).unwrap();
+        assert_eq!(outcomes.iter().map(|outcome| outcome.name.as_str()).collect::<Vec<_>>(), names);
+        let started = std::fs::read_to_string(&order).unwrap();
+        let started: Vec<&str> = started.lines().map(|line| line.trim_end_matches(".sp")).collect();
+        // The two workers take the first two decks, then the free one takes the rest in turn.
+        assert_eq!(started[2..], ["second", "third"], "{started:?}");
+        assert!(started[..2].contains(&"long") && started[..2].contains(&"first"), "{started:?}");
     }
 
     #[test]

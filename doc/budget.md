@@ -1,21 +1,32 @@
 # Budget
 
-CI must end within 60 minutes on two cores. The budget is kept in decks and the measured cost of each. `deck::tests::ci_fits_its_hour` adds up the decks CI runs, at the costs below, and fails when they do not fit the hour: the functional check at every corner of `signoff/sram1k_sample.toml`, the tables and pins of every such corner that `signoff/pending` does not name as not reading, the check at four times the high time of every corner that it does name, and the decks of the tests and faults (`deck::TEST_DECKS`, typed in; design review finding 19 asks for the real plan). `deck::tests::a_read_budget_miss_stands_on_the_pending_list` fails when the read tables miss the plan's 8-minute target and the miss is not listed (or is listed and met).
+CI must end within 60 minutes on two cores. The budget is kept in decks and the measured cost of each. `deck::tests::ci_fits_its_hour` adds up the decks CI runs, at the costs below, and fails when they do not fit the hour: the start levels and the functional check at every corner of `signoff/sram1k_sample.toml`, the tables and pins of every such corner that `signoff/pending` does not name as not reading, the check at four times the high time of every corner that it does name, and the decks of the tests and faults (`deck::TEST_DECKS` and `deck::TEST_STARTS`, typed in; design review finding 19 asks for the real plan). `deck::tests::a_read_budget_miss_stands_on_the_pending_list` fails when the read tables miss the plan's 8-minute target and the miss is not listed (or is listed and met).
 
 ## Measured cost
 
-Seconds per deck on two cores with both busy, from the clean-clone run of commit d0e7457 below (`taskset -c 0,1`, empty HOME; `seconds` of each cache entry), with shared model cards. A table deck's set-up is shared by its points; a deck of one point pays its whole set-up. Scenario B's replica has 2,138 devices against A's 1,750, so its points cost more. The ff_n40C_1v95 table runs 13 points (the kit's 9, three at 1.5 ns and one at 0.77 ns between), tt_025C_1v80 the kit's 9.
+Seconds per deck on two cores with both busy, from the clean-clone run of commit eb54432 below (`taskset -c 0,1`, empty HOME; `seconds` of each cache entry), with shared model cards, start levels, KLU and the measured vectors saved. A table deck's set-up is shared by its points; a deck of one point pays its whole set-up. Scenario B's replica has 2,138 devices against A's 1,750, so its points cost more. The ff_n40C_1v95 table runs 13 points (the kit's 9, three at 1.5 ns and one at 0.77 ns between), tt_025C_1v80 the kit's 9.
 
-| corner | point of a table deck | deck of one point | pin capacitance deck |
-|---|---|---|---|
-| tt_025C_1v80 | 47.3 (396 s for scenario A, 456 s for B) | 62.3 and 64.8 (check), 37.5 (point alone) | 182 |
-| ff_n40C_1v95 | 69.0 (816 s for A, 980 s for B) | 72.6 and 87.0 (check), 58.6 (point alone) | 188 |
-| ss_100C_1v60 (20 ns high) | 96.8 (a deck of two points, 198 s, less the point alone) | 101 (point alone) | |
-| ss_n40C_1v40 | | 130 and 82 (check), 182 (the check of A at 56 ns high) | |
+| corner | start levels | point of a table deck | deck of one point | pin capacitance deck |
+|---|---|---|---|---|
+| tt_025C_1v80 | 11.3 and 17.3 | 46.6 (353 s for scenario A, 486 s for B) | 51.4 and 74.5 (check), 53.7 (point alone) | 192 |
+| ff_n40C_1v95 | 14.0 and 21.1 | 52.0 (551 s for A, 800 s for B) | 60.7 and 63.6 (check), 70.8 (point alone) | 236 |
+| ss_100C_1v60 (20 ns high) | 16.9 and 64.4 | 163 (a deck of two points, 245 s, less the point alone) | 81.7 (point alone) | |
+| ss_n40C_1v40 | 15.5 and 15.5 | | 128 and 110 (check), 146 (the check of A at 56 ns high) | |
 
-The card check of a corner took 5 to 10 s. In the kit's form (commit 14e77e1, the same machine) the tables cost 56.4 s a point at tt_025C_1v80 and 76.9 s at ff_n40C_1v95, a tt point alone 71.5 s, the ff checks 104 and 130 s, and the pin decks 403 and 402 s with 2 ns slots.
+The build took 7.2 minutes in this run against 4.2 to 5.2 minutes in the runs of the last issue, with the same crates and compiler, so this machine ran slower on this day, and the costs above are not to be set against those of earlier days. The comparison below was therefore run side by side.
 
-Each point starts with `reset`, and so solves its operating point again. Where Newton's first attempt converges that costs a few seconds (tt_025C_1v80: 69 iterations). At ff_n40C_1v95 it does not, and source stepping takes about 2,500 iterations and 20 s of the point (`gminsteps=0`; gmin stepping took 61 s).
+## Start levels, KLU and saved vectors
+
+The last table point of the kit's grid (40 ps, 27.56 fF) as a deck of one point, in the form before the change (commit 6e61f68: no start levels, the default solver, every vector saved) and after it, each on a core of its own (cores 2 to 5, while CI ran on cores 0 and 1), with ngspice's `rusage` after the transient. The operating point is the analysis time less the transient's.
+
+| deck | elapsed before | elapsed after | operating point before | after | transient before | after | factor and solve before | after |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80, A | 86.9 | 64.1 | 6.8 s (69 iterations) | 0.4 s (7) | 67.9 | 51.0 | 16.4 | 6.0 |
+| tt_025C_1v80, B | 97.8 | 70.0 | 8.3 s (53) | 0.5 s (7) | 77.2 | 58.2 | 18.1 | 6.4 |
+| ff_n40C_1v95, A | 121.8 | 67.7 | 40.0 s (source stepping) | 0.6 s (7) | 70.2 | 53.0 | 16.3 | 6.0 |
+| ff_n40C_1v95, B | 152.3 | 69.0 | 43.5 s (source stepping) | 0.6 s (7) | 96.1 | 55.9 | 25.3 | 5.8 |
+
+A point of a table deck costs its operating point and its transient, so a point at ff_n40C_1v95 went from 110 and 140 s to 54 and 57 s (2.1 and 2.5 times), and at tt_025C_1v80 from 75 and 85 s to 51 and 59 s (1.45 times). The rest of the transient is device evaluation, about 40 s a point, which the change does not touch. In the comparison of reports/decks_compared.md, where both forms ran on eight busy cores, the table decks went from 1,386 and 1,627 s to 619 and 849 s at ff_n40C_1v95 and from 567 and 699 s to 504 and 583 s at tt_025C_1v80, and the pin decks from 262 and 274 s to 193 and 225 s.
 
 ## Set-up with shared model cards
 
@@ -27,7 +38,7 @@ The decks bind every transistor to a shared card (doc/method.md, Shared model ca
 | the same, again at every point after `reset` | 15.4 s | 0.15 s |
 | replica of scenario A at ff_n40C_1v95, a point's transient (run side by side) | 50.7 s | 49.4 s, with the transistors grouped by card (59.4 s in the netlist's order) |
 
-The pin netlist and the full column were not measured on their own; the full column is not built yet. A one-point deck at ff_n40C_1v95, with an extra operating point in both, took 99 s with shared cards against 133 s in the kit's form, side by side on one core each.
+The pin netlist and the full column were not measured on their own; the full column is not built yet.
 
 The time step was chosen on one tt point against reltol 1e-4 with a 20 ps step (1,333 time points):
 
@@ -39,14 +50,14 @@ The time step was chosen on one tt point against reltol 1e-4 with a 20 ps step (
 
 ## CI
 
-The clean-clone run of `.ci/run` of commit d0e7457 (`taskset -c 0,1`, empty HOME, `../shared` beside the clone) took 48.2 minutes and ended with SIGNOFF OPEN, every open item on the pending list. Its decks took 68.6 minutes of one core in the clone's cache, so 13.9 minutes went to the rest (building, the unit tests, the extraction, `signoff run` with its fault copies and a worker waiting at the end of a batch), which `deck::CI_OTHER_MINUTES` holds.
+The clean-clone run of `.ci/run` of commit eb54432 (`taskset -c 0,1`, empty HOME, `../shared` beside the clone, nothing else running) took 55.8 minutes and ended with SIGNOFF OPEN, every open item on the pending list. Its decks took 65.3 minutes of one core in the clone's cache, so 23.1 minutes went to the rest (building, the unit tests, the extraction, `signoff run` with its fault copies and a worker waiting at the end of a batch), which `deck::CI_OTHER_MINUTES` holds.
 
 | step | decks | measured |
 |---|---|---|
-| build, with the crates fetched | | 5.2 min |
-| unit tests | ngspice cases, the card check and its planted cards at tt, pin decks, one block extracted | 1.6 min |
-| deck tests | extraction, the card checks at ff, tt and ss_100C_1v60, the ff check (2), the table decks of scenario A at tt and ff and their last points alone (2), points 0 and 4 at ss_100C_1v60 and point 4 alone | 15.5 min |
-| main job | the card checks at tt, ff and ss_n40C_1v40, the check at tt and ss_n40C_1v40 (4; ff's is the tests'), the table decks of scenario B at tt and ff, the pins at tt and ff, the check of ss_n40C_1v40 A at 56 ns high | 20.8 min |
-| `signoff run` | the liberty check of the ff library, and two faults in copies: the scenario unit test, and the ff check with the stored states only guided by `.nodeset` (306 s for both faults) | 5.2 min |
+| build, with the crates fetched | | 7.2 min |
+| unit tests and extraction | ngspice cases, the card check and its planted cards at tt, pin decks, one block extracted, then the extraction | 3.3 min |
+| deck tests | the card checks at ff, tt and ss_100C_1v60, the start levels there (6), the table decks of scenario A at tt and ff and their last points alone (2), points 0 and 4 at ss_100C_1v60 and point 4 alone, the ff check (2) | 16.5 min |
+| main job | the card check and start levels of ss_n40C_1v40 (2), the check at tt and ss_n40C_1v40 (4; ff's is the tests'), the table decks of scenario B at tt and ff, the pins at tt and ff, the check of ss_n40C_1v40 A at 56 ns high | 21.3 min |
+| `signoff run` | the liberty check of the ff library, and two faults in copies: the scenario unit test, and the ff start levels and check with the stored states only guided by `.nodeset` | 7.5 min |
 
-`deck::tests::ci_fits_its_hour` counts these decks at the costs above: 22.0 minutes of tables, 13.8 of other decks and 13.9 of the rest, 49.7 minutes against the hour. Earlier clean-clone runs on this machine ran the same decks up to 36 % slower from one run to the next (commit 7064430 against 14e77e1); at that spread this run would have taken about 60 minutes, so the margin is about one such slow run. The full column and Monte Carlo still need cheaper decks: the transient at a largest step of 20 ps and the operating point of every point (20 s at ff_n40C_1v95) are now most of a point's cost.
+`deck::tests::ci_fits_its_hour` counts these decks at the costs above: 18.3 minutes of tables, 15.5 of other decks and 23.1 of the rest, 56.8 minutes against the hour. In the deck tests one worker waited about 4 minutes for the other's last deck, because the job pool handed out decks by halves of the list rather than in its order; the pool now hands each free worker the next deck of the list, which the run of the next commit measures. The full column and Monte Carlo still need cheaper decks: the transient at a largest step of 20 ps is now most of a point's cost.
