@@ -60,4 +60,18 @@ The clean-clone run of `.ci/run` of commit eb54432 (`taskset -c 0,1`, empty HOME
 | main job | the card check and start levels of ss_n40C_1v40 (2), the check at tt and ss_n40C_1v40 (4; ff's is the tests'), the table decks of scenario B at tt and ff, the pins at tt and ff, the check of ss_n40C_1v40 A at 56 ns high | 21.3 min |
 | `signoff run` | the liberty check of the ff library, and two faults in copies: the scenario unit test, and the ff start levels and check with the stored states only guided by `.nodeset` | 7.5 min |
 
-`deck::tests::ci_fits_its_hour` counts these decks at the costs above: 18.3 minutes of tables, 15.5 of other decks and 23.1 of the rest, 56.8 minutes against the hour. In the deck tests one worker waited about 4 minutes for the other's last deck, because the job pool handed out decks by halves of the list rather than in its order; the pool now hands each free worker the next deck of the list, which the run of the next commit measures. The full column and Monte Carlo still need cheaper decks: the transient at a largest step of 20 ps is now most of a point's cost.
+`deck::tests::ci_fits_its_hour` counts these decks at the costs above: 18.3 minutes of tables, 15.5 of other decks and 23.1 of the rest, 56.8 minutes against the hour. In the deck tests one worker waited about 4 minutes for the other's last deck, because the job pool handed out decks by halves of the list rather than in its order; the pool of commit b01b443 hands each free worker the next deck of the list, and in its run below the wait was 77 s. The full column and Monte Carlo still need cheaper decks: the transient at a largest step of 20 ps is now most of a point's cost.
+
+## The same day, before and after
+
+The clean-clone runs of commit b01b443 (cores 0 and 1) and of commit 6e61f68, the last before the start levels (cores 4 and 5), were started together on the same machine. Both ended green with SIGNOFF OPEN: b01b443 in 57.0 minutes and 6e61f68 in 79.0 minutes. The run of 6e61f68 ran its last 22 minutes alone, so the decks below are those that ran while both did.
+
+| deck | 6e61f68 | b01b443 |
+|---|---|---|
+| table of scenario A, tt_025C_1v80 (9 points) | 661.5 s, 73.5 s a point | 440.3 s, 48.9 s a point |
+| table of scenario A, ff_n40C_1v95 (13 points) | 1,417.4 s, 109.0 s a point | 711.4 s, 54.7 s a point |
+| table of scenario B, tt_025C_1v80 | 797.0 s, 88.6 s a point | 496.7 s, 55.2 s a point |
+| checks at tt_025C_1v80 | 75.1 and 98.5 s | 55.1 and 61.2 s |
+| checks at ff_n40C_1v95 | 122.5 and 131.8 s | 41.7 and 50.4 s |
+| checks at ss_n40C_1v40 | 159.6 and 178.0 s | 124.3 and 136.4 s |
+| points 0 and 4 at ss_100C_1v60, and point 4 alone | 287.1 and 176.0 s | 248.1 and 106.3 s |
