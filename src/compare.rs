@@ -33,8 +33,23 @@ impl Kind {
         if !(deck.starts_with("table_") || deck.starts_with("check_") || deck.starts_with("recheck_")) {
             bail!("deck {deck} is not a read or pin deck");
         }
+        Ok(Kind::of_read(name))
+    }
+
+    /// The kind of value `name` printed by a read deck: a start state, a split or a monitor is
+    /// a level, anything else a crossing time.
+    pub fn of_read(name: &str) -> Kind {
         let level = name.starts_with("state_") || name.starts_with("split") || crate::deck::MONITORS.iter().any(|monitor| name.starts_with(monitor));
-        Ok(if level { Kind::Level } else { Kind::Time })
+        if level { Kind::Level } else { Kind::Time }
+    }
+
+    /// How far a value of this kind may move between two runs that must agree.
+    pub fn bound(self) -> f64 {
+        match self {
+            Kind::Time => TIME_BOUND,
+            Kind::Level => LEVEL_BOUND,
+            Kind::Charge => CHARGE_BOUND,
+        }
     }
 
     fn name(self) -> &'static str {
@@ -48,9 +63,8 @@ impl Kind {
     /// How far `new` lies from `old`, in the unit of the bound, and whether it is within it.
     fn change(self, old: f64, new: f64) -> f64 {
         match self {
-            Kind::Time => (new - old).abs() / TIME_BOUND,
-            Kind::Level => (new - old).abs() / LEVEL_BOUND,
-            Kind::Charge => (new - old).abs() / (CHARGE_BOUND * old.abs().max(new.abs())),
+            Kind::Time | Kind::Level => (new - old).abs() / self.bound(),
+            Kind::Charge => (new - old).abs() / (self.bound() * old.abs().max(new.abs())),
         }
     }
 }

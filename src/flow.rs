@@ -255,6 +255,11 @@ pub type Nodesets = BTreeMap<(String, Scenario), PathBuf>;
 /// phases, so that the check, the tables and the check at a longer high time share it.
 #[allow(clippy::too_many_arguments)]
 pub fn nodesets(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Cards, middle: Point, phases: &Path, build: &Path, pool: &Pool) -> Result<(Nodesets, Vec<crate::pool::Job>)> {
+    let mut nets = BTreeMap::new();
+    for replica in written {
+        let text = std::fs::read_to_string(&replica.file).with_context(|| format!("cannot read {}", replica.file.display()))?;
+        nets.insert(replica.replica.scenario, deck::nets(&text).with_context(|| format!("in {}", replica.file.display()))?);
+    }
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
     for corner in corners {
@@ -271,10 +276,8 @@ pub fn nodesets(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Card
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let mut nodesets = Nodesets::new();
     for ((corner, replica), (job, outcome)) in keys.into_iter().zip(jobs.iter().zip(&outcomes)) {
-        let text = std::fs::read_to_string(&replica.file).with_context(|| format!("cannot read {}", replica.file.display()))?;
-        let nets = deck::nets(&text).with_context(|| format!("in {}", replica.file.display()))?;
         let log = std::fs::read_to_string(&outcome.log).with_context(|| format!("deck {}: cannot read {}", job.name, outcome.log.display()))?;
-        let levels = deck::start_levels(&log, &job.name, &nets, &replica.held).with_context(|| format!("log {}", outcome.log.display()))?;
+        let levels = deck::start_levels(&log, &job.name, &nets[&replica.replica.scenario], &replica.held).with_context(|| format!("log {}", outcome.log.display()))?;
         let file = std::path::absolute(folder.join(format!("{corner}_{}.sp", replica.replica.scenario)))?;
         std::fs::write(&file, deck::nodeset_text(&job.name, &levels)).with_context(|| format!("cannot write {}", file.display()))?;
         nodesets.insert((corner, replica.replica.scenario), file);

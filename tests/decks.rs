@@ -159,8 +159,7 @@ fn a_point_alone_equals_the_last_point_of_the_loop() {
         let mut compared = 0;
         for (at, name, x) in in_loop.values.iter().filter(|(at, _, _)| *at == point) {
             let y = by_itself.values.get(0, name).unwrap_or_else(|| panic!("{}: {name} is printed in the loop only", corner.name));
-            let level = name.starts_with("state_") || deck::MONITORS.iter().any(|monitor| name.starts_with(monitor)) || name.starts_with("split");
-            let bound = if level { 1e-4 } else { 0.1e-12 };
+            let bound = axle::compare::Kind::of_read(name).bound();
             assert!((x - y).abs() <= bound, "{}, point {at}, {name}: {x:e} in the loop, {y:e} alone", corner.name);
             compared += 1;
         }
