@@ -62,7 +62,7 @@ The clean-clone run of `.ci/run` of commit eb54432 (`taskset -c 0,1`, empty HOME
 
 `deck::tests::ci_fits_its_hour` counts these decks at the costs above: 18.3 minutes of tables, 15.5 of other decks and 23.1 of the rest, 56.8 minutes against the hour. In the deck tests one worker waited about 4 minutes for the other's last deck, because the job pool handed out decks by halves of the list rather than in its order; the pool of commit b01b443 hands each free worker the next deck of the list, and in its run below the wait was 77 s. The full column and Monte Carlo still need cheaper decks: the transient at a largest step of 20 ps is now most of a point's cost.
 
-The clean-clone run of commit 26f6366, alone on the machine like that of eb54432, took 48.6 minutes (SIGNOFF OPEN, faults 2 of 2 caught). Its table decks took 353 and 490 s at tt_025C_1v80 and 540 and 759 s at ff_n40C_1v95, within 4 % of the costs above, so the rest of the 7.2 minutes it saved lies outside the table decks (the pool's order and the speed of the machine); the costs above are kept.
+The clean-clone run of commit 26f6366, alone on the machine like that of eb54432, took 48.6 minutes (SIGNOFF OPEN, faults 2 of 2 caught). Its table decks took 353 and 490 s at tt_025C_1v80 and 540 and 759 s at ff_n40C_1v95, 0 to 5 % under the costs above, so the rest of the 7.2 minutes it saved lies outside the table decks (the pool's order and the speed of the machine); the costs above are kept.
 
 ## The same day, before and after
 
