@@ -71,6 +71,14 @@ pub const TEST_STARTS: [(&str, usize); 2] = [("ss_100C_1v60", 2), ("ff_n40C_1v95
 /// cores with both busy.
 pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 145.6)];
 
+/// Measured cost of one sample of the read margin Monte Carlo in CI's configuration (one port,
+/// the read of '0' after '1', 13 transients of the bench and the sample's parse), in seconds,
+/// on two cores with both busy.
+pub const MARGIN_SECONDS: [(&str, f64); 1] = [("ff_n40C_1v95", 14.5)];
+
+/// Measured cost of the DC Monte Carlo of the thresholds at CI's sample count, in seconds.
+pub const THRESHOLD_SECONDS: f64 = 11.2;
+
 /// Measured cost of the pin capacitance deck of a corner on two cores, in seconds.
 pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 192.1), ("ff_n40C_1v95", 236.4)];
 
@@ -85,7 +93,7 @@ pub const TEST_DECKS: [(&str, usize, usize); 3] = [("ff_n40C_1v95", 3, 0), ("ss_
 /// Minutes that CI spends outside the decks: building, the unit tests, the extraction,
 /// `signoff run` with the builds of its fault copies, and a worker waiting for the other at the
 /// end of a batch (measured, doc/budget.md).
-pub const CI_OTHER_MINUTES: f64 = 23.1;
+pub const CI_OTHER_MINUTES: f64 = 18.3;
 
 /// The plan's target for the read tables of the sample corners, in minutes on two cores.
 pub const READ_TARGET_MINUTES: f64 = 8.0;
@@ -102,6 +110,10 @@ pub struct Phases {
     /// Largest time step, in ps, where a corner needs one below `STEP` (never above it).
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub step_ps: Option<f64>,
+    /// Whether the read margin Monte Carlo runs at the corner; a corner without it gets no
+    /// library.
+    #[serde(default)]
+    pub margin: bool,
 }
 
 impl Phases {
@@ -725,7 +737,7 @@ mod tests {
     use super::*;
 
     fn phases() -> Phases {
-        Phases { high_ns: 3.0, low_ns: 5.0, tail_ns: 2.0, step_ps: None }
+        Phases { high_ns: 3.0, low_ns: 5.0, tail_ns: 2.0, step_ps: None, margin: false }
     }
 
     fn cost(table: &[(&str, f64)], corner: &str) -> f64 {
@@ -753,6 +765,9 @@ mod tests {
                 let points = grid.points.len() + grid.between.len();
                 tables += (corner_transients(points) - 2) as f64 * cost(&READ_SECONDS, &corner.name);
                 rest += cost(&PIN_SECONDS, &corner.name);
+                if super::phases(&root.join("decks/read.toml"), &corner.name).unwrap().margin {
+                    rest += crate::margin::CI_SAMPLES as f64 * cost(&MARGIN_SECONDS, &corner.name) + THRESHOLD_SECONDS;
+                }
             } else {
                 // The first failed deck again at the longer high time.
                 rest += cost(&RECHECK_SECONDS, &corner.name);

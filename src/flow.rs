@@ -293,7 +293,11 @@ pub fn check_decks(kit: &Kit, corners: &[Corner], written: &[Written], cards: &C
     for corner in corners {
         let corner_phases = deck::phases(phases, &corner.name)?;
         for replica in written {
-            decks.push((corner.clone(), read(kit, corner, replica, cards, nodesets, &[middle], &corner_phases, Purpose::Check)?));
+            let mut check = read(kit, corner, replica, cards, nodesets, &[middle], &corner_phases, Purpose::Check)?;
+            if corner_phases.margin && replica.replica.scenario == Scenario::A {
+                with_waveforms(&mut check, &waveform_nets(replica)?)?;
+            }
+            decks.push((corner.clone(), check));
         }
     }
     Ok(decks)
@@ -612,6 +616,204 @@ fn mentions(text: &str, name: &str) -> bool {
     text.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).any(|word| word == name)
 }
 
+/// The benches of both ports, cut from the replica of scenario A.
+fn bench_cuts(replica: &Written) -> Result<Vec<crate::margin::Bench>> {
+    let text = std::fs::read_to_string(&replica.file).with_context(|| format!("cannot read {}", replica.file.display()))?;
+    let names_file = replica.file.with_extension("names");
+    let names: BTreeMap<String, String> = std::fs::read_to_string(&names_file)
+        .with_context(|| format!("cannot read {}", names_file.display()))?
+        .lines()
+        .map(|line| line.split_once(' ').map(|(deck, source)| (deck.to_string(), source.to_string())).with_context(|| format!("{}: '{line}' is not a pair of names", names_file.display())))
+        .collect::<Result<_>>()?;
+    (0..2).map(|port| crate::margin::cut(&text, &names, port)).collect()
+}
+
+/// Nets whose waveforms the check deck of a margin corner prints: every net of both ports'
+/// benches.
+fn waveform_nets(replica: &Written) -> Result<Vec<String>> {
+    let mut saved = std::collections::BTreeSet::new();
+    for bench in bench_cuts(replica)? {
+        saved.extend(bench.driven.iter().cloned());
+        saved.extend(bench.inner.iter().cloned());
+    }
+    Ok(saved.into_iter().collect())
+}
+
+/// A check deck that also saves `nets` and prints their waveforms after its transient.
+fn with_waveforms(deck: &mut ReadDeck, nets: &[String]) -> Result<()> {
+    let text = &mut deck.job.deck;
+    let saves: String = nets.iter().map(|net| format!(".save v({net})\n")).collect();
+    if !text.contains("* SAVED VECTORS\n") {
+        bail!("the check deck {} has no saved vectors to extend", deck.job.name);
+    }
+    *text = text.replacen("* SAVED VECTORS\n", &format!("* SAVED VECTORS\n{saves}"), 1);
+    let tran = text.find("\ntran ").with_context(|| format!("the check deck {} has no transient", deck.job.name))?;
+    let line_end = tran + 1 + text[tran + 1..].find('\n').with_context(|| format!("the check deck {} ends in its transient", deck.job.name))?;
+    let vectors: Vec<String> = nets.iter().map(|net| format!("v({net})")).collect();
+    // wrdata writes to a file, and the log takes it through the shell so that the cache
+    // keeps it.
+    let dump = format!("\nwrdata waves.txt {}\necho \"{}\"\nshell cat waves.txt\necho \"{}\"", vectors.join(" "), crate::margin::WAVE_BEGIN, crate::margin::WAVE_END);
+    text.insert_str(line_end, &dump);
+    Ok(())
+}
+
+// READ MARGIN
+
+/// The margin study of one corner: every sample's margin by port and read, and the rule's
+/// verdict on each.
+pub struct MarginStudy {
+    pub corner: String,
+    pub high_ns: f64,
+    pub nominal: bool,
+    pub replica_failed: Vec<String>,
+    pub spread: Option<crate::margin::Spread>,
+    pub benches: Vec<crate::margin::Bench>,
+    pub driven: usize,
+    pub points: usize,
+    pub samples: BTreeMap<(usize, crate::margin::Read), Vec<(u64, crate::margin::Margin, Vec<crate::margin::Trial>)>>,
+    pub verdicts: BTreeMap<(usize, crate::margin::Read), crate::margin::Verdict>,
+    pub jobs: Vec<crate::pool::Job>,
+    pub seconds: f64,
+}
+
+impl MarginStudy {
+    pub fn passed(&self) -> bool {
+        self.verdicts.values().all(crate::margin::Verdict::passed)
+    }
+
+    /// Read paths whose margin sigma departs from the combined threshold spread by more
+    /// than the second calculation allows, with the ratio.
+    pub fn second_misses(&self) -> Vec<String> {
+        let Some(spread) = &self.spread else { return Vec::new() };
+        self.verdicts
+            .iter()
+            .filter(|(_, verdict)| !crate::margin::agrees(verdict.sigma_mv, spread))
+            .map(|((port, read), verdict)| format!("port {port}, read of {}: sigma {:.2} mV against {:.2} mV ({:.2} times)", read.describe(), verdict.sigma_mv, spread.combined_mv, verdict.sigma_mv / spread.combined_mv))
+            .collect()
+    }
+}
+
+/// Samples in one margin deck; a corner's samples are split into decks of this many.
+pub const MARGIN_BLOCK: usize = 25;
+/// Tolerance of the driven waveforms' shared time points.
+const DRIVE_TOLERANCE: f64 = 1e-3;
+
+/// Runs the read margin Monte Carlo of `corner` on the benches of `ports`, cut from the
+/// replica of scenario A, whose check deck at the corner's phases also gives the driven
+/// waveforms.
+#[allow(clippy::too_many_arguments)]
+pub fn margin_study(
+    kit: &Kit,
+    corner: &Corner,
+    written: &[Written],
+    cards: &Cards,
+    nodesets: &Nodesets,
+    middle: Point,
+    phases_file: &Path,
+    build: &Path,
+    pool: &Pool,
+    samples: usize,
+    ports: &[usize],
+    reads: &[crate::margin::Read],
+    nominal: bool,
+) -> Result<MarginStudy> {
+    use crate::margin;
+    let replica = written.iter().find(|replica| replica.replica.scenario == Scenario::A).context("no replica of scenario A")?;
+    let phases = deck::phases(phases_file, &corner.name)?;
+    let mut check = read(kit, corner, replica, cards, nodesets, &[middle], &phases, Purpose::Check)?;
+
+    // BENCHES AND DRIVEN WAVEFORMS
+    // The check deck of scenario A prints the waveforms of both ports' bench nets.
+    let benches: Vec<margin::Bench> = bench_cuts(replica)?.into_iter().filter(|bench| ports.contains(&bench.port)).collect();
+    if benches.len() != ports.len() {
+        bail!("the margin benches are cut for ports 0 and 1, not {ports:?}");
+    }
+    let saved = waveform_nets(replica)?;
+    with_waveforms(&mut check, &saved)?;
+    let wave = check.job.clone();
+    let outcome = pool.run(std::slice::from_ref(&wave)).with_context(|| format!("the waveforms of {} could not be simulated", corner.name))?.remove(0);
+    let replica_failed = replica_failures(&check, &outcome, corner)?;
+    let log = std::fs::read_to_string(&outcome.log).with_context(|| format!("cannot read {}", outcome.log.display()))?;
+    let waves = margin::read_waves(&log, &saved).with_context(|| format!("deck {} (log {})", wave.name, outcome.log.display()))?;
+
+    let folder = std::path::absolute(build.join("margin").join(&corner.name))?;
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let mut driven = std::collections::BTreeSet::new();
+    for bench in &benches {
+        driven.extend(bench.driven.iter().cloned());
+    }
+    let drive = margin::drive_text(&waves, &driven, DRIVE_TOLERANCE)?;
+    let points = drive.lines().next().and_then(|line| line.split_whitespace().nth(4)).and_then(|count| count.parse().ok()).unwrap_or(0);
+    let drive_file = folder.join("drive.sp");
+    std::fs::write(&drive_file, &drive).with_context(|| format!("cannot write {}", drive_file.display()))?;
+    let bench_file = folder.join("benches.sp");
+    let mut bench_text = String::new();
+    for bench in &benches {
+        bench_text.push_str(&format!("* port {}: column {}, {} devices, {} capacitors, {} driven nets\n", bench.port, bench.column, bench.devices, bench.capacitors, bench.driven.len()));
+        bench_text.push_str(&bench.lines.join("\n"));
+        bench_text.push('\n');
+    }
+    std::fs::write(&bench_file, &bench_text).with_context(|| format!("cannot write {}", bench_file.display()))?;
+    let start: BTreeMap<String, f64> = saved.iter().cloned().zip(waves.values.iter().map(|values| values[0])).collect();
+
+    // MONTE CARLO
+    let seeds = margin::seeds(samples);
+    let timing = check.timings[0];
+    let bench_refs: Vec<&margin::Bench> = benches.iter().collect();
+    let mut jobs = Vec::new();
+    for (block, chunk) in seeds.chunks(MARGIN_BLOCK).enumerate() {
+        let name = if nominal { format!("margin_{}_nominal", corner.name) } else { format!("margin_{}_{block}", corner.name) };
+        jobs.push(margin::margin_deck(kit, corner, &name, &bench_refs, &bench_file, &drive_file, &check.held, &start, &timing, phases.step(), middle.load, chunk, reads, nominal)?);
+    }
+    if !nominal {
+        jobs.push(margin::threshold_deck(kit, corner, &format!("threshold_{}", corner.name), &seeds)?);
+    }
+    let mut outcomes = pool.run(&jobs).with_context(|| format!("the margin decks of {} could not be simulated", corner.name))?;
+    let spread = if nominal {
+        None
+    } else {
+        let outcome = outcomes.pop().context("no threshold deck")?;
+        let job = jobs.pop().context("no threshold deck")?;
+        Some((margin::spread(&outcome.values, &job.name, &seeds)?, outcome.seconds, job))
+    };
+    let mut found: BTreeMap<(usize, margin::Read), Vec<(u64, margin::Margin, Vec<margin::Trial>)>> = BTreeMap::new();
+    let mut seconds = outcome.seconds;
+    for ((job, outcome), chunk) in jobs.iter().zip(&outcomes).zip(seeds.chunks(MARGIN_BLOCK)) {
+        seconds += outcome.seconds;
+        for (key, rows) in margin::margins(&outcome.values, &job.name, chunk, ports, reads, corner.vdd)? {
+            found.entry(key).or_default().extend(rows);
+        }
+    }
+    let mut verdicts = BTreeMap::new();
+    for (key, rows) in &found {
+        let margins: Vec<margin::Margin> = rows.iter().map(|(_, margin, _)| *margin).collect();
+        if !nominal {
+            verdicts.insert(*key, margin::judge(&margins)?);
+        }
+    }
+    let mut all_jobs = vec![wave];
+    all_jobs.extend(jobs);
+    let spread = spread.map(|(spread, spent, job)| {
+        seconds += spent;
+        all_jobs.push(job);
+        spread
+    });
+    Ok(MarginStudy { corner: corner.name.clone(), high_ns: phases.high_ns, nominal, replica_failed, spread, benches, driven: driven.len(), points, samples: found, verdicts, jobs: all_jobs, seconds })
+}
+
+/// What the replica's check deck, which also gives the driven waveforms, saw on each port: the
+/// criteria it fails. Its start states and levels must be readable.
+fn replica_failures(check: &ReadDeck, outcome: &crate::pool::Outcome, corner: &Corner) -> Result<Vec<String>> {
+    let values = &outcome.values;
+    deck::start_state(values, &check.job.name, 0, &check.held, corner.vdd)?;
+    let mut failures = Vec::new();
+    for port in 0..2 {
+        let levels = Levels::read(values, &check.job.name, 0, port)?;
+        failures.extend(levels.failures(corner.vdd).iter().map(|criterion| format!("port {port} {}", criterion.name())));
+    }
+    Ok(failures)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -621,6 +823,35 @@ mod tests {
 
     fn case(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/check").join(name)
+    }
+
+    /// Every value a log prints at point 0, as expected values.
+    fn printed(log: &str) -> Vec<crate::measure::Expect> {
+        log.lines()
+            .filter_map(|line| line.strip_prefix("axle 0 "))
+            .filter_map(|rest| rest.split_once(" = "))
+            .map(|(name, _)| crate::measure::Expect::optional(0, name))
+            .collect()
+    }
+
+    /// The committed check logs of ss_100C_1v60, scenario A, at 18 and 20 ns high: port 1
+    /// latches '1' in the read of '0' at 18 ns, and both ports read at 20 ns.
+    #[test]
+    fn the_hot_boundary_logs_fail_at_18_ns_and_read_at_20_ns() {
+        let vdd = 1.6;
+        for (file, expected) in [("check_ss_100C_1v60_A_18ns.log", vec![(1, "reads_zero")]), ("check_ss_100C_1v60_A_20ns.log", vec![])] {
+            let log = std::fs::read_to_string(case(file)).unwrap();
+            let values = crate::measure::read(&log, file, &printed(&log), &[]).unwrap();
+            let mut failed = Vec::new();
+            for port in 0..2 {
+                let levels = Levels::read(&values, file, 0, port).unwrap();
+                failed.extend(levels.failures(vdd).into_iter().map(|criterion| (port, criterion.name())));
+            }
+            assert_eq!(failed, expected, "{file}");
+        }
+        let cut = std::fs::read_to_string(case("check_ss_100C_1v60_A_18ns.log")).unwrap().replace("zero_read1", "zero_rea");
+        let values = crate::measure::read(&cut, "cut", &printed(&cut), &[]).unwrap();
+        assert!(Levels::read(&values, "cut", 0, 1).is_err(), "a log without a monitor cannot be judged");
     }
 
     /// The check deck of scenario A at the lowest corner, rendered with the storage nodes of
@@ -800,7 +1031,7 @@ mod tests {
     }
 
     fn timing() -> deck::Timing {
-        deck::Timing::new(&Phases { high_ns: 14.0, low_ns: 16.0, tail_ns: 12.0, step_ps: None }, 5e-12)
+        deck::Timing::new(&Phases { high_ns: 14.0, low_ns: 16.0, tail_ns: 12.0, step_ps: None, margin: false }, 5e-12)
     }
 
     /// A check of one deck run again: both ports read, or both fail.

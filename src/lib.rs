@@ -7,6 +7,7 @@ pub mod flow;
 pub mod hd;
 pub mod kit;
 pub mod liberty;
+pub mod margin;
 pub mod measure;
 pub mod netlist;
 pub mod pins;

@@ -30,8 +30,32 @@ struct Cli {
     /// ngspice processes run at once.
     #[arg(long, default_value_t = axle::pool::DEFAULT_WORKERS, global = true)]
     workers: usize,
+    /// Samples of the read margin Monte Carlo at each corner whose phases ask for it.
+    #[arg(long, default_value_t = axle::margin::CI_SAMPLES, global = true)]
+    margin_samples: usize,
+    /// Ports whose sense amplifier the margin Monte Carlo simulates.
+    #[arg(long, value_delimiter = ',', default_value = "1", global = true)]
+    margin_ports: Vec<usize>,
+    /// Reads whose margin is searched: `zero` for the read of '0' after '1', `one` for the
+    /// read of '1' after '0'.
+    #[arg(long, value_delimiter = ',', default_value = "zero", global = true)]
+    margin_reads: Vec<String>,
+    /// Run the margin decks without mismatch (the corner's plain section), one sample.
+    #[arg(long, global = true)]
+    margin_nominal: bool,
     #[command(subcommand)]
     command: Option<Command>,
+}
+
+fn margin_reads(cli: &Cli) -> Result<Vec<axle::margin::Read>> {
+    cli.margin_reads
+        .iter()
+        .map(|read| match read.as_str() {
+            "zero" => Ok(axle::margin::Read::ZeroAfterOne),
+            "one" => Ok(axle::margin::Read::OneAfterZero),
+            other => bail!("--margin-reads takes zero and one, not {other}"),
+        })
+        .collect()
 }
 
 #[derive(Subcommand)]
@@ -44,6 +68,8 @@ enum Command {
     Check,
     /// Characterise every corner of the configuration and write Liberty (the default).
     Characterise,
+    /// Run the read margin Monte Carlo at every corner of the configuration and report it.
+    Margin,
     /// Compare every read and pin deck that another build folder's cache and this one's both
     /// hold, value by value, and write the report. Every corner of the configuration must have
     /// a deck in both.
@@ -67,6 +93,7 @@ fn main() {
         Command::Check => check(&cli),
         Command::Characterise => characterise(&cli),
         Command::Compare { old, report, runs } => compare(&cli, old, report, runs),
+        Command::Margin => margin(&cli),
     };
     if let Err(error) = result {
         eprintln!("axle: {error:#}");
@@ -176,6 +203,45 @@ fn compare(cli: &Cli, old_build: &Path, report: &Path, runs: &str) -> Result<()>
     Ok(())
 }
 
+// READ MARGIN
+
+fn margin(cli: &Cli) -> Result<()> {
+    let reads = margin_reads(cli)?;
+    let (spec, kit) = open(cli)?;
+    let written = flow::replicas(&kit, &cli.build)?;
+    let (_, _, points) = flow::grid(&KitLiberty::read(&kit.macro_liberty())?)?;
+    let middle = points[points.len() / 2];
+    let pool = Pool::new(&cli.build, cli.workers)?;
+    let cards = flow::bind_cards(&kit, &spec.corners, &written, &[], &cli.build, &pool)?;
+    let phases = Path::new("decks/read.toml");
+    let (nodesets, starts) = flow::nodesets(&kit, &spec.corners, &written, &cards, middle, phases, &cli.build, &pool)?;
+    std::fs::create_dir_all("reports")?;
+    for corner in &spec.corners {
+        let samples = if cli.margin_nominal { 1 } else { cli.margin_samples };
+        let study = flow::margin_study(&kit, corner, &written, &cards, &nodesets, middle, phases, &cli.build, &pool, samples, &cli.margin_ports, &reads, cli.margin_nominal)?;
+        let decks: Vec<&str> = starts.iter().chain(&study.jobs).map(|job| job.deck.as_str()).collect();
+        let run = run_id(&written, &cards, &decks)?;
+        let stem = if cli.margin_nominal { format!("margin_{}_nominal_{}ns", corner.name, study.high_ns) } else { format!("margin_{}", corner.name) };
+        let path = Path::new("reports").join(format!("{stem}.md"));
+        std::fs::write(&path, axle::margin::report(&study, &run)).with_context(|| format!("cannot write {}", path.display()))?;
+        for ((port, read), verdict) in &study.verdicts {
+            eprintln!(
+                "{}: port {port}, read of {}: mean {:.1} mV, sigma {:.2} mV, {:.1} bounds, least {:.0} mV, {} failing{}",
+                corner.name,
+                read.describe(),
+                verdict.mean_mv,
+                verdict.sigma_mv,
+                verdict.bounds(),
+                verdict.least_mv,
+                verdict.failing,
+                if verdict.passed() { String::new() } else { format!(": {}", verdict.problems.join("; ")) }
+            );
+        }
+        eprintln!("{} written", path.display());
+    }
+    Ok(())
+}
+
 // CHARACTERISATION
 
 fn characterise(cli: &Cli) -> Result<()> {
@@ -227,8 +293,66 @@ fn characterise(cli: &Cli) -> Result<()> {
     // the tables below.
     let again = flow::first_rechecks(&kit, &spec.corners, &written, &cards, &nodesets, middle, phases_file, &failing)?;
 
+    // READ MARGIN
+    // The Monte Carlo of the read mechanism at every corner that reads and whose phases ask
+    // for it; a corner that misses the rule, or where it does not run, gets no library.
+    let reads = margin_reads(cli)?;
+    let mut margin_reports = Vec::new();
+    let mut margin_misses: BTreeMap<String, String> = BTreeMap::new();
+    let mut pulse_widths: BTreeMap<String, (f64, f64)> = BTreeMap::new();
+    let mut margin_jobs = Vec::new();
+    for corner in spec.corners.iter().filter(|corner| !failing.contains_key(&corner.name)) {
+        let phases = deck::phases(phases_file, &corner.name)?;
+        if !phases.margin {
+            margin_misses.insert(corner.name.clone(), "read margin not run (decks/read.toml)".to_string());
+            continue;
+        }
+        let study = flow::margin_study(&kit, corner, &written, &cards, &nodesets, middle, phases_file, &cli.build, &pool, cli.margin_samples, &cli.margin_ports, &reads, false)?;
+        margin_jobs.extend(study.jobs.iter().map(|job| job.deck.clone()));
+        let path = Path::new("reports").join(format!("margin_{}.md", corner.name));
+        for ((port, read), verdict) in &study.verdicts {
+            eprintln!("{}: read margin, port {port}, read of {}: mean {:.1} mV, {:.1} bounds of sigma, least {:.0} mV", corner.name, read.describe(), verdict.mean_mv, verdict.bounds(), verdict.least_mv);
+        }
+        let second = study.second_misses();
+        // The row speaks for the release's paths too, which CI does not run, so a listed row
+        // under paths that agree here is reported and kept.
+        match (second.is_empty(), pending.has("axle:margin:second_calculation")) {
+            (false, false) => bail!("{}: the margin's sigma misses the second calculation ({}), and signoff/pending does not list axle:margin:second_calculation", corner.name, second.join(", ")),
+            (false, true) => eprintln!("{}: the margin's sigma misses the second calculation, as signoff/pending lists: {}", corner.name, second.join(", ")),
+            (true, true) => eprintln!("{}: the margin's sigma agrees with the second calculation on the paths run here; axle:margin:second_calculation stays for the others", corner.name),
+            (true, false) => {}
+        }
+        if study.passed() {
+            pulse_widths.insert(corner.name.clone(), (phases.high_ns, phases.low_ns));
+        } else {
+            let problems: Vec<String> = study
+                .verdicts
+                .iter()
+                .filter(|(_, verdict)| !verdict.passed())
+                .map(|((port, read), verdict)| {
+                    format!(
+                        "port {port}, read of {}: mean {:.1} mV, sigma {:.2} mV, {:.2} bounds of sigma, least {:.0} mV, {} of {} samples failing ({})",
+                        read.describe(),
+                        verdict.mean_mv,
+                        verdict.sigma_mv,
+                        verdict.bounds(),
+                        verdict.least_mv,
+                        verdict.failing,
+                        verdict.samples,
+                        verdict.problems.join("; ")
+                    )
+                })
+                .collect();
+            margin_misses.insert(corner.name.clone(), format!("reads only nominally: {} ({})", problems.join(", "), path.display()));
+        }
+        margin_reports.push((path, study));
+    }
+
     // TABLES AND PIN CAPACITANCE
-    let working: Vec<&axle::kit::Corner> = spec.corners.iter().filter(|corner| !failing.contains_key(&corner.name)).collect();
+    // A corner whose margin misses the rule reads only nominally and runs no tables.
+    let nominal_only = |name: &str| margin_misses.get(name).is_some_and(|reason| reason.starts_with("reads only nominally"));
+    let working: Vec<&axle::kit::Corner> =
+        spec.corners.iter().filter(|corner| !failing.contains_key(&corner.name) && !nominal_only(&corner.name)).collect();
     // The table points of a corner, then the points between its added clock transitions.
     let mut grids = BTreeMap::new();
     let mut decks = Vec::new();
@@ -272,9 +396,14 @@ fn characterise(cli: &Cli) -> Result<()> {
         .map(|job| job.deck.as_str())
         .chain(pilots.iter().map(|(_, deck)| deck.job.deck.as_str()))
         .chain(jobs.iter().map(|job| job.deck.as_str()))
+        .chain(margin_jobs.iter().map(String::as_str))
         .collect();
     let run = run_id(&written, &cards, &all_decks)?;
     eprintln!("run {run}");
+    for (path, study) in &margin_reports {
+        std::fs::write(path, axle::margin::report(study, &run)).with_context(|| format!("cannot write {}", path.display()))?;
+        eprintln!("{} written", path.display());
+    }
 
     flow::write_failures(&spec.corners, &failing, &restorations, &run)?;
     let path = Path::new("reports/pins.md");
@@ -336,7 +465,7 @@ fn characterise(cli: &Cli) -> Result<()> {
     for result in &results {
         if flow::kit_corner(&kit_library, &result.corner) {
             // The comparison reads only the tables, so the pins are not needed for it.
-            let tables = result.library(&run, BTreeMap::new());
+            let tables = result.library(&run, BTreeMap::new(), None);
             let report = axle::report::kit_median(&kit.macro_liberty(), &tables, spec.limits.reference_extracted_pct)?;
             let path = Path::new("reports").join(format!("kit_median_{}.md", result.corner.name));
             report.write(&path, &run)?;
@@ -360,12 +489,25 @@ fn characterise(cli: &Cli) -> Result<()> {
             misses.entry(result.corner.name.clone()).or_insert(reason);
         }
     }
+    // A corner listed as reading only nominally stays out even when its margin passes here,
+    // because its row names what else must hold first (the full column's boundary).
+    for corner in &spec.corners {
+        if let Some(reason) = pending.reason(&format!("axle:corner:{}", corner.name)) {
+            if reason.starts_with("reads only nominally") {
+                margin_misses.entry(corner.name.clone()).or_insert_with(|| format!("listed in signoff/pending: {reason}"));
+            }
+        }
+    }
+    for (corner, reason) in &margin_misses {
+        eprintln!("{corner}: left out, {reason}");
+        misses.entry(corner.clone()).or_insert_with(|| reason.clone());
+    }
     for result in &results {
         let pins = capacitance
             .get(&result.corner.name)
             .cloned()
             .with_context(|| format!("no pin capacitance at {}", result.corner.name))?;
-        let library = result.library(&run, pins);
+        let library = result.library(&run, pins, pulse_widths.get(&result.corner.name).copied());
         let folder = if misses.contains_key(&result.corner.name) { &left_out } else { &built };
         let file = axle::liberty::write_library(&kit, &library, folder)?;
         axle::liberty::sta_reads(&file)?;
@@ -474,7 +616,7 @@ fn judge(
 }
 
 impl CornerResult {
-    fn library(&self, run: &str, capacitance: BTreeMap<String, f64>) -> axle::liberty::CornerLibrary {
+    fn library(&self, run: &str, capacitance: BTreeMap<String, f64>, pulse_width: Option<(f64, f64)>) -> axle::liberty::CornerLibrary {
         let mut header = vec![
             format!("Generated by axle {} (`axle characterise`), run {run}; do not edit.", env!("CARGO_PKG_VERSION")),
             "Delays and transitions come from ngspice runs of the critical-path replica built from the kit's layout (Magic, C and coupling C, no R).".to_string(),
@@ -489,7 +631,12 @@ impl CornerResult {
         if self.corner.extrapolated() {
             header.push(format!("{} lies outside the -40 to 125 C range of the kit's models: extrapolated.", self.corner.name));
         }
-        axle::liberty::CornerLibrary { corner: self.corner.clone(), arcs: self.arcs.clone(), capacitance, header }
+        if let Some((high, low)) = pulse_width {
+            header.push(format!(
+                "min_pulse_width of clk0 and clk1: {high} ns high and {low} ns low, the clock phases at which the tables were characterised and the read margin Monte Carlo passed its rule; shorter phases are not searched yet."
+            ));
+        }
+        axle::liberty::CornerLibrary { corner: self.corner.clone(), arcs: self.arcs.clone(), capacitance, header, pulse_width }
     }
 
     fn markdown(&self, run: &str) -> String {

@@ -437,6 +437,7 @@ mod tests {
             arcs: [arcs("dout0"), arcs("dout1")],
             capacitance: Default::default(),
             header: vec!["test".into()],
+            pulse_width: None,
         }
     }
 

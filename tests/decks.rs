@@ -96,10 +96,9 @@ fn ff_check_starts_from_the_stored_states() {
     let ff = corner("ff_n40C_1v95");
     let nodesets = nodesets(&[&ff.name]);
     let middle = grid()[4];
-    let decks: Vec<(Corner, deck::ReadDeck)> = written
-        .iter()
-        .map(|replica| (ff.clone(), flow::read(&kit(), &ff, replica, cards(), &nodesets, &[middle], &phases(&ff.name), Purpose::Check).unwrap()))
-        .collect();
+    // The main job's own check decks, which at ff_n40C_1v95 also print the waveforms of the
+    // margin benches.
+    let decks = flow::check_decks(&kit(), std::slice::from_ref(&ff), written, cards(), &nodesets, middle, &root().join("decks/read.toml")).unwrap();
     let pool = Pool::new(&build(), 2).unwrap();
     let jobs: Vec<_> = decks.iter().map(|(_, deck)| deck.job.clone()).collect();
     let outcomes = pool.run(&jobs).unwrap();
