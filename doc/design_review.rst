@@ -238,3 +238,118 @@ Cases from the second review of the plan (issue 6)
      - high
      - CI can be green: a corner whose model misses the gate is left out of the library and stands on the pending list by name with its measured error, and the main job fails when a corner left out is not listed. A release stays blocked while the tt row stands, and a better model cannot clear it; no owner of the specification can be asked from here, so the row states the cause.
      - The tt run report ``reports/kit_median_tt_025C_1v80.md``; the pending check at the end of every main job.
+
+Read margin (issue 17)
+----------------------
+
+These rows come from the review of the plan's operating limits after the hot corners were found to read only from 20 and 42 ns high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 22
+     - The margin was the latch split on the winning side, but at the 20 ns boundary of ss_100C_1v60 the split is about 50 mV the wrong way and the read still wins, so the rule rejected a working read for any sigma.
+     - high
+     - A sample's margin is the series offset at the sense amplifier's ``sa_bl`` input that makes it fail the whole sequence, found by bisection to 1 mV, so the latch's flip point is inside it.
+     - ``margin::tests`` (bisection on synthetic thresholds); the benches without mismatch at ss_100C_1v60 with 18 and 20 ns high (``reports/margin_ss_100C_1v60_nominal_18ns.md`` and ``_20ns.md``) against the replica's check at the same phases. The boundary search on the bench is not built; both high times are simulated.
+   * - 23
+     - The offset was bisected on the latch node, downstream of the restore devices, so their mismatch moved nothing, the return to zero had no statistical margin, and a sample that never restores stopped the study.
+     - high
+     - The bench holds the mechanism (sense amplifier, isolation devices, mux pair, bitlines with their load and cells, precharge), driven by the replica's own waveforms; a sample fails on a wrong value or on dout not back below 10 % of VDD; a sample that fails at zero offset or does not bracket is a failing sample.
+     - ``margin::tests::no_bracket_and_a_failure_at_zero_are_failing_samples``, ``the_bench_keeps_the_mechanism_and_drives_the_rest``; the committed check logs of ss_100C_1v60 at 18 and 20 ns (``flow::tests::the_hot_boundary_logs_fail_at_18_ns_and_read_at_20_ns``). A committed log of a failing Monte Carlo sample: not covered yet, because no sample has failed at a corner where the margin ran.
+   * - 24
+     - 4.2 sigma per tail gave 99.66 % over 256 read paths, and a margin at 4.2 sample sigma may be only 3.85 true sigma.
+     - medium
+     - 4.47 bounds of sigma, the bound being the upper 95 % confidence bound (1.09 and 1.20 times the sample sigma at 200 and 50 samples); no failing sample; the least sample within 3.3 bounds of the mean.
+     - ``margin::tests`` (the rule just inside and just past 4.47, one outlier past 3.3, the least judged in both orders, the bound factor against the chi-square table, equal margins).
+   * - 25
+     - The kit-SPICE column could not serve as the second simulation of the hot boundary, so a factor of 2 went unseen.
+     - high
+     - The replica's boundary must agree with the full column's within a factor of 1.4; until then ss_100C_1v60 and ss_150C_1v60 stay out of the library, and a corner whose pending row says it reads only nominally gets no library even when its margin passes.
+     - Not covered yet: the full column is not built (``axle:margin:full_column_boundary``). The libraries left ``lib/`` and the release configuration.
+   * - 26
+     - The margin bench had no measured cost, and the pulse-width search sat in no budget row, which took CI to about 70 minutes.
+     - medium
+     - The search is a release step; CI runs 50 samples of one read path at ff_n40C_1v95 at the characterisation phases, which are the written ``min_pulse_width``; the cost of a sample is measured and counted by the budget test.
+     - ``deck::tests::ci_fits_its_hour`` with the measured cost of a sample; the clean-clone run in ``doc/budget.md``. The search and the check one step below it: not covered yet (``axle:minimum_period``).
+
+Review of the read margin change
+--------------------------------
+
+The change: the margin benches cut from the replica and driven by its check deck, the search in the deck's control language replayed in Rust, the rule, the DC threshold spread, ``min_pulse_width`` at the characterisation phases, and the flow's gate. One fresh reviewer read it with the issue and the architecture's operating limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - M1
+     - The library gate in CI rests on one of the read paths: port 1's read of '0' after '1' through the victim column. Port 0, the read of '1' after '0' and the partner column are not judged there.
+     - high
+     - Kept: the four paths of both ports would take about 25 minutes of CI's two cores. A release runs both ports and both reads with 200 samples. The partner column has no bench yet.
+     - The release report ``reports/margin_ff_n40C_1v95.md``; ``axle:margin:ci_paths`` and ``axle:margin:partner_column`` in ``signoff/pending``.
+   * - M2
+     - The bench is not checked against the replica, and a read cell whose storage nodes are not named would be driven instead of simulated, with margins too large and no error.
+     - high
+     - ``margin::cut`` fails when a read row's storage node (``q_r*``, ``qb_r*``) is not inner. The benches without mismatch are run at ss_100C_1v60 with 18 and 20 ns high beside the replica's check.
+     - ``margin::tests::a_bench_without_its_isolation_device_or_read_cell_is_an_error``, ``the_bench_keeps_the_mechanism_and_drives_the_rest``; the nominal reports. The boundary search on the bench: not built.
+   * - M3
+     - A hot corner whose margin passed would be written although the full column's agreement is not shown.
+     - medium
+     - A corner whose pending row starts with "reads only nominally" is left out whatever its margin.
+     - The main job's pending check; not covered by a test of its own.
+   * - M4
+     - The printed seed is the template's, so a deck whose samples draw no mismatch passes with a sigma of 0.
+     - medium
+     - Margins that spread by less than 1 mV fail the rule. The second calculation's DC Monte Carlo also falls to 0 without mismatch.
+     - ``margin::tests::equal_margins_do_not_pass_the_rule``.
+   * - M5
+     - An offset of 2048 mV might not converge and would stop the run as an error.
+     - medium
+     - Kept: every trial at 2048 mV ran at ff_n40C_1v95 and ss_100C_1v60; a deck that stops is an error naming the deck, never a verdict. Five of the eleven halvings lie above the margins seen, but a lower limit would count the largest margins at ff_n40C_1v95 (up to about 950 mV) as failing samples.
+     - The release runs at ff_n40C_1v95 and ss_100C_1v60.
+   * - M6
+     - The hour test rests on a constant lowered without a measurement.
+     - medium
+     - ``deck::CI_OTHER_MINUTES`` is taken from the clean-clone run of 26f6366 (48.6 minutes, of which its cached decks took 30.3 minutes of two cores); the clean-clone run of this change is recorded in ``doc/budget.md``.
+     - ``deck::tests::ci_fits_its_hour``; ``doc/budget.md``.
+   * - M7
+     - Every transient kept a plot of every bench node, so one deck of 25 samples grew past 3 GB.
+     - medium
+     - The margin deck saves only the dout nets and destroys its plots after every trial; a deck of three samples of both ports and both reads peaked at 0.48 GB for the whole run.
+     - The runs of ``doc/budget.md``.
+   * - M8
+     - No test of the margins read from a deck's output, of two paths with unequal verdicts, or of the written ``min_pulse_width``.
+     - medium
+     - Added.
+     - ``margin::tests::margins_are_read_from_the_printed_trials`` (a wrong and a missing seed, a cut log, an offset that is not a whole millivolt); ``liberty::tests::written_library_copies_no_shipped_number`` (one group on each clock, the shipped values absent). Two paths of which one fails: not covered by a test of its own.
+   * - M9
+     - A corner that misses the rule does not get its margins in its reason.
+     - medium
+     - The reason carries each missing path's mean, sigma, bounds of sigma, least sample and failing samples.
+     - Not covered by a test of its own.
+   * - M10
+     - The waveforms pass through a file of a fixed name.
+     - low
+     - Kept: every deck runs in its worker's own run folder, which the pool clears before each job.
+     - ``pool`` tests of the run folders.
+   * - M11
+     - The second calculation takes fixed sizes and biases the mux device with its source at 0 V, not at its restored level.
+     - low
+     - Kept for now; the result stands in the pending list with its ratios.
+     - ``axle:margin:second_calculation``.
+   * - M12
+     - The written library might carry the kit's clock-pin groups beside its own, and the ``Margin`` command took the help text of ``Compare``.
+     - low
+     - The writer copies none of the kit's timing groups, and the help text was moved.
+     - ``liberty::tests::written_library_copies_no_shipped_number``.

@@ -72,12 +72,14 @@ pub const TEST_STARTS: [(&str, usize); 2] = [("ss_100C_1v60", 2), ("ff_n40C_1v95
 pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 145.6)];
 
 /// Measured cost of one sample of the read margin Monte Carlo in CI's configuration (one port,
-/// the read of '0' after '1', 13 transients of the bench and the sample's parse), in seconds,
-/// on two cores with both busy.
-pub const MARGIN_SECONDS: [(&str, f64); 1] = [("ff_n40C_1v95", 14.5)];
+/// the read of '0' after '1', 13 trials of the bench, each after a reset), in seconds, on two
+/// cores with both busy, from the clean-clone run of 95a31ce, whose machine was busy with
+/// other runs as well (doc/budget.md).
+pub const MARGIN_SECONDS: [(&str, f64); 1] = [("ff_n40C_1v95", 15.7)];
 
-/// Measured cost of the DC Monte Carlo of the thresholds at CI's sample count, in seconds.
-pub const THRESHOLD_SECONDS: f64 = 11.2;
+/// Measured cost of the DC Monte Carlo of the thresholds at CI's sample count, in seconds, from
+/// the same run.
+pub const THRESHOLD_SECONDS: f64 = 12.1;
 
 /// Measured cost of the pin capacitance deck of a corner on two cores, in seconds.
 pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 192.1), ("ff_n40C_1v95", 236.4)];
@@ -92,7 +94,8 @@ pub const TEST_DECKS: [(&str, usize, usize); 3] = [("ff_n40C_1v95", 3, 0), ("ss_
 
 /// Minutes that CI spends outside the decks: building, the unit tests, the extraction,
 /// `signoff run` with the builds of its fault copies, and a worker waiting for the other at the
-/// end of a batch (measured, doc/budget.md).
+/// end of a batch, from the clean-clone run of 26f6366 alone on the machine (48.6 minutes, of
+/// which its decks took 30.3 minutes of two cores; doc/budget.md).
 pub const CI_OTHER_MINUTES: f64 = 18.3;
 
 /// The plan's target for the read tables of the sample corners, in minutes on two cores.

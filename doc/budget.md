@@ -77,3 +77,20 @@ The clean-clone runs of commit b01b443 (cores 0 and 1) and of commit 6e61f68, th
 | checks at ff_n40C_1v95 | 122.5 and 131.8 s | 41.7 and 50.4 s |
 | checks at ss_n40C_1v40 | 159.6 and 178.0 s | 124.3 and 136.4 s |
 | points 0 and 4 at ss_100C_1v60, and point 4 alone | 287.1 and 176.0 s | 248.1 and 106.3 s |
+
+## Read margin
+
+The margin study adds two decks to CI, both at ff_n40C_1v95: the Monte Carlo of port 1's read of '0' after '1', 50 samples in two decks of 25 (13 trials a sample, each a reset and a transient of one bench of 56 devices to the end of the read's low phase), and the DC Monte Carlo of the thresholds. The waveforms that drive the benches come from the check deck of scenario A, which CI runs anyway and which now also saves and prints the bench nets.
+
+| deck | cost | measured in |
+|---|---|---|
+| margin decks, 25 samples each | 393 and 394 s, 15.7 s a sample | the clean-clone run of 95a31ce, machine busy with four other runs |
+| threshold deck, 50 samples | 12.1 s | the same run |
+| check deck of scenario A with the bench waveforms | 69.2 s | the same run (48.2 s without them in the quiet run of 26f6366) |
+| a sample of both ports and both reads at ff_n40C_1v95 (a release) | about 105 s | the release run, four workers on a busy machine |
+| a sample of both ports and both reads at ss_100C_1v60, 20 ns high | about 320 s | stopped after 4 of 25 samples a deck |
+| a trial's reset of the two benches | 0.36 s | ngspice's `rusage`, ss_100C_1v60 |
+
+A trial at ff_n40C_1v95 costs about 1.2 s on a busy core, of which the reset is 0.36 s; before the trials were reset, a sample's parse took 2 s and its 13 trials 0.95 s each, about the same in all. The 26 trials of a release sample run both benches and end the read of '1' after '0' a cycle later, hence 105 s. The four paths at CI's 50 samples would cost about 25 minutes of two cores, which is why CI runs one path (pending list).
+
+The clean-clone run of 95a31ce (`taskset -c 0,1`, empty HOME) ended green with SIGNOFF OPEN in 73.0 minutes, but four release runs shared the machine for all of it, and every deck took 1.3 to 1.8 times its cost in the quiet run of 26f6366 (the table of scenario A at ff_n40C_1v95 774 s against 540 s, the check at tt 82 s against 45 s). Its decks took 47.6 minutes of two cores against 30.3. That run shows that CI is green, not how long it takes; `deck::tests::ci_fits_its_hour` now counts the margin at 15.7 s a sample (an upper bound, from that busy run) and takes the time outside the decks from the quiet run of 26f6366 (18.3 minutes, so `deck::CI_OTHER_MINUTES` went from 23.1 to 18.3), and comes to 59.2 minutes.

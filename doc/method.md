@@ -118,6 +118,42 @@ A corner that fails is checked again with its high time four times as long and t
 
 A table point is held to the same criteria and start states, and a point that fails one is an error.
 
+## Read margin
+
+The read of a value after its opposite depends on how far the precharge restores the side of the mux output that the previous read pulled low (architecture, Operating limits). Its margin is measured on a bench of the mechanism itself, cut from the replica of scenario A, under the kit's mismatch.
+
+### Bench
+
+For each port the cut starts at the victim's sense amplifier inputs (`sa_bl`, `sa_br`) and grows along device channels, so it takes the sense amplifier with its isolation devices and latch, the mux pair, the victim column's bitlines with their precharge, write driver and cells, and the devices whose gates it reaches (the output inverter). It stops at the supplies, at the bitlines of the other port and of every other column (the mux partner's among them), and at the storage nodes of cells that are not read. The two read cells (rows 62 and 64) stay whole, and a cell that is not read keeps only the devices on its bitlines. Every other net of a kept device or capacitor is driven by a piecewise-linear copy of its waveform in the replica's check deck at the corner's phases: the controls (`s_en`, `p_en_bar`, the wordlines), the other port's bitlines, the partner column's bitlines and the nets coupled only by capacitance. The check deck of scenario A at a margin corner therefore saves the nets of both ports' benches and prints their waveforms into its log. Their time points are shared within 1 mV, because ngspice places a breakpoint at every corner of every source (in a probe at ff_n40C_1v95, separate points for each net took 4,931 time points against 2,635 shared). At every corner each bench holds 56 devices; at ff_n40C_1v95 port 0 has 273 capacitors and 84 driven nets, port 1 260 and 82.
+
+The offset source sits in series with the sense amplifier's `sa_bl` input, between the mux output and the isolation device, so the restore through that device carries the offset too. A positive offset raises the latch side that makes a '1', so it pushes the read of '0' after '1' towards failure, and a negative one the read of '1' after '0'.
+
+### Search
+
+The bench runs the replica's sequence: the operating point inside a finished read of '1', the clock's high time, the read of '0', the high time and the read of '1'. The read of '0' after '1' passes when dout stays below 10 % of VDD through the low phase of that read, which holds the return to zero of the '1' before `s_en` rises as well, and its transient stops at the next rising edge. The read of '1' after '0' passes when the read of '0' passes and dout rises above 90 % of VDD in the next low phase. Each search tries no offset, then 2048 mV, then halves the interval eleven times to 1 mV, in steps of whole millivolts. A sample that fails with no offset, or still passes at 2048 mV, is a failing sample. The deck runs the bisection in ngspice's control language, prints every trial's offset and levels, and AXLE replays the search from the levels: a trial at another offset than the replay asks for is an error.
+
+Every trial sets the sample's seed and resets the circuit. Without `reset` a trial depended on the trials run before it: at ss_100C_1v60 with 20 ns high and no mismatch, port 0's read of '1' after 13 earlier trials left dout at 19 mV, while the same trial alone read. `reset` draws every device's mismatch again, so the seed is set before it: the first trial of a seed and two trials after `setseed` and `reset` gave the same bitline level to the last printed digit (0.272243 V at ss_100C_1v60).
+
+Mismatch is the kit's own: the decks take the corner's `_mm` section of the combined model library, whose device subcircuits carry an `AGAUSS` term per instance (two equal devices in subthreshold drew 3.04 and 0.80 uA with it). The seeds are 1 to N at every corner. A draw depends on the deck's netlist, so a sample of CI's deck with one bench and the same seed in a release deck with both are different draws.
+
+### Bench against the replica
+
+Without mismatch (the corner's plain section, `axle margin --margin-nominal`) the benches at ss_100C_1v60 fail where the replica's check fails. With 18 ns high port 1's read of '0' after '1' fails with no offset, as the replica's check deck does at the same phases (port 1 latches '1' in the read of '0'), and port 0 reads with margins of 390 mV ('0' after '1') and 14 mV ('1' after '0'). With 20 ns high the replica reads and so does every bench: 397 and 14 mV on port 0, 15 and 176 mV on port 1 (reports/margin_ss_100C_1v60_nominal_18ns.md and _20ns.md, runs b47890f61f82 and 7734e2495869). The boundary of port 1 therefore lies between 18 and 20 ns on both, one step of the two high times simulated; a finer search on the bench is not built.
+
+### Rule
+
+For each port and read the margins of all samples must have no failing sample, a mean of at least 4.47 times the upper 95 % confidence bound of their sigma, and a least sample no further than 3.3 bounds below the mean. The bound is the sample sigma times the chi-square factor (1.09 at 200 samples, 1.20 at 50, from the Wilson-Hilferty approximation). Margins that spread by less than the search's 1 mV fail too, because then the samples carry no mismatch. A corner that misses gets no library and its row in `signoff/pending` gives the margins; its tables are not run.
+
+CI runs 50 samples of port 1's read of '0' after '1' at ff_n40C_1v95, the read that fails first at ss_100C_1v60; a release runs 200 samples of both ports and both reads. The benches hold the victim column only, so the read through the mux partner column is not simulated yet (pending list).
+
+### Second calculation
+
+A DC Monte Carlo at the same seeds holds one diode-connected copy of each latch NMOS and of the mux device (`nfet_01v8`, 0.65/0.15 and 2.88/0.15 um) at 100 nA times W/L. The sigma of the latch pair's gate-voltage difference and that of the mux device's are combined as independent terms, and each margin's sigma must lie within 30 % of the result. At ff_n40C_1v95 the pair gave 44.1 mV and the mux device 8.2 mV over 50 seeds (46.2 and 8.6 mV from BSIM's own `vth` at the same bias), so about 45 mV combined. A path that misses stands in the pending list.
+
+### Minimum pulse width
+
+A library that passes the rule carries `min_pulse_width` on `clk0` and `clk1` with the clock phases at which its tables and its margin were run (`rise_constraint` the high time, `fall_constraint` the low time), because the read holds only from the characterised high time on. The search for shorter phases is a release step that is not built yet.
+
 ## Judged values
 
 For each point and port the read arc and its transition take the later of scenarios A and B, and the return to zero and its transition the earlier. The return to zero is the hold margin of a flop that captures dout at the rising edge, so the earlier value is the safe one; a single table serves both checks in OpenSTA. The return to zero is taken at the characterisation low time only, and the least over every permitted low time waits for the minimum pulse width (pending list).
@@ -128,7 +164,7 @@ The read arc keeps the kit's form (`falling_edge`, `non_unate`, `related_pin` th
 
 At the corner where the kit ships its Liberty (tt, 1.8 V, 25 C) the tables are compared with the shipped ones, pooled as `signoff` pools delays and slews and per table; a corner that misses is written to `build/left_out/` instead of `build/lib/` and stands on the pending list with its measured error.
 
-The kit ships no Liberty at the other corners, so no accuracy gate against the kit runs there: the unseen-point comparison with the full column is pending (issue 3), and the interpolation between added clock transitions is checked on the replica (Clock-transition index). The libraries of ff_n40C_1v95 (which CI writes and `signoff` reads and judges), ss_100C_1v60 and ss_150C_1v60 are committed under `lib/` from run e38df2ff7934, with shared model cards and the added clock transitions. ss_150C_1v60 lies outside the -40 to 125 C range of the device models: its library, its run report and the check report say that it is extrapolated. Between the added clock transitions the largest error was 19 ps against a limit of 111 ps at ff_n40C_1v95 (cell_fall at 0.77 ns), 70 ps at ss_100C_1v60 and 63 ps at ss_150C_1v60 (reports/run_*.md).
+The kit ships no Liberty at the other corners, so no accuracy gate against the kit runs there: the unseen-point comparison with the full column is pending (issue 3), and the interpolation between added clock transitions is checked on the replica (Clock-transition index). The library of ff_n40C_1v95 (which CI writes and `signoff` reads and judges) is committed under `lib/`. The libraries of ss_100C_1v60 and ss_150C_1v60 were removed from `lib/`, because the replica reads there only from 20 and 42 ns high and their margin has not passed the rule (Read margin). ss_150C_1v60 lies outside the -40 to 125 C range of the device models: its run report and the check report say that it is extrapolated. Between the added clock transitions the largest error was 19 ps against a limit of 111 ps at ff_n40C_1v95 (cell_fall at 0.77 ns), 70 ps at ss_100C_1v60 and 63 ps at ss_150C_1v60 (reports/run_*.md).
 
 Read delays at the middle point of the functional check, ns after the falling clock edge (reports/check_sram1k.md): ff_n40C_1v95 3.44 to 3.65, tt_025C_1v80 4.47 to 5.20, ss_150C_1v60 7.07 to 8.42, ss_100C_1v60 7.41 to 8.94; ss_n40C_1v60 and ss_n40C_1v40 do not read.
 
@@ -149,7 +185,7 @@ The read arc's transition is 0.65 ns at the same load, because dout follows the 
 
 These rules hold for parts that later issues build, and each part stands in `signoff/pending` until then.
 
-- Minimum pulse widths and period. `min_pulse_width` (high and low) and `minimum_period` are written per clock and corner. Each is the least value at which a read and a write with back-to-back opposite data still give the right data, and both paths are searched, because decoding and precharge need the high time and the read and the write need the low time.
+- Minimum pulse widths and period. `min_pulse_width` (high and low) and `minimum_period` are written per clock and corner. Each is the least value at which the read margin rule holds and a write with back-to-back opposite data still gives the right data, and both paths are searched, because decoding and precharge need the high time and the read and the write need the low time. Until the search exists, a library carries its characterisation phases (Read margin).
 - Setup sigma. OpenSTA reads the constraint sigma and does not apply it. The stand-in is an additive margin of 3 sigma per pin and table point in the setup values that OpenSTA reads, in POCV mode and without it. A factor on the setup value is not used: on a negative setup it loosens the check.
 - Sigma per dout bit. A dout bit reads any of 256 cells. Variation of the cell is kept apart from the variation that a bit's words share, and the written sigma and late derate come from the slowest of the 256 cells, checked against a sampled maximum.
 - Monte Carlo in CI. CI runs 10 replica samples of the worse scenario; a release runs 50 samples of both scenarios with decks that go on through the return to zero, so that the return to zero gets its own sigma.
