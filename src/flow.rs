@@ -290,12 +290,16 @@ pub fn nodesets(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Card
 /// The read decks of the functional check: the middle of the table, every corner and scenario.
 pub fn check_decks(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Cards, nodesets: &Nodesets, middle: Point, phases: &Path) -> Result<Vec<(Corner, ReadDeck)>> {
     let mut decks = Vec::new();
+    let mut saved: Option<Vec<String>> = None;
     for corner in corners {
         let corner_phases = deck::phases(phases, &corner.name)?;
         for replica in written {
             let mut check = read(kit, corner, replica, cards, nodesets, &[middle], &corner_phases, Purpose::Check)?;
             if corner_phases.margin && replica.replica.scenario == Scenario::A {
-                with_waveforms(&mut check, &waveform_nets(replica)?)?;
+                if saved.is_none() {
+                    saved = Some(waveform_nets(&bench_cuts(replica)?));
+                }
+                with_waveforms(&mut check, saved.as_deref().unwrap_or_default())?;
             }
             decks.push((corner.clone(), check));
         }
@@ -630,13 +634,13 @@ fn bench_cuts(replica: &Written) -> Result<Vec<crate::margin::Bench>> {
 
 /// Nets whose waveforms the check deck of a margin corner prints: every net of both ports'
 /// benches.
-fn waveform_nets(replica: &Written) -> Result<Vec<String>> {
+fn waveform_nets(benches: &[crate::margin::Bench]) -> Vec<String> {
     let mut saved = std::collections::BTreeSet::new();
-    for bench in bench_cuts(replica)? {
+    for bench in benches {
         saved.extend(bench.driven.iter().cloned());
         saved.extend(bench.inner.iter().cloned());
     }
-    Ok(saved.into_iter().collect())
+    saved.into_iter().collect()
 }
 
 /// A check deck that also saves `nets` and prints their waveforms after its transient.
@@ -724,11 +728,12 @@ pub fn margin_study(
 
     // BENCHES AND DRIVEN WAVEFORMS
     // The check deck of scenario A prints the waveforms of both ports' bench nets.
-    let benches: Vec<margin::Bench> = bench_cuts(replica)?.into_iter().filter(|bench| ports.contains(&bench.port)).collect();
+    let cuts = bench_cuts(replica)?;
+    let saved = waveform_nets(&cuts);
+    let benches: Vec<margin::Bench> = cuts.into_iter().filter(|bench| ports.contains(&bench.port)).collect();
     if benches.len() != ports.len() {
         bail!("the margin benches are cut for ports 0 and 1, not {ports:?}");
     }
-    let saved = waveform_nets(replica)?;
     with_waveforms(&mut check, &saved)?;
     let wave = check.job.clone();
     let outcome = pool.run(std::slice::from_ref(&wave)).with_context(|| format!("the waveforms of {} could not be simulated", corner.name))?.remove(0);

@@ -124,15 +124,33 @@ fn replicas(cli: &Cli) -> Result<Vec<Written>> {
 
 // FUNCTIONAL CHECK
 
-fn check(cli: &Cli) -> Result<()> {
+/// What the check and the margin study start from: the replicas bound to checked cards and
+/// the start levels at every corner of the configuration.
+struct Prepared {
+    spec: Spec,
+    kit: Kit,
+    written: Vec<Written>,
+    middle: Point,
+    pool: Pool,
+    cards: axle::cards::Cards,
+    nodesets: flow::Nodesets,
+    starts: Vec<axle::pool::Job>,
+}
+
+fn prepare(cli: &Cli) -> Result<Prepared> {
     let (spec, kit) = open(cli)?;
     let written = flow::replicas(&kit, &cli.build)?;
     let (_, _, points) = flow::grid(&KitLiberty::read(&kit.macro_liberty())?)?;
     let middle = points[points.len() / 2];
     let pool = Pool::new(&cli.build, cli.workers)?;
     let cards = flow::bind_cards(&kit, &spec.corners, &written, &[], &cli.build, &pool)?;
+    let (nodesets, starts) = flow::nodesets(&kit, &spec.corners, &written, &cards, middle, Path::new("decks/read.toml"), &cli.build, &pool)?;
+    Ok(Prepared { spec, kit, written, middle, pool, cards, nodesets, starts })
+}
+
+fn check(cli: &Cli) -> Result<()> {
+    let Prepared { spec, kit, written, middle, pool, cards, nodesets, starts } = prepare(cli)?;
     let phases = Path::new("decks/read.toml");
-    let (nodesets, starts) = flow::nodesets(&kit, &spec.corners, &written, &cards, middle, phases, &cli.build, &pool)?;
     let decks = flow::check_decks(&kit, &spec.corners, &written, &cards, &nodesets, middle, phases)?;
     let check = flow::functional_check(&pool, &decks)?;
     let again = flow::first_rechecks(&kit, &spec.corners, &written, &cards, &nodesets, middle, phases, &check.failing)?;
@@ -207,14 +225,8 @@ fn compare(cli: &Cli, old_build: &Path, report: &Path, runs: &str) -> Result<()>
 
 fn margin(cli: &Cli) -> Result<()> {
     let reads = margin_reads(cli)?;
-    let (spec, kit) = open(cli)?;
-    let written = flow::replicas(&kit, &cli.build)?;
-    let (_, _, points) = flow::grid(&KitLiberty::read(&kit.macro_liberty())?)?;
-    let middle = points[points.len() / 2];
-    let pool = Pool::new(&cli.build, cli.workers)?;
-    let cards = flow::bind_cards(&kit, &spec.corners, &written, &[], &cli.build, &pool)?;
+    let Prepared { spec, kit, written, middle, pool, cards, nodesets, starts } = prepare(cli)?;
     let phases = Path::new("decks/read.toml");
-    let (nodesets, starts) = flow::nodesets(&kit, &spec.corners, &written, &cards, middle, phases, &cli.build, &pool)?;
     std::fs::create_dir_all("reports")?;
     for corner in &spec.corners {
         let samples = if cli.margin_nominal { 1 } else { cli.margin_samples };
