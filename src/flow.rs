@@ -678,6 +678,7 @@ pub struct MarginStudy {
     pub verdicts: BTreeMap<(usize, crate::margin::Read), crate::margin::Verdict>,
     pub jobs: Vec<crate::pool::Job>,
     pub seconds: f64,
+    pub cached: usize,
 }
 
 impl MarginStudy {
@@ -779,12 +780,14 @@ pub fn margin_study(
     } else {
         let outcome = outcomes.pop().context("no threshold deck")?;
         let job = jobs.pop().context("no threshold deck")?;
-        Some((margin::spread(&outcome.values, &job.name, &seeds)?, outcome.seconds, job))
+        Some((margin::spread(&outcome.values, &job.name, &seeds)?, outcome.seconds, outcome.cached, job))
     };
     let mut found: BTreeMap<(usize, margin::Read), Vec<(u64, margin::Margin, Vec<margin::Trial>)>> = BTreeMap::new();
     let mut seconds = outcome.seconds;
+    let mut cached = usize::from(outcome.cached);
     for ((job, outcome), chunk) in jobs.iter().zip(&outcomes).zip(seeds.chunks(MARGIN_BLOCK)) {
         seconds += outcome.seconds;
+        cached += usize::from(outcome.cached);
         for (key, rows) in margin::margins(&outcome.values, &job.name, chunk, ports, reads, corner.vdd)? {
             found.entry(key).or_default().extend(rows);
         }
@@ -798,12 +801,13 @@ pub fn margin_study(
     }
     let mut all_jobs = vec![wave];
     all_jobs.extend(jobs);
-    let spread = spread.map(|(spread, spent, job)| {
+    let spread = spread.map(|(spread, spent, from_cache, job)| {
         seconds += spent;
+        cached += usize::from(from_cache);
         all_jobs.push(job);
         spread
     });
-    Ok(MarginStudy { corner: corner.name.clone(), high_ns: phases.high_ns, nominal, replica_failed, spread, benches, driven: driven.len(), points, samples: found, verdicts, jobs: all_jobs, seconds })
+    Ok(MarginStudy { corner: corner.name.clone(), high_ns: phases.high_ns, nominal, replica_failed, spread, benches, driven: driven.len(), points, samples: found, verdicts, jobs: all_jobs, seconds, cached })
 }
 
 /// What the replica's check deck, which also gives the driven waveforms, saw on each port: the

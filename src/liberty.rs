@@ -782,8 +782,13 @@ pub fn render(shipped: &KitLiberty, area: f64, ours: &CornerLibrary) -> Result<S
     let mut notes = ours.header.clone();
     notes.push(format!("Corner {corner}: {} models, {} V, {} C.", corner.process, corner.vdd, corner.temp));
     notes.push(format!("Library header, templates and pins follow {kit_file}, and the area is the LEF SIZE."));
-    notes.push("Only the read arcs are characterised. Setup, hold, minimum pulse width, minimum period,".into());
-    notes.push("internal power and leakage are not characterised yet and are left out.".into());
+    if ours.pulse_width.is_some() {
+        notes.push("The read arcs and the minimum pulse widths of the clocks are characterised. Setup, hold,".into());
+        notes.push("minimum period, internal power and leakage are not characterised yet and are left out.".into());
+    } else {
+        notes.push("Only the read arcs are characterised. Setup, hold, minimum pulse width, minimum period,".into());
+        notes.push("internal power and leakage are not characterised yet and are left out.".into());
+    }
     if corner.extrapolated() {
         notes.push(format!(
             "{} C is outside the -40 to 125 C range of the device models, so every table is extrapolated.",

@@ -148,7 +148,19 @@ CI runs 50 samples of port 1's read of '0' after '1' at ff_n40C_1v95, the read t
 
 ### Second calculation
 
-A DC Monte Carlo at the same seeds holds one diode-connected copy of each latch NMOS and of the mux device (`nfet_01v8`, 0.65/0.15 and 2.88/0.15 um) at 100 nA times W/L. The sigma of the latch pair's gate-voltage difference and that of the mux device's are combined as independent terms, and each margin's sigma must lie within 30 % of the result. At ff_n40C_1v95 the pair gave 44.1 mV and the mux device 8.2 mV over 50 seeds (46.2 and 8.6 mV from BSIM's own `vth` at the same bias), so about 45 mV combined. A path that misses stands in the pending list.
+A DC Monte Carlo at the same seeds holds one diode-connected copy of each latch NMOS and of the mux device (`nfet_01v8`, 0.65/0.15 and 2.88/0.15 um) at 100 nA times W/L. The sigma of the latch pair's gate-voltage difference and that of the mux device's are combined as independent terms, and each margin's sigma must lie within 30 % of the result. At ff_n40C_1v95 over the release's 200 seeds the pair gave 42.6 mV and the mux device 8.5 mV, 43.4 mV combined (in a probe of 50 seeds BSIM's own `vth` at the same bias gave 46.2 and 8.6 mV). Port 0's read of '0' after '1' agrees (1.26 times). Port 1's misses at 1.50 times, and both reads of '1' after '0' lie at 0.33 and 0.28 times: their margin is not set by these thresholds at this bias, so the comparison does not hold a factor of 2 there, and the miss stands in the pending list.
+
+### Results
+
+| corner | samples | port | read | mean (mV) | sigma (mV) | mean in bounds of sigma | least (mV) | rule |
+|---|---|---|---|---|---|---|---|---|
+| ff_n40C_1v95 | 200 | 0 | '0' after '1' | 818.9 | 54.6 | 13.7 | 688 | passes |
+| ff_n40C_1v95 | 200 | 0 | '1' after '0' | 287.9 | 14.2 | 18.6 | 240 | passes |
+| ff_n40C_1v95 | 200 | 1 | '0' after '1' | 646.8 | 65.0 | 9.1 | 476 | passes |
+| ff_n40C_1v95 | 200 | 1 | '1' after '0' | 299.4 | 12.4 | 22.2 | 266 | passes |
+| ff_n40C_1v95 (CI) | 50 | 1 | '0' after '1' | 657.0 | 57.2 | 9.6 | 544 | passes |
+
+The rows of 200 samples are the release run 1fb5b048f72a (reports/margin_ff_n40C_1v95.md), and the row of 50 the clean-clone CI run of 95a31ce. No sample failed. At ss_100C_1v60 only the benches without mismatch ran (Bench against the replica): with 14 and 15 mV on two paths at 20 ns high, against sigmas of 12 to 65 mV at ff_n40C_1v95, the corner cannot be expected to pass. ss_150C_1v60 and tt_025C_1v80 have not run.
 
 ### Minimum pulse width
 

@@ -1,6 +1,6 @@
 # Read arcs at ff_n40C_1v95
 
-Run e38df2ff7934. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
+Run 1fb5b048f72a. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
 
 | Port | Clock transition index | Load index | Arc | A | B | Judged | Pick |
 |---|---|---|---|---|---|---|---|
@@ -9,7 +9,7 @@ Run e38df2ff7934. Every entry is the judged value of scenarios A (shared pull-do
 | 0 | 0 | 0 | cell_fall | 2.1288 | 2.1453 | 2.1288 | A |
 | 0 | 0 | 0 | fall_transition | 0.2158 | 0.2168 | 0.2158 | A |
 | 1 | 0 | 0 | cell_rise | 3.6255 | 3.6250 | 3.6255 | A |
-| 1 | 0 | 0 | rise_transition | 0.8913 | 1.1900 | 1.1900 | B |
+| 1 | 0 | 0 | rise_transition | 0.8912 | 1.1900 | 1.1900 | B |
 | 1 | 0 | 0 | cell_fall | 2.1177 | 2.1312 | 2.1177 | A |
 | 1 | 0 | 0 | fall_transition | 0.2176 | 0.2167 | 0.2167 | B |
 | 0 | 0 | 1 | cell_rise | 3.4404 | 3.4395 | 3.4404 | A |
@@ -77,7 +77,7 @@ Run e38df2ff7934. Every entry is the judged value of scenarios A (shared pull-do
 | 1 | 2 | 2 | cell_fall | 2.3735 | 2.3860 | 2.3735 | A |
 | 1 | 2 | 2 | fall_transition | 0.5335 | 0.5337 | 0.5335 | A |
 | 0 | 3 | 0 | cell_rise | 3.6239 | 3.6296 | 3.6296 | B |
-| 0 | 3 | 0 | rise_transition | 0.6279 | 0.9410 | 0.9410 | B |
+| 0 | 3 | 0 | rise_transition | 0.6278 | 0.9410 | 0.9410 | B |
 | 0 | 3 | 0 | cell_fall | 2.1436 | 2.1559 | 2.1436 | A |
 | 0 | 3 | 0 | fall_transition | 0.2160 | 0.2158 | 0.2158 | B |
 | 1 | 3 | 0 | cell_rise | 3.8329 | 3.8326 | 3.8329 | A |
