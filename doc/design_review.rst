@@ -296,7 +296,7 @@ The change: the margin benches cut from the replica and driven by its check deck
    * - M1
      - The library gate in CI rests on one of the read paths: port 1's read of '0' after '1' through the victim column. Port 0, the read of '1' after '0' and the partner column are not judged there.
      - high
-     - Kept: the four paths of both ports would take about 25 minutes of CI's two cores. A release runs both ports and both reads with 200 samples. The partner column has no bench yet.
+     - Kept: the four paths of both ports would take about 49 minutes of CI's two cores at the release's cost of a sample. A release runs both ports and both reads with 200 samples. The partner column has no bench yet.
      - The release report ``reports/margin_ff_n40C_1v95.md``; ``axle:margin:ci_paths`` and ``axle:margin:partner_column`` in ``signoff/pending``.
    * - M2
      - The bench is not checked against the replica, and a read cell whose storage nodes are not named would be driven instead of simulated, with margins too large and no error.

@@ -73,9 +73,8 @@ pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 145.6)];
 
 /// Measured cost of one sample of the read margin Monte Carlo in CI's configuration (one port,
 /// the read of '0' after '1', 13 trials of the bench, each after a reset), in seconds, on two
-/// cores with both busy, from the clean-clone run of 95a31ce, whose machine was busy with
-/// other runs as well (doc/budget.md).
-pub const MARGIN_SECONDS: [(&str, f64); 1] = [("ff_n40C_1v95", 15.7)];
+/// cores with both busy, from the clean-clone run of f0c9a65 (doc/budget.md).
+pub const MARGIN_SECONDS: [(&str, f64); 1] = [("ff_n40C_1v95", 16.7)];
 
 /// Measured cost of the DC Monte Carlo of the thresholds at CI's sample count, in seconds, from
 /// the same run.

@@ -84,13 +84,15 @@ The margin study adds two decks to CI, both at ff_n40C_1v95: the Monte Carlo of 
 
 | deck | cost | measured in |
 |---|---|---|
-| margin decks, 25 samples each | 393 and 394 s, 15.7 s a sample | the clean-clone run of 95a31ce, machine busy with four other runs |
+| margin decks, 25 samples each | 418 s each, 16.7 s a sample | the clean-clone run of f0c9a65, CI alone on the machine for this part (393 and 394 s in the run of 95a31ce, with four other runs beside it) |
 | threshold deck, 50 samples | 12.1 s | the same run |
 | check deck of scenario A with the bench waveforms | 69.2 s | the same run (48.2 s without them in the quiet run of 26f6366) |
-| a sample of both ports and both reads at ff_n40C_1v95 (a release) | about 105 s | the release run, four workers on a busy machine |
+| a sample of both ports and both reads at ff_n40C_1v95 (a release) | 117 s (2,858 to 2,935 s a deck of 25) | the release run 1fb5b048f72a, four workers on a busy machine; its 200 samples took 6.5 hours of one core |
 | a sample of both ports and both reads at ss_100C_1v60, 20 ns high | about 320 s | stopped after 4 of 25 samples a deck |
 | a trial's reset of the two benches | 0.36 s | ngspice's `rusage`, ss_100C_1v60 |
 
-A trial at ff_n40C_1v95 costs about 1.2 s on a busy core, of which the reset is 0.36 s; before the trials were reset, a sample's parse took 2 s and its 13 trials 0.95 s each, about the same in all. The 26 trials of a release sample run both benches and end the read of '1' after '0' a cycle later, hence 105 s. The four paths at CI's 50 samples would cost about 25 minutes of two cores, which is why CI runs one path (pending list).
+A trial at ff_n40C_1v95 costs about 1.2 s on a busy core, of which the reset is 0.36 s; before the trials were reset, a sample's parse took 2 s and its 13 trials 0.95 s each, about the same in all. The 26 trials of a release sample run both benches and end the read of '1' after '0' a cycle later, hence 117 s. The four paths at CI's 50 samples would cost about 49 minutes of two cores at the release's 117 s a sample, which is why CI runs one path (pending list).
 
-The clean-clone run of 95a31ce (`taskset -c 0,1`, empty HOME) ended green with SIGNOFF OPEN in 73.0 minutes, but four release runs shared the machine for all of it, and every deck took 1.3 to 1.8 times its cost in the quiet run of 26f6366 (the table of scenario A at ff_n40C_1v95 774 s against 540 s, the check at tt 82 s against 45 s). Its decks took 47.6 minutes of two cores against 30.3. That run shows that CI is green, not how long it takes; `deck::tests::ci_fits_its_hour` now counts the margin at 15.7 s a sample (an upper bound, from that busy run) and takes the time outside the decks from the quiet run of 26f6366 (18.3 minutes, so `deck::CI_OTHER_MINUTES` went from 23.1 to 18.3), and comes to 59.2 minutes.
+The clean-clone run of 95a31ce (`taskset -c 0,1`, empty HOME) ended green with SIGNOFF OPEN in 73.0 minutes, but four release runs shared the machine for all of it, and every deck took 1.3 to 1.8 times its cost in the quiet run of 26f6366 (the table of scenario A at ff_n40C_1v95 774 s against 540 s, the check at tt 82 s against 45 s). Its decks took 47.6 minutes of two cores against 30.3. That run shows that CI is green, not how long it takes.
+
+The clean-clone run of f0c9a65 (`taskset -c 0,1`, empty HOME) shared the machine with the last 14 minutes of the release run at ff_n40C_1v95 and then ran alone. It ended green with SIGNOFF OPEN in 70.4 minutes. Its decks that ran alone still took 1.1 to 1.5 times their cost in the run of 26f6366 (the checks at tt_025C_1v80 64 and 74 s against 45 and 50 s, the table of scenario B at ff_n40C_1v95 874 s against 759 s), and the start levels and card checks, which mostly read the model library, 1.6 to 2.1 times, so this machine ran about 1.4 times slower than on the day of 26f6366. The build took 9.3 minutes, the unit tests 3.2 and the deck tests 19.7. `deck::tests::ci_fits_its_hour` counts the margin at 16.7 s a sample, the other decks at the costs above and the time outside the decks from the run of 26f6366 (18.3 minutes, so `deck::CI_OTHER_MINUTES` went from 23.1 to 18.3), and comes to 59.6 minutes; at this day's speed the same plan took 70.4 minutes, over the hour (pending list).
