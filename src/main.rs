@@ -237,17 +237,8 @@ fn margin(cli: &Cli) -> Result<()> {
         let path = Path::new("reports").join(format!("{stem}.md"));
         std::fs::write(&path, axle::margin::report(&study, &run)).with_context(|| format!("cannot write {}", path.display()))?;
         for ((port, read), verdict) in &study.verdicts {
-            eprintln!(
-                "{}: port {port}, read of {}: mean {:.1} mV, sigma {:.2} mV, {:.1} bounds, least {:.0} mV, {} failing{}",
-                corner.name,
-                read.describe(),
-                verdict.mean_mv,
-                verdict.sigma_mv,
-                verdict.bounds(),
-                verdict.least_mv,
-                verdict.failing,
-                if verdict.passed() { String::new() } else { format!(": {}", verdict.problems.join("; ")) }
-            );
+            let problems = if verdict.passed() { String::new() } else { format!(": {}", verdict.problems.join("; ")) };
+            eprintln!("{}: port {port}, read of {}: {}{problems}", corner.name, read.describe(), verdict.summary());
         }
         eprintln!("{} written", path.display());
     }
@@ -341,19 +332,7 @@ fn characterise(cli: &Cli) -> Result<()> {
                 .verdicts
                 .iter()
                 .filter(|(_, verdict)| !verdict.passed())
-                .map(|((port, read), verdict)| {
-                    format!(
-                        "port {port}, read of {}: mean {:.1} mV, sigma {:.2} mV, {:.2} bounds of sigma, least {:.0} mV, {} of {} samples failing ({})",
-                        read.describe(),
-                        verdict.mean_mv,
-                        verdict.sigma_mv,
-                        verdict.bounds(),
-                        verdict.least_mv,
-                        verdict.failing,
-                        verdict.samples,
-                        verdict.problems.join("; ")
-                    )
-                })
+                .map(|((port, read), verdict)| format!("port {port}, read of {}: {} ({})", read.describe(), verdict.summary(), verdict.problems.join("; ")))
                 .collect();
             margin_misses.insert(corner.name.clone(), format!("reads only nominally: {} ({})", problems.join(", "), path.display()));
         }

@@ -410,6 +410,19 @@ impl Verdict {
     pub fn bounds(&self) -> f64 {
         self.mean_mv / self.bound_mv
     }
+
+    /// The figures of the rule in one phrase, for logs and the pending list.
+    pub fn summary(&self) -> String {
+        format!(
+            "mean {:.1} mV, sigma {:.2} mV, {:.2} bounds of sigma, least {:.0} mV, {} of {} samples failing",
+            self.mean_mv,
+            self.sigma_mv,
+            self.bounds(),
+            self.least_mv,
+            self.failing,
+            self.samples
+        )
+    }
 }
 
 pub fn judge(margins: &[Margin]) -> Result<Verdict> {
