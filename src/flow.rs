@@ -748,8 +748,7 @@ pub fn margin_study(
     for bench in &benches {
         driven.extend(bench.driven.iter().cloned());
     }
-    let drive = margin::drive_text(&waves, &driven, DRIVE_TOLERANCE)?;
-    let points = drive.lines().next().and_then(|line| line.split_whitespace().nth(4)).and_then(|count| count.parse().ok()).unwrap_or(0);
+    let (drive, points) = margin::drive_text(&waves, &driven, DRIVE_TOLERANCE)?;
     let drive_file = folder.join("drive.sp");
     std::fs::write(&drive_file, &drive).with_context(|| format!("cannot write {}", drive_file.display()))?;
     let bench_file = folder.join("benches.sp");

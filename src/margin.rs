@@ -253,8 +253,9 @@ pub fn shared_points(waves: &Waves, tolerance: f64) -> Vec<usize> {
     kept
 }
 
-/// Source lines that drive `nets` with their waveforms.
-pub fn drive_text(waves: &Waves, nets: &BTreeSet<String>, tolerance: f64) -> Result<String> {
+/// Source lines that drive `nets` with their waveforms, and the count of their shared time
+/// points.
+pub fn drive_text(waves: &Waves, nets: &BTreeSet<String>, tolerance: f64) -> Result<(String, usize)> {
     let mut chosen = Waves { time: waves.time.clone(), nets: Vec::new(), values: Vec::new() };
     for net in nets {
         let column = waves.nets.iter().position(|name| name == net).with_context(|| format!("no waveform of driven net {net}"))?;
@@ -267,7 +268,7 @@ pub fn drive_text(waves: &Waves, nets: &BTreeSet<String>, tolerance: f64) -> Res
         let pairs: Vec<String> = points.iter().map(|&index| format!("{:.6e} {:.6e}", chosen.time[index], values[index])).collect();
         text.push_str(&format!("Vdrive_{net} {net} 0 pwl({})\n", pairs.join(" ")));
     }
-    Ok(text)
+    Ok((text, points.len()))
 }
 
 // SEARCH
