@@ -24,7 +24,7 @@ Review of the plan
      - The replica left out what sets ``s_en``: the second replica cell on ``rbl_bl``, the 32 sense amplifiers on ``s_en``, the 44 flops on ``clk_buf``.
      - high
      - The replica is reduced from the whole extracted source by explicit rules, so every terminal of a path net stays; ``axle replica`` compares the terminal count of each path net with the kit's SPICE.
-     - ``extract::tests`` (short-counted, garbled and matching netlists); the check in ``axle replica`` on every run. The replica against the full column at one tt point: not covered yet (the full column is not built).
+     - ``extract::tests`` (short-counted, garbled and matching netlists); the check in ``axle replica`` on every run. The replica against the full column, built by connectivity (``column::tests::a_device_on_a_path_net_is_kept_and_one_two_nets_away_is_not``), at the unseen point of every corner that gets a library (ff_n40C_1v95 in CI), both scenarios, in every main job (``reports/unseen_ff_n40C_1v95.md``; tt_025C_1v80 once, run 76ebc524f783), and at ff by ``replica_and_full_column_agree_at_the_unseen_point_at_ff`` in ``tests/decks.rs``.
    * - 3
      - dout returns to zero; a ``cell_fall`` after the falling edge finds no edge; the first read of a deck differs.
      - high
@@ -33,8 +33,8 @@ Review of the plan
    * - 4
      - The doubled pull-down at L = 0.30 um is outside the model's bin and stops ngspice.
      - high
-     - A model-bin error is an error, never a catch. The fault itself comes with the full column.
-     - ``measure::tests`` on ``tests/cases/measure/model_bin.log``. The fault: not covered yet.
+     - A model-bin error is an error, never a catch. The fault is planted as a series stack of two devices of the cell's own size.
+     - ``measure::tests`` on ``tests/cases/measure/model_bin.log``; the ``[[fault]]`` ``doubled_pulldown`` of ``signoff/sram1k_sample.toml`` (``tests/faults/doubled_pulldown.patch``), which fails the paired point at ff on the split (516 against 1,240 mV on port 0) with every measure triggered. At tt the planted replica did not read at all on port 0 (dout never rose), so the fault there fails on a missing edge, not on a value, and the paired point runs at ff.
    * - 5
      - Setup at the pin is negative, so a search from 0 passes at both ends.
      - high
@@ -54,7 +54,7 @@ Review of the plan
      - ``signoff`` reads every dout bit, and its arcs check on a netlist with the read path does not fit a session.
      - high
      - The CI configuration uses ``signoff``'s last resort (``bench`` and ``reason``) with the unseen-point check against the full column.
-     - Not covered yet: the bench and the timed run on the macro view come with the full column.
+     - The bench ``unseen`` (``axle unseen``) in both configurations, held by the spec row ``unseen_error_ratio``. The timed ``signoff run --only logic,arcs`` on the macro view: not covered yet (``axle:macro_view``).
    * - 9
      - Setup and hold by bisection on replica decks cost about 2,340 transients a corner.
      - high
@@ -79,12 +79,12 @@ Review of the plan
      - Shared model cards without ``nrd``, ``nrs`` and ``delvto`` make the sense amplifier 7 to 12 % fast.
      - high
      - Every M line carries what the kit's subcircuit sets outside its card, from the subcircuit's own parameters at the key's l, w and nf; cards are keyed by device, l, w, nf and corner, and the bin is picked as ngspice picks it (method notes, Shared model cards).
-     - ``cards::tests::a_card_carries_the_subcircuit_parameters``; the card check of every key at every corner that a run simulates; ``cards::tests::planted_cards_fail_the_check`` (``nrd`` dropped).
+     - ``cards::tests::a_card_carries_the_subcircuit_parameters``; the card check of every key at every corner that a run simulates, now over the full column's netlists too; ``cards::tests::planted_cards_fail_the_check`` (``nrd`` dropped). The set-up of each level in the kit's form and on the cards is in ``doc/budget.md``.
    * - 14
      - A small comparison could not see a wrong shared card.
      - high
      - The check is generated from the netlists AXLE writes and compares on current, off current (gmin 1e-15) and gate charge of every key at every corner to 1e-6; a card the check has not covered is an error. The probe of each mismatch term at +1 sigma comes with Monte Carlo.
-     - ``cards::tests::planted_cards_fail_the_check`` (threshold 150 mV low, L = 0.08 um on the L = 0.15 um card, ``nrd`` dropped: each fails, unmodified cards pass); ``cards::tests::a_card_that_was_not_checked_is_refused``; the mismatch probes are on the pending list (``axle:monte_carlo``).
+     - ``cards::tests::planted_cards_fail_the_check`` (threshold 150 mV low, L = 0.08 um on the L = 0.15 um card, ``nrd`` dropped: each fails, unmodified cards pass); ``cards::tests::a_card_that_was_not_checked_is_refused``; the full column's keys are bound and checked with the replica's (21 keys, none new); the mismatch probes are on the pending list (``axle:monte_carlo``).
    * - 15
      - A shared card draws its mismatch once for every device on it.
      - high
@@ -93,8 +93,8 @@ Review of the plan
    * - 16
      - ``signoff``'s arcs check reads every bus bit on its own, about 495 transients a corner.
      - high
+     - As row 8; ``axle:tool:arcs_per_bit`` in ``signoff/pending`` says what was seen.
      - As row 8.
-     - Not covered yet.
 
 Review of the change to extraction and replica
 ----------------------------------------------
@@ -144,7 +144,7 @@ The change: the replica is reduced from the extracted blocks instead of assemble
      - The terminal count cannot catch a wrong merge.
      - medium
      - The replica against the full column (unmerged) is the check.
-     - Not covered yet.
+     - The unseen-point rows of each scenario's replica against its full column, in every main job.
    * - R8
      - The decoder gates fought the sources that drive the read rows.
      - low
@@ -173,8 +173,8 @@ These rows come from the review of the plan after the macro was found not to rea
    * - 17
      - The doubled pull-down is no longer caught at tt: the read is timed by the replica column and the delay chain, and halving the victim's current stretches only the last 0.10 ns of 4.80 ns.
      - high
-     - Not built yet. The paired replica and full-column point must compare the read margin (the split at the sense amplifier inputs when ``s_en`` crosses 50 %) within 5 % as well as the delays; the decks already print it as ``split``.
-     - Not covered yet: the full column and the fault come with issue 3, and ``axle:fault:doubled_pulldown`` stands in ``signoff/pending``.
+     - The paired replica and full-column point compares the split at the sense amplifier inputs when ``s_en`` crosses 50 % within 5 % as well as the delays.
+     - ``replica_and_full_column_agree_at_the_unseen_point_at_ff`` on a clean copy and under ``tests/faults/doubled_pulldown.patch`` (the ``[[fault]]`` ``doubled_pulldown``): the split falls from 1,240 to 516 mV on port 0 and from 1,531 to 855 mV on port 1, and the rise transitions miss too, while the read delays stay within 5 %.
    * - 18
      - Monte Carlo at tt fed no library, because tt is left out on the kit median and the lowest corner does not read.
      - high
@@ -353,3 +353,78 @@ The change: the margin benches cut from the replica and driven by its check deck
      - low
      - The writer copies none of the kit's timing groups, and the help text was moved.
      - ``liberty::tests::written_library_copies_no_shipped_number``.
+
+Full column and unseen point
+----------------------------
+
+One fresh reviewer read issue 3, the architecture's Netlists and Verification sections, and the change: the full column's builder, the unseen-point comparison, the planted fault, the path-free cache keys and the start guess. The reviewer probed ngspice with small decks and the comparison's arithmetic in a scratch crate, and ran neither netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - The full column starts from the replica's own reduction, so the two could share a blind spot.
+     - high
+     - The scenario's setting holds only the stimulus (ties to the supplies and the decoder left to the deck); the replica adds its merges on its own copy. The full column refuses a rename that is not a tie to a supply.
+     - The check in every build of the full column. Not covered by a test of its own (``axle:review:C1``).
+   * - C2
+     - A figure that is not a number passed the gate and hid a real miss.
+     - high
+     - The comparison refuses any figure, interpolated value or limit that is not finite, and a ratio that is not a number counts as a miss.
+     - ``unseen::tests::a_figure_that_is_not_a_number_is_an_error_and_a_miss``.
+   * - C3
+     - The other bits' sense amplifier inputs float, because their column mux is not kept.
+     - high
+     - A device that the stimulus holds on joins its two nets, so the mux selected comes in with the amplifier (124 devices more); a net of a kept device with no channel to a static or driven net is kept in by its channel devices, or is an error.
+     - ``column::tests::a_device_held_on_joins_its_nets_and_one_held_off_does_not``, ``column::tests::a_floating_net_brings_in_the_devices_on_its_channel``; the start guess check (C9) first showed the inputs at 1.58 V against a guess of 0 V.
+   * - C4
+     - The split has no time floor, so a right replica might miss on it.
+     - medium
+     - Kept: with the column mux kept (C3) the split agrees within 0.4 % at tt_025C_1v80 and ff_n40C_1v95; before, at tt, the missing mux put it 2.4 % off.
+     - ``reports/unseen_*.md``; the clean copy of the ``doubled_pulldown`` fault.
+   * - C5
+     - The fault might stack a device that is off in the read.
+     - medium
+     - The victim stores '1' in scenario A, so the stacked device is gated by the high node and pulls the BR side; the patch's text no longer gives a current ratio.
+     - The ``doubled_pulldown`` fault fails on the split with every measure triggered (at ff; at tt the planted replica does not read).
+   * - C6
+     - One point per corner lets an interpolation error cancel a replica bias.
+     - medium
+     - The tables are also set against the replica's own runs at the point, which is the interpolation error alone. Points in the most curved interval and reading the arcs back from the written Liberty are not built.
+     - ``unseen::tests::the_table_rows_split_interpolation_from_reduction``.
+   * - C7
+     - Files written at once could share a staging name.
+     - medium
+     - The staging name is the whole file name with the process and a counter.
+     - ``cache::tests::files_written_at_once_keep_their_own_text``.
+   * - C8
+     - Kept latches with no held state (the other bits' amplifiers, flop stages) settle anywhere at the operating point.
+     - medium
+     - Not fixed: they load ``s_en`` and ``clk_buf`` with their gates whatever their state.
+     - Not covered (``axle:review:C8``).
+   * - C9
+     - The start guess could lead the operating point astray.
+     - medium
+     - Every guessed net must settle within a quarter of VDD of its guess, or the start deck is an error. A level that only an nfet passes high (or a pfet low) is no longer guessed, because it comes out a threshold short.
+     - ``flow::tests::a_guess_the_operating_point_left_is_an_error``; ``column::tests::a_precharged_line_moves_and_a_pass_device_that_is_off_isolates``; every start deck of the full column.
+   * - C10
+     - The neighbouring columns keep only the rows read, so their lines carry fewer junctions than in the replica.
+     - low
+     - Kept: their lines next to the victim stay at VDD in both scenarios (method notes, Full column).
+     - None.
+   * - C11
+     - Files that an included file names by absolute path are still hashed with their path.
+     - low
+     - Kept: that loses sharing between copies but gives no wrong hit, and the decks read no file that the key does not follow.
+     - ``cache::tests::a_copy_of_the_build_folder_keeps_its_keys_and_other_paths_do_not``.
+   * - C12
+     - Capacitors of cut moving nets go to ground, and the builder printed debug lines.
+     - low
+     - Ground is kept (ideal rails, the same timing); the debug lines are gone.
+     - None.

@@ -15,6 +15,8 @@ const LOG: &str = "ngspice.log";
 #[derive(Debug)]
 pub struct Cache {
     root: PathBuf,
+    /// The build folder that holds the cache, as the decks name it.
+    build: String,
     version: String,
     serial: AtomicUsize,
 }
@@ -45,21 +47,28 @@ impl Cache {
     }
 
     pub fn with_version(root: &Path, version: &str) -> Cache {
-        Cache { root: root.to_path_buf(), version: version.to_string(), serial: AtomicUsize::new(0) }
+        let build = std::path::absolute(root)
+            .ok()
+            .and_then(|root| root.parent().map(|build| build.to_string_lossy().into_owned()))
+            .unwrap_or_default();
+        Cache { root: root.to_path_buf(), build, version: version.to_string(), serial: AtomicUsize::new(0) }
     }
 
     pub fn version(&self) -> &str {
         &self.version
     }
 
-    /// SHA-256 of the deck text, every model file it pulls in and the simulator version.
+    /// SHA-256 of the deck text, every model file it pulls in and the simulator version. The
+    /// deck is hashed with its build folder's path replaced, so that a copy of the project
+    /// finds the entries that its files' contents have earned.
     pub fn key(&self, deck: &str, folder: &Path) -> Result<String> {
         Ok(self.key_and_files(deck, folder)?.0)
     }
 
     fn key_and_files(&self, deck: &str, folder: &Path) -> Result<(String, Vec<PathBuf>)> {
         let mut hasher = Sha256::new();
-        frame(&mut hasher, b"deck", deck.as_bytes());
+        let placed = if self.build.is_empty() { deck.to_string() } else { deck.replace(&format!("{}/", self.build), "$BUILD/") };
+        frame(&mut hasher, b"deck", placed.as_bytes());
         let mut stack = Vec::new();
         let mut files = Vec::new();
         follow(&mut hasher, deck, folder, None, Path::new("the deck"), &mut stack, &mut files)?;
@@ -119,6 +128,20 @@ impl Cache {
         }
         Ok(dir.join(LOG))
     }
+}
+
+/// Writes `text` to `path` unless the file already holds exactly it, so that runs that share a
+/// build folder (the benches of `signoff`, one per corner at once) never see a file half
+/// written by another that writes the same.
+pub fn write_if_changed(path: &Path, text: &str) -> Result<()> {
+    if std::fs::read(path).is_ok_and(|old| old == text.as_bytes()) {
+        return Ok(());
+    }
+    static SERIAL: AtomicUsize = AtomicUsize::new(0);
+    let name = path.file_name().with_context(|| format!("{} names no file", path.display()))?.to_string_lossy();
+    let staging = path.with_file_name(format!(".{name}.{}.{}.part", std::process::id(), SERIAL.fetch_add(1, Ordering::Relaxed)));
+    std::fs::write(&staging, text).with_context(|| format!("cannot write {}", staging.display()))?;
+    std::fs::rename(&staging, path).with_context(|| format!("cannot write {}", path.display()))
 }
 
 fn frame(hasher: &mut Sha256, tag: &[u8], bytes: &[u8]) {
@@ -244,6 +267,48 @@ fn follow(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn files_written_at_once_keep_their_own_text() {
+        let dir = tempfile::tempdir().unwrap();
+        let names = ["cards.0.42", "cards.0.84", "column_A.sp", "column_A.lib"];
+        std::thread::scope(|scope| {
+            for round in 0..4 {
+                for name in names {
+                    let path = dir.path().join(name);
+                    scope.spawn(move || write_if_changed(&path, &format!("{name}\n").repeat(1000 + round)).unwrap());
+                }
+            }
+        });
+        for name in names {
+            let text = std::fs::read_to_string(dir.path().join(name)).unwrap();
+            assert!(text.lines().all(|line| line == name) && text.len() >= 1000 * (name.len() + 1), "{name}");
+        }
+        assert_eq!(std::fs::read_dir(dir.path()).unwrap().count(), names.len());
+    }
+
+    #[test]
+    fn a_copy_of_the_build_folder_keeps_its_keys_and_other_paths_do_not() {
+        let (one, two) = (tempfile::tempdir().unwrap(), tempfile::tempdir().unwrap());
+        for dir in [&one, &two] {
+            std::fs::create_dir_all(dir.path().join("build/nets")).unwrap();
+            std::fs::write(dir.path().join("build/nets/a.sp"), "r1 a 0 1k\n").unwrap();
+        }
+        let deck = |dir: &tempfile::TempDir| format!("* deck\n.include \"{}/build/nets/a.sp\"\n.end\n", dir.path().display());
+        let cache = |dir: &tempfile::TempDir| Cache::with_version(&dir.path().join("build/cache"), VERSION);
+        let key_one = cache(&one).key(&deck(&one), one.path()).unwrap();
+        assert_eq!(key_one, cache(&two).key(&deck(&two), two.path()).unwrap());
+
+        // the same file under a folder that is not the cache's build folder
+        let outside = deck(&two).replace("/build/", "/other/");
+        std::fs::create_dir_all(two.path().join("other/nets")).unwrap();
+        std::fs::write(two.path().join("other/nets/a.sp"), "r1 a 0 1k\n").unwrap();
+        assert_ne!(key_one, cache(&two).key(&outside, two.path()).unwrap());
+
+        // the same path with other contents
+        std::fs::write(two.path().join("build/nets/a.sp"), "r1 a 0 2k\n").unwrap();
+        assert_ne!(key_one, cache(&two).key(&deck(&two), two.path()).unwrap());
+    }
 
     const VERSION: &str = "** ngspice-45 : Circuit level simulation program\n";
 

@@ -747,11 +747,11 @@ pub fn prepare(kit: &Kit, corners: &[Corner], netlists: &[PathBuf], build: &Path
         for card in cards.values() {
             text.push_str(&card.text);
         }
-        std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))?;
+        crate::cache::write_if_changed(&file, &text)?;
         if !bound {
             for (netlist, text) in &texts {
                 let target = bound_path(netlist);
-                std::fs::write(&target, bind(text, &cards)?).with_context(|| format!("cannot write {}", target.display()))?;
+                crate::cache::write_if_changed(&target, &bind(text, &cards)?)?;
             }
             bound = true;
         }

@@ -62,19 +62,28 @@ pub const DECK_SECONDS: [(&str, f64); 4] =
 /// with both busy.
 pub const START_SECONDS: [(&str, f64); 4] = [("tt_025C_1v80", 14.3), ("ff_n40C_1v95", 17.6), ("ss_100C_1v60", 40.7), ("ss_n40C_1v40", 15.5)];
 
-/// Start-level decks that CI runs beyond the main job's, by corner: those of the deck tests'
-/// corner that the sample does not hold, and those of ff_n40C_1v95 in the patched copy of the
-/// fault that changes the circuit.
-pub const TEST_STARTS: [(&str, usize); 2] = [("ss_100C_1v60", 2), ("ff_n40C_1v95", 2)];
+/// Start-level decks that CI runs beyond the main job's, by corner: in the patched copies of
+/// the faults that change the circuit, both scenarios' for the start from `.nodeset` and
+/// scenario A's for the doubled pull-down.
+pub const TEST_STARTS: [(&str, usize); 1] = [("ff_n40C_1v95", 3)];
+
+/// Measured cost of the full column's start-level deck of one corner and scenario, in
+/// seconds, on two cores with both busy: scenarios A and B side by side (doc/budget.md).
+pub const COLUMN_START_SECONDS: [(&str, f64); 1] = [("ff_n40C_1v95", 66.4)];
+
+/// Measured cost of the full column's deck at the unseen point, one corner and scenario, in
+/// seconds: the mean of four runs on a busy machine (doc/budget.md).
+pub const COLUMN_SECONDS: [(&str, f64); 1] = [("ff_n40C_1v95", 361.5)];
 
 /// Measured cost of a check deck run again at four times the high time, in seconds, on two
 /// cores with both busy.
 pub const RECHECK_SECONDS: [(&str, f64); 1] = [("ss_n40C_1v40", 145.6)];
 
 /// Measured cost of one sample of the read margin Monte Carlo in CI's configuration (one port,
-/// the read of '0' after '1', 13 trials of the bench, each after a reset), in seconds, on two
-/// cores with both busy, from the clean-clone run of f0c9a65 (doc/budget.md).
-pub const MARGIN_SECONDS: [(&str, f64); 1] = [("ff_n40C_1v95", 16.7)];
+/// the read of '0' after '1', 13 trials of the bench, each after a reset), in seconds, from a
+/// run of issue 3 whose table decks cost 51.3 s a point against the 52.0 s above
+/// (doc/budget.md).
+pub const MARGIN_SECONDS: [(&str, f64); 1] = [("ff_n40C_1v95", 12.1)];
 
 /// Measured cost of the DC Monte Carlo of the thresholds at CI's sample count, in seconds, from
 /// the same run.
@@ -84,12 +93,13 @@ pub const THRESHOLD_SECONDS: f64 = 12.1;
 pub const PIN_SECONDS: [(&str, f64); 2] = [("tt_025C_1v80", 192.1), ("ff_n40C_1v95", 236.4)];
 
 /// Decks that the tests and the faults of CI run beyond the main job, by corner, as decks of
-/// one point and points of table decks: the ff check in the patched copy of its fault (the
-/// tests' own ff check is the main job's, found in the cache), the last point alone at ff and
-/// tt, and at ss_100C_1v60 a deck of two points (its set-up counted as a deck of one point) and
-/// its second point alone. The loops at ff and tt are the main job's own table decks of
-/// scenario A, which the test leaves in the cache.
-pub const TEST_DECKS: [(&str, usize, usize); 3] = [("ff_n40C_1v95", 3, 0), ("ss_100C_1v60", 2, 1), ("tt_025C_1v80", 1, 0)];
+/// one point and points of table decks: the ff check of both scenarios in the patched copy of
+/// its fault (the tests' own ff check is the main job's, found in the cache), the last point
+/// alone at ff (the unseen point, whose deck the replica's side of the paired test is too),
+/// and the replica's unseen point alone in the patched copy of the doubled pull-down. The loop
+/// is the main job's own table deck of scenario A, and the full column's deck is the main
+/// job's too. The clean copies of the faults find every deck in the cache.
+pub const TEST_DECKS: [(&str, usize, usize); 1] = [("ff_n40C_1v95", 4, 0)];
 
 /// Minutes that CI spends outside the decks: building, the unit tests, the extraction,
 /// `signoff run` with the builds of its fault copies, and a worker waiting for the other at the
@@ -331,10 +341,16 @@ fn circuit(kit: &Kit, corner: &Corner, scenario: Scenario, netlist: &Path, cards
 /// deck of the netlist and corner starts from that state, whatever its clock transition, load
 /// and phases, because the clock and the decoder inputs start from the same levels.
 #[allow(clippy::too_many_arguments)]
-pub fn start_deck(kit: &Kit, corner: &Corner, scenario: Scenario, netlist: &Path, cards: &Checked, held: &[Held], phases: &Phases, point: Point) -> Result<Job> {
+#[allow(clippy::too_many_arguments)]
+pub fn start_deck(kit: &Kit, corner: &Corner, scenario: Scenario, netlist: &Path, cards: &Checked, held: &[Held], guess: &[(String, crate::column::Guess)], phases: &Phases, point: Point) -> Result<Job> {
     let held = with_latches(held, corner, scenario)?;
     let circuit = circuit(kit, corner, scenario, netlist, cards, &held, phases, point)?;
-    let text = templates()?.get_template("start.sp")?.render(circuit)?;
+    let vdd = corner.vdd;
+    let guess: Vec<minijinja::Value> = guess
+        .iter()
+        .map(|(net, level)| minijinja::context! { net => net, level => format!("{:.4}", level.volts(vdd)) })
+        .collect();
+    let text = templates()?.get_template("start.sp")?.render(minijinja::context! { guess => guess, ..circuit })?;
     Ok(Job { name: format!("start_{}_{}", corner.name, scenario), deck: text, expected: Vec::new(), windows: Vec::new() })
 }
 
@@ -764,9 +780,15 @@ mod tests {
             rest += 2.0 * cost(&DECK_SECONDS, &corner.name);
             if crate::flow::listed_failure(&pending, &corner.name).is_empty() {
                 let grid = crate::flow::corner_grid(&kit, &library, corner).unwrap();
-                let points = grid.points.len() + grid.between.len();
+                // the table, the points between added clock transitions and, where a library is
+                // written, the unseen point with the full column there, and the pins
+                let gated = crate::flow::gated(&pending, &corner.name);
+                let points = crate::flow::deck_points(&grid, gated).unwrap().0.len();
                 tables += (corner_transients(points) - 2) as f64 * cost(&READ_SECONDS, &corner.name);
-                rest += cost(&PIN_SECONDS, &corner.name);
+                if gated {
+                    rest += cost(&PIN_SECONDS, &corner.name);
+                    rest += 2.0 * (cost(&COLUMN_START_SECONDS, &corner.name) + cost(&COLUMN_SECONDS, &corner.name));
+                }
                 if super::phases(&root.join("decks/read.toml"), &corner.name).unwrap().margin {
                     rest += crate::margin::CI_SAMPLES as f64 * cost(&MARGIN_SECONDS, &corner.name) + THRESHOLD_SECONDS;
                 }

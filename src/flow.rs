@@ -28,7 +28,12 @@ pub fn extracted(kit: &Kit, build: &Path) -> Result<replica::Source> {
 /// A replica netlist as written for the decks, with its storage nodes under their deck names.
 #[derive(Clone)]
 pub struct Written {
+    /// `replica` or `column`, which names its folder and its decks.
+    pub level: &'static str,
     pub replica: Replica,
+    /// Nets, by deck name, whose levels at the operating point follow from the stimulus, set
+    /// by `.nodeset` in the start-level deck of a netlist whose operating point is hard to find.
+    pub guess: Vec<(String, crate::column::Guess)>,
     pub file: PathBuf,
     pub held: Vec<Held>,
 }
@@ -39,35 +44,53 @@ pub fn replicas(kit: &Kit, build: &Path) -> Result<Vec<Written>> {
 }
 
 pub fn write_replicas(kit: &Kit, build: &Path, source: &replica::Source) -> Result<Vec<Written>> {
+    let built = [Scenario::A, Scenario::B].map(|scenario| replica::build(source, scenario).map(|replica| (replica, BTreeMap::new())));
+    write_level(kit, build, "replica", built.into_iter().collect::<Result<Vec<_>>>()?)
+}
+
+/// The full column netlists of both scenarios, built by connectivity (doc/method.md, Full
+/// column).
+pub fn write_columns(kit: &Kit, build: &Path, source: &replica::Source) -> Result<Vec<Written>> {
+    let built = [Scenario::A, Scenario::B].map(|scenario| replica::setting(source, scenario).and_then(crate::column::build));
+    write_level(kit, build, "column", built.into_iter().collect::<Result<Vec<_>>>()?)
+}
+
+/// Writes the netlists of one level, `build/LEVEL/LEVEL_SCENARIO.sp`, with the map of deck
+/// names, and checks the terminals of their path nets against the kit's netlist.
+fn write_level(kit: &Kit, build: &Path, level: &'static str, replicas: Vec<(Replica, BTreeMap<String, crate::column::Guess>)>) -> Result<Vec<Written>> {
     let reference = Netlist::read(&kit.macro_spice(), Units::Scaled)?.flatten(MACRO, &mut |_, _| Keep::All)?;
-    let folder = build.join("replica");
+    let folder = build.join(level);
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let mut written = Vec::new();
-    for scenario in [Scenario::A, Scenario::B] {
-        let replica = replica::build(source, scenario)?;
-        let file = std::path::absolute(folder.join(format!("replica_{scenario}.sp")))?;
-        let (text, names) = replica.spice(&replica.deck_names());
-        std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))?;
+    for (replica, guess) in replicas {
+        let scenario = replica.scenario;
+        let file = std::path::absolute(folder.join(format!("{level}_{scenario}.sp")))?;
+        let (text, names) = replica.spice(level, &replica.deck_names());
+        crate::cache::write_if_changed(&file, &text)?;
         let mut map: Vec<String> = names.iter().map(|(flat, deck)| format!("{deck} {flat}")).collect();
         map.sort();
-        let names_file = folder.join(format!("replica_{scenario}.names"));
-        std::fs::write(&names_file, map.join("\n") + "\n").with_context(|| format!("cannot write {}", names_file.display()))?;
+        let names_file = folder.join(format!("{level}_{scenario}.names"));
+        crate::cache::write_if_changed(&names_file, &(map.join("\n") + "\n"))?;
         let held = replica
             .states
             .iter()
             .map(|state| {
-                let net = names.get(&state.net).with_context(|| format!("storage node {} is not in the written replica", state.net))?;
+                let net = names.get(&state.net).with_context(|| format!("storage node {} is not in the written {level}", state.net))?;
                 Ok(Held { net: net.clone(), source: state.net.clone(), high: state.high })
             })
             .collect::<Result<Vec<_>>>()?;
         extract::check_terminals(&reference, &replica.reduced.flat, &replica.path_nets(), &file.to_string_lossy())?;
         eprintln!(
-            "replica {scenario}: {} devices, {} capacitors, written to {}",
+            "{level} {scenario}: {} devices, {} capacitors, written to {}",
             replica.reduced.flat.devices.len(),
             replica.reduced.flat.capacitors.len(),
             file.display()
         );
-        written.push(Written { replica, file, held });
+        let guess = guess
+            .iter()
+            .map(|(net, high)| Ok((names.get(net).with_context(|| format!("net {net} of the start guess is not in the written {level}"))?.clone(), *high)))
+            .collect::<Result<Vec<_>>>()?;
+        written.push(Written { level, replica, file, held, guess });
     }
     Ok(written)
 }
@@ -78,7 +101,7 @@ pub fn pin_netlist(source: &replica::Source, build: &Path) -> Result<(crate::pin
     let folder = build.join("pins");
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let file = std::path::absolute(folder.join("pins.sp"))?;
-    std::fs::write(&file, netlist.spice()).with_context(|| format!("cannot write {}", file.display()))?;
+    crate::cache::write_if_changed(&file, &netlist.spice())?;
     Ok((netlist, file))
 }
 
@@ -153,6 +176,32 @@ pub fn kit_corner(kit_library: &KitLiberty, corner: &Corner) -> bool {
     corner.process == "tt" && (kit_library.voltage - corner.vdd).abs() < 1e-9 && (kit_library.temperature - corner.temp).abs() < 1e-9
 }
 
+/// Whether a corner's tables are set against the full column: every corner that the pending
+/// list does not leave out, because the gate judges the tables that a library is written from.
+pub fn gated(pending: &Pending, corner: &str) -> bool {
+    !pending.has(&format!("axle:corner:{corner}"))
+}
+
+/// Every point a corner's table decks run: the table, the points between its added clock
+/// transitions, and, where the corner is `gated`, the unseen point where the full column checks
+/// the tables, with its index among the points. The last point between added clock transitions
+/// is the unseen point where the index is extended, so it runs once.
+pub fn deck_points(grid: &Grid, gated: bool) -> Result<(Vec<Point>, Option<(Point, usize)>)> {
+    let mut points: Vec<Point> = grid.points.iter().chain(&grid.between).copied().collect();
+    if !gated {
+        return Ok((points, None));
+    }
+    let unseen = crate::unseen::point(&grid.slews, &grid.loads)?;
+    let at = match points.iter().position(|point| (point.slew - unseen.slew).abs() < 1e-15 && (point.load - unseen.load).abs() < 1e-18) {
+        Some(at) => at,
+        None => {
+            points.push(unseen);
+            points.len() - 1
+        }
+    };
+    Ok((points, Some((unseen, at))))
+}
+
 /// The table grid of a corner. The corner at which the kit ships the macro's Liberty keeps the
 /// kit's grid, which is all that the comparison with the kit's tables reads.
 pub fn corner_grid(kit: &Kit, kit_library: &KitLiberty, corner: &Corner) -> Result<Grid> {
@@ -163,10 +212,15 @@ pub fn corner_grid(kit: &Kit, kit_library: &KitLiberty, corner: &Corner) -> Resu
     let (flop_clock, hd_library) = crate::hd::clock_transition(kit, corner)?;
     let slews = extended(&kit_slews, flop_clock)?;
     let points = slews.iter().flat_map(|slew| loads.iter().map(move |load| Point { slew: slew * 1e-9, load: load * 1e-12 })).collect();
+    // The last added interval is checked at the unseen point, in the last load interval too,
+    // so that one simulated point serves both checks.
     let middle_load = loads[loads.len() / 2];
+    let last_load = (loads[loads.len() - 2] + loads[loads.len() - 1]) / 2.0;
+    let added = slews.len() - kit_slews.len();
     let between = slews[kit_slews.len() - 1..]
         .windows(2)
-        .map(|pair| Point { slew: (pair[0] + pair[1]) / 2.0 * 1e-9, load: middle_load * 1e-12 })
+        .enumerate()
+        .map(|(at, pair)| Point { slew: (pair[0] + pair[1]) / 2.0 * 1e-9, load: if at + 1 == added { last_load } else { middle_load } * 1e-12 })
         .collect();
     Ok(Grid { slews, loads, points, between, flop_clock: Some((flop_clock, hd_library)) })
 }
@@ -242,7 +296,20 @@ pub fn read(kit: &Kit, corner: &Corner, replica: &Written, cards: &Cards, nodese
     let nodeset = nodesets
         .get(&(corner.name.clone(), scenario))
         .with_context(|| format!("no start levels of scenario {scenario} at {}", corner.name))?;
-    deck::read_deck(kit, corner, scenario, &replica.file, checked, &replica.held, nodeset, points, phases, purpose)
+    let mut deck = deck::read_deck(kit, corner, scenario, &replica.file, checked, &replica.held, nodeset, points, phases, purpose)?;
+    deck.job.name = replica.job_name(&deck.job.name);
+    Ok(deck)
+}
+
+impl Written {
+    /// The name of a deck of this netlist: the replica's decks keep their plain names.
+    pub fn job_name(&self, name: &str) -> String {
+        if self.level == "replica" {
+            name.to_string()
+        } else {
+            format!("{}_{name}", self.level)
+        }
+    }
 }
 
 // START LEVELS
@@ -258,7 +325,7 @@ pub fn nodesets(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Card
     let mut nets = BTreeMap::new();
     for replica in written {
         let text = std::fs::read_to_string(&replica.file).with_context(|| format!("cannot read {}", replica.file.display()))?;
-        nets.insert(replica.replica.scenario, deck::nets(&text).with_context(|| format!("in {}", replica.file.display()))?);
+        nets.insert(replica.file.clone(), deck::nets(&text).with_context(|| format!("in {}", replica.file.display()))?);
     }
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
@@ -267,7 +334,9 @@ pub fn nodesets(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Card
         for replica in written {
             let checked = cards::at(cards, corner)?;
             let scenario = replica.replica.scenario;
-            jobs.push(deck::start_deck(kit, corner, scenario, &replica.file, checked, &replica.held, &corner_phases, middle)?);
+            let mut job = deck::start_deck(kit, corner, scenario, &replica.file, checked, &replica.held, &replica.guess, &corner_phases, middle)?;
+            job.name = replica.job_name(&job.name);
+            jobs.push(job);
             keys.push((corner.name.clone(), replica));
         }
     }
@@ -277,12 +346,33 @@ pub fn nodesets(kit: &Kit, corners: &[Corner], written: &[Written], cards: &Card
     let mut nodesets = Nodesets::new();
     for ((corner, replica), (job, outcome)) in keys.into_iter().zip(jobs.iter().zip(&outcomes)) {
         let log = std::fs::read_to_string(&outcome.log).with_context(|| format!("deck {}: cannot read {}", job.name, outcome.log.display()))?;
-        let levels = deck::start_levels(&log, &job.name, &nets[&replica.replica.scenario], &replica.held).with_context(|| format!("log {}", outcome.log.display()))?;
-        let file = std::path::absolute(folder.join(format!("{corner}_{}.sp", replica.replica.scenario)))?;
-        std::fs::write(&file, deck::nodeset_text(&job.name, &levels)).with_context(|| format!("cannot write {}", file.display()))?;
-        nodesets.insert((corner, replica.replica.scenario), file);
+        let levels = deck::start_levels(&log, &job.name, &nets[&replica.file], &replica.held).with_context(|| format!("log {}", outcome.log.display()))?;
+        let vdd = corners.iter().find(|c| c.name == corner).map(|c| c.vdd).context("corner of a start deck")?;
+        guess_held(&job.name, &replica.guess, &levels, vdd)?;
+        let file = std::path::absolute(folder.join(replica.job_name(&format!("{corner}_{}.sp", replica.replica.scenario))))?;
+        crate::cache::write_if_changed(&file, &deck::nodeset_text(&job.name, &levels))?;
+        if nodesets.insert((corner.clone(), replica.replica.scenario), file).is_some() {
+            bail!("two netlists of scenario {} at {corner} were given for one set of start levels", replica.replica.scenario);
+        }
     }
     Ok((nodesets, jobs))
+}
+
+/// Every net that the start guess set must have settled within a quarter of VDD of its guess,
+/// or the guess led the operating point somewhere the circuit does not go.
+pub fn guess_held(deck: &str, guess: &[(String, crate::column::Guess)], levels: &BTreeMap<String, f64>, vdd: f64) -> Result<()> {
+    let mut wrong = Vec::new();
+    for (net, level_guessed) in guess {
+        let Some(&level) = levels.get(net) else { bail!("deck {deck}: the guessed net {net} has no start level") };
+        let target = level_guessed.volts(vdd);
+        if (level - target).abs() > vdd / 4.0 {
+            wrong.push(format!("{net} at {level:.3} V, guessed {target} V"));
+        }
+    }
+    if !wrong.is_empty() {
+        bail!("deck {deck}: {} nets settled away from their start guess: {}", wrong.len(), wrong.iter().take(5).cloned().collect::<Vec<_>>().join(", "));
+    }
+    Ok(())
 }
 
 // FUNCTIONAL CHECK
@@ -825,6 +915,20 @@ fn replica_failures(check: &ReadDeck, outcome: &crate::pool::Outcome, corner: &C
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_guess_the_operating_point_left_is_an_error() {
+        use crate::column::Guess;
+        let levels: BTreeMap<String, f64> = [("a".to_string(), 1.4), ("b".to_string(), 0.4), ("c".to_string(), 1.3)].into_iter().collect();
+        assert!(guess_held("start", &[("a".into(), Guess::High), ("b".into(), Guess::Low), ("c".into(), Guess::ShortHigh)], &levels, 1.8).is_ok());
+        for guess in [("a", Guess::Low), ("b", Guess::High), ("c", Guess::ShortLow), ("d", Guess::High)] {
+            assert!(guess_held("start", &[(guess.0.to_string(), guess.1)], &levels, 1.8).is_err(), "{guess:?}");
+        }
+        // just past a quarter of VDD
+        let edge: BTreeMap<String, f64> = [("a".to_string(), 1.8 - 0.451), ("b".to_string(), 0.449)].into_iter().collect();
+        assert!(guess_held("start", &[("a".into(), Guess::High)], &edge, 1.8).is_err());
+        assert!(guess_held("start", &[("b".into(), Guess::Low)], &edge, 1.8).is_ok());
+    }
     use crate::kit::Spec;
 
     const LOWEST: &str = "ss_n40C_1v40";
@@ -1125,7 +1229,12 @@ mod tests {
         assert_eq!(grid.points.len(), 12);
         assert_eq!(grid.between.len(), 1);
         assert!((grid.between[0].slew - 0.77e-9).abs() < 1e-18);
-        assert!((grid.between[0].load - grid.loads[1] * 1e-12).abs() < 1e-21);
+        assert!((grid.between[0].load - (grid.loads[1] + grid.loads[2]) / 2.0 * 1e-12).abs() < 1e-21);
+        // the unseen point is that point, so it runs once
+        let (points, unseen) = deck_points(&grid, true).unwrap();
+        assert_eq!((points.len(), unseen.unwrap().1), (grid.points.len() + 1, grid.points.len()));
+        let (points, unseen) = deck_points(&grid, false).unwrap();
+        assert_eq!((points.len(), unseen), (grid.points.len() + 1, None));
         let kit_points = super::grid(&library).unwrap().2;
         assert!(kit_points.iter().all(|point| grid.points.contains(point)));
         let hot = corner_grid(&kit, &library, spec.corner("ss_150C_1v60").unwrap()).unwrap();

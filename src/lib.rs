@@ -1,5 +1,6 @@
 pub mod cache;
 pub mod cards;
+pub mod column;
 pub mod compare;
 pub mod deck;
 pub mod extract;
@@ -14,4 +15,5 @@ pub mod pins;
 pub mod pool;
 pub mod replica;
 pub mod report;
+pub mod unseen;
 pub mod worst;

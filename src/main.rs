@@ -64,6 +64,11 @@ enum Command {
     Extract,
     /// Write the replica netlists of both scenarios and check their path nets.
     Replica,
+    /// Write the full column netlists of both scenarios and check their path nets.
+    Column,
+    /// Set the tables against the full column at the unseen point of every corner (or of
+    /// SIGNOFF_CORNER, as `signoff`'s bench), print each corner's figures and write the reports.
+    Unseen,
     /// Run the functional check at every corner of the configuration and report it.
     Check,
     /// Characterise every corner of the configuration and write Liberty (the default).
@@ -90,6 +95,8 @@ fn main() {
     let result = match cli.command.as_ref().unwrap_or(&Command::Characterise) {
         Command::Extract => run_extract(&cli).map(|_| ()),
         Command::Replica => replicas(&cli).map(|_| ()),
+        Command::Column => open(&cli).and_then(|(_, kit)| flow::write_columns(&kit, &cli.build, &column_source(&kit, &cli.build)?)).map(|_| ()),
+        Command::Unseen => unseen(&cli),
         Command::Check => check(&cli),
         Command::Characterise => characterise(&cli),
         Command::Compare { old, report, runs } => compare(&cli, old, report, runs),
@@ -120,6 +127,122 @@ fn run_extract(cli: &Cli) -> Result<extract::Summary> {
 fn replicas(cli: &Cli) -> Result<Vec<Written>> {
     let (_, kit) = open(cli)?;
     flow::replicas(&kit, &cli.build)
+}
+
+/// The extracted blocks under the hierarchy of the kit's netlist, or of the netlist that
+/// `signoff` names in SIGNOFF_NETLIST when it runs a bench.
+fn column_source(kit: &Kit, build: &Path) -> Result<axle::replica::Source> {
+    match std::env::var("SIGNOFF_NETLIST") {
+        Ok(netlist) => {
+            flow::extracted(kit, build)?;
+            axle::replica::Source::load(Path::new(&netlist), &build.join("extract")).with_context(|| format!("the macro of SIGNOFF_NETLIST ({netlist})"))
+        }
+        Err(_) => flow::extracted(kit, build),
+    }
+}
+
+// UNSEEN POINT
+
+/// The header that `signoff` gives a bench must be the corner's: its temperature and supply.
+fn check_header(header: &Path, corner: &axle::kit::Corner) -> Result<()> {
+    let text = std::fs::read_to_string(header).with_context(|| format!("cannot read {}", header.display()))?;
+    let value = |prefix: &str| -> Result<f64> {
+        let line = text
+            .lines()
+            .find_map(|line| line.trim().strip_prefix(prefix))
+            .with_context(|| format!("{} has no line {prefix}", header.display()))?;
+        line.trim().parse::<f64>().with_context(|| format!("{}: {prefix}{line} is not a number", header.display()))
+    };
+    let (temp, vdd) = (value(".temp ")?, value(".param vdd=")?);
+    if (temp - corner.temp).abs() > 1e-9 || (vdd - corner.vdd).abs() > 1e-9 {
+        bail!("{} is at {temp} C and {vdd} V, but corner {} is at {} C and {} V", header.display(), corner.name, corner.temp, corner.vdd);
+    }
+    Ok(())
+}
+
+fn unseen(cli: &Cli) -> Result<()> {
+    let (spec, kit) = open(cli)?;
+    let corners: Vec<axle::kit::Corner> = match std::env::var("SIGNOFF_CORNER") {
+        Ok(name) => {
+            let corner = spec.corners.iter().find(|corner| corner.name == name).with_context(|| format!("SIGNOFF_CORNER {name} is not a corner of {}", cli.config.display()))?;
+            if let Ok(header) = std::env::var("SIGNOFF_HEADER") {
+                check_header(Path::new(&header), corner)?;
+            }
+            vec![corner.clone()]
+        }
+        Err(_) => spec.corners.clone(),
+    };
+    let source = flow::extracted(&kit, &cli.build)?;
+    let written = flow::write_replicas(&kit, &cli.build, &source)?;
+    let (_, pin_file) = flow::pin_netlist(&source, &cli.build)?;
+    let columns = flow::write_columns(&kit, &cli.build, &column_source(&kit, &cli.build)?)?;
+    let mut others = vec![pin_file];
+    others.extend(columns.iter().map(|column| column.file.clone()));
+    let kit_library = KitLiberty::read(&kit.macro_liberty())?;
+    let (_, _, kit_points) = flow::grid(&kit_library)?;
+    let middle = kit_points[kit_points.len() / 2];
+    let mut pool = Pool::new(&cli.build, cli.workers)?;
+    if let Ok(folder) = std::env::var("SIGNOFF_DIR") {
+        pool = pool.with_run_root(&Path::new(&folder).join("run"));
+    }
+    let phases_file = Path::new("decks/read.toml");
+    let cards = flow::bind_cards(&kit, &corners, &written, &others, &cli.build, &pool)?;
+    let (nodesets, starts) = flow::nodesets(&kit, &corners, &written, &cards, middle, phases_file, &cli.build, &pool)?;
+    let (column_nodesets, column_starts) = flow::nodesets(&kit, &corners, &columns, &cards, middle, phases_file, &cli.build, &pool)?;
+
+    // The main job's own table decks and full column decks, found in the cache after it ran.
+    let mut decks = Vec::new();
+    let mut plans = Vec::new();
+    for corner in &corners {
+        let grid = flow::corner_grid(&kit, &kit_library, corner)?;
+        let phases = deck::phases(phases_file, &corner.name)?;
+        let (points, unseen) = flow::deck_points(&grid, true)?;
+        let (unseen, at) = unseen.context("a gated corner has an unseen point")?;
+        for netlist in &written {
+            decks.push((corner.clone(), flow::read(&kit, corner, netlist, &cards, &nodesets, &points, &phases, Purpose::Table)?));
+        }
+        for netlist in &columns {
+            decks.push((corner.clone(), flow::read(&kit, corner, netlist, &cards, &column_nodesets, &[unseen], &phases, Purpose::Table)?));
+        }
+        plans.push((corner.clone(), grid, unseen, at));
+    }
+    let jobs: Vec<_> = decks.iter().map(|(_, deck)| deck.job.clone()).collect();
+    let outcomes = pool.run(&jobs)?;
+    let netlists: Vec<Written> = written.iter().chain(&columns).cloned().collect();
+    let all: Vec<&str> = starts.iter().chain(&column_starts).chain(&jobs).map(|job| job.deck.as_str()).collect();
+    let run = run_id(&netlists, &cards, &all)?;
+
+    let mut figures: BTreeMap<String, Vec<[ReadFigures; 2]>> = BTreeMap::new();
+    for ((corner, deck), outcome) in decks.iter().zip(&outcomes) {
+        let mut rows = Vec::new();
+        for (index, timing) in deck.timings.iter().enumerate() {
+            deck::start_state(&outcome.values, &deck.job.name, index, &deck.held, corner.vdd)?;
+            rows.push([
+                deck::figures(&outcome.values, &deck.job.name, index, 0, timing, corner.vdd)?,
+                deck::figures(&outcome.values, &deck.job.name, index, 1, timing, corner.vdd)?,
+            ]);
+        }
+        figures.insert(deck.job.name.clone(), rows);
+    }
+    for (corner, grid, unseen, at) in &plans {
+        let table = |level: &str, scenario: Scenario| -> Result<&Vec<[ReadFigures; 2]>> {
+            let name = if level == "replica" { format!("table_{}_{scenario}", corner.name) } else { format!("{level}_table_{}_{scenario}", corner.name) };
+            figures.get(&name).with_context(|| format!("no deck {name}"))
+        };
+        let (a, b) = (table("replica", Scenario::A)?, table("replica", Scenario::B)?);
+        let (column_a, column_b) = (table("column", Scenario::A)?, table("column", Scenario::B)?);
+        let count = grid.points.len();
+        let result = judge(corner, &grid.slews, &grid.loads, &a[..count], &b[..count])?;
+        let rows = axle::unseen::compare(&result.arcs, *unseen, [&a[*at], &b[*at]], [&column_a[0], &column_b[0]], spec.limits.arc_error_pct, spec.limits.arc_error_ps)?;
+        let worst = |against: &dyn Fn(&str) -> bool| rows.iter().filter(|row| against(&row.against)).map(axle::unseen::Row::ratio).fold(0.0, f64::max);
+        let path = std::env::var("SIGNOFF_DIR").map(PathBuf::from).unwrap_or_else(|_| PathBuf::from("reports")).join(format!("unseen_{}.md", corner.name));
+        std::fs::write(&path, axle::unseen::report(&corner.name, &run, *unseen, &rows, spec.limits.arc_error_pct, spec.limits.arc_error_ps)).with_context(|| format!("cannot write {}", path.display()))?;
+        eprintln!("{}: {} written", corner.name, path.display());
+        println!("worst_error_ratio = {:.4}", worst(&|_| true));
+        println!("table_error_ratio = {:.4}", worst(&|against| against == "table"));
+        println!("replica_error_ratio = {:.4}", worst(&|against| against != "table"));
+    }
+    Ok(())
 }
 
 // FUNCTIONAL CHECK
@@ -257,7 +380,10 @@ fn characterise(cli: &Cli) -> Result<()> {
     let pool = Pool::new(&cli.build, cli.workers)?;
     let pending = axle::report::Pending::read(Path::new("signoff/pending"))?;
     let (pin_netlist, pin_file) = flow::pin_netlist(&source, &cli.build)?;
-    let cards = flow::bind_cards(&kit, &spec.corners, &written, std::slice::from_ref(&pin_file), &cli.build, &pool)?;
+    let columns = flow::write_columns(&kit, &cli.build, &source)?;
+    let mut others = vec![pin_file.clone()];
+    others.extend(columns.iter().map(|column| column.file.clone()));
+    let cards = flow::bind_cards(&kit, &spec.corners, &written, &others, &cli.build, &pool)?;
     let phases_file = Path::new("decks/read.toml");
     let (nodesets, starts) = flow::nodesets(&kit, &spec.corners, &written, &cards, middle, phases_file, &cli.build, &pool)?;
 
@@ -344,38 +470,58 @@ fn characterise(cli: &Cli) -> Result<()> {
     let nominal_only = |name: &str| margin_misses.get(name).is_some_and(|reason| reason.starts_with("reads only nominally"));
     let working: Vec<&axle::kit::Corner> =
         spec.corners.iter().filter(|corner| !failing.contains_key(&corner.name) && !nominal_only(&corner.name)).collect();
-    // The table points of a corner, then the points between its added clock transitions.
+    // The table points of a corner and the points between its added clock transitions; where
+    // a library is to be written, the unseen point too, and the full column there.
+    let gated: Vec<axle::kit::Corner> = working.iter().filter(|corner| flow::gated(&pending, &corner.name)).map(|corner| (*corner).clone()).collect();
+    let (column_nodesets, column_starts) = flow::nodesets(&kit, &gated, &columns, &cards, middle, phases_file, &cli.build, &pool)?;
     let mut grids = BTreeMap::new();
     let mut decks = Vec::new();
+    let mut column_decks = Vec::new();
     for corner in &working {
         let grid = flow::corner_grid(&kit, &kit_library, corner)?;
         let phases = deck::phases(phases_file, &corner.name)?;
-        let points: Vec<Point> = grid.points.iter().chain(&grid.between).copied().collect();
+        let (points, unseen) = flow::deck_points(&grid, flow::gated(&pending, &corner.name))?;
         for replica in &written {
             decks.push(((*corner).clone(), replica.replica.scenario, flow::read(&kit, corner, replica, &cards, &nodesets, &points, &phases, Purpose::Table)?));
         }
-        grids.insert(corner.name.clone(), grid);
+        if let Some((unseen, _)) = unseen {
+            for column in &columns {
+                column_decks.push(((*corner).clone(), column.replica.scenario, flow::read(&kit, corner, column, &cards, &column_nodesets, &[unseen], &phases, Purpose::Table)?));
+            }
+        }
+        grids.insert(corner.name.clone(), (grid, unseen));
     }
-    let pin_decks: Vec<axle::pins::PinDeck> = working
+    // A corner that the pending list leaves out gets no pins and no library file, only its
+    // reports.
+    let pinned: Vec<&axle::kit::Corner> = working.iter().copied().filter(|corner| flow::gated(&pending, &corner.name)).collect();
+    let pin_decks: Vec<axle::pins::PinDeck> = pinned
         .iter()
         .map(|corner| axle::pins::deck(&kit, corner, &pin_netlist.pins, &pin_netlist.pins, &pin_file, axle::cards::at(&cards, corner)?))
         .collect::<Result<_>>()?;
     // The longest decks first, so that the workers end together: the tables, then the pins,
     // then the checks at the longer high time (in CI's clean-clone run the pins first left one
     // worker idle for 6 minutes at the end).
-    let mut jobs: Vec<_> = decks.iter().map(|(_, _, deck)| deck.job.clone()).collect();
+    let mut jobs: Vec<_> = column_decks.iter().map(|(_, _, deck)| deck.job.clone()).collect();
+    jobs.extend(decks.iter().map(|(_, _, deck)| deck.job.clone()));
     jobs.extend(pin_decks.iter().map(|deck| deck.job.clone()));
     jobs.extend(again.iter().map(|(_, deck)| deck.job.clone()));
     let mut tables = pool.run(&jobs)?;
-    let rechecked = tables.split_off(decks.len() + pin_decks.len());
-    let outcomes = tables.split_off(decks.len());
+    let column_outcomes;
+    let rechecked = tables.split_off(column_decks.len() + decks.len() + pin_decks.len());
+    let outcomes = tables.split_off(column_decks.len() + decks.len());
+    let tables = {
+        let mut both = tables;
+        let tables = both.split_off(column_decks.len());
+        column_outcomes = both;
+        tables
+    };
     let restorations = flow::finish_rechecks(&pool, &kit, &written, &cards, &nodesets, middle, phases_file, &failing, &again, &rechecked)?;
     for (corner, restoration) in &restorations {
         eprintln!("{corner}: {}", restoration.describe());
     }
     let mut capacitance: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
     let mut pin_results = Vec::new();
-    for ((corner, deck), outcome) in working.iter().zip(&pin_decks).zip(&outcomes) {
+    for ((corner, deck), outcome) in pinned.iter().zip(&pin_decks).zip(&outcomes) {
         let bits = axle::pins::bit_capacitance(&deck.ramped, &outcome.values, &deck.job.name, corner.vdd)?;
         let pins = axle::pins::capacitance(&bits).with_context(|| format!("deck {}", deck.job.name))?;
         capacitance.insert(corner.name.clone(), pins.clone());
@@ -388,8 +534,10 @@ fn characterise(cli: &Cli) -> Result<()> {
         .chain(pilots.iter().map(|(_, deck)| deck.job.deck.as_str()))
         .chain(jobs.iter().map(|job| job.deck.as_str()))
         .chain(margin_jobs.iter().map(String::as_str))
+        .chain(column_starts.iter().map(|job| job.deck.as_str()))
         .collect();
-    let run = run_id(&written, &cards, &all_decks)?;
+    let netlists: Vec<Written> = written.iter().chain(&columns).cloned().collect();
+    let run = run_id(&netlists, &cards, &all_decks)?;
     eprintln!("run {run}");
     for (path, study) in &margin_reports {
         std::fs::write(path, axle::margin::report(study, &run)).with_context(|| format!("cannot write {}", path.display()))?;
@@ -426,11 +574,37 @@ fn characterise(cli: &Cli) -> Result<()> {
         let (Some(a), Some(b)) = (per_scenario.get(&Scenario::A), per_scenario.get(&Scenario::B)) else {
             bail!("corner {}: a scenario's deck is missing", corner.name);
         };
-        let grid = &grids[&corner.name];
-        let table = grid.points.len();
+        let (grid, unseen) = &grids[&corner.name];
+        let (table, between) = (grid.points.len(), grid.points.len() + grid.between.len());
+        let expected = if unseen.is_some_and(|(_, at)| at == between) { between + 1 } else { between };
+        if a.len() != expected || b.len() != expected {
+            bail!("corner {}: the table decks ran {} and {} points, not {expected}", corner.name, a.len(), b.len());
+        }
         let mut result = judge(corner, &grid.slews, &grid.loads, &a[..table], &b[..table])?;
-        result.between = flow::between_errors(&result.arcs, &grid.between, &a[table..], &b[table..], spec.limits.arc_error_pct, spec.limits.arc_error_ps)?;
+        result.between = flow::between_errors(&result.arcs, &grid.between, &a[table..between], &b[table..between], spec.limits.arc_error_pct, spec.limits.arc_error_ps)?;
         result.grid = Some(grid.clone());
+
+        // UNSEEN POINT
+        if let Some((unseen, at)) = unseen {
+            let mut column_rows: BTreeMap<Scenario, [ReadFigures; 2]> = BTreeMap::new();
+            for ((deck_corner, scenario, deck), outcome) in column_decks.iter().zip(&column_outcomes) {
+                if deck_corner.name == corner.name {
+                    deck::start_state(&outcome.values, &deck.job.name, 0, &deck.held, corner.vdd)?;
+                    let timing = &deck.timings[0];
+                    let figures = [deck::figures(&outcome.values, &deck.job.name, 0, 0, timing, corner.vdd)?, deck::figures(&outcome.values, &deck.job.name, 0, 1, timing, corner.vdd)?];
+                    column_rows.insert(*scenario, figures);
+                }
+            }
+            let (Some(column_a), Some(column_b)) = (column_rows.get(&Scenario::A), column_rows.get(&Scenario::B)) else {
+                bail!("corner {}: a full column deck is missing", corner.name);
+            };
+            let rows = axle::unseen::compare(&result.arcs, *unseen, [&a[*at], &b[*at]], [column_a, column_b], spec.limits.arc_error_pct, spec.limits.arc_error_ps)?;
+            let report = Path::new("reports").join(format!("unseen_{}.md", corner.name));
+            std::fs::write(&report, axle::unseen::report(&corner.name, &run, *unseen, &rows, spec.limits.arc_error_pct, spec.limits.arc_error_ps)).with_context(|| format!("cannot write {}", report.display()))?;
+            let worst = axle::unseen::worst(&rows).context("no row at the unseen point")?;
+            eprintln!("{}: replica against the full column, worst error {:.2} of its limit (port {} {} against {}), {}", corner.name, worst.ratio(), worst.port, worst.arc, worst.against, report.display());
+            result.unseen = rows;
+        }
         let path = Path::new("reports").join(format!("run_{}.md", corner.name));
         let check = checked.get(&corner.name).map(|rows| rows.join("\n")).unwrap_or_default();
         let text = format!(
@@ -480,6 +654,18 @@ fn characterise(cli: &Cli) -> Result<()> {
             misses.entry(result.corner.name.clone()).or_insert(reason);
         }
     }
+    for result in &results {
+        let missed: Vec<&axle::unseen::Row> = result.unseen.iter().filter(|row| row.ratio() > 1.0).collect();
+        if let Some(worst) = axle::unseen::worst(&result.unseen).filter(|worst| worst.ratio() > 1.0) {
+            let scale = if worst.arc == "split" { 1e3 } else { 1e9 };
+            let reason = format!(
+                "the replica misses the full column at the unseen point in {} rows, worst port {} {} against {}: {:.4} against {:.4} {} (limit {:.4}, reports/unseen_{}.md)",
+                missed.len(), worst.port, worst.arc, worst.against, worst.ours * scale, worst.column * scale, if worst.arc == "split" { "mV" } else { "ns" }, worst.limit * scale, result.corner.name
+            );
+            eprintln!("{}: {reason}", result.corner.name);
+            misses.entry(result.corner.name.clone()).or_insert(reason);
+        }
+    }
     // A corner listed as reading only nominally stays out even when its margin passes here,
     // because its row names what else must hold first (the full column's boundary).
     for corner in &spec.corners {
@@ -494,10 +680,13 @@ fn characterise(cli: &Cli) -> Result<()> {
         misses.entry(corner.clone()).or_insert_with(|| reason.clone());
     }
     for result in &results {
-        let pins = capacitance
-            .get(&result.corner.name)
-            .cloned()
-            .with_context(|| format!("no pin capacitance at {}", result.corner.name))?;
+        let Some(pins) = capacitance.get(&result.corner.name).cloned() else {
+            if misses.contains_key(&result.corner.name) {
+                eprintln!("{}: no library file, because signoff/pending lists the corner as left out and its pins were not simulated", result.corner.name);
+                continue;
+            }
+            bail!("no pin capacitance at {}", result.corner.name);
+        };
         let library = result.library(&run, pins, pulse_widths.get(&result.corner.name).copied());
         let folder = if misses.contains_key(&result.corner.name) { &left_out } else { &built };
         let file = axle::liberty::write_library(&kit, &library, folder)?;
@@ -556,6 +745,7 @@ struct CornerResult {
     stages: Vec<(usize, usize, [ReadFigures; 2])>,
     between: Vec<flow::Between>,
     grid: Option<flow::Grid>,
+    unseen: Vec<axle::unseen::Row>,
 }
 
 
@@ -603,7 +793,7 @@ fn judge(
         }
         stages.push((i, j, row_a.clone()));
     }
-    Ok(CornerResult { corner: corner.clone(), arcs, picks, stages, between: Vec::new(), grid: None })
+    Ok(CornerResult { corner: corner.clone(), arcs, picks, stages, between: Vec::new(), grid: None, unseen: Vec::new() })
 }
 
 impl CornerResult {

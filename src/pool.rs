@@ -55,6 +55,13 @@ impl Pool {
         Ok(Pool { workers, program: program.to_string(), run_root: build.join("run"), cache: Some(cache) })
     }
 
+    /// The same pool with its run folders under `root`, for a process that shares the build
+    /// folder with another at once.
+    pub fn with_run_root(mut self, root: &Path) -> Pool {
+        self.run_root = root.to_path_buf();
+        self
+    }
+
     /// Runs every job again, neither reading nor writing the cache.
     pub fn without_cache(mut self) -> Pool {
         self.cache = None;

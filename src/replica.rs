@@ -256,8 +256,68 @@ impl Source {
     }
 }
 
+/// The operating conditions of one scenario on the elaborated macro, shared by every netlist
+/// level: static pins and flop outputs tied, the decoder left to the deck's sources, the
+/// stored data, the held states and the nets a deck drives and probes.
+pub struct Setting {
+    pub scenario: Scenario,
+    pub placement: Placement,
+    pub elaborated: Elaborated,
+    pub reduction: Reduction,
+    pub ports: [PortNets; 2],
+    pub states: Vec<State>,
+    pub read_cells: BTreeMap<usize, (String, String)>,
+    pub neighbours: Vec<(String, f64)>,
+    pub neighbour_states: BTreeMap<usize, bool>,
+    /// Wordlines of the rows that are not read, by port.
+    pub off_wordlines: [Vec<String>; 2],
+    columns: Vec<Column>,
+    kept_columns: HashSet<usize>,
+    kept_bits: [HashSet<usize>; 2],
+    sense_of: [HashMap<usize, (String, String, String)>; 2],
+}
+
 /// Builds the replica of one scenario.
 pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
+    let setting = setting(source, scenario)?;
+    let mut reduction = setting.reduction.clone();
+
+    // OFF WORDLINES
+    for p in 0..2 {
+        for net in &setting.off_wordlines[p] {
+            reduction.rename.insert(net.clone(), format!("wl{p}_off"));
+        }
+    }
+
+    // CUT COLUMNS AND BITS
+    for (index, column) in setting.columns.iter().enumerate() {
+        if setting.kept_columns.contains(&index) {
+            continue;
+        }
+        let parity = if index % 2 == 0 { "even" } else { "odd" };
+        for p in 0..2 {
+            for (side, net) in ["bl", "br"].iter().zip(&column.lines[p]) {
+                reduction.rename.insert(net.clone(), format!("{side}{p}_cut_{parity}"));
+            }
+        }
+    }
+    for p in 0..2 {
+        for bit in 0..32 {
+            if setting.kept_bits[p].contains(&bit) {
+                continue;
+            }
+            let (bl_out, br_out, dout) = &setting.sense_of[p][&bit];
+            reduction.rename.insert(bl_out.clone(), format!("blout{p}_cut"));
+            reduction.rename.insert(br_out.clone(), format!("brout{p}_cut"));
+            reduction.rename.insert(dout.clone(), format!("dout{p}_cut"));
+        }
+    }
+
+    let reduced = setting.elaborated.reduce(&reduction);
+    setting.finish(reduced, "replica")
+}
+
+pub fn setting(source: &Source, scenario: Scenario) -> Result<Setting> {
     let placement = Placement::for_scenario(scenario);
     let elaborated = source.elaborate()?;
     let netlist = &source.netlist;
@@ -427,6 +487,7 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
     // DECODER OUTPUTS AND WORDLINES
     // The decoder settles while the clock is high, so its outputs are sources in the deck.
     let mut selects: [(String, String); 2] = Default::default();
+    let mut off_wordlines: [Vec<String>; 2] = Default::default();
     for p in 0..2 {
         let drivers = child(&elaborated, addresses[p], "wordline_driver_array")?;
         for row in 0..128 {
@@ -437,36 +498,12 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
                 selects[p].1 = input;
             } else {
                 tie(&mut reduction, &input, false);
-                reduction.rename.insert(wordlines[p][row].clone(), format!("wl{p}_off"));
+                off_wordlines[p].push(wordlines[p][row].clone());
             }
         }
         // The deck drives the two decoder outputs that move, so the decoder is left out.
         let decoder = child(&elaborated, addresses[p], "hierarchical_decoder")?;
         reduction.drop.insert(decoder.path.clone());
-    }
-
-    // CUT COLUMNS AND BITS
-    for (index, column) in columns.iter().enumerate() {
-        if kept_columns.contains(&index) {
-            continue;
-        }
-        let parity = if index % 2 == 0 { "even" } else { "odd" };
-        for p in 0..2 {
-            for (side, net) in ["bl", "br"].iter().zip(&column.lines[p]) {
-                reduction.rename.insert(net.clone(), format!("{side}{p}_cut_{parity}"));
-            }
-        }
-    }
-    for p in 0..2 {
-        for bit in 0..32 {
-            if kept_bits[p].contains(&bit) {
-                continue;
-            }
-            let (bl_out, br_out, dout) = &sense_of[p][&bit];
-            reduction.rename.insert(bl_out.clone(), format!("blout{p}_cut"));
-            reduction.rename.insert(br_out.clone(), format!("brout{p}_cut"));
-            reduction.rename.insert(dout.clone(), format!("dout{p}_cut"));
-        }
     }
 
     // STORED DATA
@@ -532,33 +569,6 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
     states.sort_by(|a, b| a.net.cmp(&b.net));
     states.dedup();
 
-    let reduced = elaborated.reduce(&reduction);
-    let present: HashSet<&str> = reduced
-        .flat
-        .devices
-        .iter()
-        .flat_map(|d| d.device.nodes.iter().map(String::as_str))
-        .collect();
-    // A bit cell that is kept must keep its stored value, and a control flop its state.
-    let lost: Vec<&str> = states
-        .iter()
-        .filter(|state| !present.contains(state.net.as_str()))
-        .map(|state| state.net.as_str())
-        .filter(|net| {
-            let owner = net.rsplit_once('/').map(|(owner, _)| owner).unwrap_or("");
-            reduced.flat.devices.iter().any(|device| device.path.starts_with(&format!("{owner}/")))
-        })
-        .collect();
-    if !lost.is_empty() {
-        bail!("the replica keeps cells whose storage nodes it lost: {}", lost.join(", "));
-    }
-    states.retain(|state| present.contains(state.net.as_str()));
-    for (row, (q, qb)) in &read_cells {
-        if !present.contains(q.as_str()) || !present.contains(qb.as_str()) {
-            bail!("the replica lost the storage nodes of the victim column's cell in row {row}");
-        }
-    }
-
     // PORT NETS
     let mut ports: [PortNets; 2] = Default::default();
     for p in 0..2 {
@@ -586,7 +596,60 @@ pub fn build(source: &Source, scenario: Scenario) -> Result<Replica> {
             bit: bits[p],
         };
     }
-    Ok(Replica { scenario, placement, reduced, ports, states, read_cells, neighbours, neighbour_states })
+    Ok(Setting {
+        scenario,
+        placement,
+        elaborated,
+        reduction,
+        ports,
+        states,
+        read_cells,
+        neighbours,
+        neighbour_states,
+        off_wordlines,
+        columns,
+        kept_columns,
+        kept_bits,
+        sense_of,
+    })
+}
+
+impl Setting {
+    /// The netlist of a level with the held states it kept. A cell that is kept must keep its
+    /// stored value, and a control flop its state.
+    pub fn finish(self, reduced: Reduced, level: &str) -> Result<Replica> {
+        let Setting { scenario, placement, ports, mut states, read_cells, neighbours, neighbour_states, .. } = self;
+        let present: HashSet<&str> = reduced
+            .flat
+            .devices
+            .iter()
+            .flat_map(|d| d.device.nodes.iter().map(String::as_str))
+            .collect();
+        let mut owners: HashSet<&str> = HashSet::new();
+        for device in &reduced.flat.devices {
+            let mut path = device.path.as_str();
+            while let Some((owner, _)) = path.rsplit_once('/') {
+                owners.insert(owner);
+                path = owner;
+            }
+        }
+        let lost: Vec<&str> = states
+            .iter()
+            .filter(|state| !present.contains(state.net.as_str()))
+            .map(|state| state.net.as_str())
+            .filter(|net| owners.contains(net.rsplit_once('/').map(|(owner, _)| owner).unwrap_or("")))
+            .collect();
+        if !lost.is_empty() {
+            bail!("the {level} keeps cells whose storage nodes it lost: {}", lost.join(", "));
+        }
+        states.retain(|state| present.contains(state.net.as_str()));
+        for (row, (q, qb)) in &read_cells {
+            if !present.contains(q.as_str()) || !present.contains(qb.as_str()) {
+                bail!("the {level} lost the storage nodes of the victim column's cell in row {row}");
+            }
+        }
+        Ok(Replica { scenario, placement, reduced, ports, states, read_cells, neighbours, neighbour_states })
+    }
 }
 
 /// Latch nodes of the sense amplifier on `bl` inside the block at `data`: the node that the
@@ -676,12 +739,12 @@ impl Replica {
 
     /// The netlist as SPICE lines for a deck, with short names for every net a deck does
     /// not name. Returns the text and the map from flat net to deck name.
-    pub fn spice(&self, named: &BTreeMap<String, String>) -> (String, HashMap<String, String>) {
+    pub fn spice(&self, level: &str, named: &BTreeMap<String, String>) -> (String, HashMap<String, String>) {
         let mut named = named.clone();
         for supply in [VDD, GND] {
             named.insert(supply.to_string(), supply.to_string());
         }
-        self.reduced.flat.spice(&format!("replica, scenario {}", self.scenario), &named)
+        self.reduced.flat.spice(&format!("{level}, scenario {}", self.scenario), &named)
     }
 }
 

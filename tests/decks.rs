@@ -27,19 +27,22 @@ fn corner(name: &str) -> Corner {
     Spec::read(&root().join("signoff/sram1k.limits.toml")).unwrap().corner(name).unwrap().clone()
 }
 
-/// The replica netlists, written once for every test of this file, with their shared model
-/// cards as the main job writes them (for the replicas and the pin netlist) at every corner
+/// The replica and full column netlists, written once for every test of this file, with their
+/// shared model cards as the main job writes them (for these and the pin netlist) at every corner
 /// these tests simulate, so that every deck here is the main job's own.
-fn prepared() -> &'static (Vec<Written>, Cards) {
-    static PREPARED: OnceLock<(Vec<Written>, Cards)> = OnceLock::new();
+fn prepared() -> &'static (Vec<Written>, Vec<Written>, Cards) {
+    static PREPARED: OnceLock<(Vec<Written>, Vec<Written>, Cards)> = OnceLock::new();
     PREPARED.get_or_init(|| {
-        let written = flow::replicas(&kit(), &build()).unwrap();
         let source = flow::extracted(&kit(), &build()).unwrap();
+        let written = flow::write_replicas(&kit(), &build(), &source).unwrap();
         let (_, pin_file) = flow::pin_netlist(&source, &build()).unwrap();
-        let corners: Vec<Corner> = ["ff_n40C_1v95", "tt_025C_1v80", "ss_100C_1v60"].iter().map(|name| corner(name)).collect();
+        let columns = flow::write_columns(&kit(), &build(), &source).unwrap();
+        let mut others = vec![pin_file];
+        others.extend(columns.iter().map(|column| column.file.clone()));
+        let corners: Vec<Corner> = ["ff_n40C_1v95", "tt_025C_1v80"].iter().map(|name| corner(name)).collect();
         let pool = Pool::new(&build(), 2).unwrap();
-        let cards = flow::bind_cards(&kit(), &corners, &written, &[pin_file], &build(), &pool).unwrap();
-        (written, cards)
+        let cards = flow::bind_cards(&kit(), &corners, &written, &others, &build(), &pool).unwrap();
+        (written, columns, cards)
     })
 }
 
@@ -47,8 +50,12 @@ fn replicas() -> &'static [Written] {
     &prepared().0
 }
 
-fn cards() -> &'static Cards {
+fn columns() -> &'static [Written] {
     &prepared().1
+}
+
+fn cards() -> &'static Cards {
+    &prepared().2
 }
 
 /// The start levels of the named corners, as the main job takes them. Only the corners a test
@@ -82,7 +89,8 @@ fn grid() -> Vec<Point> {
 fn table_points(name: &str) -> Vec<Point> {
     let library = axle::liberty::KitLiberty::read(&kit().macro_liberty()).unwrap();
     let grid = flow::corner_grid(&kit(), &library, &corner(name)).unwrap();
-    grid.points.iter().chain(&grid.between).copied().collect()
+    let pending = axle::report::Pending::read(&root().join("signoff/pending")).unwrap();
+    flow::deck_points(&grid, flow::gated(&pending, name)).unwrap().0
 }
 
 fn phases(corner: &str) -> deck::Phases {
@@ -120,19 +128,16 @@ fn ff_check_starts_from_the_stored_states() {
 fn a_point_alone_equals_the_last_point_of_the_loop() {
     let _turn = turn();
     let written = scenario(Scenario::A);
-    let grid = grid();
-    let nodesets = nodesets(&["ff_n40C_1v95", "tt_025C_1v80", "ss_100C_1v60"]);
-    // At the two sample corners where the macro reads, the loop is the main job's own table
-    // deck of scenario A, so the main job finds it in the cache. At ss_100C_1v60 it is point 0
-    // and point 4, the pair in which point 4 read 16.6 ps late before every point was reset.
+    let nodesets = nodesets(&["ff_n40C_1v95"]);
+    // The loop is the main job's own table deck of scenario A at ff_n40C_1v95, so the main job
+    // finds it in the cache, and its last point alone is the replica's side of the unseen
+    // point. The same pair at tt_025C_1v80 and the pair of points at ss_100C_1v60 in which the
+    // order was first seen left CI with the full column, for its budget (doc/budget.md).
     let mut decks = Vec::new();
-    for (name, points) in [("ff_n40C_1v95", table_points("ff_n40C_1v95")), ("tt_025C_1v80", table_points("tt_025C_1v80")), ("ss_100C_1v60", vec![grid[0], grid[4]])] {
+    for (name, points) in [("ff_n40C_1v95", table_points("ff_n40C_1v95"))] {
         let corner = corner(name);
         let phases = phases(name);
-        let mut looped = flow::read(&kit(), &corner, written, cards(), &nodesets, &points, &phases, Purpose::Table).unwrap();
-        if name == "ss_100C_1v60" {
-            looped.job.name = format!("pair_{name}_A");
-        }
+        let looped = flow::read(&kit(), &corner, written, cards(), &nodesets, &points, &phases, Purpose::Table).unwrap();
         let last = *points.last().unwrap();
         let mut alone = flow::read(&kit(), &corner, written, cards(), &nodesets, &[last], &phases, Purpose::Table).unwrap();
         alone.job.name = format!("alone_{name}_A");
@@ -164,4 +169,45 @@ fn a_point_alone_equals_the_last_point_of_the_loop() {
         }
         assert_eq!(compared, by_itself.values.len(), "{}", corner.name);
     }
+}
+
+#[test]
+fn replica_and_full_column_agree_at_the_unseen_point_at_ff() {
+    let _turn = turn();
+    let ff = corner("ff_n40C_1v95");
+    let library = axle::liberty::KitLiberty::read(&kit().macro_liberty()).unwrap();
+    let ff_grid = flow::corner_grid(&kit(), &library, &ff).unwrap();
+    let (_, unseen) = flow::deck_points(&ff_grid, true).unwrap();
+    let (unseen, _) = unseen.unwrap();
+    let phases = phases(&ff.name);
+    let replica = scenario(Scenario::A);
+    let column = columns().iter().find(|column| column.replica.scenario == Scenario::A).unwrap();
+    let pool = Pool::new(&build(), 2).unwrap();
+    let middle = grid()[grid().len() / 2];
+    let phases_file = root().join("decks/read.toml");
+    let (replica_starts, _) = flow::nodesets(&kit(), std::slice::from_ref(&ff), std::slice::from_ref(replica), cards(), middle, &phases_file, &build(), &pool).unwrap();
+    let (column_starts, _) = flow::nodesets(&kit(), std::slice::from_ref(&ff), std::slice::from_ref(column), cards(), middle, &phases_file, &build(), &pool).unwrap();
+
+    // The full column's deck is the main job's own; the replica's runs the point alone.
+    let mut alone = flow::read(&kit(), &ff, replica, cards(), &replica_starts, &[unseen], &phases, Purpose::Table).unwrap();
+    alone.job.name = format!("pair_{}_A", ff.name);
+    let reference = flow::read(&kit(), &ff, column, cards(), &column_starts, &[unseen], &phases, Purpose::Table).unwrap();
+    let outcomes = pool.run(&[alone.job.clone(), reference.job.clone()]).unwrap();
+    let mut figures = Vec::new();
+    for (deck, outcome) in [&alone, &reference].into_iter().zip(&outcomes) {
+        deck::start_state(&outcome.values, &deck.job.name, 0, &deck.held, ff.vdd).unwrap();
+        figures.push([0, 1].map(|port| deck::figures(&outcome.values, &deck.job.name, 0, port, &deck.timings[0], ff.vdd).unwrap()));
+    }
+
+    let mut misses = Vec::new();
+    for port in 0..2 {
+        for arc in axle::unseen::ARCS.iter().chain(&["split"]) {
+            let (ours, theirs) = (axle::unseen::figure(&figures[0][port], arc).unwrap(), axle::unseen::figure(&figures[1][port], arc).unwrap());
+            let (limit, scale, unit) = if *arc == "split" { (0.05 * theirs.abs(), 1e3, "mV") } else { (axle::unseen::time_limit(theirs, 5.0, 2.0), 1e12, "ps") };
+            if (ours - theirs).abs() > limit {
+                misses.push(format!("port {port} {arc}: replica {:.1} {unit}, full column {:.1} {unit}, limit {:.1} {unit}", ours * scale, theirs * scale, limit * scale));
+            }
+        }
+    }
+    assert!(misses.is_empty(), "the replica misses the full column at {}, scenario A:\n{}", ff.name, misses.join("\n"));
 }

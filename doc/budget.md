@@ -96,3 +96,39 @@ A trial at ff_n40C_1v95 costs about 1.2 s on a busy core, of which the reset is 
 The clean-clone run of 95a31ce (`taskset -c 0,1`, empty HOME) ended green with SIGNOFF OPEN in 73.0 minutes, but four release runs shared the machine for all of it, and every deck took 1.3 to 1.8 times its cost in the quiet run of 26f6366 (the table of scenario A at ff_n40C_1v95 774 s against 540 s, the check at tt 82 s against 45 s). Its decks took 47.6 minutes of two cores against 30.3. That run shows that CI is green, not how long it takes.
 
 The clean-clone run of f0c9a65 (`taskset -c 0,1`, empty HOME) shared the machine with the last 14 minutes of the release run at ff_n40C_1v95 and then ran alone. It ended green with SIGNOFF OPEN in 70.4 minutes. Its decks that ran alone still took 1.1 to 1.5 times their cost in the run of 26f6366 (the checks at tt_025C_1v80 64 and 74 s against 45 and 50 s, the table of scenario B at ff_n40C_1v95 874 s against 759 s), and the start levels and card checks, which mostly read the model library, 1.6 to 2.1 times, so this machine ran about 1.4 times slower than on the day of 26f6366. The build took 9.3 minutes, the unit tests 3.2 and the deck tests 19.7. `deck::tests::ci_fits_its_hour` counts the margin at 16.7 s a sample, the other decks at the costs above and the time outside the decks from the run of 26f6366 (18.3 minutes, so `deck::CI_OTHER_MINUTES` went from 23.1 to 18.3), and comes to 59.6 minutes; at this day's speed the same plan took 70.4 minutes, over the hour (pending list).
+
+## Full column
+
+The full column (doc/method.md, Full column) runs at the unseen point of every corner that gets a library: in CI, ff_n40C_1v95, both scenarios, one start-level deck and one read deck each. Its decks were timed in the runs of this issue on this machine.
+
+| deck | cost | measured in |
+|---|---|---|
+| start levels, ff_n40C_1v95, A and B | 60.6 and 72.2 s | side by side on two cores, the rest of the machine idle |
+| read deck at the unseen point, ff_n40C_1v95, A and B | 340.2 and 373.0 s, then 334.1 and 398.6 s (mean 361.5 s) | runs dd02a6dd8062 and 76ebc524f783, six decks at once on eight cores, where the replica's table decks cost 51.3 s a point against the 52.0 s of CI's costs |
+| read deck at the unseen point, tt_025C_1v80, A and B | 271.0 and 288.7 s, then 320.0 and 373.9 s | the same runs; not in CI |
+
+A full-column read deck costs about seven replica points: 11,161 and 12,927 devices against 1,750 and 2,138 device lines. Without the start guess, the start-level deck at ff_n40C_1v95 had gone to source stepping and had not finished after 4 minutes.
+
+Set-up of one deck at tt_025C_1v80 (load, subcircuit and parameter expansion, to the first line of the control section), on one idle core:
+
+| netlist | kit's form | shared cards |
+|---|---|---|
+| replica, scenario A (1,750 device lines) | 28.7 s | 8.4 s |
+| full column, scenario A (11,037 devices) | 733.6 s | 13.6 s |
+
+The whole macro (about 150,000 devices) is not run. At the full column's cost of about 300 s a read transient for 11,000 devices, its transient at tt would take about 70 minutes of one core, and its set-up on shared cards, which grows about linearly, a few minutes; in the kit's form its set-up alone would take hours, as the front end grows faster than linearly.
+
+`signoff`'s arcs check reads each of the 64 dout bits on its own, about 495 transients a corner on a stub. At the full column's cost of a read transient that would be about 41 hours of one core per corner, and the macro view holds more devices still. The timed `signoff run --only logic,arcs` on the macro view is not run, because the macro view is not built (`axle:macro_view`).
+
+## CI with the full column
+
+The full column added to CI two start-level decks, two read decks, the unseen point in each table deck of ff_n40C_1v95 and the doubled pull-down fault. To keep the hour:
+
+- The gate runs only where a library is written. tt_025C_1v80, which misses the kit median, gets no unseen point, no full column and no pin decks (`signoff/pending` names it left out), so its tables serve the kit-median report only.
+- The point between the added clock transitions of ff_n40C_1v95 moved into the last load interval and is the unseen point, so one simulated point serves both checks.
+- The deck tests no longer run the pair of points at ss_100C_1v60 (the corner where the order of points was first seen, 465 s of decks) or the last point alone at tt_025C_1v80; the same test at ff_n40C_1v95 stays.
+- The paired replica and full-column point of the fault runs at ff_n40C_1v95, where its full-column deck is the main job's. At tt_025C_1v80 the planted replica does not read on port 0, so the fault would fail there on a missing edge rather than on a value.
+- The cost of a margin sample is 12.1 s (300.3 and 305.1 s for the two decks of 25 samples in run dd02a6dd8062), measured in the same runs as the full column; the 16.7 s before came from the slow day of the run of f0c9a65.
+- Cache keys no longer hold the build folder's path, so the clean copies in which `signoff` runs each fault's command find every deck in the cache, and the bench `unseen` finds the main job's decks.
+
+`deck::tests::ci_fits_its_hour` counts 59.5 minutes at these costs (tables 18.3, other decks 22.9, the rest 18.3). The rest still holds the builds of two fault copies, not three, so a clean-clone run must show whether the third fits; the run of this issue is recorded below when it has run.

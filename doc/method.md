@@ -45,6 +45,28 @@ The victim is column 30. Its two neighbouring columns are the ones whose lines c
 
 The replica keeps about 1,750 (A) and 2,140 (B) device lines. Its number of device terminals on `clk_buf`, `wl_en`, `s_en`, `p_en_bar`, `rbl_bl`, `rbl_wl` and the wordline of the row read equals the kit's SPICE for each port, with multipliers counted, and `axle replica` fails otherwise.
 
+## Full column
+
+The full column is the reference that the replica's tables are set against. It is built from the same source netlist and stimulus as the replica (the ties of the macro's inputs and flop outputs, the decoder left to the deck's two sources, the stored data and the held states), but by connectivity instead of the replica's rules, and nothing in it is merged or multiplied (`src/column.rs`):
+
+1. A switch-level evaluation gives every net its level while the clock moves: high, low or moving. Supplies, ties and held states keep their level, the clocks and the two decoder sources move, and every other net is high when devices that are on connect it to a high net and none that may conduct connects it to a low or moving one (low likewise). A net that nothing can drive keeps its last level, so a precharged line counts as moving. Every net starts as moving, and the evaluation sweeps until nothing changes (400 sweeps at most, else an error).
+2. The path nets start as each port's `clk_buf`, `wl_en`, `s_en`, `p_en_bar`, `rbl_bl`, `rbl_wl`, the wordline read, the victim's bitlines, the sense amplifier inputs and dout. Every leaf cell with a drain, gate or source on a path net is kept whole, and every moving net on a gate of a kept device becomes a path net in turn, until nothing is added. A net driven by the deck ends the growth.
+3. A net that the stimulus holds static is tied to its level, unless it is a held state. A capacitor to a net that kept no device goes to that net's level, or to ground when the net moves.
+
+So the full column holds the victim's column and the replica columns at full height, every cell of the rows read, both control blocks, all 44 flops on `clk_buf`, all 32 sense amplifiers of each port, the precharge of every column and the nand of every wordline driver on `wl_en`: 11,037 devices and 21,300 capacitors in scenario A and 12,803 and 24,044 in B, against 1,750 and 2,138 device lines in the replica. The path nets pass the same terminal count against the kit's SPICE as the replica's. The cells of the other columns keep only the rows read, so the neighbouring columns' lines carry fewer junctions than in the replica, which keeps those columns whole; their lines next to the victim stay at VDD in both scenarios.
+
+The full column's operating point is hard to find: source stepping on the start-level deck had not finished after 4 minutes at ff_n40C_1v95. Its start-level deck therefore also sets by `.nodeset` every net whose level at the operating point follows from the stimulus (the clock low, the measured row selected, the victims' latches holding the '1' just read), from the same switch-level evaluation.
+
+### Unseen point
+
+At every corner that gets a library (every corner that reads and that `signoff/pending` does not leave out), the table decks of both scenarios run the middle of the last interval of both indices (0.77 ns and 17.2 fF at ff_n40C_1v95), and the full column of both scenarios runs that point alone with the same deck. Where the clock-transition index is extended, that point is also the point between the last two added clock transitions (Clock-transition index), so it runs once. A corner that is left out gets no unseen point, because the gate judges the tables that a library is written from: tt_025C_1v80, left out on the kit median, ran it once in this issue (run 76ebc524f783, `reports/unseen_tt_025C_1v80.md`, worst row 0.22 of its limit), and CI's hour holds it no longer. Three comparisons are made there, for both ports:
+
+- the tables' interpolation against the judged value of the full column's two scenarios (the later read, the earlier return to zero), which is what the library promises, and against that of the replica's own runs, which is the interpolation error alone;
+- each scenario's replica point against its full column, for the four figures of the two arcs;
+- the split at the sense amplifier inputs when `s_en` crosses 50 %, replica against full column.
+
+The limit of a time is the larger of 5 % of the full column's value and 2 ps, and that of the split 5 %. A corner with any row past its limit is left out of the library and listed with its worst row. `reports/unseen_CORNER.md` gives every row and a histogram per arc of the error over its limit. `axle unseen` runs the same decks for `signoff`'s bench, with the full column built under the hierarchy of the netlist that `signoff` names, and prints the worst ratio; its decks are those of the main job, so it reads them from the cache.
+
 ## Decks
 
 With the clock high this macro's self-timed precharge has ended and every bitline floats at VDD. An operating point cannot hold a floating node: it settled with the replica bitline leaked to 0.29 V and the precharge held off, a state no clocked cycle reaches. The operating point is therefore taken with the clock low, inside a finished read of the victim's '1'. The stored states are held there by `.ic`: every cell's storage nodes, the slave latches of the control flops and the victim's sense amplifier latch. `.ic` holds a node through the operating point and releases it for the transient, where `.nodeset` only guides the solver. With `.nodeset` alone the operating point at ff_n40C_1v95 left every bit cell at its metastable point (q = qb = 0.72 V), the victim fell to '0' and the corner seemed not to read. The transient then runs two clock cycles:
