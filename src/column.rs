@@ -2,7 +2,7 @@ use std::collections::{BTreeMap, BTreeSet, HashMap, HashSet};
 
 use anyhow::{bail, Result};
 
-use crate::netlist::{Flat, FlatCapacitor, FlatDevice, Reduced};
+use crate::netlist::{Flat, FlatDevice, Reduced};
 use crate::replica::{Replica, Setting, GND, VDD};
 
 /// Sweeps of the static evaluation before it is taken as not settling.
@@ -432,20 +432,7 @@ pub fn build(setting: Setting) -> Result<(Replica, BTreeMap<String, Guess>)> {
             GND.to_string()
         }
     };
-    let mut summed: BTreeMap<(String, String), (String, Vec<f64>)> = BTreeMap::new();
-    for capacitor in &setting.elaborated.flat.capacitors {
-        let (a, b) = (settle(&capacitor.a), settle(&capacitor.b));
-        let supply = |net: &str| net == VDD || net == GND;
-        if a == b || (supply(&a) && supply(&b)) {
-            continue;
-        }
-        let key = if a < b { (a, b) } else { (b, a) };
-        summed.entry(key).or_insert_with(|| (capacitor.path.clone(), Vec::new())).1.push(capacitor.value);
-    }
-    for ((a, b), (path, mut values)) in summed {
-        values.sort_by(f64::total_cmp);
-        column.capacitors.push(FlatCapacitor { path, a, b, value: values.iter().sum() });
-    }
+    column.capacitors = crate::netlist::summed_per_pair(&setting.elaborated.flat.capacitors, settle, |net| net == VDD || net == GND);
 
     // START GUESS
     // The levels that the clock low, the measured row selected and the victims' latches

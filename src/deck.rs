@@ -710,6 +710,17 @@ pub struct ReadFigures {
     pub levels: Levels,
 }
 
+/// The figures of both ports at every point of a read deck, each point's held states checked
+/// first.
+pub fn deck_figures(deck: &ReadDeck, values: &Values, vdd: f64) -> Result<Vec<[ReadFigures; 2]>> {
+    let mut rows = Vec::new();
+    for (index, timing) in deck.timings.iter().enumerate() {
+        start_state(values, &deck.job.name, index, &deck.held, vdd)?;
+        rows.push([figures(values, &deck.job.name, index, 0, timing, vdd)?, figures(values, &deck.job.name, index, 1, timing, vdd)?]);
+    }
+    Ok(rows)
+}
+
 /// Turns the crossing times of a point into delays and transitions. The point must pass every
 /// criterion of the functional check; a table point that fails one is an error.
 pub fn figures(values: &Values, deck: &str, point: usize, port: usize, timing: &Timing, vdd: f64) -> Result<ReadFigures> {

@@ -214,15 +214,7 @@ fn unseen(cli: &Cli) -> Result<()> {
 
     let mut figures: BTreeMap<String, Vec<[ReadFigures; 2]>> = BTreeMap::new();
     for ((corner, deck), outcome) in decks.iter().zip(&outcomes) {
-        let mut rows = Vec::new();
-        for (index, timing) in deck.timings.iter().enumerate() {
-            deck::start_state(&outcome.values, &deck.job.name, index, &deck.held, corner.vdd)?;
-            rows.push([
-                deck::figures(&outcome.values, &deck.job.name, index, 0, timing, corner.vdd)?,
-                deck::figures(&outcome.values, &deck.job.name, index, 1, timing, corner.vdd)?,
-            ]);
-        }
-        figures.insert(deck.job.name.clone(), rows);
+        figures.insert(deck.job.name.clone(), deck::deck_figures(deck, &outcome.values, corner.vdd)?);
     }
     for (corner, grid, unseen, at) in &plans {
         let table = |level: &str, scenario: Scenario| -> Result<&Vec<[ReadFigures; 2]>> {
@@ -561,15 +553,7 @@ fn characterise(cli: &Cli) -> Result<()> {
             if deck_corner.name != corner.name {
                 continue;
             }
-            let mut rows = Vec::new();
-            for (index, timing) in deck.timings.iter().enumerate() {
-                deck::start_state(&outcome.values, &deck.job.name, index, &deck.held, corner.vdd)?;
-                rows.push([
-                    deck::figures(&outcome.values, &deck.job.name, index, 0, timing, corner.vdd)?,
-                    deck::figures(&outcome.values, &deck.job.name, index, 1, timing, corner.vdd)?,
-                ]);
-            }
-            per_scenario.insert(*scenario, rows);
+            per_scenario.insert(*scenario, deck::deck_figures(deck, &outcome.values, corner.vdd)?);
         }
         let (Some(a), Some(b)) = (per_scenario.get(&Scenario::A), per_scenario.get(&Scenario::B)) else {
             bail!("corner {}: a scenario's deck is missing", corner.name);
@@ -589,10 +573,8 @@ fn characterise(cli: &Cli) -> Result<()> {
             let mut column_rows: BTreeMap<Scenario, [ReadFigures; 2]> = BTreeMap::new();
             for ((deck_corner, scenario, deck), outcome) in column_decks.iter().zip(&column_outcomes) {
                 if deck_corner.name == corner.name {
-                    deck::start_state(&outcome.values, &deck.job.name, 0, &deck.held, corner.vdd)?;
-                    let timing = &deck.timings[0];
-                    let figures = [deck::figures(&outcome.values, &deck.job.name, 0, 0, timing, corner.vdd)?, deck::figures(&outcome.values, &deck.job.name, 0, 1, timing, corner.vdd)?];
-                    column_rows.insert(*scenario, figures);
+                    let figures = deck::deck_figures(deck, &outcome.values, corner.vdd)?;
+                    column_rows.insert(*scenario, figures[0]);
                 }
             }
             let (Some(column_a), Some(column_b)) = (column_rows.get(&Scenario::A), column_rows.get(&Scenario::B)) else {

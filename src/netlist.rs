@@ -608,6 +608,29 @@ impl Netlist {
     }
 }
 
+/// Capacitors with their nets mapped by `remap`, summed per node pair; a capacitor on one net,
+/// or between two nets that `static_net` holds, is dropped. Magic does not list capacitors in
+/// the same order every run, so each pair's values are added in sorted order to give the same
+/// sum every time.
+pub fn summed_per_pair(capacitors: &[FlatCapacitor], remap: impl Fn(&str) -> String, static_net: impl Fn(&str) -> bool) -> Vec<FlatCapacitor> {
+    let mut summed: BTreeMap<(String, String), (String, Vec<f64>)> = BTreeMap::new();
+    for capacitor in capacitors {
+        let (a, b) = (remap(&capacitor.a), remap(&capacitor.b));
+        if a == b || (static_net(&a) && static_net(&b)) {
+            continue;
+        }
+        let key = if a < b { (a, b) } else { (b, a) };
+        summed.entry(key).or_insert_with(|| (capacitor.path.clone(), Vec::new())).1.push(capacitor.value);
+    }
+    summed
+        .into_iter()
+        .map(|((a, b), (path, mut values))| {
+            values.sort_by(f64::total_cmp);
+            FlatCapacitor { path, a, b, value: values.iter().sum() }
+        })
+        .collect()
+}
+
 /// Moves a net inside a merged copy onto the same net of the copy that is kept, so that the
 /// capacitors of every copy add up on the kept one.
 fn onto_representative(net: &str, representative: &HashMap<&str, &str>) -> String {
@@ -819,26 +842,11 @@ impl Elaborated {
             }
         };
 
-        // Capacitors, summed per node pair
-        // Magic does not list capacitors in the same order every run, so each pair's values
-        // are added in sorted order to give the same sum every time.
-        let mut summed: BTreeMap<(String, String), (String, Vec<f64>)> = BTreeMap::new();
-        for capacitor in &self.flat.capacitors {
-            let remap = |net: &str| -> String {
-                let net = rename(&onto_representative(net, &representative));
-                settle(alias.get(&net).cloned().unwrap_or(net))
-            };
-            let (a, b) = (remap(&capacitor.a), remap(&capacitor.b));
-            if a == b || (is_dc(&a) && is_dc(&b)) {
-                continue;
-            }
-            let key = if a < b { (a, b) } else { (b, a) };
-            summed.entry(key).or_insert_with(|| (capacitor.path.clone(), Vec::new())).1.push(capacitor.value);
-        }
-        for ((a, b), (path, mut values)) in summed {
-            values.sort_by(f64::total_cmp);
-            flat.capacitors.push(FlatCapacitor { path, a, b, value: values.iter().sum() });
-        }
+        let remap = |net: &str| -> String {
+            let net = rename(&onto_representative(net, &representative));
+            settle(alias.get(&net).cloned().unwrap_or(net))
+        };
+        flat.capacitors = summed_per_pair(&self.flat.capacitors, remap, is_dc);
         flat.merge_parallel();
         Reduced { flat, groups }
     }

@@ -193,11 +193,8 @@ fn replica_and_full_column_agree_at_the_unseen_point_at_ff() {
     alone.job.name = format!("pair_{}_A", ff.name);
     let reference = flow::read(&kit(), &ff, column, cards(), &column_starts, &[unseen], &phases, Purpose::Table).unwrap();
     let outcomes = pool.run(&[alone.job.clone(), reference.job.clone()]).unwrap();
-    let mut figures = Vec::new();
-    for (deck, outcome) in [&alone, &reference].into_iter().zip(&outcomes) {
-        deck::start_state(&outcome.values, &deck.job.name, 0, &deck.held, ff.vdd).unwrap();
-        figures.push([0, 1].map(|port| deck::figures(&outcome.values, &deck.job.name, 0, port, &deck.timings[0], ff.vdd).unwrap()));
-    }
+    let figures: Vec<[deck::ReadFigures; 2]> =
+        [&alone, &reference].into_iter().zip(&outcomes).map(|(deck, outcome)| deck::deck_figures(deck, &outcome.values, ff.vdd).unwrap()[0]).collect();
 
     let mut misses = Vec::new();
     for port in 0..2 {

@@ -1,6 +1,6 @@
 # Kit median check at tt_025C_1v80
 
-These results come from run `76ebc524f783`. Our read tables are compared with the shipped `sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib` at the shipped index points, and ours are interpolated where the grids differ. The error of each entry is |ours - kit| / kit.
+These results come from run `5e2a97480b3e`. Our read tables are compared with the shipped `sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib` at the shipped index points, and ours are interpolated where the grids differ. The error of each entry is |ours - kit| / kit.
 
 **Result: miss.** The pooled median error is 4199.71 % over 36 entries, against a limit of 10 %.
 

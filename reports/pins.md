@@ -1,20 +1,6 @@
 # Input pin capacitance
 
-Run 76ebc524f783. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.
-
-## tt_025C_1v80
-
-| Pin | Bits | Capacitance (pF) | Smallest bit (pF) | Largest bit |
-|---|---|---|---|---|
-| din0 | 32 | 0.00569 | 0.00568 | din0[9] |
-| addr0 | 8 | 0.00569 | 0.00567 | addr0[1] |
-| wmask0 | 4 | 0.00569 | 0.00568 | wmask0[2] |
-| csb0 | 1 | 0.00567 | 0.00567 | csb0 |
-| web0 | 1 | 0.00567 | 0.00567 | web0 |
-| addr1 | 8 | 0.00569 | 0.00567 | addr1[1] |
-| csb1 | 1 | 0.00567 | 0.00567 | csb1 |
-| clk0 | 1 | 0.00302 | 0.00302 | clk0 |
-| clk1 | 1 | 0.00302 | 0.00302 | clk1 |
+Run 5e2a97480b3e. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.
 
 ## ff_n40C_1v95
 

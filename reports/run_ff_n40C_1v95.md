@@ -1,6 +1,6 @@
 # Read arcs at ff_n40C_1v95
 
-Run 76ebc524f783. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
+Run 5e2a97480b3e. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
 
 | Port | Clock transition index | Load index | Arc | A | B | Judged | Pick |
 |---|---|---|---|---|---|---|---|
@@ -107,14 +107,14 @@ The clock-transition index adds 1.5 ns to the kit's, up to 1.5 ns, the largest c
 
 | Port | Clock transition | Load (pF) | Arc | Table | Simulated | Error | Limit | |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.7700 | 0.00689 | cell_rise | 3.5469 | 3.5650 | 0.0182 | 0.1783 | within |
-| 0 | 0.7700 | 0.00689 | rise_transition | 0.9379 | 0.9384 | 0.0005 | 0.0469 | within |
-| 0 | 0.7700 | 0.00689 | cell_fall | 2.2054 | 2.2243 | 0.0189 | 0.1112 | within |
-| 0 | 0.7700 | 0.00689 | fall_transition | 0.2835 | 0.2837 | 0.0001 | 0.0142 | within |
-| 1 | 0.7700 | 0.00689 | cell_rise | 3.7532 | 3.7702 | 0.0170 | 0.1885 | within |
-| 1 | 0.7700 | 0.00689 | rise_transition | 1.1879 | 1.1880 | 0.0001 | 0.0594 | within |
-| 1 | 0.7700 | 0.00689 | cell_fall | 2.1939 | 2.2130 | 0.0191 | 0.1107 | within |
-| 1 | 0.7700 | 0.00689 | fall_transition | 0.2846 | 0.2844 | 0.0003 | 0.0142 | within |
+| 0 | 0.7700 | 0.01722 | cell_rise | 3.5798 | 3.5982 | 0.0184 | 0.1799 | within |
+| 0 | 0.7700 | 0.01722 | rise_transition | 0.9497 | 0.9429 | 0.0068 | 0.0471 | within |
+| 0 | 0.7700 | 0.01722 | cell_fall | 2.2972 | 2.3232 | 0.0260 | 0.1162 | within |
+| 0 | 0.7700 | 0.01722 | fall_transition | 0.4082 | 0.4101 | 0.0019 | 0.0205 | within |
+| 1 | 0.7700 | 0.01722 | cell_rise | 3.7815 | 3.7978 | 0.0163 | 0.1899 | within |
+| 1 | 0.7700 | 0.01722 | rise_transition | 1.1943 | 1.1876 | 0.0067 | 0.0594 | within |
+| 1 | 0.7700 | 0.01722 | cell_fall | 2.2858 | 2.3121 | 0.0263 | 0.1156 | within |
+| 1 | 0.7700 | 0.01722 | fall_transition | 0.4091 | 0.4111 | 0.0020 | 0.0206 | within |
 
 ## Stages of scenario A
 

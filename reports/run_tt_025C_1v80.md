@@ -1,6 +1,6 @@
 # Read arcs at tt_025C_1v80
 
-Run 76ebc524f783. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
+Run 5e2a97480b3e. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
 
 | Port | Clock transition index | Load index | Arc | A | B | Judged | Pick |
 |---|---|---|---|---|---|---|---|
