@@ -820,7 +820,7 @@ Run {run}. Every entry is the judged value of scenarios A (shared pull-down) and
         if let (Some(grid), Some((flop_clock, library))) = (&self.grid, self.grid.as_ref().and_then(|grid| grid.flop_clock.as_ref())) {
             let _ = write!(
                 text,
-                "\n## Between the added clock transitions\n\nThe clock-transition index adds {} ns to the kit's, up to {} ns, the largest clock transition of the flops of {}. At the middle of each added interval, at the middle load, the judged value of scenarios A and B is simulated and set against the table's bilinear interpolation; the limit is the larger of 5 % and 2 ps. Times in ns.\n\n| Port | Clock transition | Load (pF) | Arc | Table | Simulated | Error | Limit | |\n|---|---|---|---|---|---|---|---|---|\n",
+                "\n## Between the added clock transitions\n\nThe clock-transition index adds {} ns to the kit's, up to {} ns, the largest clock transition of the flops of {}. At the middle of each added interval, at the middle load, and for the last added interval in the middle of the last load interval (the unseen point), the judged value of scenarios A and B is simulated and set against the table's bilinear interpolation; the limit is the larger of 5 % and 2 ps. Times in ns.\n\n| Port | Clock transition | Load (pF) | Arc | Table | Simulated | Error | Limit | |\n|---|---|---|---|---|---|---|---|---|\n",
                 grid.slews[grid.slews.len() - grid.between.len()..].iter().map(|slew| format!("{slew}")).collect::<Vec<_>>().join(" and "),
                 flop_clock,
                 library.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default(),

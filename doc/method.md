@@ -101,7 +101,7 @@ ngspice evaluates the devices of one model together, so the bound netlist lists 
 
 The kit's clock-transition index (1.25, 5 and 40 ps) is far faster than a clock tree's edges. Every library therefore adds index points up to the largest clock transition that the hd library's flops tabulate at the corner: every index of a flop's clock pin and the clock's index of every arc related to it (1.5 ns at ff_n40C_1v95, 5 ns at ss_100C_1v60). At ss_150C_1v60, where the kit ships no hd library, the one of the same process and supply at the nearest temperature stands in (ss_100C_1v60). The largest clock transition is added, and where it is more than 40 times the kit's largest, the geometric mean of the two before it (0.447 ns at the ss corners). The kit's points are kept.
 
-Between the added points the interpolation is checked on the replica: at the middle of each added interval, at the middle load, both scenarios are simulated, and the judged value of every arc of both ports must lie within the larger of 5 % and 2 ps of the table's bilinear interpolation, the arc limit of the specification. A corner that misses is left out of the library and listed with its error. The comparison with the full column at an unseen point in the last interval comes with the unseen-point bench.
+Between the added points the interpolation is checked on the replica: at the middle of each added interval, at the middle load, both scenarios are simulated, and the judged value of every arc of both ports must lie within the larger of 5 % and 2 ps of the table's bilinear interpolation, the arc limit of the specification. In the last added interval the point lies in the middle of the last load interval instead, because it is also the unseen point where the full column is run (Full column). A corner that misses is left out of the library and listed with its error.
 
 tt_025C_1v80 keeps the kit's grid while it is left out on the kit median: its tables serve only the comparison with the kit's shipped tables, and its added points would cost CI about 3.5 minutes (pending list).
 
