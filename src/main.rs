@@ -66,8 +66,9 @@ enum Command {
     Replica,
     /// Write the full column netlists of both scenarios and check their path nets.
     Column,
-    /// Set the tables against the full column at the unseen point of every corner (or of
-    /// SIGNOFF_CORNER, as `signoff`'s bench), print each corner's figures and write the reports.
+    /// Set the tables against the full column at the unseen point of every corner that gets a
+    /// library (or of SIGNOFF_CORNER, as `signoff`'s bench), print each corner's figures and
+    /// write the reports.
     Unseen,
     /// Run the functional check at every corner of the configuration and report it.
     Check,
@@ -170,7 +171,10 @@ fn unseen(cli: &Cli) -> Result<()> {
             }
             vec![corner.clone()]
         }
-        Err(_) => spec.corners.clone(),
+        Err(_) => {
+            let pending = axle::report::Pending::read(Path::new("signoff/pending"))?;
+            spec.corners.iter().filter(|corner| flow::gated(&pending, &corner.name)).cloned().collect()
+        }
     };
     let source = flow::extracted(&kit, &cli.build)?;
     let written = flow::write_replicas(&kit, &cli.build, &source)?;
