@@ -109,7 +109,7 @@ The full column (doc/method.md, Full column) runs at the unseen point of every c
 
 A full-column read deck costs about seven replica points: 11,161 and 12,927 devices against 1,750 and 2,138 device lines. Without the start guess, the start-level deck at ff_n40C_1v95 had gone to source stepping and had not finished after 4 minutes.
 
-Set-up of one deck at tt_025C_1v80 (load, subcircuit and parameter expansion, to the first line of the control section), on one idle core:
+Set-up of one deck at tt_025C_1v80 (load, subcircuit and parameter expansion, to the first line of the control section), on a core of its own while runs used the others:
 
 | netlist | kit's form | shared cards |
 |---|---|---|
@@ -131,4 +131,16 @@ The full column added to CI two start-level decks, two read decks, the unseen po
 - The cost of a margin sample is 12.1 s (300.3 and 305.1 s for the two decks of 25 samples in run dd02a6dd8062), measured in the same runs as the full column; the 16.7 s before came from the slow day of the run of f0c9a65.
 - Cache keys no longer hold the build folder's path, so the clean copies in which `signoff` runs each fault's command find every deck in the cache, and the bench `unseen` finds the main job's decks.
 
-`deck::tests::ci_fits_its_hour` counts 59.5 minutes at these costs (tables 18.3, other decks 22.9, the rest 18.3). The rest still holds the builds of two fault copies, not three, so a clean-clone run must show whether the third fits; the run of this issue is recorded below when it has run.
+`deck::tests::ci_fits_its_hour` counts 59.5 minutes at these costs (tables 18.3, other decks 22.9, the rest 18.3). The rest still holds the builds of two fault copies, not three.
+
+The clean-clone run of commit af8d0de (`taskset -c 0,1`, empty HOME, nothing else heavy on the machine) ended green with SIGNOFF PASS in 69.4 minutes, over the hour:
+
+| step | measured |
+|---|---|
+| build, with the crates fetched | 7.3 min |
+| unit tests | 2.4 min |
+| deck tests (the ff check, the loop at ff with its point alone, the paired point with the full column's start and read decks of scenario A) | 18.1 min |
+| main job | about 28.6 min |
+| `signoff run`, of which the three faults 12.2 min | about 13 min |
+
+The full column's decks cost 62.4 and 102.1 s (start levels) and 307.6 and 304.5 s (read decks), under the costs counted above. The faults took 12.2 minutes against 7.5 in the run of 26f6366: each patched copy builds the crate again in its own folder (4.7 to 5.1 minutes each), while their clean copies now find every deck in the cache (the ff check in 22.6 s, the paired point in 25.9 s, against 57.9 s before). The start-level deck of the full column's scenario B ran alone for 102 s, because scenario A's was already in the cache from the deck tests, so one worker waited. The run of f7f0623 took 57 minutes on the external CI against about 70 minutes for the run of f0c9a65 here, so this machine runs CI about 1.2 times slower, but the hour is not shown on either (pending list).

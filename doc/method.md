@@ -49,13 +49,13 @@ The replica keeps about 1,750 (A) and 2,140 (B) device lines. Its number of devi
 
 The full column is the reference that the replica's tables are set against. It is built from the same source netlist and stimulus as the replica (the ties of the macro's inputs and flop outputs, the decoder left to the deck's two sources, the stored data and the held states), but by connectivity instead of the replica's rules, and nothing in it is merged or multiplied (`src/column.rs`):
 
-1. A switch-level evaluation gives every net its level while the clock moves: high, low or moving. Supplies, ties and held states keep their level, the clocks and the two decoder sources move, and every other net is high when devices that are on connect it to a high net and none that may conduct connects it to a low or moving one (low likewise). A net that nothing can drive keeps its last level, so a precharged line counts as moving. Every net starts as moving, and the evaluation sweeps until nothing changes (400 sweeps at most, else an error).
-2. The path nets start as each port's `clk_buf`, `wl_en`, `s_en`, `p_en_bar`, `rbl_bl`, `rbl_wl`, the wordline read, the victim's bitlines, the sense amplifier inputs and dout. Every leaf cell with a drain, gate or source on a path net is kept whole, and every moving net on a gate of a kept device becomes a path net in turn, until nothing is added. A net driven by the deck ends the growth.
+1. A switch-level evaluation gives every net its level while the clock moves: high, low or moving. Supplies, ties and held states keep their level, the clocks and the two decoder sources move, and every other net is high when pfets that are on connect it to a high net and no device that may conduct connects it to a low or moving one (low likewise, through nfets). A level that only the other kind of device passes comes out a threshold short, so such a net counts as moving. A net that nothing can drive keeps its last level, so a precharged line counts as moving. Every net starts as moving, and the evaluation sweeps until nothing changes (400 sweeps at most, else an error).
+2. The path nets start as each port's `clk_buf`, `wl_en`, `s_en`, `p_en_bar`, `rbl_bl`, `rbl_wl`, the wordline read, the victim's bitlines, the sense amplifier inputs and dout. Every leaf cell with a drain, gate or source on a path net is kept whole, and every moving net on a gate of a kept device becomes a path net in turn, until nothing is added. A net driven by the deck ends the growth. A device that the stimulus holds on joins its two nets into one node, so its leaf is kept when either net is a moving net of a kept device (the selected column mux of every other bit comes in with that bit's sense amplifier). A moving net of a kept device that no kept channel joins to a static or driven net is an error.
 3. A net that the stimulus holds static is tied to its level, unless it is a held state. A capacitor to a net that kept no device goes to that net's level, or to ground when the net moves.
 
-So the full column holds the victim's column and the replica columns at full height, every cell of the rows read, both control blocks, all 44 flops on `clk_buf`, all 32 sense amplifiers of each port, the precharge of every column and the nand of every wordline driver on `wl_en`: 11,037 devices and 21,300 capacitors in scenario A and 12,803 and 24,044 in B, against 1,750 and 2,138 device lines in the replica. The path nets pass the same terminal count against the kit's SPICE as the replica's. The cells of the other columns keep only the rows read, so the neighbouring columns' lines carry fewer junctions than in the replica, which keeps those columns whole; their lines next to the victim stay at VDD in both scenarios.
+So the full column holds the victim's column and the replica columns at full height, every cell of the rows read, the dummy row on each `rbl_wl`, both control blocks, all flops on `clk_buf`, all 32 sense amplifiers of each port with their selected column mux, the precharge of every column and the nand of every wordline driver on `wl_en`: 11,161 devices and 21,300 capacitors in scenario A and 12,927 and 24,044 in B, against 1,750 and 2,138 device lines in the replica. The path nets pass the same terminal count against the kit's SPICE as the replica's. The cells of the other columns keep only the rows read, so the neighbouring columns' lines carry fewer junctions than in the replica, which keeps those columns whole; their lines next to the victim stay at VDD in both scenarios.
 
-The full column's operating point is hard to find: source stepping on the start-level deck had not finished after 4 minutes at ff_n40C_1v95. Its start-level deck therefore also sets by `.nodeset` every net whose level at the operating point follows from the stimulus (the clock low, the measured row selected, the victims' latches holding the '1' just read), from the same switch-level evaluation.
+The full column's operating point is hard to find: source stepping on the start-level deck had not finished after 4 minutes at ff_n40C_1v95. Its start-level deck therefore also sets by `.nodeset` every net whose level at the operating point follows from the stimulus (the clock low, the measured row selected, the victims' latches holding the '1' just read), from the same switch-level evaluation. A level that only the other kind of device passes is set 0.5 V short of its rail: the victim's bitline held by its cell through the access device settles at 1.31 V at tt_025C_1v80. Every guessed net must settle within a quarter of VDD of its guess, or the start-level deck is an error; this check found the other bits' sense amplifier inputs at 1.58 V against a guess of 0 V, before their column mux was kept.
 
 ### Unseen point
 

@@ -103,7 +103,7 @@ Run 5e2a97480b3e. Every entry is the judged value of scenarios A (shared pull-do
 
 ## Between the added clock transitions
 
-The clock-transition index adds 1.5 ns to the kit's, up to 1.5 ns, the largest clock transition of the flops of sky130_fd_sc_hd__ff_n40C_1v95.lib. At the middle of each added interval, at the middle load, the judged value of scenarios A and B is simulated and set against the table's bilinear interpolation; the limit is the larger of 5 % and 2 ps. Times in ns.
+The clock-transition index adds 1.5 ns to the kit's, up to 1.5 ns, the largest clock transition of the flops of sky130_fd_sc_hd__ff_n40C_1v95.lib. At the middle of each added interval, at the middle load, and for the last added interval in the middle of the last load interval (the unseen point), the judged value of scenarios A and B is simulated and set against the table's bilinear interpolation; the limit is the larger of 5 % and 2 ps. Times in ns.
 
 | Port | Clock transition | Load (pF) | Arc | Table | Simulated | Error | Limit | |
 |---|---|---|---|---|---|---|---|---|
