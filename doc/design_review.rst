@@ -272,7 +272,7 @@ These rows come from the review of the plan's operating limits after the hot cor
      - The kit-SPICE column could not serve as the second simulation of the hot boundary, so a factor of 2 went unseen.
      - high
      - The replica's boundary must agree with the full column's within a factor of 1.4; until then ss_100C_1v60 and ss_150C_1v60 stay out of the library, and a corner whose pending row says it reads only nominally gets no library even when its margin passes.
-     - Not covered yet: the full column is not built (``axle:margin:full_column_boundary``). The libraries left ``lib/`` and the release configuration.
+     - Not covered yet: the full column is built, but its boundary at ss_100C_1v60 is not searched (``axle:margin:full_column_boundary``). The libraries left ``lib/`` and the release configuration.
    * - 26
      - The margin bench had no measured cost, and the pulse-width search sat in no budget row, which took CI to about 70 minutes.
      - medium

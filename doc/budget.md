@@ -38,7 +38,7 @@ The decks bind every transistor to a shared card (doc/method.md, Shared model ca
 | the same, again at every point after `reset` | 15.4 s | 0.15 s |
 | replica of scenario A at ff_n40C_1v95, a point's transient (run side by side) | 50.7 s | 49.4 s, with the transistors grouped by card (59.4 s in the netlist's order) |
 
-The pin netlist and the full column were not measured on their own; the full column is not built yet.
+The pin netlist was not measured on its own; the full column is measured in Full column below.
 
 The time step was chosen on one tt point against reltol 1e-4 with a 20 ps step (1,333 time points):
 

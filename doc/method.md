@@ -198,7 +198,7 @@ The read arc keeps the kit's form (`falling_edge`, `non_unate`, `related_pin` th
 
 At the corner where the kit ships its Liberty (tt, 1.8 V, 25 C) the tables are compared with the shipped ones, pooled as `signoff` pools delays and slews and per table; a corner that misses is written to `build/left_out/` instead of `build/lib/` and stands on the pending list with its measured error.
 
-The kit ships no Liberty at the other corners, so no accuracy gate against the kit runs there: the unseen-point comparison with the full column is pending (issue 3), and the interpolation between added clock transitions is checked on the replica (Clock-transition index). The library of ff_n40C_1v95 (which CI writes and `signoff` reads and judges) is committed under `lib/`. The libraries of ss_100C_1v60 and ss_150C_1v60 were removed from `lib/`, because the replica reads there only from 20 and 42 ns high and their margin has not passed the rule (Read margin). ss_150C_1v60 lies outside the -40 to 125 C range of the device models: its run report and the check report say that it is extrapolated. Between the added clock transitions the largest error was 19 ps against a limit of 111 ps at ff_n40C_1v95 (cell_fall at 0.77 ns), 70 ps at ss_100C_1v60 and 63 ps at ss_150C_1v60 (reports/run_*.md).
+The kit ships no Liberty at the other corners, so no accuracy gate against the kit runs there: the tables are set against the full column at the unseen point (Full column), and the interpolation between added clock transitions is checked on the replica (Clock-transition index). The library of ff_n40C_1v95 (which CI writes and `signoff` reads and judges) is committed under `lib/`. The libraries of ss_100C_1v60 and ss_150C_1v60 were removed from `lib/`, because the replica reads there only from 20 and 42 ns high and their margin has not passed the rule (Read margin). ss_150C_1v60 lies outside the -40 to 125 C range of the device models: its run report and the check report say that it is extrapolated. Between the added clock transitions the largest error was 19 ps against a limit of 111 ps at ff_n40C_1v95 (cell_fall at 0.77 ns), 70 ps at ss_100C_1v60 and 63 ps at ss_150C_1v60 (reports/run_*.md).
 
 Read delays at the middle point of the functional check, ns after the falling clock edge (reports/check_sram1k.md): ff_n40C_1v95 3.44 to 3.65, tt_025C_1v80 4.47 to 5.20, ss_150C_1v60 7.07 to 8.42, ss_100C_1v60 7.41 to 8.94; ss_n40C_1v60 and ss_n40C_1v40 do not read.
 
