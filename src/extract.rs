@@ -5,7 +5,6 @@ use std::process::{Command, Stdio};
 use std::time::{Instant, SystemTime};
 
 use anyhow::{anyhow, bail, Context, Result};
-use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 
 use crate::kit::{Kit, MACRO};
@@ -116,12 +115,20 @@ pub struct TileReport {
 }
 
 #[derive(Debug, Clone)]
+pub struct WholeReport {
+    pub file: PathBuf,
+    pub seconds: f64,
+}
+
+#[derive(Debug, Clone)]
 pub struct Summary {
     pub path: PathBuf,
     pub blocks: Vec<BlockReport>,
     pub cells: Vec<CellReport>,
     /// The tiles of `TILES`, in that order.
     pub tiles: Vec<TileReport>,
+    /// The whole macro, flattened and extracted with its labels.
+    pub whole: WholeReport,
     /// Model-name pairs taken as one class: (Magic's name, kit's name) and the device count.
     pub pairs: Pairs,
 }
@@ -144,20 +151,31 @@ pub fn run(kit: &Kit, out: &Path) -> Result<Summary> {
     for variant in bit_cell_variants(kit)? {
         jobs.push(Job::Cell(variant));
     }
+    // The whole macro takes longest, so it goes first and the blocks fill the other thread.
+    jobs.insert(0, Job::Whole);
+    write_placements(kit, &folder)?;
 
     // Magic is single-threaded; two at a time leaves cores for the other users of the machine.
-    let pool = rayon::ThreadPoolBuilder::new()
-        .num_threads(2)
-        .build()
-        .context("cannot start the extraction threads")?;
-    let outcomes: Vec<(String, Result<Outcome>)> = pool.install(|| {
-        jobs.par_iter()
-            .map(|job| (job.name(), job.run(kit, &reference, &scratch, &folder)))
-            .collect()
+    // Each thread takes the next job of the list, so the whole macro starts at once.
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let done = std::sync::Mutex::new(Vec::new());
+    std::thread::scope(|scope| {
+        for _ in 0..2 {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some(job) = jobs.get(index) else { break };
+                let outcome = job.run(kit, &reference, &scratch, &folder);
+                done.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).push((index, job.name(), outcome));
+            });
+        }
     });
+    let mut outcomes = done.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner());
+    outcomes.sort_by_key(|(index, _, _)| *index);
+    let outcomes: Vec<(String, Result<Outcome>)> = outcomes.into_iter().map(|(_, name, outcome)| (name, outcome)).collect();
 
     let mut blocks = Vec::new();
     let mut cells = Vec::new();
+    let mut whole = None;
     let mut tiles = BTreeMap::new();
     let mut pairs = BTreeMap::new();
     let mut failures = Vec::new();
@@ -174,6 +192,7 @@ pub fn run(kit: &Kit, out: &Path) -> Result<Summary> {
             Ok(Outcome::Tile(name, report)) => {
                 tiles.insert(name, report);
             }
+            Ok(Outcome::Whole(report)) => whole = Some(report),
             Err(error) => failures.push(format!("{name}: {error:#}")),
         }
     }
@@ -187,11 +206,13 @@ pub fn run(kit: &Kit, out: &Path) -> Result<Summary> {
         .collect::<Result<Vec<_>>>()?;
 
     let path = folder.join("summary.md");
+    let whole = whole.ok_or_else(|| anyhow!("the extraction of the whole macro returned nothing"))?;
     let summary = Summary {
         path: path.clone(),
         blocks,
         cells,
         tiles,
+        whole,
         pairs,
     };
     std::fs::write(&path, summary.markdown()).with_context(|| format!("cannot write {}", path.display()))?;
@@ -253,12 +274,14 @@ enum Job {
     Block(String),
     Cell(String),
     Tile(String, usize),
+    Whole,
 }
 
 enum Outcome {
     Block(BlockReport, Pairs),
     Cell(CellReport, Pairs),
     Tile(String, TileReport),
+    Whole(WholeReport),
 }
 
 impl Job {
@@ -267,6 +290,7 @@ impl Job {
             Job::Block(block) => block.clone(),
             Job::Cell(variant) => variant.clone(),
             Job::Tile(name, _) => name.clone(),
+            Job::Whole => "whole macro".to_string(),
         }
     }
 
@@ -284,6 +308,7 @@ impl Job {
                 name.clone(),
                 extract_tile(kit, reference, scratch, folder, name, *first)?,
             )),
+            Job::Whole => Ok(Outcome::Whole(extract_whole(kit, scratch, folder)?)),
         }
     }
 }
@@ -350,15 +375,18 @@ struct Label {
 }
 
 fn render(dir: &Path, cell: &str, output: &str, flatten: bool, labels: &[Label]) -> Result<String> {
-    render_with(dir, cell, output, None, flatten, labels)
+    render_with(dir, cell, Some(output), None, flatten, false, labels)
 }
 
+/// The extraction script; without `output` Magic writes the `.ext` file only, and with
+/// `labelled` a flattened layout keeps its labels under their hierarchical names.
 fn render_with(
     dir: &Path,
     cell: &str,
-    output: &str,
+    output: Option<&str>,
     hierarchical: Option<&str>,
     flatten: bool,
+    labelled: bool,
     labels: &[Label],
 ) -> Result<String> {
     let mut environment = minijinja::Environment::new();
@@ -368,7 +396,9 @@ fn render_with(
         dir => dir.to_string_lossy(),
         cell => cell,
         output => output,
+        netlist => output.is_some(),
         hierarchical => hierarchical,
+        labelled => labelled,
         flatten => flatten,
         labels => labels,
     })?;
@@ -552,7 +582,7 @@ fn extract_block_netlists(
     let cell = magic_name(block);
     let cells = closure(kit, &cell)?;
     let dir = stage(kit, scratch, block, &cells)?;
-    let script = render_with(&dir, &cell, "block.flat.spice", Some("block.hier.spice"), false, &[])?;
+    let script = render_with(&dir, &cell, Some("block.flat.spice"), Some("block.hier.spice"), false, false, &[])?;
     let run = run_magic(kit, &dir, &script, "block.flat.spice")?;
     let mut kept = Vec::new();
     for (from, to) in [("block.flat.spice", format!("{block}.flat.spice")), ("block.hier.spice", format!("{block}.hier.spice"))] {
@@ -594,6 +624,74 @@ fn extract_block_netlists(
 
 fn magic_name(block: &str) -> String {
     format!("{MACRO}_{block}")
+}
+
+// THE WHOLE MACRO
+
+/// The flattened extraction of the whole macro, and the cells its layout places down to the
+/// covered ones.
+pub const WHOLE: &str = "whole.ext";
+pub const PLACED: &str = "placed.txt";
+
+/// Layout cells whose devices and hierarchy some other extraction holds: the blocks, and the
+/// bit cell array, which the tiles stand for.
+pub fn covered_cells() -> BTreeSet<String> {
+    let mut cells: BTreeSet<String> = BLOCKS.iter().map(|block| magic_name(block)).collect();
+    cells.insert(magic_name(ARRAY));
+    cells
+}
+
+/// Every cell that the macro's layout places above and at the covered cells, as
+/// (layout path, cell), with empty cells left out because Magic places them nowhere.
+pub fn placements(kit: &Kit) -> Result<Vec<(String, String)>> {
+    let covered = covered_cells();
+    let mut placed = Vec::new();
+    let mut pending = vec![(MACRO.to_string(), String::new())];
+    let mut texts: HashMap<String, String> = HashMap::new();
+    while let Some((cell, path)) = pending.pop() {
+        if !texts.contains_key(&cell) {
+            let file = mag_path(kit, &cell);
+            let text = std::fs::read_to_string(&file).with_context(|| format!("missing kit layout {}", file.display()))?;
+            texts.insert(cell.clone(), text);
+        }
+        let text = &texts[&cell];
+        for (number, line) in text.lines().enumerate() {
+            let Some(rest) = line.strip_prefix("use ") else { continue };
+            let words: Vec<&str> = rest.split_whitespace().collect();
+            let [child, id, ..] = words[..] else { bail!("{cell}.mag line {}: a use without an instance name", number + 1) };
+            let child_path = if path.is_empty() { id.to_string() } else { format!("{path}/{id}") };
+            let child_file = mag_path(kit, child);
+            let child_text = std::fs::read_to_string(&child_file).with_context(|| format!("missing kit layout {}", child_file.display()))?;
+            if !child_text.lines().any(|line| line.starts_with("rect ") || line.starts_with("use ")) {
+                continue;
+            }
+            placed.push((child_path.clone(), child.to_string()));
+            if !covered.contains(child) {
+                pending.push((child.to_string(), child_path));
+            }
+        }
+    }
+    placed.sort();
+    Ok(placed)
+}
+
+fn write_placements(kit: &Kit, folder: &Path) -> Result<()> {
+    let text: String = placements(kit)?.iter().map(|(path, cell)| format!("{path} {cell}\n")).collect();
+    let file = folder.join(PLACED);
+    std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))
+}
+
+/// Flattens the macro's layout with its labels and extracts it, keeping Magic's `.ext` file:
+/// every node with all its labels, its capacitance to the substrate and its couplings.
+fn extract_whole(kit: &Kit, scratch: &Path, folder: &Path) -> Result<WholeReport> {
+    let cells = closure(kit, MACRO)?;
+    let dir = stage(kit, scratch, "whole", &cells)?;
+    let script = render_with(&dir, MACRO, None, None, true, true, &[])?;
+    let run = run_magic(kit, &dir, &script, &format!("{MACRO}_flat.ext"))?;
+    let file = folder.join(WHOLE);
+    std::fs::copy(&run.output, &file).with_context(|| format!("cannot copy {} to {}", run.output.display(), file.display()))?;
+    std::fs::remove_dir_all(&dir).ok();
+    Ok(WholeReport { file, seconds: run.seconds })
 }
 
 #[cfg(test)]
@@ -1575,6 +1673,13 @@ impl Summary {
                 list_or_none(&cell.short_ours)
             );
         }
+
+        let _ = writeln!(
+            text,
+            "\n## Whole macro\n\nThe layout of the whole macro, flattened with its labels, extracted in {:.1} s to `{}`.",
+            self.whole.seconds,
+            self.whole.file.file_name().unwrap_or_default().to_string_lossy()
+        );
 
         let tile = &self.tiles[0];
         let _ = write!(

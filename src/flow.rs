@@ -25,6 +25,84 @@ pub fn extracted(kit: &Kit, build: &Path) -> Result<replica::Source> {
     replica::Source::load(&kit.macro_spice(), &folder)
 }
 
+// CAPACITANCE AGAINST THE FLAT EXTRACTION
+
+/// Per-net totals of the flat extraction of the whole macro, made by `axle totals`.
+pub const FLAT_TOTALS: &str = "tests/cases/whole/totals.txt";
+
+/// The nets whose total capacitance the assembly must share with the flat extraction: the
+/// path nets of both ports, every dout bit and every input pin.
+pub fn checked_nets(source: &replica::Source) -> Result<Vec<String>> {
+    let setting = replica::setting(source, Scenario::A)?;
+    let mut nets = Vec::new();
+    for port in &setting.ports {
+        for net in [&port.clk_buf, &port.wl_en, &port.s_en, &port.p_en_bar, &port.rbl_bl, &port.rbl_wl, &port.wordline, &port.bl, &port.br, &port.sense_bl, &port.sense_br] {
+            nets.push(net.clone());
+        }
+    }
+    for p in 0..2 {
+        nets.extend((0..32).map(|bit| format!("dout{p}[{bit}]")));
+    }
+    nets.extend(crate::pins::input_pins().into_iter().map(|pin| pin.name));
+    let mut seen = std::collections::HashSet::new();
+    nets.retain(|net| seen.insert(net.clone()));
+    Ok(nets)
+}
+
+/// The text of `tests/cases/whole/totals.txt`: each checked net's total in the flat
+/// extraction, under the assembly's name and the flat extraction's.
+pub fn flat_totals_text(source: &replica::Source) -> Result<String> {
+    let (_, routed) = source.elaborate_with_flat_totals()?;
+    let mut text = String::from(
+        "# Total capacitance of each net in Magic's extraction of the whole macro's flattened layout (fF):\n\
+         # every capacitor on the net's node, to the substrate and to every other node. Written by\n\
+         # `axle totals` from build/extract/whole.ext, which `axle extract` makes.\n\
+         # net  flat_name  total_fF\n",
+    );
+    for net in checked_nets(source)? {
+        let (name, total) = routed.flat_totals.get(&net).with_context(|| format!("no node of the flat extraction reaches {net}"))?;
+        text.push_str(&format!("{net} {name} {:.4}\n", total * 1e15));
+    }
+    Ok(text)
+}
+
+/// Sets each checked net's assembled total against the committed flat totals, writes the
+/// report and fails when a net lies past 5 % or 1 fF.
+pub fn check_capacitance(source: &replica::Source, totals: &Path, report: &Path) -> Result<()> {
+    let text = std::fs::read_to_string(totals).with_context(|| format!("cannot read {}", totals.display()))?;
+    let flat = crate::routing::parse_totals(&text).with_context(|| format!("in {}", totals.display()))?;
+    let (elaborated, routed) = source.elaborate_with_flat_totals()?;
+    let compared = crate::routing::compare_totals(&elaborated.flat.capacitors, &flat)?;
+    let mut table = format!(
+        "# Capacitance against the flat extraction\n\n{}.\n\nEach net's total capacitance in the assembly that every netlist is reduced from, against its total in the flat extraction of the whole macro (`{}`). The limit is the larger of 5 % and 1 fF.\n\n| Net | Flat extraction (fF) | Assembly (fF) | Error (fF) | Limit (fF) | Error over limit |\n|---|---|---|---|---|---|\n",
+        routed.report.describe(),
+        totals.display()
+    );
+    for row in &compared {
+        table.push_str(&format!(
+            "| {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.2} |\n",
+            row.net,
+            row.flat * 1e15,
+            row.assembled * 1e15,
+            (row.assembled - row.flat) * 1e15,
+            row.limit() * 1e15,
+            row.ratio()
+        ));
+    }
+    crate::cache::write_if_changed(report, &table)?;
+    let misses: Vec<String> = compared
+        .iter()
+        .filter(|row| row.ratio() > 1.0)
+        .map(|row| format!("{} {:.2} fF against {:.2} fF", row.net, row.assembled * 1e15, row.flat * 1e15))
+        .collect();
+    if !misses.is_empty() {
+        bail!("the assembly's capacitance misses the flat extraction by more than 5 % or 1 fF ({}): {}", report.display(), misses.join(", "));
+    }
+    let worst = compared.iter().map(crate::routing::Compared::ratio).fold(0.0, f64::max);
+    eprintln!("capacitance of {} nets within {worst:.2} of the limit against the flat extraction, {}", compared.len(), report.display());
+    Ok(())
+}
+
 /// A replica netlist as written for the decks, with its storage nodes under their deck names.
 #[derive(Clone)]
 pub struct Written {

@@ -15,5 +15,6 @@ pub mod pins;
 pub mod pool;
 pub mod replica;
 pub mod report;
+pub mod routing;
 pub mod unseen;
 pub mod worst;

@@ -64,6 +64,9 @@ enum Command {
     Extract,
     /// Write the replica netlists of both scenarios and check their path nets.
     Replica,
+    /// Print each checked net's total capacitance in the flat extraction of the whole macro,
+    /// the text of tests/cases/whole/totals.txt.
+    Totals,
     /// Write the full column netlists of both scenarios and check their path nets.
     Column,
     /// Set the tables against the full column at the unseen point of every corner that gets a
@@ -96,6 +99,7 @@ fn main() {
     let result = match cli.command.as_ref().unwrap_or(&Command::Characterise) {
         Command::Extract => run_extract(&cli).map(|_| ()),
         Command::Replica => replicas(&cli).map(|_| ()),
+        Command::Totals => totals(&cli),
         Command::Column => open(&cli).and_then(|(_, kit)| flow::write_columns(&kit, &cli.build, &column_source(&kit, &cli.build)?)).map(|_| ()),
         Command::Unseen => unseen(&cli),
         Command::Check => check(&cli),
@@ -125,9 +129,18 @@ fn run_extract(cli: &Cli) -> Result<extract::Summary> {
     Ok(summary)
 }
 
+fn totals(cli: &Cli) -> Result<()> {
+    let (_, kit) = open(cli)?;
+    let source = flow::extracted(&kit, &cli.build)?;
+    print!("{}", flow::flat_totals_text(&source)?);
+    Ok(())
+}
+
 fn replicas(cli: &Cli) -> Result<Vec<Written>> {
     let (_, kit) = open(cli)?;
-    flow::replicas(&kit, &cli.build)
+    let source = flow::extracted(&kit, &cli.build)?;
+    flow::check_capacitance(&source, Path::new(flow::FLAT_TOTALS), Path::new("reports/capacitance.md"))?;
+    flow::write_replicas(&kit, &cli.build, &source)
 }
 
 /// The extracted blocks under the hierarchy of the kit's netlist, or of the netlist that
@@ -369,6 +382,7 @@ fn margin(cli: &Cli) -> Result<()> {
 fn characterise(cli: &Cli) -> Result<()> {
     let (spec, kit) = open(cli)?;
     let source = flow::extracted(&kit, &cli.build)?;
+    flow::check_capacitance(&source, Path::new(flow::FLAT_TOTALS), Path::new("reports/capacitance.md"))?;
     let written = flow::write_replicas(&kit, &cli.build, &source)?;
     let kit_library = KitLiberty::read(&kit.macro_liberty())?;
     let (_, _, kit_points) = flow::grid(&kit_library)?;

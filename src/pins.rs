@@ -786,16 +786,17 @@ pub struct GateLoad {
 #[derive(Debug, Clone)]
 pub struct PinHand {
     pub pin: String,
-    /// Sum of every extracted capacitor on the pin.
+    /// The pin's wire: every capacitor on it in the flat extraction of the whole macro.
     pub wire: f64,
     pub gates: Vec<GateLoad>,
     pub total: f64,
 }
 
-/// Wire capacitance of the pin plus W·L·Cox + W·(cgso + cgdo) of every gate on it.
-pub fn hand_capacitance(netlist: &PinNetlist, models: &Models, pin: &str) -> Result<PinHand> {
+/// The pin's wire from the flat extraction (`wire`, farads) plus W·L·Cox + W·(cgso + cgdo) of
+/// every gate on it in the pin netlist. The wire is not the pin netlist's own, so that a wire
+/// the netlist loses shows.
+pub fn hand_capacitance(netlist: &PinNetlist, models: &Models, pin: &str, wire: f64) -> Result<PinHand> {
     let pin = netlist.pin(pin)?;
-    let wire = netlist.reduced.flat.net_capacitance().get(&pin.name).copied().unwrap_or(0.0);
     let mut gates = Vec::new();
     for flat in netlist.reduced.flat.devices.iter().filter(|flat| flat.device.nodes[1] == pin.name) {
         let device = &flat.device;
@@ -1255,7 +1256,9 @@ mod tests {
         let corner = typical();
         let netlist = netlist(source()).unwrap();
         let models = Models::read(&kit.model_library(), &corner.process).unwrap();
-        let hand = hand_capacitance(&netlist, &models, "addr0[3]").unwrap();
+        let totals = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::flow::FLAT_TOTALS)).unwrap();
+        let wire = crate::routing::parse_totals(&totals).unwrap().into_iter().find(|row| row.net == "addr0[3]").unwrap().farads;
+        let hand = hand_capacitance(&netlist, &models, "addr0[3]", wire).unwrap();
 
         let build = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/test_pins");
         std::fs::create_dir_all(&build).unwrap();
@@ -1268,7 +1271,7 @@ mod tests {
         let outcome = &pool.run(std::slice::from_ref(&deck.job)).unwrap()[0];
         let simulated = bit_capacitance(&deck.ramped, &outcome.values, &deck.job.name, corner.vdd).unwrap()["addr0[3]"] * 1e-12;
 
-        eprintln!("addr0[3]: wire {:.4} fF", hand.wire * 1e15);
+        eprintln!("addr0[3]: wire {:.4} fF in the flat extraction", hand.wire * 1e15);
         for gate in &hand.gates {
             eprintln!(
                 "  {} {} card {} W {:.3} L {:.3} m {} toxe {:e} cgso {:e} cgdo {:e}: {:.4} fF",

@@ -167,6 +167,9 @@ pub struct Source {
     pub netlist: Netlist,
     /// Magic's flat netlist of each block, for its capacitors.
     pub capacitors: BTreeMap<String, Flat>,
+    /// The flattened extraction of the whole macro, for the capacitors of every net it labels.
+    pub whole: crate::routing::Whole,
+    pub placements: crate::routing::Placements,
 }
 
 impl Source {
@@ -238,10 +241,20 @@ impl Source {
             }
         }
         netlist.subckts.insert("bitcell_array".into(), tiled_array(&array_ports, 64, 128)?);
-        Ok(Source { netlist, capacitors })
+
+        let whole = crate::routing::read_whole(&folder.join(crate::extract::WHOLE))?;
+        let placed = folder.join(crate::extract::PLACED);
+        let text = std::fs::read_to_string(&placed).with_context(|| format!("cannot read {}", placed.display()))?;
+        let placements = crate::routing::parse_placements(&text, &crate::extract::covered_cells()).with_context(|| format!("in {}", placed.display()))?;
+        Ok(Source { netlist, capacitors, whole, placements })
     }
 
     pub fn elaborate(&self) -> Result<Elaborated> {
+        Ok(self.elaborate_with_flat_totals()?.0)
+    }
+
+    /// The elaborated macro with its capacitors, and every net's total in the flat extraction.
+    pub fn elaborate_with_flat_totals(&self) -> Result<(Elaborated, crate::routing::Routed)> {
         let mut elaborated = self.netlist.elaborate(MACRO).context("elaborating the macro")?;
         let placed: Vec<(String, String)> = elaborated
             .instances
@@ -252,7 +265,9 @@ impl Source {
         for (path, block) in placed {
             elaborated.add_capacitors(&path, &self.capacitors[&block]);
         }
-        Ok(elaborated)
+        let mut routed = crate::routing::assign(&self.whole, &self.placements, &elaborated, GND).context("the flat extraction of the macro")?;
+        crate::routing::take_flat(&mut elaborated.flat.capacitors, &mut routed);
+        Ok((elaborated, routed))
     }
 }
 

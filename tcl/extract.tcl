@@ -7,7 +7,11 @@ if {[catch {
 {%- if flatten %}
 
     # FLATTEN
+{%- if labelled %}
+    flatten {{ cell }}_flat
+{%- else %}
     flatten -nolabels {{ cell }}_flat
+{%- endif %}
     load {{ cell }}_flat -dereference
 {%- for label in labels %}
     box values {{ label.x1 }}i {{ label.y1 }}i {{ label.x2 }}i {{ label.y2 }}i
@@ -22,6 +26,7 @@ if {[catch {
     extract do coupling
     extract no resistance
     extract all
+{%- if netlist %}
 
     # NETLIST
     ext2spice lvs
@@ -32,6 +37,7 @@ if {[catch {
 {%- if hierarchical %}
     ext2spice hierarchy on
     ext2spice -o [list {{ hierarchical }}]
+{%- endif %}
 {%- endif %}
 } message]} {
     puts "AXLE-ERROR: $message"

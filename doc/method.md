@@ -16,7 +16,7 @@ Magic extracts each block of the macro from the kit's `.mag` views with C and co
 | dummy rows | `dummy_array` |
 | column decode | `pinvbuf` |
 
-The levels above the blocks (the macro, the bank and `replica_bitcell_array`) come from the kit's SPICE, for their connectivity only; their own wiring is not extracted (see the pending list). Each block's extracted subcircuit takes the kit's name and port order, and its inner cells are renamed after the block, because one Magic cell can come out with different ports in different blocks.
+The levels above the blocks (the macro, the bank and `replica_bitcell_array`) come from the kit's SPICE for their connectivity. Each block's extracted subcircuit takes the kit's name and port order, and its inner cells are renamed after the block, because one Magic cell can come out with different ports in different blocks.
 
 The bit cell array is built from two tiles of 3 columns by 4 rows, placed as the kit's `bitcell_array` places them, one with an even middle column and one with an odd one. Extracting the whole array with Magic's hierarchical adjustment took longer than 20 minutes, so it is not done. Each unit cell of the array is the middle cell of a tile (rows 1 and 2, for the two row parities) with the devices on its storage nodes, its share of the line devices (the L = 0.08 um taps, which abutting cells share) and its share of every capacitor:
 
@@ -24,7 +24,20 @@ The bit cell array is built from two tiles of 3 columns by 4 rows, placed as the
 - a capacitor between two neighbouring cells' lines is split between the two cells;
 - a capacitor between a line and another cell's storage node belongs to that cell.
 
-The array holds 128 by 64 unit cells, each connected to its own lines and to its neighbours' lines for the shared capacitors. The victim's BL0 comes to 97 fF in the source netlist against 88 fF for the replica column's BL0 from its own block extraction.
+The array holds 128 by 64 unit cells, each connected to its own lines and to its neighbours' lines for the shared capacitors.
+
+### Wiring of the whole macro
+
+The wiring of the macro's top cell, of the bank and of `replica_bitcell_array`, and every capacitance between two blocks, comes from a second extraction: Magic flattens the layout of the whole macro, keeping its labels, and extracts it with the same settings (about 4 minutes of one core, `build/extract/whole.ext`). Every node of that extraction carries all the labels that touch it, each named by its place in the layout's hierarchy. A label reaches a net of the assembly through the layout's instances: each layout instance of a cell that the kit's SPICE also holds is matched to the kit's instance of that cell under the same parent, and where a parent places a cell more than once, by the nets its ports reach (the layout's `row_addr_dff_1` is port 0's address flop). A node whose labels reach two nets is an error.
+
+The capacitors then come from two sources, without overlap:
+
+- every capacitor between two nets that the flat extraction labels, or from one of them to the substrate, is the flat extraction's;
+- every capacitor with at least one end on a node that carries no label (a node inside a cell, such as a latch node or a bit cell's storage node) is the blocks' or the tiles'.
+
+A coupling to labelled metal of a cell that the assembly does not hold (the array's edge cap cells) is tied to ground. We also summed the levels above the blocks as Magic's own reader sums a hierarchical extraction, each level extracted alone: that sum gave Magic's hierarchical extraction of the whole macro to 0.01 fF on every path net, but 22 fF more on `s_en0` (121.5 against 99.4 fF), 16 fF on `p_en_bar0` and 29 fF on `wl_en0` than the extraction of the flattened layout, and the tiles gave each victim bitline about 9 fF more. The flattened layout is what the whole-macro reference (Verification) is built from.
+
+`axle replica` and the main job set the total capacitance of every path net of both ports, every dout bit and every input pin against the flat extraction's totals in `tests/cases/whole/totals.txt` (written by `axle totals`), within 5 % or 1 fF, and fail past it (`reports/capacitance.md`). All 143 nets lie within 0.64 of the limit; the worst are the replica wordlines, whose couplings to the replica cells' storage nodes come from the block.
 
 ## Replica
 
@@ -204,13 +217,13 @@ Read delays at the middle point of the functional check, ns after the falling cl
 
 ## Input pin capacitance
 
-The pin netlist holds the blocks that load the input pins (the address, data and mask flops and both control logic blocks) with their extracted capacitors, and leaves the bank out; the replica bitline input of the control logic is held at its precharged level. With both clocks low, each pin rises from 0 to VDD in turn (100 ps ramp, one pin every 1 ns; with 2 ns every charge at tt_025C_1v80 came within 0.14 %) while every other pin stays put, and the charge drawn from the pin's own source over its window, divided by the swing, is its capacitance. A bus takes its largest bit. Each window opens 100 ps before its ramp, because ngspice's `integ` comes out about 1 % short when a window starts on a breakpoint. The pin deck solves with KLU and saves only the currents of the pin sources; every charge came within 9 ppm of the deck without them (reports/decks_compared.md). It takes no start levels, because it solves a single operating point, which a start-level deck would only move.
+The pin netlist holds the blocks that load the input pins (the address, data and mask flops and both control logic blocks) with their extracted capacitors and the top cell's wiring from the flat extraction, and leaves the bank out; the replica bitline input of the control logic is held at its precharged level. With both clocks low, each pin rises from 0 to VDD in turn (100 ps ramp, one pin every 1 ns; with 2 ns every charge at tt_025C_1v80 came within 0.14 %) while every other pin stays put, and the charge drawn from the pin's own source over its window, divided by the swing, is its capacitance. A bus takes its largest bit. Each window opens 100 ps before its ramp, because ngspice's `integ` comes out about 1 % short when a window starts on a breakpoint. The pin deck solves with KLU and saves only the currents of the pin sources; every charge came within 9 ppm of the deck without them (reports/decks_compared.md). It takes no start levels, because it solves a single operating point, which a start-level deck would only move.
 
 Two hand calculations hold the method at one point each at tt, to 30 % of the simulated value:
 
 | figure | hand | simulated |
 |---|---|---|
-| capacitance of `addr0[3]` (wire plus W·L·Cox + 2·W·Cov of the flop's input gates, from the model cards of their bins) | 6.51 fF | 5.68 fF |
+| capacitance of `addr0[3]` (its wire in the flat extraction's totals, 7.03 fF, plus W·L·Cox + 2·W·Cov of the flop's input gates, from the model cards of their bins) | 12.75 fF | 11.79 fF |
 | 10-90 % rise of the sense amplifier's output inverter at 1.72 fF, 0.8·VDD·C / I from a DC sweep of its pfet | 28.5 ps | 33.6 ps |
 
 The read arc's transition is 0.65 ns at the same load, because dout follows the bitline through the sense amplifier until `s_en` fires, not the inverter's own edge.
