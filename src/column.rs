@@ -225,9 +225,11 @@ fn leaf(path: &str) -> &str {
 /// gate of a kept device, until nothing is added. A device that the stimulus holds on, with a
 /// drain or source on a moving net of a kept device, joins that net to another, so its leaf is
 /// kept. A moving net of a kept device that no kept channel joins to a static or driven net
-/// would float, so the leaves on its drains and sources are kept as well. Returns the kept
-/// device indices and the path nets.
-pub fn connected(flat: &Flat, levels: &HashMap<String, Level>, seeds: &[String], driven: &HashSet<String>) -> Result<(BTreeSet<usize>, BTreeSet<String>)> {
+/// would float, so the leaves on its drains and sources are kept as well. A static net on the
+/// gate of a kept device whose channel lies on a path net keeps the leaves that drive it, so
+/// that it moves as the path couples into it. Returns the kept device indices, the path nets
+/// and those static gates.
+pub fn connected(flat: &Flat, levels: &HashMap<String, Level>, seeds: &[String], driven: &HashSet<String>) -> Result<(BTreeSet<usize>, BTreeSet<String>, BTreeSet<String>)> {
     let mut on_net: HashMap<&str, Vec<usize>> = HashMap::new();
     let mut of_leaf: HashMap<&str, Vec<usize>> = HashMap::new();
     for (number, device) in flat.devices.iter().enumerate() {
@@ -245,6 +247,7 @@ pub fn connected(flat: &Flat, levels: &HashMap<String, Level>, seeds: &[String],
     let mut path: BTreeSet<String> = seeds.iter().cloned().collect();
     let mut kept: BTreeSet<usize> = BTreeSet::new();
     let mut leaves: HashSet<String> = HashSet::new();
+    let mut held_by_driver: BTreeSet<String> = BTreeSet::new();
     let mut keep_leaf = |owner: &str, kept: &mut BTreeSet<usize>, path: &mut BTreeSet<String>, queue: &mut Vec<String>| -> bool {
         if !leaves.insert(owner.to_string()) {
             return false;
@@ -299,6 +302,32 @@ pub fn connected(flat: &Flat, levels: &HashMap<String, Level>, seeds: &[String],
             continue;
         }
 
+        // STATIC GATES ON THE PATH
+        // A static gate of a device on the path is held by its driver, not by an ideal supply:
+        // tied to VDD, a column select line lost the 126 mV that the rising bitlines couple
+        // into it during the precharge, which raises the level restored at the sense amplifier.
+        let mut drivers = Vec::new();
+        for &number in &kept {
+            let [drain, gate, source, _] = &flat.devices[number].device.nodes;
+            let static_gate = matches!(levels.get(gate.as_str()), Some(Some(_))) && gate != VDD && gate != GND;
+            if !static_gate || !(path.contains(drain) || path.contains(source)) || !held_by_driver.insert(gate.clone()) {
+                continue;
+            }
+            for &other in on_net.get(gate.as_str()).map(Vec::as_slice).unwrap_or(&[]) {
+                let [other_drain, _, other_source, _] = &flat.devices[other].device.nodes;
+                if other_drain == gate || other_source == gate {
+                    drivers.push(other);
+                }
+            }
+        }
+        let mut added = false;
+        for number in drivers {
+            added |= keep_leaf(leaf(&flat.devices[number].path), &mut kept, &mut path, &mut queue);
+        }
+        if added {
+            continue;
+        }
+
         // FLOATING NETS
         let mut joined: HashSet<&str> = HashSet::new();
         let mut stack: Vec<&str> = Vec::new();
@@ -344,7 +373,7 @@ pub fn connected(flat: &Flat, levels: &HashMap<String, Level>, seeds: &[String],
             bail!("{} nets of the full column float, with no channel to a static or driven net: {}", floating.len(), names.join(", "));
         }
     }
-    Ok((kept, path))
+    Ok((kept, path, held_by_driver))
 }
 
 /// The full column of one scenario: the macro under the scenario's stimulus, cut down to the
@@ -402,11 +431,11 @@ pub fn build(setting: Setting) -> Result<(Replica, BTreeMap<String, Guess>)> {
             bail!("path net {seed} does not move under the scenario's stimulus");
         }
     }
-    let (kept, _) = connected(&flat, &levels, &seeds, &driven)?;
+    let (kept, _, by_driver) = connected(&flat, &levels, &seeds, &driven)?;
     let held: HashSet<&str> = setting.states.iter().map(|state| state.net.as_str()).collect();
     let tie = |net: &str| -> String {
         match levels.get(net) {
-            Some(Some(high)) if !held.contains(net) && net != VDD && net != GND => if *high { VDD } else { GND }.to_string(),
+            Some(Some(high)) if !held.contains(net) && !by_driver.contains(net) && net != VDD && net != GND => if *high { VDD } else { GND }.to_string(),
             _ => net.to_string(),
         }
     };
@@ -597,7 +626,7 @@ mod tests {
     fn a_device_on_a_path_net_is_kept_and_one_two_nets_away_is_not() {
         let flat = chain();
         let levels = static_levels(&flat, &fixed(&[]), &moving(&["a"])).unwrap();
-        let (kept, path) = connected(&flat, &levels, &["p".to_string()], &moving(&["a"])).unwrap();
+        let (kept, path, _) = connected(&flat, &levels, &["p".to_string()], &moving(&["a"])).unwrap();
         let kept_paths: Vec<&str> = kept.iter().map(|&number| flat.devices[number].path.as_str()).collect();
         assert_eq!(kept_paths, ["xdrive/mp", "xdrive/mn", "xload/mp", "xload/mn"]);
         assert!(!kept_paths.iter().any(|path| path.starts_with("xfar") || path.starts_with("xnext")));
@@ -611,7 +640,7 @@ mod tests {
         flat.devices.extend(inverter("xfirst", "in", "a"));
         flat.devices.extend(nand("xgate", "off", "in", "other"));
         let levels = static_levels(&flat, &fixed(&[("off", false)]), &moving(&["in"])).unwrap();
-        let (kept, path) = connected(&flat, &levels, &["p".to_string()], &moving(&["in"])).unwrap();
+        let (kept, path, _) = connected(&flat, &levels, &["p".to_string()], &moving(&["in"])).unwrap();
         let kept_paths: BTreeSet<&str> = kept.iter().map(|&number| flat.devices[number].path.as_str()).collect();
         assert!(kept_paths.contains("xfirst/mn"), "{kept_paths:?}");
         assert!(path.contains("a"));
@@ -631,7 +660,7 @@ mod tests {
         let tied = fixed(&[("select", true)]);
         let driven = moving(&["pre", "en"]);
         let levels = static_levels(&flat, &tied, &driven).unwrap();
-        let (kept, _) = connected(&flat, &levels, &["en".to_string()], &driven).unwrap();
+        let (kept, _, _) = connected(&flat, &levels, &["en".to_string()], &driven).unwrap();
         let kept_paths: BTreeSet<&str> = kept.iter().map(|&number| flat.devices[number].path.as_str()).collect();
         assert!(kept_paths.contains("xmux/m") && kept_paths.contains("xpre/m"), "{kept_paths:?}");
 
@@ -658,7 +687,7 @@ mod tests {
         for (on, off) in [("xmux0/m", "xmux1/m"), ("xmux1/m", "xmux0/m")] {
             let tied = fixed(&[("select0", on == "xmux0/m"), ("select1", on == "xmux1/m")]);
             let levels = static_levels(&flat, &tied, &driven).unwrap();
-            let (kept, _) = connected(&flat, &levels, &["en".to_string()], &driven).unwrap();
+            let (kept, _, _) = connected(&flat, &levels, &["en".to_string()], &driven).unwrap();
             let kept_paths: BTreeSet<&str> = kept.iter().map(|&number| flat.devices[number].path.as_str()).collect();
             assert!(kept_paths.contains(on) && !kept_paths.contains(off), "{kept_paths:?}");
         }

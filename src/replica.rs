@@ -475,9 +475,9 @@ pub fn setting(source: &Source, scenario: Scenario) -> Result<Setting> {
                 }
             }
             let (buffer, address_high) = found.ok_or_else(|| anyhow!("the select line of column {victim} comes from no pinvbuf"))?;
+            // The select lines stay driven by the buffer: the rising bitlines couple into them
+            // during the precharge, and tied to a supply they lose that rise.
             tie(&mut reduction, &port(buffer, "a")?, address_high);
-            tie(&mut reduction, &port(buffer, "z")?, address_high);
-            tie(&mut reduction, &port(buffer, "zb")?, !address_high);
             levels[p] = address_high;
         }
         levels
@@ -610,6 +610,21 @@ pub fn setting(source: &Source, scenario: Scenario) -> Result<Setting> {
             latch_bar,
             bit: bits[p],
         };
+    }
+
+    // DOUT WIRE OF THE WORST BIT
+    // One table serves every bit of a port, and the bits' output wires differ (6.7 to 9.4 fF on
+    // port 0), so the victim's dout carries the wire of the port's heaviest bit.
+    let mut elaborated = elaborated;
+    for (p, nets) in ports.iter().enumerate() {
+        let bits: Vec<String> = sense_of[p].values().map(|(_, _, dout)| dout.clone()).collect();
+        let names: Vec<&str> = bits.iter().map(String::as_str).collect();
+        let wires = crate::routing::totals(&elaborated.flat.capacitors, &names);
+        let heaviest = wires.values().copied().fold(0.0, f64::max);
+        let extra = heaviest - wires[&nets.dout];
+        if extra > 0.0 {
+            elaborated.flat.capacitors.push(crate::netlist::FlatCapacitor { path: format!("heaviest_dout{p}"), a: nets.dout.clone(), b: GND.to_string(), value: extra });
+        }
     }
     Ok(Setting {
         scenario,

@@ -43,7 +43,8 @@ A coupling to labelled metal of a cell that the assembly does not hold (the arra
 
 The replica is the source netlist reduced by explicit rules, written in `src/replica.rs`:
 
-- Nets that are static during the read are tied to a supply: the macro's inputs, the outputs of the address, data and mask flops (the flops stay as load on `clk_buf`), the column select lines, and the decoder outputs of every row that is not read.
+- Nets that are static during the read are tied to a supply: the macro's inputs, the outputs of the address, data and mask flops (the flops stay as load on `clk_buf`), and the decoder outputs of every row that is not read. The column select lines stay driven by their buffer (`pinvbuf`): during the precharge the rising bitlines couple the selected line up to 126 mV above VDD, which raises the level that the column mux restores at the sense amplifier, and the return to zero came 123 ps (port 0) and 159 ps (port 1) earlier at ff_n40C_1v95 than with the line tied to VDD.
+- The victim's dout carries, beyond its own wire, the difference to the wire of the port's heaviest dout bit in the flat extraction (port 0's wires run from 6.7 to 9.4 fF, port 1's from 3.3 to 4.1 fF), because one table serves every bit of a port. The read and both transitions are then those of the heaviest bit; the return to zero of the lightest bit comes about 22 ps earlier on port 0 at ff_n40C_1v95 (8 ps per fF of the tables), which the pending list holds.
 - Nets that behave alike are merged into one: the wordlines of the rows that are not read (per port), the bitlines of the columns that are cut (by port, polarity and column parity), and the sense amplifier inputs and outputs of the bits that are cut.
 - Sibling instances of one cell whose port nets (after the rules above) and stored data agree are written once with a multiplier. Without R in the extraction they are in parallel, so this is exact; the capacitors of the copies are moved onto the kept copy and add up.
 - An instance whose ports are all static is left out, and so is the decoder, whose two moving outputs are sources in the deck. A net left with no device terminal is static, and its capacitors go to ground.
@@ -56,7 +57,7 @@ The victim is column 30. Its two neighbouring columns are the ones whose lines c
 | A, shared pull-down | row 64 | row 64 |
 | B, quiet neighbours | row 64 | row 66 |
 
-The replica keeps about 1,750 (A) and 2,140 (B) device lines. Its number of device terminals on `clk_buf`, `wl_en`, `s_en`, `p_en_bar`, `rbl_bl`, `rbl_wl` and the wordline of the row read equals the kit's SPICE for each port, with multipliers counted, and `axle replica` fails otherwise.
+The replica keeps 1,766 (A) and 2,154 (B) device lines. Its number of device terminals on `clk_buf`, `wl_en`, `s_en`, `p_en_bar`, `rbl_bl`, `rbl_wl` and the wordline of the row read equals the kit's SPICE for each port, with multipliers counted, and `axle replica` fails otherwise.
 
 ## Full column
 
@@ -64,9 +65,9 @@ The full column is the reference that the replica's tables are set against. It i
 
 1. A switch-level evaluation gives every net its level while the clock moves: high, low or moving. Supplies, ties and held states keep their level, the clocks and the two decoder sources move, and every other net is high when pfets that are on connect it to a high net and no device that may conduct connects it to a low or moving one (low likewise, through nfets). A level that only the other kind of device passes comes out a threshold short, so such a net counts as moving. A net that nothing can drive keeps its last level, so a precharged line counts as moving. Every net starts as moving, and the evaluation sweeps until nothing changes (400 sweeps at most, else an error).
 2. The path nets start as each port's `clk_buf`, `wl_en`, `s_en`, `p_en_bar`, `rbl_bl`, `rbl_wl`, the wordline read, the victim's bitlines, the sense amplifier inputs and dout. Every leaf cell with a drain, gate or source on a path net is kept whole, and every moving net on a gate of a kept device becomes a path net in turn, until nothing is added. A net driven by the deck ends the growth. A device that the stimulus holds on joins its two nets into one node, so its leaf is kept when either net is a moving net of a kept device (the selected column mux of every other bit comes in with that bit's sense amplifier). A moving net of a kept device that no kept channel joins to a static or driven net is an error.
-3. A net that the stimulus holds static is tied to its level, unless it is a held state. A capacitor to a net that kept no device goes to that net's level, or to ground when the net moves.
+3. A static net on the gate of a kept device whose drain or source is a path net keeps the leaves that drive it (the column select lines with their buffer, the wordlines of the rows not read with their drivers), so that it moves as the path couples into it; every other net that the stimulus holds static is tied to its level, unless it is a held state. A capacitor to a net that kept no device goes to that net's level, or to ground when the net moves.
 
-So the full column holds the victim's column and the replica columns at full height, every cell of the rows read, the dummy row on each `rbl_wl`, both control blocks, all flops on `clk_buf`, all 32 sense amplifiers of each port with their selected column mux, the precharge of every column and the nand of every wordline driver on `wl_en`: 11,161 devices and 21,300 capacitors in scenario A and 12,927 and 24,044 in B, against 1,750 and 2,138 device lines in the replica. The path nets pass the same terminal count against the kit's SPICE as the replica's. The cells of the other columns keep only the rows read, so the neighbouring columns' lines carry fewer junctions than in the replica, which keeps those columns whole; their lines next to the victim stay at VDD in both scenarios.
+So the full column holds the victim's column and the replica columns at full height, every cell of the rows read, the dummy row on each `rbl_wl`, both control blocks, all flops on `clk_buf`, all 32 sense amplifiers of each port with their selected column mux, the precharge of every column, every wordline driver and both column select buffers: 12,211 devices and 91,378 capacitors in scenario A and 13,975 and 94,758 in B, against 1,766 and 2,154 device lines in the replica. The path nets pass the same terminal count against the kit's SPICE as the replica's. The cells of the other columns keep only the rows read, so the neighbouring columns' lines carry fewer junctions than in the replica, which keeps those columns whole; their lines next to the victim stay at VDD in both scenarios.
 
 The full column's operating point is hard to find: source stepping on the start-level deck had not finished after 4 minutes at ff_n40C_1v95. Its start-level deck therefore also sets by `.nodeset` every net whose level at the operating point follows from the stimulus (the clock low, the measured row selected, the victims' latches holding the '1' just read), from the same switch-level evaluation. A level that only the other kind of device passes is set 0.5 V short of its rail: the victim's bitline held by its cell through the access device settles at 1.31 V at tt_025C_1v80. Every guessed net must settle within a quarter of VDD of its guess, or the start-level deck is an error; this check found the other bits' sense amplifier inputs at 1.58 V against a guess of 0 V, before their column mux was kept.
 
