@@ -31,13 +31,22 @@ pub fn extracted(kit: &Kit, build: &Path) -> Result<replica::Source> {
 pub const FLAT_TOTALS: &str = "tests/cases/whole/totals.txt";
 
 /// The nets whose total capacitance the assembly must share with the flat extraction: the
-/// path nets of both ports, every dout bit and every input pin.
+/// path nets of both ports in both scenarios, the column select lines, every dout bit and
+/// every input pin.
 pub fn checked_nets(source: &replica::Source) -> Result<Vec<String>> {
-    let setting = replica::setting(source, Scenario::A)?;
     let mut nets = Vec::new();
-    for port in &setting.ports {
-        for net in [&port.clk_buf, &port.wl_en, &port.s_en, &port.p_en_bar, &port.rbl_bl, &port.rbl_wl, &port.wordline, &port.bl, &port.br, &port.sense_bl, &port.sense_br] {
-            nets.push(net.clone());
+    for scenario in [Scenario::A, Scenario::B] {
+        let setting = replica::setting(source, scenario)?;
+        for port in &setting.ports {
+            for net in [&port.clk_buf, &port.wl_en, &port.s_en, &port.p_en_bar, &port.rbl_bl, &port.rbl_wl, &port.wordline, &port.bl, &port.br, &port.sense_bl, &port.sense_br] {
+                nets.push(net.clone());
+            }
+        }
+        if scenario == Scenario::A {
+            for buffer in setting.elaborated.instances.iter().filter(|instance| instance.cell == "pinvbuf") {
+                nets.push(replica::port(buffer, "z")?);
+                nets.push(replica::port(buffer, "zb")?);
+            }
         }
     }
     for p in 0..2 {
@@ -72,6 +81,8 @@ pub fn check_capacitance(source: &replica::Source, totals: &Path, report: &Path)
     let text = std::fs::read_to_string(totals).with_context(|| format!("cannot read {}", totals.display()))?;
     let flat = crate::routing::parse_totals(&text).with_context(|| format!("in {}", totals.display()))?;
     let (elaborated, routed) = source.elaborate_with_flat_totals()?;
+    let wanted = checked_nets(source)?;
+    crate::routing::same_rows(&flat, &wanted, &routed.flat_totals).with_context(|| format!("{} does not fit the assembly; `axle totals` writes it", totals.display()))?;
     let compared = crate::routing::compare_totals(&elaborated.flat.capacitors, &flat)?;
     let mut table = format!(
         "# Capacitance against the flat extraction\n\n{}.\n\nEach net's total capacitance in the assembly that every netlist is reduced from, against its total in the flat extraction of the whole macro (`{}`). The limit is the larger of 5 % and 1 fF.\n\n| Net | Flat extraction (fF) | Assembly (fF) | Error (fF) | Limit (fF) | Error over limit |\n|---|---|---|---|---|---|\n",

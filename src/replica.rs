@@ -620,8 +620,7 @@ pub fn setting(source: &Source, scenario: Scenario) -> Result<Setting> {
         let bits: Vec<String> = sense_of[p].values().map(|(_, _, dout)| dout.clone()).collect();
         let names: Vec<&str> = bits.iter().map(String::as_str).collect();
         let wires = crate::routing::totals(&elaborated.flat.capacitors, &names);
-        let heaviest = wires.values().copied().fold(0.0, f64::max);
-        let extra = heaviest - wires[&nets.dout];
+        let extra = heaviest_extra(&wires, &nets.dout)?;
         if extra > 0.0 {
             elaborated.flat.capacitors.push(crate::netlist::FlatCapacitor { path: format!("heaviest_dout{p}"), a: nets.dout.clone(), b: GND.to_string(), value: extra });
         }
@@ -680,6 +679,12 @@ impl Setting {
         }
         Ok(Replica { scenario, placement, reduced, ports, states, read_cells, neighbours, neighbour_states })
     }
+}
+
+/// The wire that the port's heaviest dout bit carries beyond the victim's.
+pub fn heaviest_extra(wires: &BTreeMap<String, f64>, victim: &str) -> Result<f64> {
+    let own = *wires.get(victim).ok_or_else(|| anyhow!("the victim's dout {victim} has no wire"))?;
+    Ok(wires.values().copied().fold(own, f64::max) - own)
 }
 
 /// Latch nodes of the sense amplifier on `bl` inside the block at `data`: the node that the
@@ -970,4 +975,20 @@ pub fn tiled_array(ports: &[String], columns: usize, rows: usize) -> Result<Subc
         }
     }
     Ok(Subckt { name: "bitcell_array".into(), ports: ports.to_vec(), elements })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_heaviest_bit_is_picked_in_either_order_and_a_missing_victim_fails() {
+        for (first, second) in [(9.4e-15, 6.7e-15), (6.7e-15, 9.4e-15)] {
+            let wires = BTreeMap::from([("d0".to_string(), first), ("d1".to_string(), second), ("victim".to_string(), 7.4e-15)]);
+            assert!((heaviest_extra(&wires, "victim").unwrap() - 2.0e-15).abs() < 1e-21);
+        }
+        let light = BTreeMap::from([("d0".to_string(), 6.7e-15), ("victim".to_string(), 7.4e-15)]);
+        assert_eq!(heaviest_extra(&light, "victim").unwrap(), 0.0);
+        assert!(heaviest_extra(&light, "nowhere").is_err());
+    }
 }

@@ -281,7 +281,9 @@ pub fn assign(whole: &Whole, placements: &Placements, elaborated: &Elaborated, g
         let mut labels = 0;
         for &member in &members[root] {
             let name = &nodes.names[member];
-            if !name.ends_with('#') {
+            // A label inside a covered cell that reaches no net names a node of that cell's
+            // own pieces (a stack node), whose capacitors the cell's extraction holds.
+            if !name.ends_with('#') && !inside_covered(name, &placements.covered) {
                 labels += 1;
             }
             if let Some(net) = names.net(name) {
@@ -361,6 +363,11 @@ pub fn assign(whole: &Whole, placements: &Placements, elaborated: &Elaborated, g
     }
     let labelled: HashSet<String> = net_of.into_values().collect();
     Ok(Routed { capacitors, labelled, flat_totals, report })
+}
+
+/// Whether a layout name lies inside a covered cell.
+fn inside_covered(name: &str, covered: &HashSet<String>) -> bool {
+    name.match_indices('/').any(|(at, _)| covered.contains(&name[..at]))
 }
 
 /// Puts the flat extraction's capacitors into `capacitors` (the assembly's own, from the
@@ -577,6 +584,35 @@ pub fn parse_totals(text: &str) -> Result<Vec<FlatTotal>> {
     Ok(rows)
 }
 
+/// The totals file must hold exactly the nets of `wanted`, each once, under the name of the
+/// flat node that the assembly's net reaches.
+pub fn same_rows(flat: &[FlatTotal], wanted: &[String], reached: &BTreeMap<String, (String, f64)>) -> Result<()> {
+    let mut problems = Vec::new();
+    let rows: BTreeMap<&str, &FlatTotal> = flat.iter().map(|row| (row.net.as_str(), row)).collect();
+    if rows.len() != flat.len() {
+        problems.push("a net stands in it twice".to_string());
+    }
+    for net in wanted {
+        if !rows.contains_key(net.as_str()) {
+            problems.push(format!("no row for {net}"));
+        }
+    }
+    for row in flat {
+        if !wanted.contains(&row.net) {
+            problems.push(format!("{} is not a checked net", row.net));
+        }
+        match reached.get(&row.net) {
+            Some((name, _)) if *name == row.flat_name => {}
+            Some((name, _)) => problems.push(format!("{} reaches the flat node {name}, not {}", row.net, row.flat_name)),
+            None => problems.push(format!("no flat node reaches {}", row.net)),
+        }
+    }
+    if !problems.is_empty() {
+        bail!("{}", problems.join("; "));
+    }
+    Ok(())
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Compared {
     pub net: String,
@@ -697,6 +733,35 @@ mod tests {
             assert!(row.ratio() < 1e-6, "{row:?}");
         }
         assert_eq!(femto(totals(&elaborated.flat.capacitors, &["q0"])["q0"]), 4.95);
+    }
+
+    #[test]
+    fn a_label_inside_a_covered_cell_that_reaches_no_net_is_left_to_the_cell() {
+        let mut elaborated = macro_netlist();
+        let text = whole_text("f_a", "f_b") + "equiv \"a_7_7#\" \"b_0.m1.d\"\n";
+        let whole = parse_whole(&text).unwrap();
+        let mut routed = assign(&whole, &placements("f_a", "f_b"), &elaborated, "vssd1").unwrap();
+        assert_eq!(routed.report.floating, 1);
+        take_flat(&mut elaborated.flat.capacitors, &mut routed);
+        assert_eq!(femto(totals(&elaborated.flat.capacitors, &["q0"])["q0"]), 4.95);
+    }
+
+    #[test]
+    fn the_totals_file_must_hold_exactly_the_checked_nets_under_their_flat_names() {
+        let reached = BTreeMap::from([("a".to_string(), ("flat_a".to_string(), 1e-15)), ("b".to_string(), ("flat_b".to_string(), 2e-15))]);
+        let wanted = vec!["a".to_string(), "b".to_string()];
+        let good = parse_totals("a flat_a 1\nb flat_b 2\n").unwrap();
+        same_rows(&good, &wanted, &reached).unwrap();
+        for (text, expected) in [
+            ("a flat_a 1\n", "no row for b"),
+            ("a flat_a 1\nb flat_b 2\nc flat_c 3\n", "c is not a checked net"),
+            ("a flat_a 1\nb no_such_node 2\n", "reaches the flat node flat_b"),
+            ("a flat_a 1\nb flat_b 2\nb flat_b 2\n", "twice"),
+        ] {
+            let rows = parse_totals(text).unwrap();
+            let error = format!("{:#}", same_rows(&rows, &wanted, &reached).unwrap_err());
+            assert!(error.contains(expected), "{text}: {error}");
+        }
     }
 
     #[test]

@@ -11,7 +11,7 @@ cargo run --release            # characterise the CI sample and write build/lib/
 cargo test --release           # the tests, which .ci/run calls
 ```
 
-The first command reads the corners of `signoff/sram1k_sample.toml`, the configuration that CI signs off: tt_025C_1v80 and ss_n40C_1v40 from the locked sample limits, and ff_n40C_1v95, which the configuration adds with the values of the locked release limits. It extracts the blocks, builds the replica netlists and the full column netlists (the reference built by connectivity, doc/method.md), binds them to shared model cards that it checks against the kit's own form at every corner, simulates the start levels that every read deck of a corner and scenario includes as `.nodeset`, runs the functional check, checks a corner that fails again with its high time four times as long, runs the read margin Monte Carlo at every corner that reads and whose phases in `decks/read.toml` ask for it (`margin = true`), runs the table and pin decks on two workers with the full column at one point off the grid (the unseen point), sets the tables and the replica against the full column there (`reports/unseen_CORNER.md`), and writes the Liberty files and the run reports in `reports/`. A corner that `signoff/pending` lists as left out gets no pin decks and no library file; one left out that the list does not name yet gets its library in `build/left_out/`. It fails when a corner is left out or does not read and `signoff/pending` does not list it with its reason, and when a deck cannot run: a non-zero exit of ngspice, a log cut short, a transient that stopped, a start state other than the one set or a garbled cache entry is an error naming the deck, never a verdict on the macro. Simulation results are cached under `build/cache/`, keyed by the decks' text with the build folder's path taken out and by the contents of every file they include, so a second run, or a copy of the project with its build folder, only simulates what changed.
+The first command reads the corners of `signoff/sram1k_sample.toml`, the configuration that CI signs off: tt_025C_1v80 and ss_n40C_1v40 from the locked sample limits, and ff_n40C_1v95, which the configuration adds with the values of the locked release limits. It extracts the blocks and the flattened layout of the whole macro, sets the capacitance of every path net, dout bit and input pin against the whole macro's totals in `tests/cases/whole/totals.txt` (`reports/capacitance.md`; `axle totals` writes that file), builds the replica netlists and the full column netlists (the reference built by connectivity, doc/method.md), binds them to shared model cards that it checks against the kit's own form at every corner, simulates the start levels that every read deck of a corner and scenario includes as `.nodeset`, runs the functional check, checks a corner that fails again with its high time four times as long, runs the read margin Monte Carlo at every corner that reads and whose phases in `decks/read.toml` ask for it (`margin = true`), runs the table and pin decks on two workers with the full column at one point off the grid (the unseen point), sets the tables and the replica against the full column there (`reports/unseen_CORNER.md`), and writes the Liberty files and the run reports in `reports/`. A corner that `signoff/pending` lists as left out gets no pin decks and no library file; one left out that the list does not name yet gets its library in `build/left_out/`. It fails when a corner is left out or does not read and `signoff/pending` does not list it with its reason, and when a deck cannot run: a non-zero exit of ngspice, a log cut short, a transient that stopped, a start state other than the one set or a garbled cache entry is an error naming the deck, never a verdict on the macro. Simulation results are cached under `build/cache/`, keyed by the decks' text with the build folder's path taken out and by the contents of every file they include, so a second run, or a copy of the project with its build folder, only simulates what changed.
 
 A corner gets a library only when its tables and replica come within 5 % or 2 ps of the full column at the unseen point and its read margin passes the rule of the method notes (Read margin), and the library then carries the clock phases of its tables as `min_pulse_width` of both clocks. CI runs the margin with 50 samples of port 1's read of '0' after '1' (`--margin-samples 50 --margin-ports 1 --margin-reads zero`, the defaults); a release passes `--margin-samples 200 --margin-ports 0,1 --margin-reads zero,one`. `axle margin` runs the margin study alone at every corner of a configuration and writes `reports/margin_CORNER.md`, and with `--margin-nominal` it runs the benches once without mismatch.
 
@@ -26,7 +26,7 @@ The tests share `build/` with the main job. Besides the unit tests they check th
 | Rust (cargo 1.95) | builds `axle` |
 | ngspice 45 | every simulation |
 | Icarus Verilog (`iverilog`, `vvp`) | compiles and runs the behavioural model in the tests |
-| Magic 8.3 | extraction of the blocks and the bit cell tiles |
+| Magic 8.3 | extraction of the blocks, the bit cell tiles and the flattened whole macro |
 | OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
 | the sky130A kit under `PDK_ROOT` (default `/opt/pdk`) | layout, SPICE, models and the shipped Liberty |
 | `signoff` | the project's sign-off |

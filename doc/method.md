@@ -35,9 +35,9 @@ The capacitors then come from two sources, without overlap:
 - every capacitor between two nets that the flat extraction labels, or from one of them to the substrate, is the flat extraction's;
 - every capacitor with at least one end on a node that carries no label (a node inside a cell, such as a latch node or a bit cell's storage node) is the blocks' or the tiles'.
 
-A coupling to labelled metal of a cell that the assembly does not hold (the array's edge cap cells) is tied to ground. We also summed the levels above the blocks as Magic's own reader sums a hierarchical extraction, each level extracted alone: that sum gave Magic's hierarchical extraction of the whole macro to 0.01 fF on every path net, but 22 fF more on `s_en0` (121.5 against 99.4 fF), 16 fF on `p_en_bar0` and 29 fF on `wl_en0` than the extraction of the flattened layout, and the tiles gave each victim bitline about 9 fF more. The flattened layout is what the whole-macro reference (Verification) is built from.
+A coupling to labelled metal of a cell that the assembly does not hold is tied to ground; a node whose labels all lie inside a block and reach no net of it (a stack node inside a gate) counts as a node with no label. We also summed the levels above the blocks as Magic's own reader sums a hierarchical extraction, each level extracted alone: that sum gave Magic's hierarchical extraction of the whole macro to 0.01 fF on every path net, but 22 fF more on `s_en0` (121.5 against 99.4 fF), 16 fF on `p_en_bar0` and 29 fF on `wl_en0` than the extraction of the flattened layout, and the tiles gave each victim bitline about 9 fF more. The flattened layout is what the whole-macro reference (Verification) is built from.
 
-`axle replica` and the main job set the total capacitance of every path net of both ports, every dout bit and every input pin against the flat extraction's totals in `tests/cases/whole/totals.txt` (written by `axle totals`), within 5 % or 1 fF, and fail past it (`reports/capacitance.md`). All 143 nets lie within 0.64 of the limit; the worst are the replica wordlines, whose couplings to the replica cells' storage nodes come from the block.
+`axle replica` and the main job set the total capacitance of every path net of both ports in both scenarios, the column select lines, every dout bit and every input pin against the flat extraction's totals in `tests/cases/whole/totals.txt` (written by `axle totals`), within 5 % or 1 fF, and fail past it (`reports/capacitance.md`); the file must hold exactly those nets, each under the flat node its net reaches. All 148 nets lie within 0.64 of the limit; the worst are the replica wordlines, whose couplings to the replica cells' storage nodes come from the block.
 
 ## Replica
 

@@ -1,6 +1,6 @@
 # Capacitance against the flat extraction
 
-20938 nodes in the flat extraction, 1894 of them on nets of the assembly; 26 carry labels of cells the assembly does not hold (0.00 fF of coupling tied to ground); 13265.01 fF between reached nodes and nodes with no label come from the assembly's own pieces; sky130_sram_1kbyte_1rw1r_32x256_8_col_addr_dff_0 is xcol_address0 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_col_addr_dff_1 is xcol_address1 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_row_addr_dff_0 is xrow_address1 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_row_addr_dff_1 is xrow_address0 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_pinvbuf_0 is xbank0/xcol_address_decoder0 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_pinvbuf_1 is xbank0/xcol_address_decoder1 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_replica_bitcell_array_0/sky130_sram_1kbyte_1rw1r_32x256_8_dummy_array_0 is xbank0/xbitcell_array/xdummy_row_1 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_replica_bitcell_array_0/sky130_sram_1kbyte_1rw1r_32x256_8_dummy_array_1 is xbank0/xbitcell_array/xdummy_row_0 by its connections.
+20938 nodes in the flat extraction, 1894 of them on nets of the assembly; 0 carry labels of cells the assembly does not hold (0.00 fF of coupling tied to ground); 13265.01 fF between reached nodes and nodes with no label come from the assembly's own pieces; sky130_sram_1kbyte_1rw1r_32x256_8_col_addr_dff_0 is xcol_address0 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_col_addr_dff_1 is xcol_address1 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_row_addr_dff_0 is xrow_address1 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_row_addr_dff_1 is xrow_address0 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_pinvbuf_0 is xbank0/xcol_address_decoder0 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_pinvbuf_1 is xbank0/xcol_address_decoder1 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_replica_bitcell_array_0/sky130_sram_1kbyte_1rw1r_32x256_8_dummy_array_0 is xbank0/xbitcell_array/xdummy_row_1 by its connections; sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_replica_bitcell_array_0/sky130_sram_1kbyte_1rw1r_32x256_8_dummy_array_1 is xbank0/xbitcell_array/xdummy_row_0 by its connections.
 
 Each net's total capacitance in the assembly that every netlist is reduced from, against its total in the flat extraction of the whole macro (`tests/cases/whole/totals.txt`). The limit is the larger of 5 % and 1 fF.
 
@@ -28,6 +28,11 @@ Each net's total capacitance in the assembly that every netlist is reduced from,
 | xbank0/br_1_30 | 92.457 | 92.446 | -0.011 | 4.623 | 0.00 |
 | xbank0/xport_data1/sky130_sram_1kbyte_1rw1r_32x256_8_sense_amp_array_0/bl_15 | 5.621 | 5.621 | 0.000 | 1.000 | 0.00 |
 | xbank0/xport_data1/sky130_sram_1kbyte_1rw1r_32x256_8_sense_amp_array_0/br_15 | 4.060 | 4.059 | -0.001 | 1.000 | 0.00 |
+| xbank0/sel0_1 | 52.566 | 52.565 | -0.001 | 2.628 | 0.00 |
+| xbank0/sel0_0 | 64.381 | 64.381 | 0.000 | 3.219 | 0.00 |
+| xbank0/sel1_1 | 53.568 | 53.567 | -0.001 | 2.678 | 0.00 |
+| xbank0/sel1_0 | 65.112 | 65.113 | 0.000 | 3.256 | 0.00 |
+| xbank0/wl_1_66 | 107.710 | 107.711 | 0.000 | 5.386 | 0.00 |
 | dout0[0] | 8.398 | 8.292 | -0.106 | 1.000 | 0.11 |
 | dout0[1] | 7.882 | 7.777 | -0.105 | 1.000 | 0.11 |
 | dout0[2] | 7.572 | 7.471 | -0.102 | 1.000 | 0.10 |
