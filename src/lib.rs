@@ -16,4 +16,5 @@ pub mod pool;
 pub mod replica;
 pub mod report;
 pub mod unseen;
+pub mod whole;
 pub mod worst;

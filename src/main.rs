@@ -76,6 +76,12 @@ enum Command {
     Characterise,
     /// Run the read margin Monte Carlo at every corner of the configuration and report it.
     Margin,
+    /// The whole extracted macro at transistor level, the reference that shares nothing with
+    /// the assembly.
+    Whole {
+        #[command(subcommand)]
+        step: WholeStep,
+    },
     /// Compare every read and pin deck that another build folder's cache and this one's both
     /// hold, value by value, and write the report. Every corner of the configuration must have
     /// a deck in both.
@@ -91,6 +97,41 @@ enum Command {
     },
 }
 
+#[derive(Subcommand)]
+enum WholeStep {
+    /// Extract the macro flat with Magic into build/whole and write the capacitance totals of
+    /// its path nets.
+    Extract {
+        /// Further nets to total, by Magic's flat name.
+        nets: Vec<String>,
+    },
+    /// Write the capacitance totals of the path nets from a flat netlist already extracted.
+    Totals {
+        /// Folder of the flat netlist (whole.flat.spice), Magic's log and the bit cell's
+        /// extraction; build/whole when not given.
+        #[arg(long)]
+        from: Option<PathBuf>,
+        /// Further nets to total, by Magic's flat name.
+        nets: Vec<String>,
+    },
+    /// Simulate the input pin capacitance of four pins on the whole macro.
+    Pins {
+        /// Folder of the flat netlist, Magic's log and the bit cell's extraction; build/whole
+        /// when not given.
+        #[arg(long)]
+        from: Option<PathBuf>,
+    },
+    /// Simulate a read of the whole macro; with both scenarios, write the report and the figures.
+    Read {
+        #[arg(long, value_delimiter = ',', default_value = "A,B")]
+        scenario: Vec<String>,
+        /// Folder of the flat netlist, Magic's log and the bit cell's extraction; build/whole
+        /// when not given.
+        #[arg(long)]
+        from: Option<PathBuf>,
+    },
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command.as_ref().unwrap_or(&Command::Characterise) {
@@ -102,6 +143,7 @@ fn main() {
         Command::Characterise => characterise(&cli),
         Command::Compare { old, report, runs } => compare(&cli, old, report, runs),
         Command::Margin => margin(&cli),
+        Command::Whole { step } => whole(&cli, step),
     };
     if let Err(error) = result {
         eprintln!("axle: {error:#}");
@@ -362,6 +404,91 @@ fn margin(cli: &Cli) -> Result<()> {
         eprintln!("{} written", path.display());
     }
     Ok(())
+}
+
+// WHOLE MACRO
+
+/// The command line as typed, with the program named `axle`.
+fn command_line() -> String {
+    std::iter::once("axle".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ")
+}
+
+fn whole(cli: &Cli, step: &WholeStep) -> Result<()> {
+    use axle::whole;
+    let (spec, kit) = open(cli)?;
+    let totals = |dir: &Path, extra: &[String]| -> Result<()> {
+        let flat = whole::read_netlist(dir)?;
+        let found = whole::Macro::find(&kit, &flat, dir)?;
+        let mut named = found.named();
+        named.extend(extra.iter().map(|net| (net.clone(), net.to_lowercase())));
+        let nets: Vec<String> = named.iter().map(|(_, net)| net.clone()).collect();
+        let sums = whole::totals(&flat, &nets)?;
+        let rows: Vec<(String, String, f64)> = named.into_iter().zip(sums).map(|((name, net), sum)| (name, net, sum)).collect();
+        for (name, net, sum) in &rows {
+            println!("{name} = {:.3} fF ({net})", sum * 1e15);
+        }
+        let path = Path::new("tests/cases/whole/totals.txt");
+        std::fs::create_dir_all(path.parent().expect("a folder"))?;
+        std::fs::write(path, whole::totals_text(&command_line(), &whole::magic_version(dir)?, &rows))?;
+        eprintln!("{} written", path.display());
+        Ok(())
+    };
+    match step {
+        WholeStep::Extract { nets } => {
+            whole::extract(&kit, &cli.build)?;
+            totals(&whole::folder(&cli.build), nets)
+        }
+        WholeStep::Totals { from, nets } => totals(from.as_deref().unwrap_or(&whole::folder(&cli.build)), nets),
+        WholeStep::Read { scenario, from } => {
+            let scenarios: Vec<Scenario> = scenario
+                .iter()
+                .map(|name| match name.as_str() {
+                    "A" => Ok(Scenario::A),
+                    "B" => Ok(Scenario::B),
+                    other => bail!("--scenario takes A and B, not {other}"),
+                })
+                .collect::<Result<_>>()?;
+            let dir = from.clone().unwrap_or_else(|| whole::folder(&cli.build));
+            for corner in &spec.corners {
+                let phases = deck::phases(Path::new("decks/read.toml"), &corner.name)?;
+                let prepared = whole::prepare(&kit, corner, &dir, &cli.build, cli.workers)?;
+                let study = whole::read(&kit, corner, &phases, &scenarios, &prepared)?;
+                for run in &study.runs {
+                    for (p, bits) in run.bits.iter().enumerate() {
+                        for (bit, f) in bits.iter().enumerate() {
+                            println!("{} port {p} bit {bit}: read {:.4} ns, return {:.4} ns, rise {:.4} ns, fall {:.4} ns", run.scenario, f.read * 1e9, f.ret * 1e9, f.rise * 1e9, f.fall * 1e9);
+                        }
+                    }
+                    let c = &run.costs;
+                    eprintln!("{}: set-up {:.0} s, operating point {:.0} s, transient {:.0} s, {} time points", run.scenario, c.setup, c.operating_point, c.transient, c.points);
+                }
+                if scenarios.contains(&Scenario::A) && scenarios.contains(&Scenario::B) {
+                    let command = command_line();
+                    let report = Path::new("reports").join(format!("whole_{}.md", corner.name));
+                    std::fs::write(&report, whole::report(&study, &command)?).with_context(|| format!("cannot write {}", report.display()))?;
+                    let figures = Path::new("tests/cases/whole").join(format!("read_{}.txt", corner.name));
+                    std::fs::create_dir_all("tests/cases/whole")?;
+                    let header = format!("Made by `{command}`, run {}", study.run);
+                    std::fs::write(&figures, whole::figures_text(&header, &whole::table(&study.runs)))?;
+                    eprintln!("{} and {} written", report.display(), figures.display());
+                }
+            }
+            Ok(())
+        }
+        WholeStep::Pins { from } => {
+            let dir = from.clone().unwrap_or_else(|| whole::folder(&cli.build));
+            for corner in &spec.corners {
+                let prepared = whole::prepare(&kit, corner, &dir, &cli.build, cli.workers)?;
+                let pins = whole::pins(&kit, corner, &prepared)?;
+                for (pin, farads) in &pins.capacitance {
+                    println!("{pin} = {:.3} fF", farads * 1e15);
+                }
+                let costs = &pins.costs;
+                eprintln!("run {}: set-up {:.0} s, operating point {:.0} s, transient {:.0} s, {} time points", pins.run, costs.setup, costs.operating_point, costs.transient, costs.points);
+            }
+            Ok(())
+        }
+    }
 }
 
 // CHARACTERISATION

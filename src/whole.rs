@@ -1,0 +1,1775 @@
+use std::collections::{BTreeMap, BTreeSet, HashMap, HashSet};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::time::Instant;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::column::Guess;
+use crate::deck::{Phases, Timing};
+use crate::kit::{Corner, Kit, MACRO};
+use crate::measure::{Expect, Window};
+use crate::netlist::Flat;
+use crate::pool::{Job, Outcome, Pool};
+use crate::replica::{GND, VDD};
+use crate::worst::Scenario;
+
+pub const TEMPLATE: &str = include_str!("../decks/whole.sp");
+const SCRIPT: &str = include_str!("../tcl/extract.tcl");
+
+/// Magic's flat netlist of the macro, with Magic's log and the bit cell's own extraction beside it.
+pub const NETLIST: &str = "whole.flat.spice";
+const LOG: &str = "magic.log";
+const BIT_CELL: &str = "sky130_fd_bd_sram__openram_dp_cell_1";
+const FLOP: &str = "sky130_fd_bd_sram__openram_dff";
+
+pub const ROWS: usize = 128;
+pub const COLUMNS: usize = 64;
+pub const BITS: usize = 32;
+
+/// The victim column and its bit, as in the replica.
+pub const COLUMN: usize = 30;
+pub const BIT: usize = 15;
+
+/// Words that hold all ones; every other word holds zeros.
+pub const ONES: [usize; 2] = [128, 132];
+
+/// Load on each dout bit, in farads, by the first bit of each group of eight.
+pub const LOADS: [(usize, f64); 4] = [(0, 1.7225e-15), (8, 27.56e-15), (16, 6.89e-15), (24, 17.2e-15)];
+
+/// Clock transition (10-90 %) of the read.
+pub const SLEW: f64 = 5e-12;
+
+/// Input pins change this long after the 50 % point of each rising clock edge.
+pub const PIN_DELAY: f64 = 2e-9;
+
+pub fn folder(build: &Path) -> PathBuf {
+    build.join("whole")
+}
+
+/// The addresses that port `port` reads in `scenario`: the word read before the operating
+/// point and again in the measured read.
+pub fn address(scenario: Scenario, port: usize) -> usize {
+    match (scenario, port) {
+        (Scenario::B, 1) => ONES[1],
+        _ => ONES[0],
+    }
+}
+
+/// Address of the read of '0' between the two reads of '1'.
+pub const ZERO: usize = 0;
+
+pub fn load(bit: usize) -> f64 {
+    LOADS.iter().rev().find(|(first, _)| bit >= *first).map(|(_, value)| *value).unwrap_or(LOADS[0].1)
+}
+
+// EXTRACTION
+
+/// `cell` and every cell below it, by the `use` lines of the kit's layout.
+fn closure(kit: &Kit, cell: &str) -> Result<BTreeSet<String>> {
+    let mut seen = BTreeSet::new();
+    let mut pending = vec![cell.to_string()];
+    while let Some(name) = pending.pop() {
+        if !seen.insert(name.clone()) {
+            continue;
+        }
+        let path = kit.mag_dir().join(format!("{name}.mag"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("missing kit layout {}", path.display()))?;
+        for line in text.lines() {
+            if let Some(rest) = line.strip_prefix("use ") {
+                let child = rest.split_whitespace().next().ok_or_else(|| anyhow!("{}: '{line}' names no cell", path.display()))?;
+                pending.push(child.to_string());
+            }
+        }
+    }
+    Ok(seen)
+}
+
+/// Extracts the whole macro flat, with the settings of the block extractions, from copies of
+/// the kit's layout in a scratch folder, and keeps the netlist under `build/whole`.
+pub fn extract(kit: &Kit, build: &Path) -> Result<PathBuf> {
+    let cells = closure(kit, MACRO)?;
+    let dir = crate::extract::scratch_dir(kit).join(format!("{}-whole", std::process::id()));
+    if dir.exists() {
+        std::fs::remove_dir_all(&dir).with_context(|| format!("cannot clear {}", dir.display()))?;
+    }
+    std::fs::create_dir_all(&dir).with_context(|| format!("cannot create {}", dir.display()))?;
+    for cell in &cells {
+        let from = kit.mag_dir().join(format!("{cell}.mag"));
+        std::fs::copy(&from, dir.join(format!("{cell}.mag"))).with_context(|| format!("cannot copy {}", from.display()))?;
+    }
+
+    let mut environment = minijinja::Environment::new();
+    environment.set_keep_trailing_newline(true);
+    environment.add_template("extract.tcl", SCRIPT)?;
+    let script = environment.get_template("extract.tcl")?.render(minijinja::context! {
+        dir => dir.to_string_lossy(),
+        cell => MACRO,
+        output => NETLIST,
+        flatten => false,
+    })?;
+    std::fs::write(dir.join("extract.tcl"), script)?;
+
+    let rc = kit.magicrc();
+    if !rc.is_file() {
+        bail!("missing kit file {}", rc.display());
+    }
+    let clock = Instant::now();
+    let result = Command::new("magic")
+        .args(["-dnull", "-noconsole", "-rcfile"])
+        .arg(&rc)
+        .arg("extract.tcl")
+        .current_dir(&dir)
+        .env("PDK_ROOT", kit.root.parent().unwrap_or(Path::new("/")))
+        .stdin(Stdio::null())
+        .output()
+        .context("cannot run magic (it must be on PATH)")?;
+    let seconds = clock.elapsed().as_secs_f64();
+    let log = format!("{}{}", String::from_utf8_lossy(&result.stdout), String::from_utf8_lossy(&result.stderr));
+    std::fs::write(dir.join(LOG), &log)?;
+    if !result.status.success() {
+        bail!("magic exited with {} (log {})", result.status, dir.join(LOG).display());
+    }
+    check_log(&log, &dir).with_context(|| format!("log {}", dir.join(LOG).display()))?;
+
+    let out = folder(build);
+    std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
+    for name in [NETLIST.to_string(), LOG.to_string(), format!("{BIT_CELL}.ext")] {
+        let from = dir.join(&name);
+        if std::fs::metadata(&from).map(|meta| meta.len()).unwrap_or(0) == 0 {
+            bail!("Magic left no {} in {}", name, dir.display());
+        }
+        std::fs::copy(&from, out.join(&name)).with_context(|| format!("cannot copy {}", from.display()))?;
+    }
+    std::fs::remove_dir_all(&dir).ok();
+    eprintln!("Magic extracted the macro in {seconds:.0} s");
+    Ok(out.join(NETLIST))
+}
+
+/// Failures that Magic reports in its log without failing its exit status.
+fn check_log(log: &str, dir: &Path) -> Result<()> {
+    for line in log.lines() {
+        if line.starts_with("AXLE-ERROR") {
+            bail!("{line}");
+        }
+        if line.contains("couldn't be read") || line.contains("Creating new cell") {
+            bail!("a cell is missing: {line}");
+        }
+        if let Some(place) = line.split(" read from path ").nth(1) {
+            if Path::new(place.trim()) != dir {
+                bail!("a cell was read from outside the job folder: {line}");
+            }
+        }
+    }
+    if !log.lines().any(|line| line == "AXLE-DONE") {
+        bail!("the script did not finish");
+    }
+    Ok(())
+}
+
+/// Magic's version, from its log (`Magic 8.3 revision 629`).
+pub fn magic_version(dir: &Path) -> Result<String> {
+    let path = dir.join(LOG);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    text.lines()
+        .find_map(|line| line.trim().strip_prefix("Magic ").map(|rest| rest.split(" - ").next().unwrap_or(rest).trim().to_string()))
+        .ok_or_else(|| anyhow!("{} names no Magic version", path.display()))
+}
+
+pub fn read_netlist(dir: &Path) -> Result<Flat> {
+    let path = dir.join(NETLIST);
+    let clock = Instant::now();
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let mut flat = flat_netlist(&text).with_context(|| format!("in {}", path.display()))?;
+    drop(text);
+    // Magic names the substrate of the nfets apart from the ground pin.
+    let substrate: HashMap<String, String> = SUBSTRATE.iter().map(|net| (net.to_string(), GND.to_string())).collect();
+    flat.rename(&substrate);
+    eprintln!("{}: {} devices, {} capacitors, read in {:.0} s", path.display(), flat.devices.len(), flat.capacitors.len(), clock.elapsed().as_secs_f64());
+    Ok(flat)
+}
+
+const SUBSTRATE: [&str; 1] = ["vsubs"];
+
+/// Magic's flat netlist as read by the project's parser, taken element by element.
+/// `extract::parse_flat_output` flattens its wrapper subcircuit, which looks every hierarchical
+/// net name up among the subcircuit's elements; that is quadratic and did not finish in minutes
+/// on the 515,000 elements of the macro. A flat netlist holds no instance, so its elements are
+/// already the flat netlist.
+pub fn flat_netlist(text: &str) -> Result<Flat> {
+    let mut wrapped = String::with_capacity(text.len() + 64);
+    wrapped.push_str(".subckt whole\n");
+    for line in text.lines() {
+        let lower = line.trim().to_ascii_lowercase();
+        if lower.starts_with(".subckt") || lower.starts_with(".ends") {
+            bail!("a flat netlist holds '{}'", line.trim());
+        }
+        if lower != ".end" {
+            wrapped.push_str(line);
+            wrapped.push('\n');
+        }
+    }
+    wrapped.push_str(".ends\n");
+    let netlist = crate::netlist::Netlist::parse(&wrapped, crate::netlist::Units::Si)?;
+    drop(wrapped);
+    let mut flat = Flat::default();
+    for element in &netlist.get("whole")?.elements {
+        match element {
+            crate::netlist::Element::Device(device) => flat.devices.push(crate::netlist::FlatDevice { path: device.name.clone(), device: device.clone() }),
+            crate::netlist::Element::Capacitor(capacitor) => {
+                flat.capacitors.push(crate::netlist::FlatCapacitor { path: capacitor.name.clone(), a: capacitor.a.clone(), b: capacitor.b.clone(), value: capacitor.value })
+            }
+            crate::netlist::Element::Instance(instance) => bail!("a flat netlist holds the instance {}", instance.name),
+        }
+    }
+    if flat.devices.is_empty() {
+        bail!("the netlist holds no transistors");
+    }
+    Ok(flat)
+}
+
+// CAPACITANCE TOTALS
+
+/// Total capacitance of each net in farads: every capacitor with one end on it, so a
+/// capacitor between two pieces of the same net is not counted.
+pub fn totals(flat: &Flat, nets: &[String]) -> Result<Vec<f64>> {
+    let wanted: HashMap<&str, usize> = nets.iter().enumerate().map(|(index, net)| (net.as_str(), index)).collect();
+    let mut sums = vec![0.0; nets.len()];
+    for capacitor in &flat.capacitors {
+        if capacitor.a == capacitor.b {
+            continue;
+        }
+        for end in [&capacitor.a, &capacitor.b] {
+            if let Some(&index) = wanted.get(end.as_str()) {
+                sums[index] += capacitor.value;
+            }
+        }
+    }
+    let present: HashSet<&str> = flat.devices.iter().flat_map(|d| d.device.nodes.iter().map(String::as_str)).collect();
+    for (net, sum) in nets.iter().zip(&sums) {
+        if !present.contains(net.as_str()) || *sum <= 0.0 {
+            bail!("net {net} has no device terminal or no capacitance in the flat netlist");
+        }
+    }
+    Ok(sums)
+}
+
+/// The totals file: our name, Magic's flat name and the total in fF, one net a line.
+pub fn totals_text(command: &str, version: &str, rows: &[(String, String, f64)]) -> String {
+    let mut text = format!("# Made by `{command}` from Magic {version}'s flat extraction of the whole macro (C and coupling C, no R)\n");
+    text.push_str("# net, Magic flat name, total capacitance (fF)\n");
+    for (name, flat, farads) in rows {
+        let _ = writeln!(text, "{name} {flat} {:.3}", farads * 1e15);
+    }
+    text
+}
+
+// THE MACRO'S NETS
+
+/// A device touching a net through its channel: the other end, the gate and whether it is a pfet.
+struct Touch<'a> {
+    other: &'a str,
+    gate: &'a str,
+    pfet: bool,
+}
+
+struct Index<'a> {
+    flat: &'a Flat,
+    channel: HashMap<&'a str, Vec<usize>>,
+}
+
+impl<'a> Index<'a> {
+    fn new(flat: &'a Flat) -> Index<'a> {
+        let mut channel: HashMap<&str, Vec<usize>> = HashMap::new();
+        for (number, device) in flat.devices.iter().enumerate() {
+            let [drain, _, source, _] = &device.device.nodes;
+            channel.entry(drain.as_str()).or_default().push(number);
+            if source != drain {
+                channel.entry(source.as_str()).or_default().push(number);
+            }
+        }
+        Index { flat, channel }
+    }
+
+    fn touches(&self, net: &str) -> Vec<Touch<'a>> {
+        self.channel
+            .get(net)
+            .map(Vec::as_slice)
+            .unwrap_or(&[])
+            .iter()
+            .map(|&number| {
+                let device = &self.flat.devices[number].device;
+                let [drain, gate, source, _] = &device.nodes;
+                Touch { other: if drain == net { source } else { drain }, gate, pfet: device.model.contains("pfet") }
+            })
+            .collect()
+    }
+}
+
+fn is_supply(net: &str) -> bool {
+    net == VDD || net == GND
+}
+
+fn single<T: Ord + std::fmt::Debug>(found: BTreeSet<T>, what: &str) -> Result<T> {
+    if found.len() != 1 {
+        bail!("{what}: found {} candidates {:?}, expected one", found.len(), found.iter().take(6).collect::<Vec<_>>());
+    }
+    Ok(found.into_iter().next().expect("one element"))
+}
+
+/// The sense amplifier that drives a dout pin.
+#[derive(Debug, Clone)]
+pub struct Sense {
+    pub dout: String,
+    /// Latch node on the BL side, and the one that drives the output inverter.
+    pub latch: String,
+    pub latch_bar: String,
+    pub sa_bl: String,
+    pub sa_br: String,
+    pub s_en: String,
+}
+
+fn sense(index: &Index, dout: &str) -> Result<Sense> {
+    let what = |part: &str| format!("the sense amplifier of {dout}: {part}");
+    let bar = single(index.touches(dout).iter().map(|t| t.gate.to_string()).collect(), &what("the output inverter's input"))?;
+    let latch = single(index.touches(&bar).iter().filter(|t| t.pfet && t.other == VDD).map(|t| t.gate.to_string()).collect(), &what("the latch node"))?;
+    let (sa_br, enable) = single(
+        index.touches(&bar).iter().filter(|t| t.pfet && t.other != VDD).map(|t| (t.other.to_string(), t.gate.to_string())).collect(),
+        &what("the BR isolation device"),
+    )?;
+    let (sa_bl, s_en) = single(
+        index.touches(&latch).iter().filter(|t| t.pfet && t.other != VDD).map(|t| (t.other.to_string(), t.gate.to_string())).collect(),
+        &what("the BL isolation device"),
+    )?;
+    if s_en != enable {
+        bail!("{}", what(&format!("the isolation devices have gates {s_en} and {enable}")));
+    }
+    Ok(Sense { dout: dout.to_string(), latch, latch_bar: bar, sa_bl, sa_br, s_en })
+}
+
+/// The column mux devices on a sense amplifier input: (bitline, select line) of each.
+fn mux(index: &Index, input: &str) -> Result<Vec<(String, String)>> {
+    let found: BTreeSet<(String, String)> =
+        index.touches(input).iter().filter(|t| !t.pfet && !is_supply(t.other)).map(|t| (t.other.to_string(), t.gate.to_string())).collect();
+    if found.len() != 2 {
+        bail!("sense amplifier input {input} has {} column mux devices, expected 2: {found:?}", found.len());
+    }
+    Ok(found.into_iter().collect())
+}
+
+/// One port of the macro, by Magic's flat names.
+#[derive(Debug, Clone, Default)]
+pub struct Port {
+    pub clk: String,
+    pub clk_buf: String,
+    pub wl_en: String,
+    pub p_en_bar: String,
+    pub rbl_bl: String,
+    pub rbl_wl: String,
+    pub s_en: String,
+    /// Wordline of each row, bitlines of each column.
+    pub wordlines: Vec<String>,
+    pub bl: Vec<String>,
+    pub br: Vec<String>,
+    /// Bit and select line of each column.
+    pub mux: Vec<(usize, String)>,
+    pub sense: Vec<Sense>,
+}
+
+/// A flop of the macro: its slave latch node and the input pin it captures.
+#[derive(Debug, Clone)]
+pub struct Flop {
+    pub qn: String,
+    pub pin: String,
+}
+
+/// The nets of the whole macro that a read bench holds, drives and probes.
+pub struct Macro {
+    pub ports: [Port; 2],
+    /// Storage nodes (Q on the BL side, QB) by row and column.
+    pub cells: BTreeMap<(usize, usize), (String, String)>,
+    pub flops: Vec<Flop>,
+}
+
+/// Control nets that the bench takes by Magic's flat name, per port.
+const CONTROL: [(&str, [&str; 2]); 3] = [
+    ("wl_en", ["sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/wl_en0", "sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/wl_en1"]),
+    ("rbl_bl", ["sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/rbl_bl_0_0", "sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/rbl_bl_1_1"]),
+    ("rbl_wl", [
+        "sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_port_address_0/rbl_wl",
+        "sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_port_address_0_0/rbl_wl",
+    ]),
+];
+
+fn owner_of(net: &str) -> Option<&str> {
+    net.rsplit_once('/').map(|(owner, _)| owner)
+}
+
+/// The id of the one instance of `child` in a layout.
+fn instance(text: &str, child: &str, parent: &str) -> Result<String> {
+    let ids: BTreeSet<String> = text
+        .lines()
+        .filter_map(|line| {
+            let mut words = line.split_whitespace();
+            match (words.next(), words.next(), words.next()) {
+                (Some("use"), Some(cell), Some(id)) if cell == child => Some(id.to_string()),
+                _ => None,
+            }
+        })
+        .collect();
+    single(ids, &format!("instances of {child} in {parent}"))
+}
+
+fn mag(kit: &Kit, cell: &str) -> Result<String> {
+    let path = kit.mag_dir().join(format!("{cell}.mag"));
+    std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))
+}
+
+/// The row and column of every bit cell in the array's layout, by its use id, from its
+/// transform. The pitch comes from the array's wordline and bitline labels, and every label
+/// `wl_0_N` must lie in row N and `bl_0_N` in column N.
+pub fn placements(text: &str, cell: &str, rows: usize, columns: usize) -> Result<BTreeMap<String, (usize, usize)>> {
+    let mut uses = Vec::new();
+    let mut labels: Vec<(String, [f64; 4])> = Vec::new();
+    let mut pending: Option<String> = None;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["use", name, id] => pending = (*name == cell).then(|| id.to_string()),
+            ["transform", numbers @ ..] if numbers.len() == 6 => {
+                if let Some(id) = pending.take() {
+                    let numbers: Vec<f64> = numbers.iter().map(|n| n.parse::<f64>()).collect::<std::result::Result<_, _>>().with_context(|| format!("garbled '{line}'"))?;
+                    uses.push((id, numbers));
+                }
+            }
+            ["rlabel", _, _, x1, y1, x2, y2, _, name] if name.starts_with("wl_0_") || name.starts_with("bl_0_") => {
+                let corners: Vec<f64> = [x1, y1, x2, y2].iter().map(|n| n.parse::<f64>()).collect::<std::result::Result<_, _>>().with_context(|| format!("garbled '{line}'"))?;
+                labels.push((name.to_string(), [corners[0], corners[1], corners[2], corners[3]]));
+            }
+            _ => {}
+        }
+    }
+    let span = |prefix: &str, corner: usize| labels.iter().filter(|(name, _)| name.starts_with(prefix)).map(|(_, box_)| box_[corner]).fold(0.0, f64::max);
+    let width = span("wl_0_", 2) / columns as f64;
+    let height = span("bl_0_", 3) / rows as f64;
+    if !(width > 0.0 && height > 0.0) {
+        bail!("the array layout has no wordline or bitline labels to give its pitch");
+    }
+    let mut seen = BTreeSet::new();
+    for (name, [x1, y1, x2, y2]) in &labels {
+        let (index, at, pitch) = match name.strip_prefix("wl_0_") {
+            Some(index) => (index, (y1 + y2) / 2.0, height),
+            None => (&name[5..], (x1 + x2) / 2.0, width),
+        };
+        let index: usize = index.parse().with_context(|| format!("label {name}"))?;
+        if (at / pitch).floor() as usize != index {
+            bail!("label {name} lies at {at}, outside its row or column of pitch {pitch}");
+        }
+        seen.insert(name.clone());
+    }
+    if seen.len() != rows + columns {
+        bail!("the array layout has {} wordline and bitline labels of port 0, expected {}", seen.len(), rows + columns);
+    }
+    let mut placed = BTreeMap::new();
+    let mut taken = BTreeSet::new();
+    for (id, t) in uses {
+        let (cx, cy) = (width / 2.0, height / 2.0);
+        let x = t[0] * cx + t[1] * cy + t[2];
+        let y = t[3] * cx + t[4] * cy + t[5];
+        let (row, column) = ((y / height).floor(), (x / width).floor());
+        if row < 0.0 || column < 0.0 || row as usize >= rows || column as usize >= columns {
+            bail!("bit cell {id} lies outside the array at ({x}, {y})");
+        }
+        let place = (row as usize, column as usize);
+        if !taken.insert(place) {
+            bail!("two bit cells lie in row {} column {}", place.0, place.1);
+        }
+        placed.insert(id.to_lowercase(), place);
+    }
+    if placed.len() != rows * columns {
+        bail!("the array layout places {} bit cells, expected {}", placed.len(), rows * columns);
+    }
+    Ok(placed)
+}
+
+/// The storage nodes of the bit cell, by its own extraction: Q reached from BL0 and QB from
+/// BR0 through the devices gated by WL0.
+pub fn storage_nodes(ext: &str) -> Result<(String, String)> {
+    let mut reached: HashMap<String, String> = HashMap::new();
+    for line in ext.lines().filter(|line| line.starts_with("device ")) {
+        let quoted: Vec<String> = line.split('"').skip(1).step_by(2).map(str::to_lowercase).collect();
+        let [_, gate, one, two, ..] = quoted.as_slice() else { bail!("garbled device line '{line}'") };
+        if gate == "wl0" {
+            reached.insert(one.clone(), two.clone());
+            reached.insert(two.clone(), one.clone());
+        }
+    }
+    let through = |line: &str| reached.get(line).cloned().ok_or_else(|| anyhow!("the bit cell has no device from {line} gated by wl0"));
+    Ok((through("bl0")?, through("br0")?))
+}
+
+impl Macro {
+    /// Finds every net of the bench in Magic's flat netlist: the sense amplifiers from the dout
+    /// pins, the column muxes and select lines from their inputs, the bit cells from the
+    /// array's layout, their bitlines and wordlines through their access devices, the flops
+    /// from their slave latch nodes with `clk_buf` on their clocks, and the control nets of
+    /// `CONTROL` by name.
+    pub fn find(kit: &Kit, flat: &Flat, dir: &Path) -> Result<Macro> {
+        let index = Index::new(flat);
+        let nets: HashSet<&str> = index.channel.keys().copied().chain(flat.devices.iter().map(|d| d.device.nodes[1].as_str())).collect();
+        let has = |net: &str| -> Result<()> {
+            if !nets.contains(net) {
+                bail!("the flat netlist has no net {net} on a device");
+            }
+            Ok(())
+        };
+
+        // SENSE AMPLIFIERS AND COLUMN MUXES
+        let mut ports: [Port; 2] = Default::default();
+        for (p, port) in ports.iter_mut().enumerate() {
+            port.clk = format!("clk{p}");
+            has(&port.clk)?;
+            for bit in 0..BITS {
+                let dout = format!("dout{p}[{bit}]");
+                has(&dout)?;
+                port.sense.push(sense(&index, &dout)?);
+            }
+            port.s_en = single(port.sense.iter().map(|s| s.s_en.clone()).collect(), &format!("s_en of port {p}"))?;
+            for (name, flats) in CONTROL {
+                let net = flats[p].to_string();
+                has(&net).with_context(|| format!("{name} of port {p}"))?;
+                match name {
+                    "wl_en" => port.wl_en = net,
+                    "rbl_bl" => port.rbl_bl = net,
+                    _ => port.rbl_wl = net,
+                }
+            }
+        }
+        let mut lines: [HashMap<String, (usize, String)>; 4] = Default::default();
+        for p in 0..2 {
+            for (bit, sense) in ports[p].sense.iter().enumerate() {
+                for (side, input) in [&sense.sa_bl, &sense.sa_br].into_iter().enumerate() {
+                    for (line, select) in mux(&index, input)? {
+                        lines[2 * p + side].insert(line, (bit, select));
+                    }
+                }
+            }
+        }
+
+        // BIT CELLS
+        let bank = instance(&mag(kit, MACRO)?, &format!("{MACRO}_bank"), MACRO)?;
+        let rba = instance(&mag(kit, &format!("{MACRO}_bank"))?, &format!("{MACRO}_replica_bitcell_array"), "the bank")?;
+        let array_cell = format!("{MACRO}_bitcell_array");
+        let array = instance(&mag(kit, &format!("{MACRO}_replica_bitcell_array"))?, &array_cell, "the replica bitcell array")?;
+        let placed = placements(&mag(kit, &array_cell)?, BIT_CELL, ROWS, COLUMNS)?;
+        let ext_path = dir.join(format!("{BIT_CELL}.ext"));
+        let ext = std::fs::read_to_string(&ext_path).with_context(|| format!("cannot read {}", ext_path.display()))?;
+        let (q_local, qb_local) = storage_nodes(&ext).with_context(|| format!("in {}", ext_path.display()))?;
+        let prefix = format!("{bank}/{rba}/{array}").to_lowercase();
+
+        let mut cells = BTreeMap::new();
+        let mut found: [[BTreeMap<usize, BTreeSet<String>>; 2]; 2] = Default::default(); // [port][0 rows, 1 columns]
+        let mut bitlines: [[BTreeMap<usize, BTreeSet<String>>; 2]; 2] = Default::default(); // [port][bl, br]
+        for (id, &(row, column)) in &placed {
+            let q = format!("{prefix}/{id}/{q_local}");
+            let qb = format!("{prefix}/{id}/{qb_local}");
+            for (side, node) in [&q, &qb].into_iter().enumerate() {
+                has(node)?;
+                let access: Vec<(String, String)> = index
+                    .touches(node)
+                    .iter()
+                    .filter(|t| !t.pfet && !is_supply(t.other) && t.other != q && t.other != qb && t.gate != q && t.gate != qb)
+                    .map(|t| (t.other.to_string(), t.gate.to_string()))
+                    .collect();
+                for p in 0..2 {
+                    let (line, gate) = single(
+                        access.iter().filter(|(line, _)| lines[2 * p + side].contains_key(line)).cloned().collect(),
+                        &format!("the port {p} access device of {node}"),
+                    )?;
+                    bitlines[p][side].entry(column).or_default().insert(line);
+                    found[p][0].entry(row).or_default().insert(gate);
+                }
+            }
+            cells.insert((row, column), (q, qb));
+        }
+        for (p, port) in ports.iter_mut().enumerate() {
+            for row in 0..ROWS {
+                let gates = found[p][0].remove(&row).unwrap_or_default();
+                port.wordlines.push(single(gates, &format!("the port {p} wordline of row {row}"))?);
+            }
+            for column in 0..COLUMNS {
+                let bl = single(bitlines[p][0].remove(&column).unwrap_or_default(), &format!("the port {p} BL of column {column}"))?;
+                let br = single(bitlines[p][1].remove(&column).unwrap_or_default(), &format!("the port {p} BR of column {column}"))?;
+                let (bit, select) = lines[2 * p][&bl].clone();
+                if lines[2 * p + 1][&br] != (bit, select.clone()) {
+                    bail!("column {column} of port {p} reaches bit {bit} through {select} on BL but not on BR");
+                }
+                port.mux.push((bit, select));
+                port.bl.push(bl);
+                port.br.push(br);
+            }
+            if port.mux[COLUMN].0 != BIT {
+                bail!("column {COLUMN} of port {p} is read by bit {}, not bit {BIT}", port.mux[COLUMN].0);
+            }
+
+            // Precharge pfets are the only pfets on a bitline.
+            port.p_en_bar = single(
+                index.touches(&port.bl[COLUMN]).iter().filter(|t| t.pfet).map(|t| t.gate.to_string()).collect(),
+                &format!("the precharge enable of port {p}"),
+            )?;
+        }
+
+        // FLOPS
+        // A flop's own devices reach its inner nets; its input pin and clock are gates only, and
+        // the clock is the gate that is neither the pin nor a channel net of the flop.
+        let pins: HashSet<String> = crate::pins::input_pins().into_iter().map(|pin| pin.name).collect();
+        let mut owners: BTreeMap<&str, (BTreeSet<&str>, BTreeSet<&str>)> = BTreeMap::new();
+        for net in &nets {
+            if let Some(owner) = net.strip_suffix("/qn") {
+                if owner.rsplit('/').next().is_some_and(|leaf| leaf.starts_with(FLOP)) {
+                    owners.insert(owner, Default::default());
+                }
+            }
+        }
+        for device in &flat.devices {
+            let [drain, gate, source, _] = &device.device.nodes;
+            for node in [drain, gate, source] {
+                if let Some((gates, channels)) = owner_of(node).and_then(|owner| owners.get_mut(owner)) {
+                    gates.insert(gate.as_str());
+                    channels.insert(drain.as_str());
+                    channels.insert(source.as_str());
+                }
+            }
+        }
+        let mut flops = Vec::new();
+        let mut clocks: [BTreeSet<String>; 2] = Default::default();
+        for (owner, (gates, channels)) in &owners {
+            let pin = single(gates.iter().filter(|net| pins.contains(**net)).collect(), &format!("the input pin of flop {owner}"))?.to_string();
+            let clock = single(
+                gates.iter().filter(|net| **net != pin && !channels.contains(**net) && owner_of(net) != Some(owner)).collect(),
+                &format!("the clock of flop {owner}"),
+            )?;
+            clocks[pin_port(&pin)?].insert(clock.to_string());
+            flops.push(Flop { qn: format!("{owner}/qn"), pin });
+        }
+        for (p, port) in ports.iter_mut().enumerate() {
+            port.clk_buf = single(std::mem::take(&mut clocks[p]), &format!("the flop clock of port {p}"))?;
+        }
+        for pin in &pins {
+            has(pin)?;
+            if !pin.starts_with("clk") && !flops.iter().any(|flop| flop.pin == *pin) {
+                bail!("input pin {pin} feeds no flop");
+            }
+        }
+        Ok(Macro { ports, cells, flops })
+    }
+
+    /// The nets whose totals the replica's static check compares, as (our name, flat name).
+    pub fn named(&self) -> Vec<(String, String)> {
+        let mut named = Vec::new();
+        for (p, port) in self.ports.iter().enumerate() {
+            let sense = &port.sense[BIT];
+            for (name, net) in [
+                ("clk_buf", &port.clk_buf),
+                ("wl_en", &port.wl_en),
+                ("s_en", &port.s_en),
+                ("p_en_bar", &port.p_en_bar),
+                ("rbl_bl", &port.rbl_bl),
+                ("rbl_wl", &port.rbl_wl),
+                ("wl_r64_", &port.wordlines[64]),
+                ("bl_c30_", &port.bl[COLUMN]),
+                ("br_c30_", &port.br[COLUMN]),
+                ("sa_bl_b15_", &sense.sa_bl),
+                ("sa_br_b15_", &sense.sa_br),
+            ] {
+                named.push((format!("{name}{p}"), net.clone()));
+            }
+        }
+        for p in 0..2 {
+            for bit in 0..BITS {
+                let pin = format!("dout{p}[{bit}]");
+                named.push((pin.clone(), pin));
+            }
+        }
+        for pin in crate::pins::input_pins() {
+            named.push((pin.name.clone(), pin.name));
+        }
+        named
+    }
+}
+
+// STIMULUS
+
+/// The port of a pin, from the digit that ends its bus name.
+fn pin_port(pin: &str) -> Result<usize> {
+    let bus = pin.split('[').next().unwrap_or(pin);
+    match bus.chars().last() {
+        Some('0') => Ok(0),
+        Some('1') => Ok(1),
+        _ => bail!("pin {pin} names no port"),
+    }
+}
+
+/// The level of an input pin while it asks for `address`: the address bits, both ports
+/// selected, port 0 reading, and the data and mask pins low.
+pub fn pin_level(pin: &str, address: usize) -> Result<bool> {
+    let (bus, bit) = match pin.split_once('[') {
+        Some((bus, rest)) => (bus, Some(rest.trim_end_matches(']').parse::<usize>().with_context(|| format!("pin {pin}"))?)),
+        None => (pin, None),
+    };
+    Ok(match (bus.trim_end_matches(['0', '1']), bit) {
+        ("addr", Some(bit)) => (address >> bit) & 1 == 1,
+        ("web", None) => true,
+        ("csb" | "clk", None) | ("din" | "wmask", Some(_)) => false,
+        _ => bail!("no level rule for pin {pin}"),
+    })
+}
+
+/// A deck name for a pin, such as `addr0_3`.
+pub fn pin_net(pin: &str) -> String {
+    pin.replace('[', "_").replace(']', "")
+}
+
+/// Deck names of the nets a read deck drives, loads, holds and probes, by flat name.
+pub fn deck_names(found: &Macro) -> Result<BTreeMap<String, String>> {
+    let mut named = BTreeMap::new();
+    let mut name = |net: &str, deck: String| -> Result<()> {
+        match named.insert(net.to_string(), deck.clone()) {
+            Some(other) if other != deck => bail!("net {net} would be named both {other} and {deck} in the deck"),
+            _ => Ok(()),
+        }
+    };
+    for supply in [VDD, GND] {
+        name(supply, supply.to_string())?;
+    }
+    for pin in crate::pins::input_pins() {
+        name(&pin.name, pin_net(&pin.name))?;
+    }
+    for (p, port) in found.ports.iter().enumerate() {
+        let victim = &port.sense[BIT];
+        for (label, net) in [
+            ("clk_buf", &port.clk_buf),
+            ("wl_en", &port.wl_en),
+            ("s_en", &port.s_en),
+            ("p_en_bar", &port.p_en_bar),
+            ("rbl_bl", &port.rbl_bl),
+            ("rbl_wl", &port.rbl_wl),
+            ("bl", &port.bl[COLUMN]),
+            ("br", &port.br[COLUMN]),
+            ("sa_bl", &victim.sa_bl),
+            ("sa_br", &victim.sa_br),
+        ] {
+            name(net, format!("{label}{p}"))?;
+        }
+        for (row, wordline) in port.wordlines.iter().enumerate() {
+            name(wordline, format!("wl{p}_r{row}"))?;
+        }
+        for (bit, sense) in port.sense.iter().enumerate() {
+            name(&sense.dout, pin_net(&sense.dout))?;
+            name(&sense.latch, format!("latch{p}_{bit}"))?;
+            name(&sense.latch_bar, format!("latch_bar{p}_{bit}"))?;
+        }
+    }
+    for (&(row, column), (q, qb)) in &found.cells {
+        name(q, format!("q_r{row}_c{column}"))?;
+        name(qb, format!("qb_r{row}_c{column}"))?;
+    }
+    for flop in &found.flops {
+        name(&flop.qn, format!("qn_{}", pin_net(&flop.pin)))?;
+    }
+    let mut seen = HashSet::new();
+    for deck in named.values() {
+        if !seen.insert(deck.as_str()) {
+            bail!("two nets would be named {deck} in the deck");
+        }
+    }
+    Ok(named)
+}
+
+/// What the operating point holds in one scenario: every net set by `.ic`, with its level.
+pub struct Held {
+    pub levels: BTreeMap<String, bool>,
+    /// Rows holding ones, and the columns of column select 0.
+    pub rows: BTreeSet<usize>,
+    pub columns: BTreeSet<usize>,
+}
+
+/// The stored data, the flops as the read before the operating point left them, and the
+/// sense amplifiers latched on the ones it read. Word A lies in row A / 2 and, with the column
+/// select low, in the column that each bit reaches through the select line of column 30.
+pub fn held(found: &Macro, scenario: Scenario) -> Result<Held> {
+    let mut levels = BTreeMap::new();
+    let rows: BTreeSet<usize> = ONES.iter().map(|word| word >> 1).collect();
+    if ONES.iter().any(|word| word & 1 != 0) {
+        bail!("a word that holds ones lies on column select 1");
+    }
+    let select = &found.ports[0].mux[COLUMN].1;
+    let columns: BTreeSet<usize> = (0..COLUMNS).filter(|&column| found.ports[0].mux[column].1 == *select).collect();
+    let bits: BTreeSet<usize> = columns.iter().map(|&column| found.ports[0].mux[column].0).collect();
+    if columns.len() != BITS || bits.len() != BITS {
+        bail!("the select line of column {COLUMN} reaches {} columns and {} bits, expected {BITS} of each", columns.len(), bits.len());
+    }
+    for (&(row, column), (q, qb)) in &found.cells {
+        let one = rows.contains(&row) && columns.contains(&column);
+        levels.insert(q.clone(), one);
+        levels.insert(qb.clone(), !one);
+    }
+    for flop in &found.flops {
+        let captured = pin_level(&flop.pin, address(scenario, pin_port(&flop.pin)?))?;
+        levels.insert(flop.qn.clone(), !captured);
+    }
+    for port in &found.ports {
+        for sense in &port.sense {
+            levels.insert(sense.latch.clone(), true);
+            levels.insert(sense.latch_bar.clone(), false);
+        }
+    }
+    Ok(Held { levels, rows, columns })
+}
+
+/// The start guess of one scenario: the switch-level levels with the clock low, the pins at
+/// the next address and the held nets set. The decode must select the rows that the
+/// scenario reads and the select line of column 30 on both ports, or the stored word is not
+/// the one the deck reads.
+pub fn guess(flat: &Flat, found: &Macro, held: &Held, scenario: Scenario) -> Result<HashMap<String, Guess>> {
+    let mut fixed: HashMap<String, bool> = HashMap::from([(VDD.to_string(), true), (GND.to_string(), false)]);
+    for pin in crate::pins::input_pins() {
+        fixed.insert(pin.name.clone(), pin_level(&pin.name, ZERO)?);
+    }
+    fixed.extend(held.levels.iter().map(|(net, level)| (net.clone(), *level)));
+    let clock = Instant::now();
+    let levels = crate::column::start_levels(flat, &fixed)?;
+    eprintln!("scenario {scenario}: switch-level start guess in {:.0} s", clock.elapsed().as_secs_f64());
+    let mut wrong = Vec::new();
+    for (p, port) in found.ports.iter().enumerate() {
+        let row = address(scenario, p) >> 1;
+        for (index, wordline) in port.wordlines.iter().enumerate() {
+            let want = if index == row { Guess::High } else { Guess::Low };
+            if levels.get(wordline) != Some(&want) {
+                wrong.push(format!("port {p} wordline of row {index} ({wordline}) is {:?}, expected {want:?}", levels.get(wordline)));
+            }
+        }
+        let select = &port.mux[COLUMN].1;
+        let others: BTreeSet<&String> = port.mux.iter().map(|(_, line)| line).filter(|line| *line != select).collect();
+        if levels.get(select) != Some(&Guess::High) || others.iter().any(|line| levels.get(*line) != Some(&Guess::Low)) {
+            wrong.push(format!("port {p} select lines: {select} is {:?}, the other {:?}", levels.get(select), others.iter().map(|line| levels.get(*line)).collect::<Vec<_>>()));
+        }
+    }
+    if !wrong.is_empty() {
+        bail!("scenario {scenario}: the decode does not select the word the deck reads:\n{}", wrong.iter().take(10).cloned().collect::<Vec<_>>().join("\n"));
+    }
+    Ok(levels.into_iter().filter(|(net, _)| !fixed.contains_key(net)).collect())
+}
+
+// READ DECK
+
+/// A crossing measured in one window: the deck net, its sense and the edge it follows.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Edge {
+    /// After the falling clock edge: the read.
+    Read,
+    /// After the rising edge that ends it: the return to zero.
+    Return,
+}
+
+/// Crossings at 50 % per port, by deck net (the port appended): what a read of '1' moves in
+/// each window. BL, its sense amplifier input and the BL-side latch node stay high through a
+/// read of '1', and the precharge enable stays high through the read, so their levels are
+/// measured instead.
+pub const CROSSINGS: [(&str, &str, Edge); 19] = [
+    ("clk_buf", "fall", Edge::Read),
+    ("wl_en", "rise", Edge::Read),
+    ("wl", "rise", Edge::Read),
+    ("rbl_wl", "rise", Edge::Read),
+    ("rbl_bl", "fall", Edge::Read),
+    ("s_en", "rise", Edge::Read),
+    ("br", "fall", Edge::Read),
+    ("sa_br", "fall", Edge::Read),
+    ("latch_bar", "fall", Edge::Read),
+    ("clk_buf", "rise", Edge::Return),
+    ("wl_en", "fall", Edge::Return),
+    ("wl", "fall", Edge::Return),
+    ("rbl_wl", "fall", Edge::Return),
+    ("rbl_bl", "rise", Edge::Return),
+    ("s_en", "fall", Edge::Return),
+    ("p_en_bar", "fall", Edge::Return),
+    ("br", "rise", Edge::Return),
+    ("sa_br", "rise", Edge::Return),
+    ("latch_bar", "rise", Edge::Return),
+];
+
+/// Nets whose levels are printed at both clock edges, and whose least level is printed in
+/// both windows.
+pub const LEVELS: [&str; 7] = ["bl", "br", "sa_bl", "sa_br", "latch", "latch_bar", "p_en_bar"];
+
+const DOUT: [&str; 8] = ["read", "rise10", "rise90", "return", "fall90", "fall10", "zero", "one"];
+
+/// The deck net of a probed net of port `port`: bit 15's latch nodes carry the bit.
+fn probe(net: &str, port: usize) -> String {
+    match net {
+        "latch" | "latch_bar" => format!("{net}{port}_{BIT}"),
+        "wl" => format!("wl{port}"),
+        _ => format!("{net}{port}"),
+    }
+}
+
+fn seconds(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+/// A rendered read deck of the whole macro.
+pub struct Deck {
+    pub scenario: Scenario,
+    pub job: Job,
+    pub timing: Timing,
+    pub held: Vec<(String, bool)>,
+}
+
+/// Edge times of the read: the operating point is the finished read of the scenario's words
+/// with the clock low, and the clock then rises for the read of address 0.
+pub fn timing(phases: &Phases) -> Timing {
+    Timing::new(phases, SLEW)
+}
+
+/// What the read and pin decks share: the bound netlist, the held states and the start guess.
+pub struct Circuit<'a> {
+    pub kit: &'a Kit,
+    pub corner: &'a Corner,
+    pub netlist: &'a Path,
+    pub cards: &'a crate::cards::Checked,
+    pub names: &'a HashMap<String, String>,
+    pub found: &'a Macro,
+}
+
+impl Circuit<'_> {
+    fn name(&self, net: &str) -> Result<String> {
+        self.names.get(net).cloned().ok_or_else(|| anyhow!("net {net} has no name in the deck"))
+    }
+
+    /// The template's context for `scenario`, with `pins` the source of every input pin.
+    fn context(&self, purpose: &str, scenario: Scenario, held: &Held, guess: &HashMap<String, Guess>, pins: Vec<minijinja::Value>) -> Result<(minijinja::Value, Vec<(String, bool)>)> {
+        let vdd = self.corner.vdd;
+        let mut states = Vec::new();
+        let mut held_nets = Vec::new();
+        for (net, high) in &held.levels {
+            let name = self.name(net)?;
+            states.push(minijinja::context! { net => name.clone(), level => if *high { format!("{vdd}") } else { "0".to_string() } });
+            held_nets.push((name, *high));
+        }
+        let mut guesses: Vec<(String, f64)> = guess.iter().map(|(net, level)| Ok((self.name(net)?, level.volts(vdd)))).collect::<Result<_>>()?;
+        guesses.sort_by(|a, b| a.0.cmp(&b.0));
+        let guesses: Vec<minijinja::Value> = guesses.iter().map(|(net, level)| minijinja::context! { net => net, level => format!("{level:.4}") }).collect();
+        let loads: Vec<minijinja::Value> = (0..2)
+            .flat_map(|p| (0..BITS).map(move |bit| minijinja::context! { net => pin_net(&format!("dout{p}[{bit}]")), value => seconds(load(bit)) }))
+            .collect();
+        let context = minijinja::context! {
+            purpose => purpose,
+            corner => self.corner.name,
+            scenario => scenario.to_string(),
+            models => self.kit.model_library().to_string_lossy(),
+            section => self.corner.process,
+            temp => self.corner.temp,
+            vdd => vdd,
+            pins => pins,
+            loads => loads,
+            cards => self.cards.file.to_string_lossy(),
+            netlist => self.cards.bound(self.corner, self.netlist)?.to_string_lossy(),
+            states => states,
+            guess => guesses,
+        };
+        Ok((context, held_nets))
+    }
+}
+
+fn render(context: minijinja::Value) -> Result<String> {
+    let mut environment = minijinja::Environment::new();
+    environment.set_keep_trailing_newline(true);
+    environment.add_template("whole.sp", TEMPLATE)?;
+    Ok(environment.get_template("whole.sp")?.render(context)?)
+}
+
+/// The read deck of one scenario.
+pub fn deck(circuit: &Circuit, scenario: Scenario, phases: &Phases, held: &Held, guess: &HashMap<String, Guess>) -> Result<Deck> {
+    let vdd = circuit.corner.vdd;
+    let timing = timing(phases);
+
+    // PINS
+    // The pins ask for the next read 2 ns after each rising edge, so each edge captures the
+    // address set after the edge before it.
+    let edges = [timing.start + timing.ramp / 2.0, timing.zero_rise];
+    let mut pins = Vec::new();
+    for p in 0..2 {
+        let clock = format!("pulse(0 {vdd} {} {} {} {} {})", seconds(timing.start), seconds(timing.ramp), seconds(timing.ramp), seconds(phases.high_ns * 1e-9), seconds(timing.period));
+        pins.push(minijinja::context! { net => format!("clk{p}"), source => clock });
+    }
+    for pin in crate::pins::input_pins().into_iter().filter(|pin| !pin.is_clock()) {
+        let port = pin_port(&pin.name)?;
+        let sequence = [ZERO, address(scenario, port), ZERO];
+        let levels = sequence.map(|address| pin_level(&pin.name, address).map(|high| if high { vdd } else { 0.0 })).into_iter().collect::<Result<Vec<f64>>>()?;
+        let source = if levels.iter().all(|level| *level == levels[0]) {
+            format!("dc {}", levels[0])
+        } else {
+            let mut points = vec![format!("0 {}", levels[0])];
+            for (index, edge) in edges.iter().enumerate() {
+                let at = edge + PIN_DELAY;
+                points.push(format!("{} {} {} {}", seconds(at), levels[index], seconds(at + timing.ramp), levels[index + 1]));
+            }
+            format!("pwl({})", points.join(" "))
+        };
+        pins.push(minijinja::context! { net => pin_net(&pin.name), source => source });
+    }
+    let bits: Vec<String> = (0..2).flat_map(|p| (0..BITS).map(move |bit| pin_net(&format!("dout{p}[{bit}]")))).collect();
+
+    // MEASURES
+    let mut saved: Vec<String> = bits.clone();
+    let mut stages = Vec::new();
+    let mut levels = Vec::new();
+    let mut expected = Vec::new();
+    let mut windows = Vec::new();
+    for p in 0..2 {
+        let wordline = circuit.name(&circuit.found.ports[p].wordlines[address(scenario, p) >> 1])?;
+        let net_of = |net: &str| if net == "wl" { wordline.clone() } else { probe(net, p) };
+        for net in ["clk", "clk_buf", "wl_en", "wl", "rbl_wl", "rbl_bl", "s_en", "p_en_bar", "bl", "br", "sa_bl", "sa_br", "latch", "latch_bar"] {
+            saved.push(net_of(net));
+        }
+        for (net, sense, edge) in CROSSINGS {
+            let name = format!("{net}{p}_{}", edge_name(edge));
+            let (from, to) = match edge {
+                Edge::Read => (timing.fall, timing.rise),
+                Edge::Return => (timing.rise, timing.stop),
+            };
+            stages.push(minijinja::context! { name => name.clone(), net => net_of(net), sense => sense, from => seconds(from) });
+            expected.push(Expect::optional(0, &name));
+            windows.push(Window::at(0, &name, from, to));
+        }
+        for net in LEVELS {
+            for (tag, at) in [("at_fall", timing.fall), ("at_rise", timing.rise)] {
+                let name = format!("{net}{p}_{tag}");
+                levels.push(minijinja::context! { name => name.clone(), kind => "find", net => net_of(net), at => format!("at={}", seconds(at)) });
+                expected.push(Expect::new(0, &name));
+            }
+            for (tag, from, to) in [("least_read", timing.fall, timing.rise), ("least_return", timing.rise, timing.stop)] {
+                let name = format!("{net}{p}_{tag}");
+                levels.push(minijinja::context! { name => name.clone(), kind => "min", net => net_of(net), at => format!("from={} to={}", seconds(from), seconds(to)) });
+                expected.push(Expect::new(0, &name));
+            }
+        }
+    }
+    for bit in &bits {
+        for name in DOUT {
+            let full = format!("{name}_{bit}");
+            expected.push(if matches!(name, "zero" | "one") { Expect::new(0, &full) } else { Expect::optional(0, &full) });
+            match name {
+                "read" | "rise10" | "rise90" => windows.push(Window::at(0, &full, timing.fall, timing.rise)),
+                "return" | "fall90" | "fall10" => windows.push(Window::at(0, &full, timing.rise, timing.stop)),
+                _ => {}
+            }
+        }
+    }
+    saved.sort();
+    saved.dedup();
+    let saved: Vec<String> = saved.iter().map(|net| format!("v({net})")).collect();
+
+    let (context, held_nets) = circuit.context("read", scenario, held, guess, pins)?;
+    let text = render(minijinja::context! {
+        saved => saved,
+        step => seconds(phases.step()),
+        stop => seconds(timing.stop),
+        maximum => "",
+        bits => bits,
+        dout_names => DOUT.to_vec(),
+        half => vdd / 2.0,
+        low => 0.1 * vdd,
+        high_level => 0.9 * vdd,
+        fall => seconds(timing.fall),
+        rise => seconds(timing.rise),
+        zero_fall => seconds(timing.zero_fall),
+        zero_rise => seconds(timing.zero_rise),
+        stages => stages,
+        levels => levels,
+        ..context
+    })?;
+    let name = format!("whole_{}_{scenario}", circuit.corner.name);
+    Ok(Deck { scenario, job: Job { name, deck: text, expected, windows }, timing, held: held_nets })
+}
+
+/// Pins whose capacitance the pin deck measures on the whole macro.
+pub const PIN_CAPACITANCE: [&str; 4] = ["addr1[7]", "addr0[7]", "din0[15]", "clk0"];
+
+/// The pin deck: both clocks low in the held state of scenario A, and each pin of `ramped` in
+/// turn takes a full-swing edge of `pins::RAMP` in its own slot of `pins::SLOT` while every other
+/// pin stays still, as the pin netlist's deck does.
+#[allow(clippy::type_complexity)]
+pub fn pin_deck(circuit: &Circuit, held: &Held, guess: &HashMap<String, Guess>, ramped: &[&str]) -> Result<(Job, Vec<(String, f64)>, Vec<(String, bool)>)> {
+    use crate::pins::{RAMP, SLOT};
+    const START: f64 = 0.2e-9;
+    const LEAD: f64 = 100e-12;
+    const STEP: f64 = 10e-12;
+    let vdd = circuit.corner.vdd;
+    let mut pins = Vec::new();
+    let mut charges = Vec::new();
+    let mut swings = Vec::new();
+    for pin in crate::pins::input_pins() {
+        let from = if pin_level(&pin.name, ZERO)? { vdd } else { 0.0 };
+        let net = pin_net(&pin.name);
+        let source = match ramped.iter().position(|name| *name == pin.name) {
+            Some(slot) => {
+                let start = START + slot as f64 * SLOT;
+                charges.push(minijinja::context! { name => pin.name.clone(), net => net.clone(), from => seconds(start - LEAD), to => seconds(start + SLOT - LEAD) });
+                swings.push((pin.name.clone(), vdd - 2.0 * from));
+                format!("pwl(0 {from} {} {from} {} {})", seconds(start), seconds(start + RAMP), vdd - from)
+            }
+            None => format!("dc {from}"),
+        };
+        pins.push(minijinja::context! { net => net, source => source });
+    }
+    if swings.len() != ramped.len() {
+        bail!("a ramped pin of {ramped:?} is no input pin of the macro");
+    }
+    let saved: Vec<String> = ramped.iter().map(|pin| format!("i(v{})", pin_net(pin))).collect();
+    let (context, held_nets) = circuit.context("pin capacitance", Scenario::A, held, guess, pins)?;
+    let text = render(minijinja::context! {
+        saved => saved,
+        step => seconds(STEP),
+        stop => seconds(START + ramped.len() as f64 * SLOT),
+        maximum => format!(" 0 {}", seconds(STEP)),
+        charges => charges,
+        ..context
+    })?;
+    let expected = ramped.iter().map(|pin| Expect::new(0, pin)).collect();
+    Ok((Job { name: format!("whole_pins_{}", circuit.corner.name), deck: text, expected, windows: Vec::new() }, swings, held_nets))
+}
+
+/// Capacitance of each ramped pin in farads: the charge its own source delivered over its
+/// window, divided by its swing.
+pub fn pin_capacitance(values: &crate::measure::Values, deck: &str, swings: &[(String, f64)]) -> Result<Vec<(String, f64)>> {
+    swings
+        .iter()
+        .map(|(pin, swing)| {
+            let integral = values.get(0, pin).ok_or_else(|| anyhow!("deck {deck}: no charge for pin {pin}"))?;
+            // The source's current flows into its positive node, so a rising edge integrates negative.
+            let capacitance = -integral / swing;
+            if !(capacitance.is_finite() && capacitance > 0.0) {
+                bail!("deck {deck}: pin {pin} drew {integral:e} C over a swing of {swing} V, which is no positive capacitance");
+            }
+            Ok((pin.clone(), capacitance))
+        })
+        .collect()
+}
+
+fn edge_name(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Read => "read",
+        Edge::Return => "return",
+    }
+}
+
+// RESULTS
+
+/// The four figures of one dout bit, in seconds from their clock edge.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Figures {
+    pub read: f64,
+    pub ret: f64,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+/// Set-up, operating point and transient of one run, from ngspice's own accounting.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Costs {
+    pub setup: f64,
+    pub operating_point: f64,
+    pub transient: f64,
+    pub points: usize,
+}
+
+/// Reads the costs from the two `rusage all` reports around the transient.
+pub fn costs(log: &str) -> Result<Costs> {
+    let values = |key: &str| -> Vec<f64> {
+        log.lines().filter_map(|line| line.trim().strip_prefix(key)).filter_map(|rest| rest.trim().strip_prefix('=')).filter_map(|value| value.trim().parse::<f64>().ok()).collect()
+    };
+    let elapsed = values("Total elapsed time (seconds)");
+    let analysis = values("Total analysis time (seconds)");
+    let transient = values("Transient analysis time");
+    let points = values("Transient timepoints");
+    match (elapsed.as_slice(), analysis.as_slice(), transient.as_slice(), points.as_slice()) {
+        ([setup, _], [_, total], [_, transient], [_, points]) if total >= transient => {
+            Ok(Costs { setup: *setup, operating_point: total - transient, transient: *transient, points: *points as usize })
+        }
+        _ => bail!("the log does not hold two complete rusage reports around the transient"),
+    }
+}
+
+/// One scenario's run, checked.
+#[derive(Debug, Clone)]
+pub struct Run {
+    pub scenario: Scenario,
+    pub bits: [Vec<Figures>; 2],
+    /// Crossings in seconds after their clock edge, and levels in volts.
+    pub stages: BTreeMap<String, f64>,
+    pub levels: BTreeMap<String, f64>,
+    pub costs: Costs,
+    /// Held nets, and the largest distance of one from its level right after the operating point.
+    pub held: usize,
+    pub worst_held: f64,
+}
+
+/// Every held net must be within 10 % of VDD of its level in ngspice's initial transient
+/// solution, and every dout pin high after the read of ones.
+pub fn check_start(log: &str, name: &str, held: &[(String, bool)], vdd: f64) -> Result<f64> {
+    let mut nets: BTreeSet<String> = held.iter().map(|(net, _)| net.clone()).collect();
+    let douts: Vec<String> = (0..2).flat_map(|p| (0..BITS).map(move |bit| pin_net(&format!("dout{p}[{bit}]")))).collect();
+    nets.extend(douts.iter().cloned());
+    let solution = crate::deck::start_levels(log, name, &nets, &[])?;
+    let mut wrong = Vec::new();
+    let mut worst: f64 = 0.0;
+    let targets: Vec<(&String, bool)> = held.iter().map(|(net, high)| (net, *high)).chain(douts.iter().map(|net| (net, true))).collect();
+    for (net, high) in targets {
+        let level = solution[net.as_str()];
+        let distance = if high { vdd - level } else { level };
+        worst = worst.max(distance);
+        if distance > 0.1 * vdd {
+            wrong.push(format!("{net} at {level:.4} V, set {}", if high { "high" } else { "low" }));
+        }
+    }
+    if !wrong.is_empty() {
+        bail!("deck {name}: {} nets are not at their level after the operating point, so the deck is at fault: {}", wrong.len(), wrong.iter().take(10).cloned().collect::<Vec<_>>().join(", "));
+    }
+    Ok(worst)
+}
+
+/// Figures, stages and levels of one run. The read of address 0 must stay below 10 % of VDD
+/// and the measured read rise above 90 % on every bit of both ports, and every crossing must
+/// be there; a missing one is an error that names the deck.
+pub fn run(deck: &Deck, outcome: &Outcome, vdd: f64) -> Result<Run> {
+    let name = &deck.job.name;
+    let log = std::fs::read_to_string(&outcome.log).with_context(|| format!("deck {name}: cannot read {}", outcome.log.display()))?;
+    let worst_held = check_start(&log, name, &deck.held, vdd)?;
+    let values = &outcome.values;
+    let get = |key: &str| values.get(0, key).ok_or_else(|| anyhow!("deck {name}: no {key}, so the edge was not found in its window"));
+    let timing = &deck.timing;
+
+    let mut failed = Vec::new();
+    let mut bits: [Vec<Figures>; 2] = Default::default();
+    for (p, list) in bits.iter_mut().enumerate() {
+        for bit in 0..BITS {
+            let net = pin_net(&format!("dout{p}[{bit}]"));
+            let (zero, one) = (get(&format!("zero_{net}"))?, get(&format!("one_{net}"))?);
+            if zero >= 0.1 * vdd || one <= 0.9 * vdd {
+                failed.push(format!("dout{p}[{bit}] reaches {zero:.3} V in the read of '0' and {one:.3} V in the read of '1'"));
+                continue;
+            }
+            let at = |key: &str| get(&format!("{key}_{net}"));
+            list.push(Figures { read: at("read")? - timing.fall, ret: at("return")? - timing.rise, rise: at("rise90")? - at("rise10")?, fall: at("fall10")? - at("fall90")? });
+        }
+    }
+    if !failed.is_empty() {
+        bail!("deck {name}: the macro did not return the stored words:\n{}", failed.join("\n"));
+    }
+    let mut stages = BTreeMap::new();
+    let mut levels = BTreeMap::new();
+    for p in 0..2 {
+        for (net, _, edge) in CROSSINGS {
+            let key = format!("{net}{p}_{}", edge_name(edge));
+            let from = match edge {
+                Edge::Read => timing.fall,
+                Edge::Return => timing.rise,
+            };
+            stages.insert(key.clone(), get(&key)? - from);
+        }
+        for net in LEVELS {
+            for tag in ["at_fall", "at_rise", "least_read", "least_return"] {
+                let key = format!("{net}{p}_{tag}");
+                levels.insert(key.clone(), get(&key)?);
+            }
+        }
+    }
+    Ok(Run { scenario: deck.scenario, bits, stages, levels, costs: costs(&log).with_context(|| format!("deck {name}"))?, held: deck.held.len(), worst_held })
+}
+
+// FIGURES FILE
+
+/// Figures of every bit, by scenario, port and bit.
+pub type Table = BTreeMap<(Scenario, usize, usize), Figures>;
+
+pub fn table(runs: &[Run]) -> Table {
+    let mut table = Table::new();
+    for run in runs {
+        for (p, bits) in run.bits.iter().enumerate() {
+            for (bit, figures) in bits.iter().enumerate() {
+                table.insert((run.scenario, p, bit), *figures);
+            }
+        }
+    }
+    table
+}
+
+pub fn figures_text(header: &str, table: &Table) -> String {
+    let mut text = format!("# {header}\n# scenario, port, bit, load (fF), read, return to zero, rise transition, fall transition (ns)\n");
+    for (&(scenario, port, bit), f) in table {
+        let _ = writeln!(text, "{scenario} {port} {bit} {:.4} {:.4} {:.4} {:.4} {:.4}", load(bit) * 1e15, f.read * 1e9, f.ret * 1e9, f.rise * 1e9, f.fall * 1e9);
+    }
+    text
+}
+
+/// Reads a figures file: every scenario, port and bit exactly once, at its own load, with four
+/// positive times.
+pub fn parse_figures(text: &str) -> Result<Table> {
+    let mut table = Table::new();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let garbled = || anyhow!("line {}: '{line}' is not scenario, port, bit, load and four times", number + 1);
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() != 8 {
+            return Err(garbled());
+        }
+        let scenario = match words[0] {
+            "A" => Scenario::A,
+            "B" => Scenario::B,
+            _ => return Err(garbled()),
+        };
+        let port: usize = words[1].parse().map_err(|_| garbled())?;
+        let bit: usize = words[2].parse().map_err(|_| garbled())?;
+        let numbers: Vec<f64> = words[3..].iter().map(|word| word.parse::<f64>()).collect::<std::result::Result<_, _>>().map_err(|_| garbled())?;
+        if port > 1 || bit >= BITS || numbers.iter().any(|value| !(value.is_finite() && *value > 0.0)) {
+            return Err(garbled());
+        }
+        if (numbers[0] - load(bit) * 1e15).abs() > 1e-6 {
+            bail!("line {}: bit {bit} is loaded with {} fF, not {} fF", number + 1, numbers[0], load(bit) * 1e15);
+        }
+        let figures = Figures { read: numbers[1] * 1e-9, ret: numbers[2] * 1e-9, rise: numbers[3] * 1e-9, fall: numbers[4] * 1e-9 };
+        if table.insert((scenario, port, bit), figures).is_some() {
+            bail!("line {}: scenario {scenario} port {port} bit {bit} appears twice", number + 1);
+        }
+    }
+    for scenario in [Scenario::A, Scenario::B] {
+        for port in 0..2 {
+            for bit in 0..BITS {
+                if !table.contains_key(&(scenario, port, bit)) {
+                    bail!("no line for scenario {scenario} port {port} bit {bit}");
+                }
+            }
+        }
+    }
+    Ok(table)
+}
+
+// JUDGED FIGURES
+
+/// A figure taken over scenarios and bits, with the one that set it.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Pick {
+    pub value: f64,
+    pub scenario: Scenario,
+    pub bit: usize,
+}
+
+/// The figures of one port and load as the library is used: the later read, the earlier
+/// return to zero and the largest transitions, over both scenarios and the bits at that load.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Judged {
+    pub port: usize,
+    pub load: f64,
+    pub read: Pick,
+    pub ret: Pick,
+    pub rise: Pick,
+    pub fall: Pick,
+}
+
+pub fn judge(table: &Table) -> Result<Vec<Judged>> {
+    let mut judged = Vec::new();
+    for port in 0..2 {
+        for (first, value) in LOADS {
+            let entries: Vec<(Scenario, usize, &Figures)> =
+                table.iter().filter(|((_, p, bit), _)| *p == port && load(*bit) == value).map(|(&(scenario, _, bit), f)| (scenario, bit, f)).collect();
+            if entries.is_empty() {
+                bail!("no figures of port {port} at the load of bit {first}");
+            }
+            let pick = |figure: fn(&Figures) -> f64, latest: bool| -> Pick {
+                let mut best: Option<Pick> = None;
+                for (scenario, bit, f) in &entries {
+                    let candidate = Pick { value: figure(f), scenario: *scenario, bit: *bit };
+                    best = match best {
+                        Some(kept) if (latest && kept.value >= candidate.value) || (!latest && kept.value <= candidate.value) => Some(kept),
+                        _ => Some(candidate),
+                    };
+                }
+                best.expect("entries are not empty")
+            };
+            judged.push(Judged { port, load: value, read: pick(|f| f.read, true), ret: pick(|f| f.ret, false), rise: pick(|f| f.rise, true), fall: pick(|f| f.fall, true) });
+        }
+    }
+    Ok(judged)
+}
+
+// BENCH
+
+/// The whole macro ready for its decks: the flat netlist, the nets found in it, the netlist
+/// in the kit's form bound to checked cards, and the deck name of every net.
+pub struct Prepared {
+    pub dir: PathBuf,
+    pub flat: Flat,
+    pub found: Macro,
+    pub names: HashMap<String, String>,
+    pub netlist: PathBuf,
+    pub checked: crate::cards::Checked,
+    pub pool: Pool,
+}
+
+/// Writes the netlist of `dir` in the kit's form under `build/whole` and binds it to shared
+/// cards, checked against the kit's form at `corner`.
+pub fn prepare(kit: &Kit, corner: &Corner, dir: &Path, build: &Path, workers: usize) -> Result<Prepared> {
+    let flat = read_netlist(dir)?;
+    let found = Macro::find(kit, &flat, dir)?;
+    for (name, net) in found.named() {
+        eprintln!("{name}: {net}");
+    }
+    let named = deck_names(&found)?;
+    let out = folder(build);
+    std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
+    let netlist = std::path::absolute(out.join("whole.sp"))?;
+    let (text, names) = canonical(&flat).spice("whole macro, Magic's flat extraction", &named);
+    crate::cache::write_if_changed(&netlist, &text)?;
+    drop(text);
+    let pool = Pool::new(build, workers)?;
+    let cards = crate::cards::prepare(kit, std::slice::from_ref(corner), std::slice::from_ref(&netlist), build, &pool)?;
+    let checked = crate::cards::at(&cards, corner)?.clone();
+    Ok(Prepared { dir: dir.to_path_buf(), flat, found, names, netlist, checked, pool })
+}
+
+/// The netlist as the decks take it: devices and capacitors in sorted order, so that two
+/// extractions of the same circuit write the same deck whatever order Magic listed them in,
+/// and a capacitor end on a net with no device terminal (a floating piece of metal) moved to
+/// ground, because a node with only capacitors has no DC solution.
+pub fn canonical(flat: &Flat) -> Flat {
+    let live: HashSet<&str> = flat.devices.iter().flat_map(|d| d.device.nodes.iter().map(String::as_str)).collect();
+    let mut devices = flat.devices.clone();
+    devices.sort_by(|a, b| {
+        let (a, b) = (&a.device, &b.device);
+        (&a.nodes, &a.model, a.w.to_bits(), a.l.to_bits(), a.ad.map(f64::to_bits), a.r#as.map(f64::to_bits), a.pd.map(f64::to_bits), a.ps.map(f64::to_bits))
+            .cmp(&(&b.nodes, &b.model, b.w.to_bits(), b.l.to_bits(), b.ad.map(f64::to_bits), b.r#as.map(f64::to_bits), b.pd.map(f64::to_bits), b.ps.map(f64::to_bits)))
+    });
+    let settle = |net: &String| if live.contains(net.as_str()) { net.clone() } else { GND.to_string() };
+    let mut capacitors: Vec<crate::netlist::FlatCapacitor> = flat
+        .capacitors
+        .iter()
+        .map(|c| crate::netlist::FlatCapacitor { path: String::new(), a: settle(&c.a), b: settle(&c.b), value: c.value })
+        .filter(|c| c.a != c.b)
+        .collect();
+    capacitors.sort_by(|a, b| (&a.a, &a.b, a.value.to_bits()).cmp(&(&b.a, &b.b, b.value.to_bits())));
+    Flat { devices, capacitors }
+}
+
+/// Everything the read bench ran and found.
+pub struct Study {
+    pub corner: Corner,
+    pub run: String,
+    pub netlist: PathBuf,
+    pub magic: String,
+    pub devices: usize,
+    pub capacitors: usize,
+    pub phases: Phases,
+    pub runs: Vec<Run>,
+    pub seconds: Vec<f64>,
+}
+
+/// Runs the read deck of every scenario, side by side.
+pub fn read(kit: &Kit, corner: &Corner, phases: &Phases, scenarios: &[Scenario], prepared: &Prepared) -> Result<Study> {
+    let Prepared { dir, flat, found, names, netlist, checked, pool } = prepared;
+    let circuit = Circuit { kit, corner, netlist, cards: checked, names, found };
+    let mut decks = Vec::new();
+    for &scenario in scenarios {
+        let held = held(found, scenario)?;
+        let guess = guess(flat, found, &held, scenario)?;
+        decks.push(deck(&circuit, scenario, phases, &held, &guess)?);
+    }
+    let jobs: Vec<Job> = decks.iter().map(|deck| deck.job.clone()).collect();
+    let outcomes = pool.run(&jobs)?;
+    let mut runs = Vec::new();
+    for (deck, outcome) in decks.iter().zip(&outcomes) {
+        runs.push(run(deck, outcome, corner.vdd)?);
+    }
+    Ok(Study {
+        corner: corner.clone(),
+        run: run_id(&[netlist, &checked.file], &jobs)?,
+        netlist: dir.join(NETLIST),
+        magic: magic_version(dir)?,
+        devices: flat.devices.len(),
+        capacitors: flat.capacitors.len(),
+        phases: *phases,
+        runs,
+        seconds: outcomes.iter().map(|outcome| outcome.seconds).collect(),
+    })
+}
+
+/// What the pin deck gave: each pin's capacitance in farads, the run and its costs.
+pub struct Pins {
+    pub capacitance: Vec<(String, f64)>,
+    pub run: String,
+    pub costs: Costs,
+}
+
+pub fn pins(kit: &Kit, corner: &Corner, prepared: &Prepared) -> Result<Pins> {
+    let Prepared { flat, found, names, netlist, checked, pool, .. } = prepared;
+    let circuit = Circuit { kit, corner, netlist, cards: checked, names, found };
+    let held = held(found, Scenario::A)?;
+    let guess = guess(flat, found, &held, Scenario::A)?;
+    let mut ramped: Vec<&str> = PIN_CAPACITANCE.to_vec();
+    ramped.sort_by_key(|pin| pin.starts_with("clk"));
+    let (job, swings, held_nets) = pin_deck(&circuit, &held, &guess, &ramped)?;
+    let outcome = pool.run(std::slice::from_ref(&job))?.remove(0);
+    let log = std::fs::read_to_string(&outcome.log).with_context(|| format!("cannot read {}", outcome.log.display()))?;
+    check_start(&log, &job.name, &held_nets, corner.vdd)?;
+    let costs = costs(&log).with_context(|| format!("deck {}", job.name))?;
+    Ok(Pins { capacitance: pin_capacitance(&outcome.values, &job.name, &swings)?, run: run_id(&[netlist, &checked.file], std::slice::from_ref(&job))?, costs })
+}
+
+/// A run identifier from the netlist, the cards, the decks without their paths and ngspice's version.
+fn run_id(files: &[&Path], jobs: &[Job]) -> Result<String> {
+    use sha2::{Digest, Sha256};
+    let mut hash = Sha256::new();
+    for file in files {
+        hash.update(std::fs::read(file).with_context(|| format!("cannot read {}", file.display()))?);
+    }
+    for job in jobs {
+        for line in job.deck.lines().filter(|line| !line.starts_with(".include") && !line.starts_with(".lib")) {
+            hash.update(line.as_bytes());
+        }
+    }
+    let version = Command::new("ngspice").arg("-v").output().context("cannot run ngspice -v")?;
+    hash.update(&version.stdout);
+    Ok(hash.finalize().iter().take(6).map(|byte| format!("{byte:02x}")).collect())
+}
+
+// REPORT
+
+fn ns(value: f64) -> String {
+    format!("{:.3}", value * 1e9)
+}
+
+pub fn report(study: &Study, command: &str) -> Result<String> {
+    let table = table(&study.runs);
+    let judged = judge(&table)?;
+    let by = |scenario: Scenario| study.runs.iter().find(|run| run.scenario == scenario);
+    let (Some(a), Some(b)) = (by(Scenario::A), by(Scenario::B)) else { bail!("the report needs the runs of both scenarios") };
+    let timing = timing(&study.phases);
+    let mut text = format!("# Whole macro read at {}\n\n", study.corner.name);
+    let _ = writeln!(
+        text,
+        "We simulate a read of the whole extracted macro at transistor level, as the reference that shares nothing with the replica's assembly. \
+         The netlist is Magic {}'s flat extraction of the kit's layout with C and coupling C and no R ({}, {} transistors and {} capacitors), \
+         bound to the shared model cards after their check against the kit's form. \
+         Each scenario is one ngspice 45 run in batch mode with one thread and KLU, at a largest step of {} ps. \
+         Run {}, made by `{command}`.\n",
+        study.magic,
+        study.netlist.display(),
+        study.devices,
+        study.capacitors,
+        study.phases.step() * 1e12,
+        study.run
+    );
+    text.push_str("## Stimulus\n\n");
+    let _ = writeln!(text, "- `clk0` and `clk1` are straight ramps at the pins with a 10-90 % time of {} ps, {} ns high and {} ns low.", SLEW * 1e12, study.phases.high_ns, study.phases.low_ns);
+    let _ = writeln!(text, "- The other input pins change {} ns after the 50 % point of each rising edge. Both ports are selected and `web0` is high; `din0` and `wmask0` stay low.", PIN_DELAY * 1e9);
+    let _ = writeln!(text, "- The words at addresses {} and {} (rows {} and {}, column select 0) hold all ones and every other word holds zeros, held by `.ic` on both storage nodes of all {} bit cells through the operating point.", ONES[0], ONES[1], ONES[0] >> 1, ONES[1] >> 1, ROWS * COLUMNS);
+    let _ = writeln!(text, "- The operating point is taken with the clock low inside a finished read of the ones: the flops' slave latches hold the address read and the sense amplifiers' latches the ones, both by `.ic`, and a switch-level evaluation guides every other net by `.nodeset`. The clock then rises for a read of address {ZERO}, and the measured read of the ones follows, with the rising edge that ends it.");
+    let _ = writeln!(text, "- Scenario A reads address {} on both ports; in scenario B port 1 reads address {}.", address(Scenario::A, 1), address(Scenario::B, 1));
+    let loads: Vec<String> = LOADS.iter().map(|(first, value)| format!("{} fF on bits {first} to {}", value * 1e15, first + 7)).collect();
+    let _ = writeln!(text, "- Every dout bit of both ports is loaded: {}.\n", loads.join(", "));
+
+    text.push_str("## Figures\n\nFor each port and load, the later read and the earlier return to zero of A and B, each the latest or earliest of the eight bits at that load, and the largest transitions. Times are in ns from the 50 % point of the clock edge; the scenario and bit that set each value are given in parentheses.\n\n");
+    text.push_str("| port | load (fF) | read | return to zero | rise transition | fall transition |\n|---|---|---|---|---|---|\n");
+    for j in &judged {
+        let cell = |pick: &Pick| format!("{} ({}, bit {})", ns(pick.value), pick.scenario, pick.bit);
+        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} |", j.port, j.load * 1e15, cell(&j.read), cell(&j.ret), cell(&j.rise), cell(&j.fall));
+    }
+    text.push_str("\nThe figures of every bit are in `tests/cases/whole/`.\n\n");
+
+    text.push_str("## Stage times\n\nThe 50 % crossings along the read path of bit 15 (column 30), in ns after the falling clock edge for the read and after the rising edge for the return to zero.\n\n");
+    text.push_str("| edge | net | port 0, A | port 0, B | port 1, A | port 1, B |\n|---|---|---|---|---|---|\n");
+    for edge in [Edge::Read, Edge::Return] {
+        for (net, sense, _) in CROSSINGS.iter().filter(|(_, _, e)| *e == edge) {
+            let cells: Vec<String> = (0..2).flat_map(|p| [a, b].map(|run| ns(run.stages[&format!("{net}{p}_{}", edge_name(edge))]))).collect();
+            let _ = writeln!(text, "| {} | `{net}` ({sense}) | {} |", edge_name(edge), cells.join(" | "));
+        }
+        let cells: Vec<String> = (0..2).flat_map(|p| [a, b].map(|run| ns(if edge == Edge::Read { run.bits[p][BIT].read } else { run.bits[p][BIT].ret }))).collect();
+        let _ = writeln!(text, "| {} | `dout[15]` | {} |", edge_name(edge), cells.join(" | "));
+    }
+    text.push_str("\nBL, its sense amplifier input and the BL-side latch node stay high through a read of '1', and `p_en_bar` stays high through the read, so they have no crossing. Their levels, in V:\n\n");
+    text.push_str("| net | level | port 0, A | port 0, B | port 1, A | port 1, B |\n|---|---|---|---|---|---|\n");
+    for net in LEVELS {
+        for (tag, what) in [("at_fall", "at the falling edge"), ("at_rise", "at the rising edge"), ("least_read", "least in the read"), ("least_return", "least in the return to zero")] {
+            let cells: Vec<String> = (0..2).flat_map(|p| [a, b].map(|run| format!("{:.3}", run.levels[&format!("{net}{p}_{tag}")]))).collect();
+            let _ = writeln!(text, "| `{net}` | {what} | {} |", cells.join(" | "));
+        }
+    }
+
+    text.push_str("\n## Checks\n\n");
+    for run in [a, b] {
+        let _ = writeln!(
+            text,
+            "- Scenario {}: all {} held nets and the 64 dout pins were within {:.1} mV of their levels in ngspice's initial transient solution (the limit is 10 % of VDD). Every bit of both ports stayed below 10 % of VDD in the read of address {ZERO} and rose above 90 % in the read of the ones.",
+            run.scenario,
+            run.held,
+            run.worst_held * 1e3
+        );
+    }
+    text.push_str("- The switch-level decode of both scenarios selects the rows read on both ports and the select line of column 30; any other wordline or select line high is an error before the deck runs.\n\n");
+
+    text.push_str("## Costs\n\n| scenario | set-up (s) | operating point (s) | transient (s) | time points | whole run (s) |\n|---|---|---|---|---|---|\n");
+    for (run, seconds) in study.runs.iter().zip(&study.seconds) {
+        let c = &run.costs;
+        let _ = writeln!(text, "| {} | {:.0} | {:.0} | {:.0} | {} | {:.0} |", run.scenario, c.setup, c.operating_point, c.transient, c.points, seconds);
+    }
+    let _ = writeln!(text, "\nThe measured read starts at {} ns and the run ends at {} ns.", ns(timing.fall), ns(timing.stop));
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const P: &str = "sky130_fd_pr__pfet_01v8 w=1.26u l=0.15u";
+    const N: &str = "sky130_fd_pr__nfet_01v8 w=0.65u l=0.15u";
+
+    fn amplifier(extra: &str) -> Flat {
+        let text = format!(
+            "X0 bar latch vccd1 vccd1 {P}\nX1 vccd1 bar latch vccd1 {P}\nX2 sa_bl en latch vccd1 {P}\nX3 bar en sa_br vccd1 {P}\n\
+             X4 vccd1 bar dout0[3] vccd1 {P}\nX5 vssd1 bar dout0[3] vssd1 {N}\nX6 bl30 sel0 sa_bl vssd1 {N}\nX7 bl31 sel1 sa_bl vssd1 {N}\n\
+             X8 vssd1 w sa_bl vssd1 {N}\nC0 bar latch 1f\n{extra}"
+        );
+        crate::extract::parse_flat_output(&text).unwrap()
+    }
+
+    #[test]
+    fn sense_amplifier_from_its_output() {
+        let flat = amplifier("");
+        let index = Index::new(&flat);
+        let found = sense(&index, "dout0[3]").unwrap();
+        assert_eq!((found.latch.as_str(), found.latch_bar.as_str()), ("latch", "bar"));
+        assert_eq!((found.sa_bl.as_str(), found.sa_br.as_str(), found.s_en.as_str()), ("sa_bl", "sa_br", "en"));
+        assert_eq!(mux(&index, "sa_bl").unwrap(), vec![("bl30".to_string(), "sel0".to_string()), ("bl31".to_string(), "sel1".to_string())]);
+        assert!(mux(&index, "sa_br").is_err());
+    }
+
+    #[test]
+    fn a_second_isolation_device_or_gate_fails() {
+        let flat = amplifier(&format!("X9 bar other sa_br2 vccd1 {P}\n"));
+        assert!(sense(&Index::new(&flat), "dout0[3]").unwrap_err().to_string().contains("BR isolation"));
+        let flat = amplifier(&format!("X9 bar en2 sa_br vccd1 {P}\n"));
+        assert!(sense(&Index::new(&flat), "dout0[3]").is_err());
+    }
+
+    #[test]
+    fn totals_skip_capacitors_within_a_net() {
+        let flat = amplifier("C1 latch latch 5f\nC2 sa_bl vssd1 2f\nC3 latch sa_bl 0.5f\n");
+        let sums = totals(&flat, &["latch".to_string(), "sa_bl".to_string()]).unwrap();
+        assert!((sums[0] - 1.5e-15).abs() < 1e-21 && (sums[1] - 2.5e-15).abs() < 1e-21, "{sums:?}");
+        assert!(totals(&flat, &["nowhere".to_string()]).is_err());
+    }
+
+    #[test]
+    fn storage_nodes_from_the_cell_extraction() {
+        let ext = "device msubckt sky130_fd_pr__special_nfet_latch 38 103 39 104 l=30 w=42 \"GND\" \"WL1\" 60 0 \"BL1\" 42 1008,90 \"a_38_133#\" 42 1050,92\n\
+                   device msubckt sky130_fd_pr__special_nfet_latch 400 341 401 342 l=30 w=42 \"GND\" \"WL0\" 60 0 \"a_16_183#\" 42 1050,92 \"BR0\" 42 1008,132\n\
+                   device msubckt sky130_fd_pr__special_nfet_latch 38 341 39 342 l=30 w=42 \"GND\" \"WL0\" 60 0 \"BL0\" 42 1008,132 \"a_38_133#\" 42 1050,92\n";
+        assert_eq!(storage_nodes(ext).unwrap(), ("a_38_133#".to_string(), "a_16_183#".to_string()));
+        let without: String = ext.lines().filter(|line| !line.contains("\"BR0\"")).map(|line| format!("{line}\n")).collect();
+        assert!(storage_nodes(&without).is_err());
+    }
+
+    #[test]
+    fn placements_of_the_kit_array() {
+        let kit = Kit::open("sky130").unwrap();
+        let text = mag(&kit, &format!("{MACRO}_bitcell_array")).unwrap();
+        let placed = placements(&text, BIT_CELL, ROWS, COLUMNS).unwrap();
+        // transform -1 0 39936 0 -1 790: mirrored both ways into the last column and row 1
+        assert_eq!(placed["sky130_fd_bd_sram__openram_dp_cell_0"], (1, 63));
+        // A label one pitch off its row fails, and one just inside it passes.
+        let moved = text.replace("rlabel metal2 s 0 25603 39936 25651 4 wl_0_64", "rlabel metal2 s 0 25998 39936 26046 4 wl_0_64");
+        assert!(placements(&moved, BIT_CELL, ROWS, COLUMNS).is_err());
+        let inside = text.replace("rlabel metal2 s 0 25603 39936 25651 4 wl_0_64", "rlabel metal2 s 0 25650 39936 25674 4 wl_0_64");
+        assert!(placements(&inside, BIT_CELL, ROWS, COLUMNS).is_ok());
+        assert!(placements(&text, BIT_CELL, ROWS + 1, COLUMNS).is_err());
+    }
+
+    #[test]
+    fn pin_levels_of_the_stimulus() {
+        assert!(pin_level("addr0[7]", 128).unwrap() && !pin_level("addr0[0]", 128).unwrap());
+        assert!(pin_level("addr1[2]", 132).unwrap() && !pin_level("addr1[2]", 128).unwrap());
+        assert!(pin_level("web0", 0).unwrap() && !pin_level("csb1", 128).unwrap() && !pin_level("din0[31]", 128).unwrap());
+        assert!(pin_level("dout0[1]", 0).is_err() && pin_level("addr0[x]", 0).is_err());
+        assert_eq!((pin_port("addr1[3]").unwrap(), pin_port("web0").unwrap()), (1, 0));
+        assert_eq!(address(Scenario::B, 1), 132);
+        assert_eq!(address(Scenario::A, 1), 128);
+        assert_eq!((load(7), load(8), load(31)), (1.7225e-15, 27.56e-15, 17.2e-15));
+    }
+
+    #[test]
+    fn costs_from_both_reports() {
+        let log = "Total elapsed time (seconds) = 5.687 \nTotal analysis time (seconds) = 0\nTransient analysis time = 0\nTransient timepoints = 0\n\
+                   Total elapsed time (seconds) = 24.696 \nTotal analysis time (seconds) = 19.0084\nTransient analysis time = 18.7014\nTransient timepoints = 1520\n";
+        let found = costs(log).unwrap();
+        assert_eq!((found.setup, found.transient, found.points), (5.687, 18.7014, 1520));
+        assert!((found.operating_point - 0.307).abs() < 1e-6);
+        let cut: String = log.lines().take(6).map(|line| format!("{line}\n")).collect();
+        assert!(costs(&cut).is_err());
+    }
+
+    fn sample_table() -> Table {
+        let mut table = Table::new();
+        for scenario in [Scenario::A, Scenario::B] {
+            for port in 0..2 {
+                for bit in 0..BITS {
+                    let shift = bit as f64 * 1e-12 + if scenario == Scenario::B { 5e-12 } else { 0.0 };
+                    table.insert((scenario, port, bit), Figures { read: 3.5e-9 + shift, ret: 2.2e-9 - shift, rise: 0.9e-9 + shift, fall: 0.1e-9 + shift });
+                }
+            }
+        }
+        table
+    }
+
+    #[test]
+    fn figures_file_round_trip_and_faults() {
+        let text = figures_text("test", &sample_table());
+        let table = parse_figures(&text).unwrap();
+        assert_eq!(table.len(), 128);
+        let lines: Vec<&str> = text.lines().collect();
+        let missing: String = lines.iter().enumerate().filter(|(index, _)| *index != 40).map(|(_, line)| format!("{line}\n")).collect();
+        assert!(parse_figures(&missing).unwrap_err().to_string().contains("no line"));
+        let garbled = text.replacen(" 3.5", " 3.5x", 1);
+        assert!(parse_figures(&garbled).is_err());
+        let short = text.replacen("A 0 0 1.7225 ", "A 0 0 ", 1);
+        assert!(parse_figures(&short).is_err());
+        let wrong_load = text.replacen("A 0 0 1.7225 ", "A 0 0 1.7226 ", 1);
+        assert!(parse_figures(&wrong_load).unwrap_err().to_string().contains("loaded"));
+        let doubled = format!("{text}{}\n", lines[2]);
+        assert!(parse_figures(&doubled).unwrap_err().to_string().contains("twice"));
+        let negative = text.replacen(" 3.5000 ", " -3.5000 ", 1);
+        assert!(parse_figures(&negative).is_err());
+    }
+
+    #[test]
+    fn judged_picks_in_both_orders() {
+        let table = sample_table();
+        let judged = judge(&table).unwrap();
+        let first = &judged[0];
+        // B is 5 ps later on every read and earlier on every return; bit 7 is the last at the first load.
+        assert_eq!((first.read.scenario, first.read.bit), (Scenario::B, 7));
+        assert_eq!((first.ret.scenario, first.ret.bit), (Scenario::B, 7));
+        let mut swapped = Table::new();
+        for (&(scenario, port, bit), f) in &table {
+            let other = if scenario == Scenario::A { Scenario::B } else { Scenario::A };
+            swapped.insert((other, port, bit - bit % 8 + 7 - bit % 8), *f);
+        }
+        let judged = judge(&swapped).unwrap();
+        assert_eq!((judged[0].read.scenario, judged[0].read.bit), (Scenario::A, 0));
+        assert_eq!((judged[0].ret.scenario, judged[0].ret.bit), (Scenario::A, 0));
+        assert!((judged[0].read.value - first.read.value).abs() < 1e-18);
+    }
+}
