@@ -69,7 +69,7 @@ echo "axle 0 {{ name }}_{{ bit }} = $&m_{{ name }}_{{ bit }}"
 
 * STAGES
 {%- for stage in stages %}
-meas tran m_{{ stage.name }} when v({{ stage.net }})={{ half }} {{ stage.sense }}=1 td={{ stage.from }}
+meas tran m_{{ stage.name }} when v({{ stage.net }})={{ half }} cross=1 from={{ stage.from }} to={{ stage.to }}
 {%- endfor %}
 {%- for level in levels %}
 meas tran m_{{ level.name }} {{ level.kind }} v({{ level.net }}) {{ level.at }}
@@ -80,6 +80,14 @@ echo "axle 0 {{ stage.name }} = $&m_{{ stage.name }}"
 {%- for level in levels %}
 echo "axle 0 {{ level.name }} = $&m_{{ level.name }}"
 {%- endfor %}
+
+* WAVEFORMS
+* From the first time point after the measured falling edge to the end of the run.
+set wr_singlescale
+set wr_vecnames
+let cut-tstart = {{ fall }}
+cutout {{ probes | join(" ") }}
+wrdata {{ waves }} {{ probes | join(" ") }}
 {%- endif %}
 echo "axle end"
 .endc

@@ -99,25 +99,12 @@ enum Command {
 
 #[derive(Subcommand)]
 enum WholeStep {
-    /// Extract the macro flat with Magic into build/whole and write the capacitance totals of
-    /// its path nets.
-    Extract {
-        /// Further nets to total, by Magic's flat name.
-        nets: Vec<String>,
-    },
-    /// Write the capacitance totals of the path nets from a flat netlist already extracted.
-    Totals {
-        /// Folder of the flat netlist (whole.flat.spice), Magic's log and the bit cell's
-        /// extraction; build/whole when not given.
-        #[arg(long)]
-        from: Option<PathBuf>,
-        /// Further nets to total, by Magic's flat name.
-        nets: Vec<String>,
-    },
+    /// Flatten the macro's layout and extract it with Magic into build/whole.
+    Extract,
     /// Simulate the input pin capacitance of four pins on the whole macro.
     Pins {
-        /// Folder of the flat netlist, Magic's log and the bit cell's extraction; build/whole
-        /// when not given.
+        /// Folder of the netlist of the flattened macro (whole_flat.spice) and Magic's log;
+        /// build/whole when not given.
         #[arg(long)]
         from: Option<PathBuf>,
     },
@@ -125,8 +112,8 @@ enum WholeStep {
     Read {
         #[arg(long, value_delimiter = ',', default_value = "A,B")]
         scenario: Vec<String>,
-        /// Folder of the flat netlist, Magic's log and the bit cell's extraction; build/whole
-        /// when not given.
+        /// Folder of the netlist of the flattened macro (whole_flat.spice) and Magic's log;
+        /// build/whole when not given.
         #[arg(long)]
         from: Option<PathBuf>,
     },
@@ -416,29 +403,12 @@ fn command_line() -> String {
 fn whole(cli: &Cli, step: &WholeStep) -> Result<()> {
     use axle::whole;
     let (spec, kit) = open(cli)?;
-    let totals = |dir: &Path, extra: &[String]| -> Result<()> {
-        let flat = whole::read_netlist(dir)?;
-        let found = whole::Macro::find(&kit, &flat, dir)?;
-        let mut named = found.named();
-        named.extend(extra.iter().map(|net| (net.clone(), net.to_lowercase())));
-        let nets: Vec<String> = named.iter().map(|(_, net)| net.clone()).collect();
-        let sums = whole::totals(&flat, &nets)?;
-        let rows: Vec<(String, String, f64)> = named.into_iter().zip(sums).map(|((name, net), sum)| (name, net, sum)).collect();
-        for (name, net, sum) in &rows {
-            println!("{name} = {:.3} fF ({net})", sum * 1e15);
-        }
-        let path = Path::new("tests/cases/whole/totals.txt");
-        std::fs::create_dir_all(path.parent().expect("a folder"))?;
-        std::fs::write(path, whole::totals_text(&command_line(), &whole::magic_version(dir)?, &rows))?;
-        eprintln!("{} written", path.display());
-        Ok(())
-    };
     match step {
-        WholeStep::Extract { nets } => {
-            whole::extract(&kit, &cli.build)?;
-            totals(&whole::folder(&cli.build), nets)
+        WholeStep::Extract => {
+            let netlist = whole::extract(&kit, &cli.build)?;
+            eprintln!("{} written", netlist.display());
+            Ok(())
         }
-        WholeStep::Totals { from, nets } => totals(from.as_deref().unwrap_or(&whole::folder(&cli.build)), nets),
         WholeStep::Read { scenario, from } => {
             let scenarios: Vec<Scenario> = scenario
                 .iter()
@@ -468,7 +438,14 @@ fn whole(cli: &Cli, step: &WholeStep) -> Result<()> {
                     std::fs::write(&report, whole::report(&study, &command)?).with_context(|| format!("cannot write {}", report.display()))?;
                     let figures = Path::new("tests/cases/whole").join(format!("read_{}.txt", corner.name));
                     std::fs::create_dir_all("tests/cases/whole")?;
-                    let header = format!("Made by `{command}`, run {}", study.run);
+                    let header = format!(
+                        "Made by `{command}` from {} (Magic {}, flattened layout, {} transistors, {} capacitors), run {}",
+                        study.netlist.display(),
+                        study.magic,
+                        study.devices,
+                        study.capacitors,
+                        study.run
+                    );
                     std::fs::write(&figures, whole::figures_text(&header, &whole::table(&study.runs)))?;
                     eprintln!("{} and {} written", report.display(), figures.display());
                 }

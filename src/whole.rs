@@ -16,12 +16,10 @@ use crate::replica::{GND, VDD};
 use crate::worst::Scenario;
 
 pub const TEMPLATE: &str = include_str!("../decks/whole.sp");
-const SCRIPT: &str = include_str!("../tcl/extract.tcl");
 
-/// Magic's flat netlist of the macro, with Magic's log and the bit cell's own extraction beside it.
-pub const NETLIST: &str = "whole.flat.spice";
+/// Magic's extraction of the flattened macro and Magic's log.
+pub const NETLIST: &str = "whole_flat.spice";
 const LOG: &str = "magic.log";
-const BIT_CELL: &str = "sky130_fd_bd_sram__openram_dp_cell_1";
 const FLOP: &str = "sky130_fd_bd_sram__openram_dff";
 
 pub const ROWS: usize = 128;
@@ -66,6 +64,39 @@ pub fn load(bit: usize) -> f64 {
 
 // EXTRACTION
 
+/// The kit's magicrc adds the kit's own mag folders to the search path, and Magic writes every
+/// .ext beside the .mag it read, so only the job folder is searched. The flattened copy keeps
+/// the labels, which name the nets of the netlist by their place in the hierarchy.
+const SCRIPT: &str = r#"if {[catch {
+    path search [list {{ dir }}]
+    load {{ cell }} -dereference
+
+    # FLATTEN
+    flatten {{ cell }}_flat
+    load {{ cell }}_flat -dereference
+    select top cell
+
+    # EXTRACT
+    extract style ngspice(si)
+    extract do capacitance
+    extract do coupling
+    extract no resistance
+    extract all
+
+    # NETLIST
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice format ngspice
+    ext2spice hierarchy off
+    ext2spice -o [list {{ output }}]
+} message]} {
+    puts "AXLE-ERROR: $message"
+    quit -noprompt
+}
+puts "AXLE-DONE"
+quit -noprompt
+"#;
+
 /// `cell` and every cell below it, by the `use` lines of the kit's layout.
 fn closure(kit: &Kit, cell: &str) -> Result<BTreeSet<String>> {
     let mut seen = BTreeSet::new();
@@ -86,10 +117,14 @@ fn closure(kit: &Kit, cell: &str) -> Result<BTreeSet<String>> {
     Ok(seen)
 }
 
-/// Extracts the whole macro flat, with the settings of the block extractions, from copies of
-/// the kit's layout in a scratch folder, and keeps the netlist under `build/whole`.
+/// Extracts the flattened macro, with the settings of the block extractions, from copies of
+/// the kit's layout in a scratch folder, and keeps the netlist and Magic's log under
+/// `build/whole`.
 pub fn extract(kit: &Kit, build: &Path) -> Result<PathBuf> {
     let cells = closure(kit, MACRO)?;
+    if cells.contains(&format!("{MACRO}_flat")) {
+        bail!("the kit already holds a cell {MACRO}_flat, the name of the flattened copy");
+    }
     let dir = crate::extract::scratch_dir(kit).join(format!("{}-whole", std::process::id()));
     if dir.exists() {
         std::fs::remove_dir_all(&dir).with_context(|| format!("cannot clear {}", dir.display()))?;
@@ -107,7 +142,6 @@ pub fn extract(kit: &Kit, build: &Path) -> Result<PathBuf> {
         dir => dir.to_string_lossy(),
         cell => MACRO,
         output => NETLIST,
-        flatten => false,
     })?;
     std::fs::write(dir.join("extract.tcl"), script)?;
 
@@ -135,15 +169,15 @@ pub fn extract(kit: &Kit, build: &Path) -> Result<PathBuf> {
 
     let out = folder(build);
     std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
-    for name in [NETLIST.to_string(), LOG.to_string(), format!("{BIT_CELL}.ext")] {
-        let from = dir.join(&name);
+    for name in [NETLIST, LOG] {
+        let from = dir.join(name);
         if std::fs::metadata(&from).map(|meta| meta.len()).unwrap_or(0) == 0 {
             bail!("Magic left no {} in {}", name, dir.display());
         }
-        std::fs::copy(&from, out.join(&name)).with_context(|| format!("cannot copy {}", from.display()))?;
+        std::fs::copy(&from, out.join(name)).with_context(|| format!("cannot copy {}", from.display()))?;
     }
     std::fs::remove_dir_all(&dir).ok();
-    eprintln!("Magic extracted the macro in {seconds:.0} s");
+    eprintln!("Magic extracted the flattened macro in {seconds:.0} s");
     Ok(out.join(NETLIST))
 }
 
@@ -229,42 +263,6 @@ pub fn flat_netlist(text: &str) -> Result<Flat> {
     Ok(flat)
 }
 
-// CAPACITANCE TOTALS
-
-/// Total capacitance of each net in farads: every capacitor with one end on it, so a
-/// capacitor between two pieces of the same net is not counted.
-pub fn totals(flat: &Flat, nets: &[String]) -> Result<Vec<f64>> {
-    let wanted: HashMap<&str, usize> = nets.iter().enumerate().map(|(index, net)| (net.as_str(), index)).collect();
-    let mut sums = vec![0.0; nets.len()];
-    for capacitor in &flat.capacitors {
-        if capacitor.a == capacitor.b {
-            continue;
-        }
-        for end in [&capacitor.a, &capacitor.b] {
-            if let Some(&index) = wanted.get(end.as_str()) {
-                sums[index] += capacitor.value;
-            }
-        }
-    }
-    let present: HashSet<&str> = flat.devices.iter().flat_map(|d| d.device.nodes.iter().map(String::as_str)).collect();
-    for (net, sum) in nets.iter().zip(&sums) {
-        if !present.contains(net.as_str()) || *sum <= 0.0 {
-            bail!("net {net} has no device terminal or no capacitance in the flat netlist");
-        }
-    }
-    Ok(sums)
-}
-
-/// The totals file: our name, Magic's flat name and the total in fF, one net a line.
-pub fn totals_text(command: &str, version: &str, rows: &[(String, String, f64)]) -> String {
-    let mut text = format!("# Made by `{command}` from Magic {version}'s flat extraction of the whole macro (C and coupling C, no R)\n");
-    text.push_str("# net, Magic flat name, total capacitance (fF)\n");
-    for (name, flat, farads) in rows {
-        let _ = writeln!(text, "{name} {flat} {:.3}", farads * 1e15);
-    }
-    text
-}
-
 // THE MACRO'S NETS
 
 /// A device touching a net through its channel: the other end, the gate and whether it is a pfet.
@@ -277,19 +275,22 @@ struct Touch<'a> {
 struct Index<'a> {
     flat: &'a Flat,
     channel: HashMap<&'a str, Vec<usize>>,
+    gate: HashMap<&'a str, Vec<usize>>,
 }
 
 impl<'a> Index<'a> {
     fn new(flat: &'a Flat) -> Index<'a> {
         let mut channel: HashMap<&str, Vec<usize>> = HashMap::new();
+        let mut gate: HashMap<&str, Vec<usize>> = HashMap::new();
         for (number, device) in flat.devices.iter().enumerate() {
-            let [drain, _, source, _] = &device.device.nodes;
+            let [drain, control, source, _] = &device.device.nodes;
             channel.entry(drain.as_str()).or_default().push(number);
             if source != drain {
                 channel.entry(source.as_str()).or_default().push(number);
             }
+            gate.entry(control.as_str()).or_default().push(number);
         }
-        Index { flat, channel }
+        Index { flat, channel, gate }
     }
 
     fn touches(&self, net: &str) -> Vec<Touch<'a>> {
@@ -305,6 +306,14 @@ impl<'a> Index<'a> {
             })
             .collect()
     }
+
+    fn gated(&self, net: &str) -> &[usize] {
+        self.gate.get(net).map(Vec::as_slice).unwrap_or(&[])
+    }
+
+    fn device(&self, number: usize) -> &'a crate::netlist::Device {
+        &self.flat.devices[number].device
+    }
 }
 
 fn is_supply(net: &str) -> bool {
@@ -316,6 +325,31 @@ fn single<T: Ord + std::fmt::Debug>(found: BTreeSet<T>, what: &str) -> Result<T>
         bail!("{what}: found {} candidates {:?}, expected one", found.len(), found.iter().take(6).collect::<Vec<_>>());
     }
     Ok(found.into_iter().next().expect("one element"))
+}
+
+/// Magic names a node without a label by a position, such as `a_46985_11956#`.
+fn is_position(net: &str) -> bool {
+    net.ends_with('#')
+}
+
+/// The instance path that holds a label and the label itself: Magic names a labelled node of
+/// the flattened layout by the label's place in the hierarchy, with `.` between instances.
+fn split_label(net: &str) -> (Option<&str>, &str) {
+    match net.rsplit_once('.') {
+        Some((owner, label)) => (Some(owner), label),
+        None => (None, net),
+    }
+}
+
+/// The port and index of an array label such as `wl_1_64` or `br_0_30`, for the stem given.
+fn array_label(net: &str, stem: &str) -> Option<(usize, usize)> {
+    let rest = split_label(net).1.strip_prefix(stem)?.strip_prefix('_')?;
+    let (port, index) = rest.split_once('_')?;
+    let all_digits = |text: &str| !text.is_empty() && text.bytes().all(|byte| byte.is_ascii_digit());
+    if !all_digits(port) || !all_digits(index) {
+        return None;
+    }
+    Some((port.parse().ok()?, index.parse().ok()?))
 }
 
 /// The sense amplifier that drives a dout pin.
@@ -358,6 +392,82 @@ fn mux(index: &Index, input: &str) -> Result<Vec<(String, String)>> {
     Ok(found.into_iter().collect())
 }
 
+/// The rows that `wl_en` of port `port` selects: every net driven by an inverter whose input
+/// is a nand that `wl_en` gates, with its row from its `wl_<port>_<row>` label. The one whose
+/// label is `rbl_wl...` is the replica wordline.
+fn wordlines(index: &Index, wl_en: &str, port: usize, rows: usize) -> Result<(Vec<String>, String)> {
+    let mut nands = BTreeSet::new();
+    for &number in index.gated(wl_en) {
+        let device = index.device(number);
+        let [drain, _, source, _] = &device.nodes;
+        if device.model.contains("pfet") {
+            match (drain.as_str(), source.as_str()) {
+                (VDD, other) | (other, VDD) if other != VDD => {
+                    nands.insert(other);
+                }
+                _ => {}
+            }
+        }
+    }
+    let mut driven = BTreeSet::new();
+    for nand in &nands {
+        for &number in index.gated(nand) {
+            let [drain, _, source, _] = &index.device(number).nodes;
+            match (is_supply(drain), is_supply(source)) {
+                (true, false) => driven.insert(source.clone()),
+                (false, true) => driven.insert(drain.clone()),
+                _ => false,
+            };
+        }
+    }
+    let replica = single(driven.iter().filter(|net| split_label(net).1.starts_with("rbl_wl")).cloned().collect(), &format!("the replica wordline of port {port} on {wl_en}"))?;
+    let mut by_row: BTreeMap<usize, BTreeSet<String>> = BTreeMap::new();
+    for net in driven.iter().filter(|net| **net != replica) {
+        match array_label(net, "wl") {
+            Some((owner, row)) if owner == port && row < rows => {
+                by_row.entry(row).or_default().insert(net.clone());
+            }
+            _ => bail!("{wl_en} drives {net}, which carries no wordline label of port {port}"),
+        }
+    }
+    let lines = (0..rows).map(|row| single(by_row.remove(&row).unwrap_or_default(), &format!("the port {port} wordline of row {row}"))).collect::<Result<Vec<_>>>()?;
+    Ok((lines, replica))
+}
+
+/// The storage node of every cell that a port reaches, by (row, column, side): the other end of
+/// each `special_nfet_latch` device gated by one of the port's wordlines with one end on one of
+/// its bitlines. `bitlines` gives each bitline's column and side (0 for BL, 1 for BR).
+fn storage(index: &Index, port: usize, wordlines: &[String], bitlines: &HashMap<String, (usize, usize)>) -> Result<BTreeMap<(usize, usize, usize), String>> {
+    let mut found: BTreeMap<(usize, usize, usize), BTreeSet<String>> = BTreeMap::new();
+    for (row, wordline) in wordlines.iter().enumerate() {
+        for &number in index.gated(wordline) {
+            let device = index.device(number);
+            if !device.model.ends_with("special_nfet_latch") {
+                continue;
+            }
+            let [drain, _, source, _] = &device.nodes;
+            for (line, node) in [(drain, source), (source, drain)] {
+                if let Some(&(column, side)) = bitlines.get(line.as_str()) {
+                    if is_supply(node) || bitlines.contains_key(node.as_str()) {
+                        bail!("the port {port} access device of row {row} on {line} ends on {node}, not on a storage node");
+                    }
+                    found.entry((row, column, side)).or_default().insert(node.clone());
+                }
+            }
+        }
+    }
+    let mut nodes = BTreeMap::new();
+    for row in 0..wordlines.len() {
+        for column in 0..COLUMNS {
+            for side in 0..2 {
+                let what = format!("the port {port} access device of row {row} column {column} on {}", ["BL", "BR"][side]);
+                nodes.insert((row, column, side), single(found.remove(&(row, column, side)).unwrap_or_default(), &what)?);
+            }
+        }
+    }
+    Ok(nodes)
+}
+
 /// One port of the macro, by Magic's flat names.
 #[derive(Debug, Clone, Default)]
 pub struct Port {
@@ -392,132 +502,43 @@ pub struct Macro {
     pub flops: Vec<Flop>,
 }
 
-/// Control nets that the bench takes by Magic's flat name, per port.
-const CONTROL: [(&str, [&str; 2]); 3] = [
-    ("wl_en", ["sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/wl_en0", "sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/wl_en1"]),
-    ("rbl_bl", ["sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/rbl_bl_0_0", "sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/rbl_bl_1_1"]),
-    ("rbl_wl", [
-        "sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_port_address_0/rbl_wl",
-        "sky130_sram_1kbyte_1rw1r_32x256_8_bank_0/sky130_sram_1kbyte_1rw1r_32x256_8_port_address_0_0/rbl_wl",
-    ]),
-];
-
-fn owner_of(net: &str) -> Option<&str> {
-    net.rsplit_once('/').map(|(owner, _)| owner)
-}
-
-/// The id of the one instance of `child` in a layout.
-fn instance(text: &str, child: &str, parent: &str) -> Result<String> {
-    let ids: BTreeSet<String> = text
-        .lines()
-        .filter_map(|line| {
-            let mut words = line.split_whitespace();
-            match (words.next(), words.next(), words.next()) {
-                (Some("use"), Some(cell), Some(id)) if cell == child => Some(id.to_string()),
-                _ => None,
+/// A flop from its `QN` label: the devices reached from it through nets that carry no label,
+/// the input pin among their gates and the clock, the other labelled net that is only a gate.
+/// Every inner node of the flop is unlabelled in the flattened layout, and its pin, output and
+/// clock are labelled, so the search stays inside the flop.
+fn flop(index: &Index, qn: &str, pins: &HashSet<String>) -> Result<(String, String, BTreeSet<usize>)> {
+    let mut reached: BTreeSet<&str> = BTreeSet::from([qn]);
+    let mut pending = vec![qn];
+    let mut devices = BTreeSet::new();
+    while let Some(net) = pending.pop() {
+        for &number in index.channel.get(net).map(Vec::as_slice).unwrap_or(&[]).iter().chain(index.gated(net)) {
+            if !devices.insert(number) {
+                continue;
             }
-        })
-        .collect();
-    single(ids, &format!("instances of {child} in {parent}"))
-}
-
-fn mag(kit: &Kit, cell: &str) -> Result<String> {
-    let path = kit.mag_dir().join(format!("{cell}.mag"));
-    std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))
-}
-
-/// The row and column of every bit cell in the array's layout, by its use id, from its
-/// transform. The pitch comes from the array's wordline and bitline labels, and every label
-/// `wl_0_N` must lie in row N and `bl_0_N` in column N.
-pub fn placements(text: &str, cell: &str, rows: usize, columns: usize) -> Result<BTreeMap<String, (usize, usize)>> {
-    let mut uses = Vec::new();
-    let mut labels: Vec<(String, [f64; 4])> = Vec::new();
-    let mut pending: Option<String> = None;
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            ["use", name, id] => pending = (*name == cell).then(|| id.to_string()),
-            ["transform", numbers @ ..] if numbers.len() == 6 => {
-                if let Some(id) = pending.take() {
-                    let numbers: Vec<f64> = numbers.iter().map(|n| n.parse::<f64>()).collect::<std::result::Result<_, _>>().with_context(|| format!("garbled '{line}'"))?;
-                    uses.push((id, numbers));
+            for node in &index.device(number).nodes[..3] {
+                if !is_supply(node) && reached.insert(node.as_str()) && is_position(node) {
+                    pending.push(node.as_str());
                 }
             }
-            ["rlabel", _, _, x1, y1, x2, y2, _, name] if name.starts_with("wl_0_") || name.starts_with("bl_0_") => {
-                let corners: Vec<f64> = [x1, y1, x2, y2].iter().map(|n| n.parse::<f64>()).collect::<std::result::Result<_, _>>().with_context(|| format!("garbled '{line}'"))?;
-                labels.push((name.to_string(), [corners[0], corners[1], corners[2], corners[3]]));
-            }
-            _ => {}
         }
     }
-    let span = |prefix: &str, corner: usize| labels.iter().filter(|(name, _)| name.starts_with(prefix)).map(|(_, box_)| box_[corner]).fold(0.0, f64::max);
-    let width = span("wl_0_", 2) / columns as f64;
-    let height = span("bl_0_", 3) / rows as f64;
-    if !(width > 0.0 && height > 0.0) {
-        bail!("the array layout has no wordline or bitline labels to give its pitch");
-    }
-    let mut seen = BTreeSet::new();
-    for (name, [x1, y1, x2, y2]) in &labels {
-        let (index, at, pitch) = match name.strip_prefix("wl_0_") {
-            Some(index) => (index, (y1 + y2) / 2.0, height),
-            None => (&name[5..], (x1 + x2) / 2.0, width),
-        };
-        let index: usize = index.parse().with_context(|| format!("label {name}"))?;
-        if (at / pitch).floor() as usize != index {
-            bail!("label {name} lies at {at}, outside its row or column of pitch {pitch}");
-        }
-        seen.insert(name.clone());
-    }
-    if seen.len() != rows + columns {
-        bail!("the array layout has {} wordline and bitline labels of port 0, expected {}", seen.len(), rows + columns);
-    }
-    let mut placed = BTreeMap::new();
-    let mut taken = BTreeSet::new();
-    for (id, t) in uses {
-        let (cx, cy) = (width / 2.0, height / 2.0);
-        let x = t[0] * cx + t[1] * cy + t[2];
-        let y = t[3] * cx + t[4] * cy + t[5];
-        let (row, column) = ((y / height).floor(), (x / width).floor());
-        if row < 0.0 || column < 0.0 || row as usize >= rows || column as usize >= columns {
-            bail!("bit cell {id} lies outside the array at ({x}, {y})");
-        }
-        let place = (row as usize, column as usize);
-        if !taken.insert(place) {
-            bail!("two bit cells lie in row {} column {}", place.0, place.1);
-        }
-        placed.insert(id.to_lowercase(), place);
-    }
-    if placed.len() != rows * columns {
-        bail!("the array layout places {} bit cells, expected {}", placed.len(), rows * columns);
-    }
-    Ok(placed)
-}
-
-/// The storage nodes of the bit cell, by its own extraction: Q reached from BL0 and QB from
-/// BR0 through the devices gated by WL0.
-pub fn storage_nodes(ext: &str) -> Result<(String, String)> {
-    let mut reached: HashMap<String, String> = HashMap::new();
-    for line in ext.lines().filter(|line| line.starts_with("device ")) {
-        let quoted: Vec<String> = line.split('"').skip(1).step_by(2).map(str::to_lowercase).collect();
-        let [_, gate, one, two, ..] = quoted.as_slice() else { bail!("garbled device line '{line}'") };
-        if gate == "wl0" {
-            reached.insert(one.clone(), two.clone());
-            reached.insert(two.clone(), one.clone());
-        }
-    }
-    let through = |line: &str| reached.get(line).cloned().ok_or_else(|| anyhow!("the bit cell has no device from {line} gated by wl0"));
-    Ok((through("bl0")?, through("br0")?))
+    let channels: HashSet<&str> = devices.iter().flat_map(|&number| [index.device(number).nodes[0].as_str(), index.device(number).nodes[2].as_str()]).collect();
+    let gates_only: BTreeSet<&str> = reached.iter().copied().filter(|net| !is_position(net) && !channels.contains(net)).collect();
+    let pin = single(gates_only.iter().filter(|net| pins.contains(**net)).collect(), &format!("the input pin of the flop of {qn}"))?.to_string();
+    let clock = single(gates_only.iter().filter(|net| **net != pin).collect(), &format!("the clock of the flop of {qn}"))?.to_string();
+    Ok((pin, clock, devices))
 }
 
 impl Macro {
-    /// Finds every net of the bench in Magic's flat netlist: the sense amplifiers from the dout
-    /// pins, the column muxes and select lines from their inputs, the bit cells from the
-    /// array's layout, their bitlines and wordlines through their access devices, the flops
-    /// from their slave latch nodes with `clk_buf` on their clocks, and the control nets of
-    /// `CONTROL` by name.
-    pub fn find(kit: &Kit, flat: &Flat, dir: &Path) -> Result<Macro> {
+    /// Finds every net of the bench in Magic's netlist of the flattened macro, by label or by
+    /// connectivity and never by a position name: the sense amplifiers from the dout pins and
+    /// the column muxes from their inputs, the control block of each port from the label of
+    /// its `s_en`, the wordlines from `wl_en`, the storage nodes through the access devices
+    /// between the wordlines and the bitlines, and the flops from their `QN` labels with
+    /// `clk_buf` on their clocks.
+    pub fn find(flat: &Flat) -> Result<Macro> {
         let index = Index::new(flat);
-        let nets: HashSet<&str> = index.channel.keys().copied().chain(flat.devices.iter().map(|d| d.device.nodes[1].as_str())).collect();
+        let nets: HashSet<&str> = index.channel.keys().chain(index.gate.keys()).copied().collect();
         let has = |net: &str| -> Result<()> {
             if !nets.contains(net) {
                 bail!("the flat netlist has no net {net} on a device");
@@ -525,8 +546,9 @@ impl Macro {
             Ok(())
         };
 
-        // SENSE AMPLIFIERS AND COLUMN MUXES
+        // SENSE AMPLIFIERS AND CONTROL BLOCKS
         let mut ports: [Port; 2] = Default::default();
+        let mut blocks = BTreeSet::new();
         for (p, port) in ports.iter_mut().enumerate() {
             port.clk = format!("clk{p}");
             has(&port.clk)?;
@@ -536,78 +558,60 @@ impl Macro {
                 port.sense.push(sense(&index, &dout)?);
             }
             port.s_en = single(port.sense.iter().map(|s| s.s_en.clone()).collect(), &format!("s_en of port {p}"))?;
-            for (name, flats) in CONTROL {
-                let net = flats[p].to_string();
-                has(&net).with_context(|| format!("{name} of port {p}"))?;
-                match name {
-                    "wl_en" => port.wl_en = net,
-                    "rbl_bl" => port.rbl_bl = net,
-                    _ => port.rbl_wl = net,
-                }
+            let block = match split_label(&port.s_en) {
+                (Some(owner), "s_en") => owner.to_string(),
+                _ => bail!("s_en of port {p} ({}) carries no s_en label of a control block", port.s_en),
+            };
+            if !blocks.insert(block.clone()) {
+                bail!("both ports take s_en from {block}");
             }
+            port.wl_en = format!("{block}.wl_en");
+            port.rbl_bl = format!("{block}.rbl_bl");
+            has(&port.wl_en)?;
+            has(&port.rbl_bl)?;
+            let (lines, replica) = wordlines(&index, &port.wl_en, p, ROWS)?;
+            port.wordlines = lines;
+            port.rbl_wl = replica;
         }
-        let mut lines: [HashMap<String, (usize, String)>; 4] = Default::default();
-        for p in 0..2 {
-            for (bit, sense) in ports[p].sense.iter().enumerate() {
+
+        // COLUMN MUXES
+        // Each bitline's column comes from its `bl_<port>_<column>` or `br_<port>_<column>` label.
+        let mut bitlines: [HashMap<String, (usize, usize)>; 2] = Default::default();
+        let mut selected: [HashMap<String, (usize, String)>; 2] = Default::default();
+        for (p, port) in ports.iter().enumerate() {
+            for (bit, sense) in port.sense.iter().enumerate() {
                 for (side, input) in [&sense.sa_bl, &sense.sa_br].into_iter().enumerate() {
                     for (line, select) in mux(&index, input)? {
-                        lines[2 * p + side].insert(line, (bit, select));
+                        let column = match array_label(&line, ["bl", "br"][side]) {
+                            Some((owner, column)) if owner == p && column < COLUMNS => column,
+                            _ => bail!("the {} mux of bit {bit} of port {p} reaches {line}, which carries no {} label of port {p}", ["BL", "BR"][side], ["bl", "br"][side]),
+                        };
+                        if bitlines[p].insert(line.clone(), (column, side)).is_some() {
+                            bail!("bitline {line} reaches two mux devices of port {p}");
+                        }
+                        selected[p].insert(line, (bit, select.clone()));
                     }
                 }
             }
         }
-
-        // BIT CELLS
-        let bank = instance(&mag(kit, MACRO)?, &format!("{MACRO}_bank"), MACRO)?;
-        let rba = instance(&mag(kit, &format!("{MACRO}_bank"))?, &format!("{MACRO}_replica_bitcell_array"), "the bank")?;
-        let array_cell = format!("{MACRO}_bitcell_array");
-        let array = instance(&mag(kit, &format!("{MACRO}_replica_bitcell_array"))?, &array_cell, "the replica bitcell array")?;
-        let placed = placements(&mag(kit, &array_cell)?, BIT_CELL, ROWS, COLUMNS)?;
-        let ext_path = dir.join(format!("{BIT_CELL}.ext"));
-        let ext = std::fs::read_to_string(&ext_path).with_context(|| format!("cannot read {}", ext_path.display()))?;
-        let (q_local, qb_local) = storage_nodes(&ext).with_context(|| format!("in {}", ext_path.display()))?;
-        let prefix = format!("{bank}/{rba}/{array}").to_lowercase();
-
-        let mut cells = BTreeMap::new();
-        let mut found: [[BTreeMap<usize, BTreeSet<String>>; 2]; 2] = Default::default(); // [port][0 rows, 1 columns]
-        let mut bitlines: [[BTreeMap<usize, BTreeSet<String>>; 2]; 2] = Default::default(); // [port][bl, br]
-        for (id, &(row, column)) in &placed {
-            let q = format!("{prefix}/{id}/{q_local}");
-            let qb = format!("{prefix}/{id}/{qb_local}");
-            for (side, node) in [&q, &qb].into_iter().enumerate() {
-                has(node)?;
-                let access: Vec<(String, String)> = index
-                    .touches(node)
-                    .iter()
-                    .filter(|t| !t.pfet && !is_supply(t.other) && t.other != q && t.other != qb && t.gate != q && t.gate != qb)
-                    .map(|t| (t.other.to_string(), t.gate.to_string()))
-                    .collect();
-                for p in 0..2 {
-                    let (line, gate) = single(
-                        access.iter().filter(|(line, _)| lines[2 * p + side].contains_key(line)).cloned().collect(),
-                        &format!("the port {p} access device of {node}"),
-                    )?;
-                    bitlines[p][side].entry(column).or_default().insert(line);
-                    found[p][0].entry(row).or_default().insert(gate);
+        for (p, port) in ports.iter_mut().enumerate() {
+            let mut by_place: BTreeMap<(usize, usize), &String> = BTreeMap::new();
+            for (line, &place) in &bitlines[p] {
+                if by_place.insert(place, line).is_some() {
+                    bail!("two bitlines of port {p} carry the label of column {} {}", place.0, ["BL", "BR"][place.1]);
                 }
             }
-            cells.insert((row, column), (q, qb));
-        }
-        for (p, port) in ports.iter_mut().enumerate() {
-            for row in 0..ROWS {
-                let gates = found[p][0].remove(&row).unwrap_or_default();
-                port.wordlines.push(single(gates, &format!("the port {p} wordline of row {row}"))?);
-            }
             for column in 0..COLUMNS {
-                let bl = single(bitlines[p][0].remove(&column).unwrap_or_default(), &format!("the port {p} BL of column {column}"))?;
-                let br = single(bitlines[p][1].remove(&column).unwrap_or_default(), &format!("the port {p} BR of column {column}"))?;
-                let (bit, select) = lines[2 * p][&bl].clone();
-                if lines[2 * p + 1][&br] != (bit, select.clone()) {
+                let (Some(bl), Some(br)) = (by_place.get(&(column, 0)), by_place.get(&(column, 1))) else {
+                    bail!("column {column} of port {p} reaches no sense amplifier on BL and BR");
+                };
+                let (bit, select) = selected[p][*bl].clone();
+                if selected[p][*br] != (bit, select.clone()) {
                     bail!("column {column} of port {p} reaches bit {bit} through {select} on BL but not on BR");
                 }
                 port.mux.push((bit, select));
-                port.bl.push(bl);
-                port.br.push(br);
+                port.bl.push(bl.to_string());
+                port.br.push(br.to_string());
             }
             if port.mux[COLUMN].0 != BIT {
                 bail!("column {COLUMN} of port {p} is read by bit {}, not bit {BIT}", port.mux[COLUMN].0);
@@ -620,52 +624,62 @@ impl Macro {
             )?;
         }
 
+        // BIT CELLS
+        // Both ports must reach the same two storage nodes of every cell, at the same row and
+        // column by their labels.
+        let storage_of: Vec<BTreeMap<(usize, usize, usize), String>> =
+            (0..2).map(|p| storage(&index, p, &ports[p].wordlines, &bitlines[p])).collect::<Result<_>>()?;
+        let mut cells = BTreeMap::new();
+        let mut seen = HashSet::new();
+        for (&(row, column, side), node) in &storage_of[0] {
+            if storage_of[1][&(row, column, side)] != *node {
+                bail!("row {row} column {column}: port 0 reaches {node} on {} and port 1 reaches {}", ["BL", "BR"][side], storage_of[1][&(row, column, side)]);
+            }
+            if !seen.insert(node.as_str()) {
+                bail!("storage node {node} belongs to two cells or to both sides of one");
+            }
+            let cell = cells.entry((row, column)).or_insert_with(|| (String::new(), String::new()));
+            if side == 0 {
+                cell.0 = node.clone();
+            } else {
+                cell.1 = node.clone();
+            }
+        }
+
         // FLOPS
-        // A flop's own devices reach its inner nets; its input pin and clock are gates only, and
-        // the clock is the gate that is neither the pin nor a channel net of the flop.
         let pins: HashSet<String> = crate::pins::input_pins().into_iter().map(|pin| pin.name).collect();
-        let mut owners: BTreeMap<&str, (BTreeSet<&str>, BTreeSet<&str>)> = BTreeMap::new();
-        for net in &nets {
-            if let Some(owner) = net.strip_suffix("/qn") {
-                if owner.rsplit('/').next().is_some_and(|leaf| leaf.starts_with(FLOP)) {
-                    owners.insert(owner, Default::default());
-                }
-            }
-        }
-        for device in &flat.devices {
-            let [drain, gate, source, _] = &device.device.nodes;
-            for node in [drain, gate, source] {
-                if let Some((gates, channels)) = owner_of(node).and_then(|owner| owners.get_mut(owner)) {
-                    gates.insert(gate.as_str());
-                    channels.insert(drain.as_str());
-                    channels.insert(source.as_str());
-                }
-            }
-        }
         let mut flops = Vec::new();
         let mut clocks: [BTreeSet<String>; 2] = Default::default();
-        for (owner, (gates, channels)) in &owners {
-            let pin = single(gates.iter().filter(|net| pins.contains(**net)).collect(), &format!("the input pin of flop {owner}"))?.to_string();
-            let clock = single(
-                gates.iter().filter(|net| **net != pin && !channels.contains(**net) && owner_of(net) != Some(owner)).collect(),
-                &format!("the clock of flop {owner}"),
-            )?;
-            clocks[pin_port(&pin)?].insert(clock.to_string());
-            flops.push(Flop { qn: format!("{owner}/qn"), pin });
+        let mut owned: HashMap<usize, String> = HashMap::new();
+        let mut captured: HashMap<String, String> = HashMap::new();
+        let mut labels: Vec<&str> = nets.iter().copied().filter(|net| matches!(split_label(net), (Some(owner), "qn") if split_label(owner).1.starts_with(FLOP))).collect();
+        labels.sort_unstable();
+        for qn in labels {
+            let (pin, clock, devices) = flop(&index, qn, &pins)?;
+            for number in devices {
+                if let Some(other) = owned.insert(number, qn.to_string()) {
+                    bail!("the flops of {other} and {qn} share a device");
+                }
+            }
+            if let Some(other) = captured.insert(pin.clone(), qn.to_string()) {
+                bail!("input pin {pin} feeds the flops of {other} and {qn}");
+            }
+            clocks[pin_port(&pin)?].insert(clock);
+            flops.push(Flop { qn: qn.to_string(), pin });
         }
         for (p, port) in ports.iter_mut().enumerate() {
             port.clk_buf = single(std::mem::take(&mut clocks[p]), &format!("the flop clock of port {p}"))?;
         }
         for pin in &pins {
             has(pin)?;
-            if !pin.starts_with("clk") && !flops.iter().any(|flop| flop.pin == *pin) {
+            if !pin.starts_with("clk") && !captured.contains_key(pin) {
                 bail!("input pin {pin} feeds no flop");
             }
         }
         Ok(Macro { ports, cells, flops })
     }
 
-    /// The nets whose totals the replica's static check compares, as (our name, flat name).
+    /// The nets of the read path that the bench probes, as (our name, flat name).
     pub fn named(&self) -> Vec<(String, String)> {
         let mut named = Vec::new();
         for (p, port) in self.ports.iter().enumerate() {
@@ -682,18 +696,11 @@ impl Macro {
                 ("br_c30_", &port.br[COLUMN]),
                 ("sa_bl_b15_", &sense.sa_bl),
                 ("sa_br_b15_", &sense.sa_br),
+                ("latch_b15_", &sense.latch),
+                ("latch_bar_b15_", &sense.latch_bar),
             ] {
                 named.push((format!("{name}{p}"), net.clone()));
             }
-        }
-        for p in 0..2 {
-            for bit in 0..BITS {
-                let pin = format!("dout{p}[{bit}]");
-                named.push((pin.clone(), pin));
-            }
-        }
-        for pin in crate::pins::input_pins() {
-            named.push((pin.name.clone(), pin.name));
         }
         named
     }
@@ -864,44 +871,52 @@ pub fn guess(flat: &Flat, found: &Macro, held: &Held, scenario: Scenario) -> Res
 
 // READ DECK
 
-/// A crossing measured in one window: the deck net, its sense and the edge it follows.
+/// The window of a measure: after the falling clock edge (the read) or after the rising edge
+/// that ends it (the return to zero).
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Edge {
-    /// After the falling clock edge: the read.
     Read,
-    /// After the rising edge that ends it: the return to zero.
     Return,
 }
 
-/// Crossings at 50 % per port, by deck net (the port appended): what a read of '1' moves in
-/// each window. BL, its sense amplifier input and the BL-side latch node stay high through a
-/// read of '1', and the precharge enable stays high through the read, so their levels are
-/// measured instead.
-pub const CROSSINGS: [(&str, &str, Edge); 19] = [
-    ("clk_buf", "fall", Edge::Read),
-    ("wl_en", "rise", Edge::Read),
-    ("wl", "rise", Edge::Read),
-    ("rbl_wl", "rise", Edge::Read),
-    ("rbl_bl", "fall", Edge::Read),
-    ("s_en", "rise", Edge::Read),
-    ("br", "fall", Edge::Read),
-    ("sa_br", "fall", Edge::Read),
-    ("latch_bar", "fall", Edge::Read),
-    ("clk_buf", "rise", Edge::Return),
-    ("wl_en", "fall", Edge::Return),
-    ("wl", "fall", Edge::Return),
-    ("rbl_wl", "fall", Edge::Return),
-    ("rbl_bl", "rise", Edge::Return),
-    ("s_en", "fall", Edge::Return),
-    ("p_en_bar", "fall", Edge::Return),
-    ("br", "rise", Edge::Return),
-    ("sa_br", "rise", Edge::Return),
-    ("latch_bar", "rise", Edge::Return),
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Rise,
+    Fall,
+}
+
+/// Nets of each port whose first 50 % crossing and levels are measured in both windows, by
+/// deck name without the port. The wordline is the row that the port reads, and the latch
+/// nodes are bit 15's.
+pub const PROBED: [&str; 13] = ["clk_buf", "wl_en", "wl", "rbl_wl", "rbl_bl", "s_en", "p_en_bar", "bl", "br", "sa_bl", "sa_br", "latch", "latch_bar"];
+
+/// Crossings that a read of '1' must make. BL, its sense amplifier input and the BL-side latch
+/// node stay high through a read of '1', so they are not among them.
+pub const REQUIRED: [(&str, Direction, Edge); 19] = [
+    ("clk_buf", Direction::Fall, Edge::Read),
+    ("wl_en", Direction::Rise, Edge::Read),
+    ("wl", Direction::Rise, Edge::Read),
+    ("rbl_wl", Direction::Rise, Edge::Read),
+    ("rbl_bl", Direction::Fall, Edge::Read),
+    ("s_en", Direction::Rise, Edge::Read),
+    ("br", Direction::Fall, Edge::Read),
+    ("sa_br", Direction::Fall, Edge::Read),
+    ("latch_bar", Direction::Fall, Edge::Read),
+    ("clk_buf", Direction::Rise, Edge::Return),
+    ("wl_en", Direction::Fall, Edge::Return),
+    ("wl", Direction::Fall, Edge::Return),
+    ("rbl_wl", Direction::Fall, Edge::Return),
+    ("rbl_bl", Direction::Rise, Edge::Return),
+    ("s_en", Direction::Fall, Edge::Return),
+    ("p_en_bar", Direction::Fall, Edge::Return),
+    ("br", Direction::Rise, Edge::Return),
+    ("sa_br", Direction::Rise, Edge::Return),
+    ("latch_bar", Direction::Rise, Edge::Return),
 ];
 
-/// Nets whose levels are printed at both clock edges, and whose least level is printed in
-/// both windows.
-pub const LEVELS: [&str; 7] = ["bl", "br", "sa_bl", "sa_br", "latch", "latch_bar", "p_en_bar"];
+/// Levels measured for every probed net: at the start of each window, and the least and the
+/// greatest within it.
+const LEVELS: [&str; 6] = ["at_fall", "at_rise", "least_read", "most_read", "least_return", "most_return"];
 
 const DOUT: [&str; 8] = ["read", "rise10", "rise90", "return", "fall90", "fall10", "zero", "one"];
 
@@ -909,8 +924,22 @@ const DOUT: [&str; 8] = ["read", "rise10", "rise90", "return", "fall90", "fall10
 fn probe(net: &str, port: usize) -> String {
     match net {
         "latch" | "latch_bar" => format!("{net}{port}_{BIT}"),
-        "wl" => format!("wl{port}"),
         _ => format!("{net}{port}"),
+    }
+}
+
+fn edge_name(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Read => "read",
+        Edge::Return => "return",
+    }
+}
+
+/// The level measure that opens a window.
+fn start_level(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Read => "at_fall",
+        Edge::Return => "at_rise",
     }
 }
 
@@ -924,6 +953,9 @@ pub struct Deck {
     pub job: Job,
     pub timing: Timing,
     pub held: Vec<(String, bool)>,
+    /// The waveform file and the vectors it must hold.
+    pub waves: PathBuf,
+    pub probes: Vec<String>,
 }
 
 /// Edge times of the read: the operating point is the finished read of the scenario's words
@@ -989,8 +1021,9 @@ fn render(context: minijinja::Value) -> Result<String> {
     Ok(environment.get_template("whole.sp")?.render(context)?)
 }
 
-/// The read deck of one scenario.
-pub fn deck(circuit: &Circuit, scenario: Scenario, phases: &Phases, held: &Held, guess: &HashMap<String, Guess>) -> Result<Deck> {
+/// The read deck of one scenario, which writes the waveforms of its probed nets from the
+/// measured falling edge to the end of the run into `waves`.
+pub fn deck(circuit: &Circuit, scenario: Scenario, phases: &Phases, held: &Held, guess: &HashMap<String, Guess>, waves: &Path) -> Result<Deck> {
     let vdd = circuit.corner.vdd;
     let timing = timing(phases);
 
@@ -1023,6 +1056,7 @@ pub fn deck(circuit: &Circuit, scenario: Scenario, phases: &Phases, held: &Held,
 
     // MEASURES
     let mut saved: Vec<String> = bits.clone();
+    let mut probes = Vec::new();
     let mut stages = Vec::new();
     let mut levels = Vec::new();
     let mut expected = Vec::new();
@@ -1030,32 +1064,36 @@ pub fn deck(circuit: &Circuit, scenario: Scenario, phases: &Phases, held: &Held,
     for p in 0..2 {
         let wordline = circuit.name(&circuit.found.ports[p].wordlines[address(scenario, p) >> 1])?;
         let net_of = |net: &str| if net == "wl" { wordline.clone() } else { probe(net, p) };
-        for net in ["clk", "clk_buf", "wl_en", "wl", "rbl_wl", "rbl_bl", "s_en", "p_en_bar", "bl", "br", "sa_bl", "sa_br", "latch", "latch_bar"] {
-            saved.push(net_of(net));
-        }
-        for (net, sense, edge) in CROSSINGS {
-            let name = format!("{net}{p}_{}", edge_name(edge));
-            let (from, to) = match edge {
-                Edge::Read => (timing.fall, timing.rise),
-                Edge::Return => (timing.rise, timing.stop),
-            };
-            stages.push(minijinja::context! { name => name.clone(), net => net_of(net), sense => sense, from => seconds(from) });
-            expected.push(Expect::optional(0, &name));
-            windows.push(Window::at(0, &name, from, to));
-        }
-        for net in LEVELS {
-            for (tag, at) in [("at_fall", timing.fall), ("at_rise", timing.rise)] {
-                let name = format!("{net}{p}_{tag}");
-                levels.push(minijinja::context! { name => name.clone(), kind => "find", net => net_of(net), at => format!("at={}", seconds(at)) });
-                expected.push(Expect::new(0, &name));
+        probes.push(format!("clk{p}"));
+        probes.extend(PROBED.iter().map(|net| net_of(net)));
+        probes.push(pin_net(&format!("dout{p}[{BIT}]")));
+        for net in PROBED {
+            for edge in [Edge::Read, Edge::Return] {
+                let name = format!("{net}{p}_{}", edge_name(edge));
+                let (from, to) = match edge {
+                    Edge::Read => (timing.fall, timing.rise),
+                    Edge::Return => (timing.rise, timing.stop),
+                };
+                stages.push(minijinja::context! { name => name.clone(), net => net_of(net), from => seconds(from), to => seconds(to) });
+                expected.push(Expect::optional(0, &name));
+                windows.push(Window::at(0, &name, from, to));
             }
-            for (tag, from, to) in [("least_read", timing.fall, timing.rise), ("least_return", timing.rise, timing.stop)] {
-                let name = format!("{net}{p}_{tag}");
-                levels.push(minijinja::context! { name => name.clone(), kind => "min", net => net_of(net), at => format!("from={} to={}", seconds(from), seconds(to)) });
+            for level in LEVELS {
+                let name = format!("{net}{p}_{level}");
+                let (kind, at) = match level {
+                    "at_fall" => ("find", format!("at={}", seconds(timing.fall))),
+                    "at_rise" => ("find", format!("at={}", seconds(timing.rise))),
+                    "least_read" => ("min", format!("from={} to={}", seconds(timing.fall), seconds(timing.rise))),
+                    "most_read" => ("max", format!("from={} to={}", seconds(timing.fall), seconds(timing.rise))),
+                    "least_return" => ("min", format!("from={} to={}", seconds(timing.rise), seconds(timing.stop))),
+                    _ => ("max", format!("from={} to={}", seconds(timing.rise), seconds(timing.stop))),
+                };
+                levels.push(minijinja::context! { name => name.clone(), kind => kind, net => net_of(net), at => at });
                 expected.push(Expect::new(0, &name));
             }
         }
     }
+    saved.extend(probes.iter().cloned());
     for bit in &bits {
         for name in DOUT {
             let full = format!("{name}_{bit}");
@@ -1070,6 +1108,7 @@ pub fn deck(circuit: &Circuit, scenario: Scenario, phases: &Phases, held: &Held,
     saved.sort();
     saved.dedup();
     let saved: Vec<String> = saved.iter().map(|net| format!("v({net})")).collect();
+    let probes: Vec<String> = probes.iter().map(|net| format!("v({net})")).collect();
 
     let (context, held_nets) = circuit.context("read", scenario, held, guess, pins)?;
     let text = render(minijinja::context! {
@@ -1088,10 +1127,12 @@ pub fn deck(circuit: &Circuit, scenario: Scenario, phases: &Phases, held: &Held,
         zero_rise => seconds(timing.zero_rise),
         stages => stages,
         levels => levels,
+        probes => probes.clone(),
+        waves => waves.to_string_lossy(),
         ..context
     })?;
     let name = format!("whole_{}_{scenario}", circuit.corner.name);
-    Ok(Deck { scenario, job: Job { name, deck: text, expected, windows }, timing, held: held_nets })
+    Ok(Deck { scenario, job: Job { name, deck: text, expected, windows }, timing, held: held_nets, waves: waves.to_path_buf(), probes })
 }
 
 /// Pins whose capacitance the pin deck measures on the whole macro.
@@ -1158,13 +1199,6 @@ pub fn pin_capacitance(values: &crate::measure::Values, deck: &str, swings: &[(S
         .collect()
 }
 
-fn edge_name(edge: Edge) -> &'static str {
-    match edge {
-        Edge::Read => "read",
-        Edge::Return => "return",
-    }
-}
-
 // RESULTS
 
 /// The four figures of one dout bit, in seconds from their clock edge.
@@ -1202,18 +1236,47 @@ pub fn costs(log: &str) -> Result<Costs> {
     }
 }
 
+/// A net's first 50 % crossing in one window, in seconds after the window's clock edge, or
+/// `None` when the net stays on one side of 50 % through the window.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Crossing {
+    At { time: f64, direction: Direction },
+    None,
+}
+
+/// The crossing of one net in one window from its measures: the crossing time that ngspice
+/// found, if any, the level at the window's start, which gives the direction, and the least
+/// and greatest levels in the window. A found crossing must lie in the window and between
+/// levels on both sides of 50 %, and a missing one needs levels on one side only.
+pub fn crossing(found: Option<f64>, start: f64, least: f64, most: f64, half: f64, window: (f64, f64)) -> Result<Crossing> {
+    match found {
+        Some(time) => {
+            if !(window.0..=window.1).contains(&time) {
+                bail!("the crossing at {time:e} s lies outside the window {:e} to {:e} s", window.0, window.1);
+            }
+            if !(least < half && half < most) {
+                bail!("a crossing at {time:e} s, but the levels stay between {least} and {most} V, on one side of {half} V");
+            }
+            Ok(Crossing::At { time: time - window.0, direction: if start < half { Direction::Rise } else { Direction::Fall } })
+        }
+        None if most < half || least > half => Ok(Crossing::None),
+        None => bail!("no crossing measured, but the levels pass {half} V (from {least} to {most} V)"),
+    }
+}
+
 /// One scenario's run, checked.
 #[derive(Debug, Clone)]
 pub struct Run {
     pub scenario: Scenario,
     pub bits: [Vec<Figures>; 2],
-    /// Crossings in seconds after their clock edge, and levels in volts.
-    pub stages: BTreeMap<String, f64>,
+    /// Crossings by net, port and window (`s_en0_read`), and levels in volts (`bl0_at_rise`).
+    pub stages: BTreeMap<String, Crossing>,
     pub levels: BTreeMap<String, f64>,
     pub costs: Costs,
     /// Held nets, and the largest distance of one from its level right after the operating point.
     pub held: usize,
     pub worst_held: f64,
+    pub waves: PathBuf,
 }
 
 /// Every held net must be within 10 % of VDD of its level in ngspice's initial transient
@@ -1240,9 +1303,32 @@ pub fn check_start(log: &str, name: &str, held: &[(String, bool)], vdd: f64) -> 
     Ok(worst)
 }
 
+/// The waveform file must start with a header naming the time and every probed vector, and
+/// hold at least one row of numbers, one for each column.
+pub fn check_waves(text: &str, probes: &[String]) -> Result<usize> {
+    let mut lines = text.lines().filter(|line| !line.trim().is_empty());
+    let header: Vec<&str> = lines.next().map(|line| line.split_whitespace().collect()).unwrap_or_default();
+    let wanted: Vec<&str> = std::iter::once("time").chain(probes.iter().map(String::as_str)).collect();
+    if header != wanted {
+        bail!("the header names {:?}, expected {:?}", header, wanted);
+    }
+    let mut rows = 0;
+    for line in lines {
+        let numbers: Vec<f64> = line.split_whitespace().map(str::parse::<f64>).collect::<std::result::Result<_, _>>().map_err(|_| anyhow!("garbled row '{line}'"))?;
+        if numbers.len() != wanted.len() || numbers.iter().any(|value| !value.is_finite()) {
+            bail!("row '{line}' does not hold {} numbers", wanted.len());
+        }
+        rows += 1;
+    }
+    if rows == 0 {
+        bail!("no rows");
+    }
+    Ok(rows)
+}
+
 /// Figures, stages and levels of one run. The read of address 0 must stay below 10 % of VDD
-/// and the measured read rise above 90 % on every bit of both ports, and every crossing must
-/// be there; a missing one is an error that names the deck.
+/// and the measured read rise above 90 % on every bit of both ports, and every crossing of
+/// `REQUIRED` must be there in its direction; a missing one is an error that names the deck.
 pub fn run(deck: &Deck, outcome: &Outcome, vdd: f64) -> Result<Run> {
     let name = &deck.job.name;
     let log = std::fs::read_to_string(&outcome.log).with_context(|| format!("deck {name}: cannot read {}", outcome.log.display()))?;
@@ -1268,25 +1354,50 @@ pub fn run(deck: &Deck, outcome: &Outcome, vdd: f64) -> Result<Run> {
     if !failed.is_empty() {
         bail!("deck {name}: the macro did not return the stored words:\n{}", failed.join("\n"));
     }
+
     let mut stages = BTreeMap::new();
     let mut levels = BTreeMap::new();
     for p in 0..2 {
-        for (net, _, edge) in CROSSINGS {
-            let key = format!("{net}{p}_{}", edge_name(edge));
-            let from = match edge {
-                Edge::Read => timing.fall,
-                Edge::Return => timing.rise,
-            };
-            stages.insert(key.clone(), get(&key)? - from);
-        }
-        for net in LEVELS {
-            for tag in ["at_fall", "at_rise", "least_read", "least_return"] {
-                let key = format!("{net}{p}_{tag}");
+        for net in PROBED {
+            for level in LEVELS {
+                let key = format!("{net}{p}_{level}");
                 levels.insert(key.clone(), get(&key)?);
+            }
+            for edge in [Edge::Read, Edge::Return] {
+                let window = match edge {
+                    Edge::Read => (timing.fall, timing.rise),
+                    Edge::Return => (timing.rise, timing.stop),
+                };
+                let key = format!("{net}{p}_{}", edge_name(edge));
+                let level = |kind: &str| levels[&format!("{net}{p}_{kind}")];
+                let found = crossing(values.get(0, &key), level(start_level(edge)), level(&format!("least_{}", edge_name(edge))), level(&format!("most_{}", edge_name(edge))), vdd / 2.0, window)
+                    .with_context(|| format!("deck {name}: {key}"))?;
+                stages.insert(key, found);
+            }
+        }
+        for (net, direction, edge) in REQUIRED {
+            let key = format!("{net}{p}_{}", edge_name(edge));
+            match stages[&key] {
+                Crossing::At { direction: seen, .. } if seen == direction => {}
+                other => bail!("deck {name}: {key} must make a {direction:?} crossing in a read of '1', found {other:?}"),
             }
         }
     }
-    Ok(Run { scenario: deck.scenario, bits, stages, levels, costs: costs(&log).with_context(|| format!("deck {name}"))?, held: deck.held.len(), worst_held })
+
+    let waves = std::fs::read_to_string(&deck.waves).with_context(|| {
+        format!("deck {name}: cannot read its waveforms {}{}", deck.waves.display(), if outcome.cached { " (the result came from the cache, so remove its entry to write them again)" } else { "" })
+    })?;
+    check_waves(&waves, &deck.probes).with_context(|| format!("deck {name}: waveforms {}", deck.waves.display()))?;
+    Ok(Run {
+        scenario: deck.scenario,
+        bits,
+        stages,
+        levels,
+        costs: costs(&log).with_context(|| format!("deck {name}"))?,
+        held: deck.held.len(),
+        worst_held,
+        waves: deck.waves.clone(),
+    })
 }
 
 // FIGURES FILE
@@ -1419,27 +1530,29 @@ pub struct Prepared {
     pub netlist: PathBuf,
     pub checked: crate::cards::Checked,
     pub pool: Pool,
+    /// Absolute folder of the written netlist and the waveform files.
+    pub out: PathBuf,
 }
 
 /// Writes the netlist of `dir` in the kit's form under `build/whole` and binds it to shared
 /// cards, checked against the kit's form at `corner`.
 pub fn prepare(kit: &Kit, corner: &Corner, dir: &Path, build: &Path, workers: usize) -> Result<Prepared> {
     let flat = read_netlist(dir)?;
-    let found = Macro::find(kit, &flat, dir)?;
+    let found = Macro::find(&flat)?;
     for (name, net) in found.named() {
         eprintln!("{name}: {net}");
     }
     let named = deck_names(&found)?;
-    let out = folder(build);
+    let out = std::path::absolute(folder(build))?;
     std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
-    let netlist = std::path::absolute(out.join("whole.sp"))?;
-    let (text, names) = canonical(&flat).spice("whole macro, Magic's flat extraction", &named);
+    let netlist = out.join("whole.sp");
+    let (text, names) = canonical(&flat).spice("whole macro, Magic's extraction of the flattened layout", &named);
     crate::cache::write_if_changed(&netlist, &text)?;
     drop(text);
     let pool = Pool::new(build, workers)?;
     let cards = crate::cards::prepare(kit, std::slice::from_ref(corner), std::slice::from_ref(&netlist), build, &pool)?;
     let checked = crate::cards::at(&cards, corner)?.clone();
-    Ok(Prepared { dir: dir.to_path_buf(), flat, found, names, netlist, checked, pool })
+    Ok(Prepared { dir: dir.to_path_buf(), flat, found, names, netlist, checked, pool, out })
 }
 
 /// The netlist as the decks take it: devices and capacitors in sorted order, so that two
@@ -1480,13 +1593,14 @@ pub struct Study {
 
 /// Runs the read deck of every scenario, side by side.
 pub fn read(kit: &Kit, corner: &Corner, phases: &Phases, scenarios: &[Scenario], prepared: &Prepared) -> Result<Study> {
-    let Prepared { dir, flat, found, names, netlist, checked, pool } = prepared;
+    let Prepared { dir, flat, found, names, netlist, checked, pool, out } = prepared;
     let circuit = Circuit { kit, corner, netlist, cards: checked, names, found };
     let mut decks = Vec::new();
     for &scenario in scenarios {
         let held = held(found, scenario)?;
         let guess = guess(flat, found, &held, scenario)?;
-        decks.push(deck(&circuit, scenario, phases, &held, &guess)?);
+        let waves = out.join(format!("waves_{}_{scenario}.txt", corner.name));
+        decks.push(deck(&circuit, scenario, phases, &held, &guess, &waves)?);
     }
     let jobs: Vec<Job> = decks.iter().map(|deck| deck.job.clone()).collect();
     let outcomes = pool.run(&jobs)?;
@@ -1529,7 +1643,8 @@ pub fn pins(kit: &Kit, corner: &Corner, prepared: &Prepared) -> Result<Pins> {
     Ok(Pins { capacitance: pin_capacitance(&outcome.values, &job.name, &swings)?, run: run_id(&[netlist, &checked.file], std::slice::from_ref(&job))?, costs })
 }
 
-/// A run identifier from the netlist, the cards, the decks without their paths and ngspice's version.
+/// A run identifier from the netlist, the cards, the decks without the lines that name a path,
+/// and ngspice's version.
 fn run_id(files: &[&Path], jobs: &[Job]) -> Result<String> {
     use sha2::{Digest, Sha256};
     let mut hash = Sha256::new();
@@ -1537,7 +1652,7 @@ fn run_id(files: &[&Path], jobs: &[Job]) -> Result<String> {
         hash.update(std::fs::read(file).with_context(|| format!("cannot read {}", file.display()))?);
     }
     for job in jobs {
-        for line in job.deck.lines().filter(|line| !line.starts_with(".include") && !line.starts_with(".lib")) {
+        for line in job.deck.lines().filter(|line| !line.starts_with(".include") && !line.starts_with(".lib") && !line.starts_with("wrdata")) {
             hash.update(line.as_bytes());
         }
     }
@@ -1552,6 +1667,23 @@ fn ns(value: f64) -> String {
     format!("{:.3}", value * 1e9)
 }
 
+/// A path as the reader of the report finds it: relative to the project when it lies in it.
+fn shown(path: &Path) -> String {
+    std::env::current_dir().ok().and_then(|here| path.strip_prefix(here).ok().map(Path::to_path_buf)).unwrap_or_else(|| path.to_path_buf()).display().to_string()
+}
+
+/// The report cell of a crossing: its time and direction, or the range that shows there is none.
+fn crossing_cell(run: &Run, net: &str, port: usize, edge: Edge) -> String {
+    let window = edge_name(edge);
+    match run.stages[&format!("{net}{port}_{window}")] {
+        Crossing::At { time, direction } => format!("{} {}", ns(time), if direction == Direction::Rise { "rise" } else { "fall" }),
+        Crossing::None => {
+            let level = |kind: &str| run.levels[&format!("{net}{port}_{kind}_{window}")];
+            format!("none ({:.2} to {:.2} V)", level("least"), level("most"))
+        }
+    }
+}
+
 pub fn report(study: &Study, command: &str) -> Result<String> {
     let table = table(&study.runs);
     let judged = judge(&table)?;
@@ -1562,51 +1694,58 @@ pub fn report(study: &Study, command: &str) -> Result<String> {
     let _ = writeln!(
         text,
         "We simulate a read of the whole extracted macro at transistor level, as the reference that shares nothing with the replica's assembly. \
-         The netlist is Magic {}'s flat extraction of the kit's layout with C and coupling C and no R ({}, {} transistors and {} capacitors), \
-         bound to the shared model cards after their check against the kit's form. \
+         The netlist is Magic {}'s extraction of the flattened layout: the top cell of the kit's layout is flattened with its labels and extracted with C and coupling C and no R \
+         ({}, {} transistors and {} capacitors). It is bound to the shared model cards after their check against the kit's form. \
          Each scenario is one ngspice 45 run in batch mode with one thread and KLU, at a largest step of {} ps. \
          Run {}, made by `{command}`.\n",
         study.magic,
-        study.netlist.display(),
+        shown(&study.netlist),
         study.devices,
         study.capacitors,
         study.phases.step() * 1e12,
         study.run
     );
+    text.push_str("Every net of the bench is found by its label or by connectivity, never by the position name that Magic gives a node without a label. The storage nodes of each cell are the far ends of its access devices, which both ports must reach at the same row and column.\n\n");
     text.push_str("## Stimulus\n\n");
     let _ = writeln!(text, "- `clk0` and `clk1` are straight ramps at the pins with a 10-90 % time of {} ps, {} ns high and {} ns low.", SLEW * 1e12, study.phases.high_ns, study.phases.low_ns);
-    let _ = writeln!(text, "- The other input pins change {} ns after the 50 % point of each rising edge. Both ports are selected and `web0` is high; `din0` and `wmask0` stay low.", PIN_DELAY * 1e9);
+    let _ = writeln!(text, "- The other input pins change {} ns after the 50 % point of each rising edge. Both ports are selected and `web0` is high. `din0` and `wmask0` stay low.", PIN_DELAY * 1e9);
     let _ = writeln!(text, "- The words at addresses {} and {} (rows {} and {}, column select 0) hold all ones and every other word holds zeros, held by `.ic` on both storage nodes of all {} bit cells through the operating point.", ONES[0], ONES[1], ONES[0] >> 1, ONES[1] >> 1, ROWS * COLUMNS);
-    let _ = writeln!(text, "- The operating point is taken with the clock low inside a finished read of the ones: the flops' slave latches hold the address read and the sense amplifiers' latches the ones, both by `.ic`, and a switch-level evaluation guides every other net by `.nodeset`. The clock then rises for a read of address {ZERO}, and the measured read of the ones follows, with the rising edge that ends it.");
-    let _ = writeln!(text, "- Scenario A reads address {} on both ports; in scenario B port 1 reads address {}.", address(Scenario::A, 1), address(Scenario::B, 1));
+    let _ = writeln!(text, "- The operating point is taken with the clock low inside a finished read of the ones. The flops' slave latches hold the address read and the sense amplifiers' latches the ones, both by `.ic`, and a switch-level evaluation guides every other net by `.nodeset`. The clock then rises for a read of address {ZERO}, and the measured read of the ones follows, with the rising edge that ends it.");
+    let _ = writeln!(text, "- Scenario A reads address {} on both ports. In scenario B port 1 reads address {}.", address(Scenario::A, 1), address(Scenario::B, 1));
     let loads: Vec<String> = LOADS.iter().map(|(first, value)| format!("{} fF on bits {first} to {}", value * 1e15, first + 7)).collect();
     let _ = writeln!(text, "- Every dout bit of both ports is loaded: {}.\n", loads.join(", "));
 
-    text.push_str("## Figures\n\nFor each port and load, the later read and the earlier return to zero of A and B, each the latest or earliest of the eight bits at that load, and the largest transitions. Times are in ns from the 50 % point of the clock edge; the scenario and bit that set each value are given in parentheses.\n\n");
+    text.push_str("## Figures\n\nFor each port and load we give the later read and the earlier return to zero of A and B, each the latest or earliest of the eight bits at that load, and the largest transitions. Times are in ns from the 50 % point of the clock edge. The scenario and bit that set each value are given in parentheses.\n\n");
     text.push_str("| port | load (fF) | read | return to zero | rise transition | fall transition |\n|---|---|---|---|---|---|\n");
     for j in &judged {
         let cell = |pick: &Pick| format!("{} ({}, bit {})", ns(pick.value), pick.scenario, pick.bit);
         let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} |", j.port, j.load * 1e15, cell(&j.read), cell(&j.ret), cell(&j.rise), cell(&j.fall));
     }
-    text.push_str("\nThe figures of every bit are in `tests/cases/whole/`.\n\n");
+    let _ = writeln!(text, "\nThe figures of every bit are in `tests/cases/whole/read_{}.txt`.\n", study.corner.name);
 
-    text.push_str("## Stage times\n\nThe 50 % crossings along the read path of bit 15 (column 30), in ns after the falling clock edge for the read and after the rising edge for the return to zero.\n\n");
-    text.push_str("| edge | net | port 0, A | port 0, B | port 1, A | port 1, B |\n|---|---|---|---|---|---|\n");
+    text.push_str("## Stage times\n\nThe first 50 % crossing of each net along the read path of bit 15 (column 30), in ns after the falling clock edge for the read and after the rising edge for the return to zero. The wordline is the row that the port reads. A net that stays on one side of 50 % through the window has none, and its least and greatest levels are given instead.\n\n");
+    text.push_str("| window | net | port 0, A | port 0, B | port 1, A | port 1, B |\n|---|---|---|---|---|---|\n");
     for edge in [Edge::Read, Edge::Return] {
-        for (net, sense, _) in CROSSINGS.iter().filter(|(_, _, e)| *e == edge) {
-            let cells: Vec<String> = (0..2).flat_map(|p| [a, b].map(|run| ns(run.stages[&format!("{net}{p}_{}", edge_name(edge))]))).collect();
-            let _ = writeln!(text, "| {} | `{net}` ({sense}) | {} |", edge_name(edge), cells.join(" | "));
+        for net in PROBED {
+            let cells: Vec<String> = (0..2).flat_map(|p| [a, b].map(|run| crossing_cell(run, net, p, edge))).collect();
+            let _ = writeln!(text, "| {} | `{net}` | {} |", edge_name(edge), cells.join(" | "));
         }
-        let cells: Vec<String> = (0..2).flat_map(|p| [a, b].map(|run| ns(if edge == Edge::Read { run.bits[p][BIT].read } else { run.bits[p][BIT].ret }))).collect();
+        let cells: Vec<String> = (0..2)
+            .flat_map(|p| [a, b].map(|run| format!("{} {}", ns(if edge == Edge::Read { run.bits[p][BIT].read } else { run.bits[p][BIT].ret }), if edge == Edge::Read { "rise" } else { "fall" })))
+            .collect();
         let _ = writeln!(text, "| {} | `dout[15]` | {} |", edge_name(edge), cells.join(" | "));
     }
-    text.push_str("\nBL, its sense amplifier input and the BL-side latch node stay high through a read of '1', and `p_en_bar` stays high through the read, so they have no crossing. Their levels, in V:\n\n");
-    text.push_str("| net | level | port 0, A | port 0, B | port 1, A | port 1, B |\n|---|---|---|---|---|---|\n");
-    for net in LEVELS {
-        for (tag, what) in [("at_fall", "at the falling edge"), ("at_rise", "at the rising edge"), ("least_read", "least in the read"), ("least_return", "least in the return to zero")] {
+    text.push_str("\nLevels at the two clock edges of the measured read, in V:\n\n");
+    text.push_str("| net | edge | port 0, A | port 0, B | port 1, A | port 1, B |\n|---|---|---|---|---|---|\n");
+    for net in ["bl", "br", "sa_bl", "sa_br", "latch", "latch_bar", "p_en_bar"] {
+        for (tag, what) in [("at_fall", "falling"), ("at_rise", "rising")] {
             let cells: Vec<String> = (0..2).flat_map(|p| [a, b].map(|run| format!("{:.3}", run.levels[&format!("{net}{p}_{tag}")]))).collect();
             let _ = writeln!(text, "| `{net}` | {what} | {} |", cells.join(" | "));
         }
+    }
+    text.push_str("\nThe waveforms of these nets, with `clk` and `dout[15]` of both ports, from the measured falling edge to the end of the run, are written by ngspice's `wrdata` with one time column:\n\n");
+    for run in [a, b] {
+        let _ = writeln!(text, "- scenario {}: `{}`", run.scenario, shown(&run.waves));
     }
 
     text.push_str("\n## Checks\n\n");
@@ -1619,14 +1758,15 @@ pub fn report(study: &Study, command: &str) -> Result<String> {
             run.worst_held * 1e3
         );
     }
-    text.push_str("- The switch-level decode of both scenarios selects the rows read on both ports and the select line of column 30; any other wordline or select line high is an error before the deck runs.\n\n");
+    text.push_str("- The switch-level decode of both scenarios selects the rows read on both ports and the select line of column 30. Any other wordline or select line high is an error before the deck runs.\n");
+    text.push_str("- Every crossing that a read of '1' must make was found in its window and in its direction, on both ports. A crossing that is missing while the levels pass 50 % is an error.\n\n");
 
     text.push_str("## Costs\n\n| scenario | set-up (s) | operating point (s) | transient (s) | time points | whole run (s) |\n|---|---|---|---|---|---|\n");
     for (run, seconds) in study.runs.iter().zip(&study.seconds) {
         let c = &run.costs;
         let _ = writeln!(text, "| {} | {:.0} | {:.0} | {:.0} | {} | {:.0} |", run.scenario, c.setup, c.operating_point, c.transient, c.points, seconds);
     }
-    let _ = writeln!(text, "\nThe measured read starts at {} ns and the run ends at {} ns.", ns(timing.fall), ns(timing.stop));
+    let _ = writeln!(text, "\nBoth scenarios ran side by side. The measured read starts at {} ns and the run ends at {} ns.", ns(timing.fall), ns(timing.stop));
     Ok(text)
 }
 
@@ -1643,7 +1783,7 @@ mod tests {
              X4 vccd1 bar dout0[3] vccd1 {P}\nX5 vssd1 bar dout0[3] vssd1 {N}\nX6 bl30 sel0 sa_bl vssd1 {N}\nX7 bl31 sel1 sa_bl vssd1 {N}\n\
              X8 vssd1 w sa_bl vssd1 {N}\nC0 bar latch 1f\n{extra}"
         );
-        crate::extract::parse_flat_output(&text).unwrap()
+        flat_netlist(&text).unwrap()
     }
 
     #[test]
@@ -1665,37 +1805,162 @@ mod tests {
         assert!(sense(&Index::new(&flat), "dout0[3]").is_err());
     }
 
+    const LATCH: &str = "sky130_fd_pr__special_nfet_latch w=0.21u l=0.15u";
+
     #[test]
-    fn totals_skip_capacitors_within_a_net() {
-        let flat = amplifier("C1 latch latch 5f\nC2 sa_bl vssd1 2f\nC3 latch sa_bl 0.5f\n");
-        let sums = totals(&flat, &["latch".to_string(), "sa_bl".to_string()]).unwrap();
-        assert!((sums[0] - 1.5e-15).abs() < 1e-21 && (sums[1] - 2.5e-15).abs() < 1e-21, "{sums:?}");
-        assert!(totals(&flat, &["nowhere".to_string()]).is_err());
+    fn labels_of_the_flattened_layout() {
+        assert_eq!(split_label("bank_0.array_0.wl_1_64"), (Some("bank_0.array_0"), "wl_1_64"));
+        assert_eq!(split_label("dout0[3]"), (None, "dout0[3]"));
+        assert_eq!(array_label("bank_0.array_0.wl_1_64", "wl"), Some((1, 64)));
+        assert_eq!(array_label("br_0_30", "br"), Some((0, 30)));
+        assert_eq!(array_label("bank_0.array_0.rbl_wl_0_0", "wl"), None);
+        for garbled in ["wl_0", "wl_0_", "wl__3", "wl_0_3x", "wl_a_3", "wl_0_3_1", "bl_0_3"] {
+            assert_eq!(array_label(garbled, "wl"), None, "{garbled}");
+        }
+        assert!(is_position("a_46985_11956#") && !is_position("bank_0.array_0.bl_0_30"));
+    }
+
+    /// A wordline driver per row on `en`: a nand of `en` and the row's decode, then an inverter.
+    fn drivers(rows: &[&str]) -> String {
+        let mut text = String::new();
+        for (index, row) in rows.iter().enumerate() {
+            let _ = writeln!(
+                text,
+                "X{i}a vccd1 en nand{index} vccd1 {P}\nX{i}b vccd1 dec{index} nand{index} vccd1 {P}\nX{i}c nand{index} en mid{index} vssd1 {N}\n\
+                 X{i}d mid{index} dec{index} vssd1 vssd1 {N}\nX{i}e vccd1 nand{index} {row} vccd1 {P}\nX{i}f vssd1 nand{index} {row} vssd1 {N}",
+                i = index
+            );
+        }
+        text
     }
 
     #[test]
-    fn storage_nodes_from_the_cell_extraction() {
-        let ext = "device msubckt sky130_fd_pr__special_nfet_latch 38 103 39 104 l=30 w=42 \"GND\" \"WL1\" 60 0 \"BL1\" 42 1008,90 \"a_38_133#\" 42 1050,92\n\
-                   device msubckt sky130_fd_pr__special_nfet_latch 400 341 401 342 l=30 w=42 \"GND\" \"WL0\" 60 0 \"a_16_183#\" 42 1050,92 \"BR0\" 42 1008,132\n\
-                   device msubckt sky130_fd_pr__special_nfet_latch 38 341 39 342 l=30 w=42 \"GND\" \"WL0\" 60 0 \"BL0\" 42 1008,132 \"a_38_133#\" 42 1050,92\n";
-        assert_eq!(storage_nodes(ext).unwrap(), ("a_38_133#".to_string(), "a_16_183#".to_string()));
-        let without: String = ext.lines().filter(|line| !line.contains("\"BR0\"")).map(|line| format!("{line}\n")).collect();
-        assert!(storage_nodes(&without).is_err());
+    fn wordlines_from_their_enable() {
+        let rows = ["array.wl_1_1", "array.rbl_wl_1_1", "array.wl_1_0"];
+        let flat = flat_netlist(&drivers(&rows)).unwrap();
+        let (lines, replica) = wordlines(&Index::new(&flat), "en", 1, 2).unwrap();
+        assert_eq!(lines, vec!["array.wl_1_0".to_string(), "array.wl_1_1".to_string()]);
+        assert_eq!(replica, "array.rbl_wl_1_1");
+
+        // A row missing, a row of the other port, an unlabelled output and two replica rows.
+        for rows in [
+            vec!["array.wl_1_1", "array.rbl_wl_1_1"],
+            vec!["array.wl_1_1", "array.rbl_wl_1_1", "array.wl_0_0"],
+            vec!["array.wl_1_1", "array.rbl_wl_1_1", "array.wl_1_0", "a_10_20#"],
+            vec!["array.wl_1_1", "array.rbl_wl_1_1", "array.wl_1_0", "array.rbl_wl_0_0"],
+            vec!["array.wl_1_1", "array.rbl_wl_1_1", "array.wl_1_0", "array.wl_1_2"],
+        ] {
+            let flat = flat_netlist(&drivers(&rows)).unwrap();
+            assert!(wordlines(&Index::new(&flat), "en", 1, 2).is_err(), "{rows:?}");
+        }
+    }
+
+    /// Access devices of port 0 for `rows` rows of every column, with their bitlines' places.
+    fn cells(rows: usize, skip: Option<(usize, usize, usize)>, extra: &str) -> (Flat, Vec<String>, HashMap<String, (usize, usize)>) {
+        let mut text = String::new();
+        let mut bitlines = HashMap::new();
+        for column in 0..COLUMNS {
+            for (side, stem) in ["bl", "br"].into_iter().enumerate() {
+                bitlines.insert(format!("array.{stem}_0_{column}"), (column, side));
+                for row in 0..rows {
+                    if skip != Some((row, column, side)) {
+                        let _ = writeln!(text, "X{row}_{column}_{side} array.{stem}_0_{column} array.wl_0_{row} a_{column}_{row}{side}# vssd1 {LATCH}");
+                    }
+                }
+            }
+        }
+        text.push_str(extra);
+        let wordlines = (0..rows).map(|row| format!("array.wl_0_{row}")).collect();
+        (flat_netlist(&text).unwrap(), wordlines, bitlines)
     }
 
     #[test]
-    fn placements_of_the_kit_array() {
-        let kit = Kit::open("sky130").unwrap();
-        let text = mag(&kit, &format!("{MACRO}_bitcell_array")).unwrap();
-        let placed = placements(&text, BIT_CELL, ROWS, COLUMNS).unwrap();
-        // transform -1 0 39936 0 -1 790: mirrored both ways into the last column and row 1
-        assert_eq!(placed["sky130_fd_bd_sram__openram_dp_cell_0"], (1, 63));
-        // A label one pitch off its row fails, and one just inside it passes.
-        let moved = text.replace("rlabel metal2 s 0 25603 39936 25651 4 wl_0_64", "rlabel metal2 s 0 25998 39936 26046 4 wl_0_64");
-        assert!(placements(&moved, BIT_CELL, ROWS, COLUMNS).is_err());
-        let inside = text.replace("rlabel metal2 s 0 25603 39936 25651 4 wl_0_64", "rlabel metal2 s 0 25650 39936 25674 4 wl_0_64");
-        assert!(placements(&inside, BIT_CELL, ROWS, COLUMNS).is_ok());
-        assert!(placements(&text, BIT_CELL, ROWS + 1, COLUMNS).is_err());
+    fn storage_nodes_through_the_access_devices() {
+        let (flat, wordlines, bitlines) = cells(2, None, &format!("Xtap vssd1 vssd1 array.bl_0_3 vssd1 {LATCH}\nXpull vssd1 a_3_00# a_3_01# vssd1 {LATCH}\n"));
+        let nodes = storage(&Index::new(&flat), 0, &wordlines, &bitlines).unwrap();
+        assert_eq!(nodes.len(), 2 * COLUMNS * 2);
+        assert_eq!(nodes[&(1, 30, 0)], "a_30_10#");
+        assert_eq!(nodes[&(1, 30, 1)], "a_30_11#");
+
+        // A missing device, a second one on the same place, and one that ends on a supply.
+        let (flat, wordlines, bitlines) = cells(2, Some((1, 63, 1)), "");
+        assert!(storage(&Index::new(&flat), 0, &wordlines, &bitlines).unwrap_err().to_string().contains("row 1 column 63"));
+        let (flat, wordlines, bitlines) = cells(2, None, &format!("Xtwo array.bl_0_5 array.wl_0_0 a_99_99# vssd1 {LATCH}\n"));
+        assert!(storage(&Index::new(&flat), 0, &wordlines, &bitlines).unwrap_err().to_string().contains("2 candidates"));
+        let (flat, wordlines, bitlines) = cells(2, None, &format!("Xgnd array.bl_0_5 array.wl_0_0 vssd1 vssd1 {LATCH}\n"));
+        assert!(storage(&Index::new(&flat), 0, &wordlines, &bitlines).is_err());
+    }
+
+    /// A flop as the flattened layout gives it: inner nodes unlabelled, its pin, output and
+    /// clock labelled.
+    fn flops(clock: &str, extra: &str) -> Flat {
+        let text = format!(
+            "X0 vccd1 {clock} a_1_1# vccd1 {P}\nX1 vssd1 {clock} a_1_1# vssd1 {N}\nX2 a_2_2# addr0[3] vssd1 vssd1 {N}\nX3 a_3_3# {clock} a_2_2# vssd1 {N}\n\
+             X4 a_3_3# a_1_1# vccd1 vccd1 {P}\nX5 dff.qn a_3_3# a_4_4# vssd1 {N}\nX6 a_4_4# {clock} vssd1 vssd1 {N}\nX7 dff.qn a_1_1# vccd1 vccd1 {P}\n\
+             X8 array.dout_3 dff.qn vccd1 vccd1 {P}\nX9 array.dout_3 dff.qn vssd1 vssd1 {N}\nX10 vccd1 array.dout_3 a_5_5# vccd1 {P}\nX11 a_5_5# {clock} dff.qn vccd1 {P}\n{extra}"
+        );
+        flat_netlist(&text).unwrap()
+    }
+
+    #[test]
+    fn flop_from_its_qn_label() {
+        let pins: HashSet<String> = crate::pins::input_pins().into_iter().map(|pin| pin.name).collect();
+        let flat = flops("dff_array.clk", "");
+        let (pin, clock, devices) = flop(&Index::new(&flat), "dff.qn", &pins).unwrap();
+        assert_eq!((pin.as_str(), clock.as_str(), devices.len()), ("addr0[3]", "dff_array.clk", 12));
+
+        // A second input pin on a gate, an unlabelled clock, and a second labelled gate.
+        let flat = flops("dff_array.clk", &format!("X12 a_2_2# addr0[4] vssd1 vssd1 {N}\n"));
+        assert!(flop(&Index::new(&flat), "dff.qn", &pins).unwrap_err().to_string().contains("input pin"));
+        let flat = flops("a_9_9#", &format!("X12 a_9_9# clk0 vccd1 vccd1 {P}\n"));
+        assert!(flop(&Index::new(&flat), "dff.qn", &pins).is_err());
+        let flat = flops("dff_array.clk", &format!("X12 a_2_2# other.en vssd1 vssd1 {N}\n"));
+        assert!(flop(&Index::new(&flat), "dff.qn", &pins).unwrap_err().to_string().contains("clock"));
+    }
+
+    #[test]
+    fn crossings_in_their_windows() {
+        let window = (1.0, 3.0);
+        assert_eq!(crossing(Some(1.5), 0.1, 0.1, 1.9, 1.0, window).unwrap(), Crossing::At { time: 0.5, direction: Direction::Rise });
+        assert_eq!(crossing(Some(1.5), 1.9, 0.1, 1.9, 1.0, window).unwrap(), Crossing::At { time: 0.5, direction: Direction::Fall });
+        assert!(crossing(Some(3.0), 1.9, 0.1, 1.9, 1.0, window).is_ok());
+        assert!(crossing(Some(3.001), 1.9, 0.1, 1.9, 1.0, window).is_err());
+        assert!(crossing(Some(0.999), 1.9, 0.1, 1.9, 1.0, window).is_err());
+        assert!(crossing(Some(1.5), 1.9, 1.001, 1.9, 1.0, window).is_err());
+        assert_eq!(crossing(None, 1.9, 1.001, 1.9, 1.0, window).unwrap(), Crossing::None);
+        assert_eq!(crossing(None, 0.2, 0.1, 0.999, 1.0, window).unwrap(), Crossing::None);
+        assert!(crossing(None, 1.9, 0.999, 1.9, 1.0, window).is_err());
+        assert!(crossing(None, 0.2, 0.1, 1.001, 1.0, window).is_err());
+    }
+
+    #[test]
+    fn every_required_crossing_is_probed() {
+        for (net, _, _) in REQUIRED {
+            assert!(PROBED.contains(&net), "{net}");
+        }
+    }
+
+    #[test]
+    fn waveform_file_header_and_rows() {
+        let probes = vec!["v(clk0)".to_string(), "v(s_en0)".to_string()];
+        let good = " time            v(clk0)         v(s_en0)\n 1.7e-08  1.9e+00  0.0e+00 \n 1.8e-08  0.0e+00  1.2e+00 \n";
+        assert_eq!(check_waves(good, &probes).unwrap(), 2);
+        assert!(check_waves(&good.replace("v(s_en0)", "v(s_en1)"), &probes).is_err());
+        assert!(check_waves(&good.replace("1.2e+00", "1.2e+0x"), &probes).is_err());
+        assert!(check_waves(&good.replace(" 1.2e+00 ", " "), &probes).is_err());
+        assert!(check_waves(good.lines().next().unwrap(), &probes).is_err());
+        assert!(check_waves("", &probes).is_err());
+    }
+
+    #[test]
+    fn magic_log_faults() {
+        let dir = Path::new("/tmp/job");
+        let good = "Cell top read from path /tmp/job\nAXLE-DONE\n";
+        assert!(check_log(good, dir).is_ok());
+        assert!(check_log("Cell top read from path /tmp/job\n", dir).is_err());
+        assert!(check_log("Cell top read from path /opt/pdk\nAXLE-DONE\n", dir).is_err());
+        assert!(check_log("AXLE-ERROR: no cell\nAXLE-DONE\n", dir).is_err());
+        assert!(check_log("Cell top couldn't be read\nAXLE-DONE\n", dir).is_err());
     }
 
     #[test]
