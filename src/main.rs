@@ -101,7 +101,7 @@ enum Command {
 enum WholeStep {
     /// Flatten the macro's layout and extract it with Magic into build/whole.
     Extract,
-    /// Simulate the input pin capacitance of four pins on the whole macro.
+    /// Simulate the input pin capacitance of eight pins on the whole macro.
     Pins {
         /// Folder of the netlist of the flattened macro (whole_flat.spice) and Magic's log;
         /// build/whole when not given.

@@ -1136,7 +1136,7 @@ pub fn deck(circuit: &Circuit, scenario: Scenario, phases: &Phases, held: &Held,
 }
 
 /// Pins whose capacitance the pin deck measures on the whole macro.
-pub const PIN_CAPACITANCE: [&str; 4] = ["addr1[7]", "addr0[7]", "din0[15]", "clk0"];
+pub const PIN_CAPACITANCE: [&str; 8] = ["addr1[7]", "addr0[7]", "clk0", "din0[15]", "addr1[0]", "addr0[0]", "clk1", "csb0"];
 
 /// The pin deck: both clocks low in the held state of scenario A, and each pin of `ramped` in
 /// turn takes a full-swing edge of `pins::RAMP` in its own slot of `pins::SLOT` while every other
