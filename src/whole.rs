@@ -1217,6 +1217,8 @@ pub struct Costs {
     pub operating_point: f64,
     pub transient: f64,
     pub points: usize,
+    /// ngspice's elapsed time at the end of the transient, which a cached result keeps.
+    pub elapsed: f64,
 }
 
 /// Reads the costs from the two `rusage all` reports around the transient.
@@ -1229,8 +1231,8 @@ pub fn costs(log: &str) -> Result<Costs> {
     let transient = values("Transient analysis time");
     let points = values("Transient timepoints");
     match (elapsed.as_slice(), analysis.as_slice(), transient.as_slice(), points.as_slice()) {
-        ([setup, _], [_, total], [_, transient], [_, points]) if total >= transient => {
-            Ok(Costs { setup: *setup, operating_point: total - transient, transient: *transient, points: *points as usize })
+        ([setup, elapsed], [_, total], [_, transient], [_, points]) if total >= transient => {
+            Ok(Costs { setup: *setup, operating_point: total - transient, transient: *transient, points: *points as usize, elapsed: *elapsed })
         }
         _ => bail!("the log does not hold two complete rusage reports around the transient"),
     }
@@ -1588,7 +1590,6 @@ pub struct Study {
     pub capacitors: usize,
     pub phases: Phases,
     pub runs: Vec<Run>,
-    pub seconds: Vec<f64>,
 }
 
 /// Runs the read deck of every scenario, side by side.
@@ -1617,7 +1618,6 @@ pub fn read(kit: &Kit, corner: &Corner, phases: &Phases, scenarios: &[Scenario],
         capacitors: flat.capacitors.len(),
         phases: *phases,
         runs,
-        seconds: outcomes.iter().map(|outcome| outcome.seconds).collect(),
     })
 }
 
@@ -1667,6 +1667,18 @@ fn ns(value: f64) -> String {
     format!("{:.3}", value * 1e9)
 }
 
+/// A load as the tables give it, without the binary fraction's tail (27.56, not 27.560000000000002).
+fn femtofarads(farads: f64) -> String {
+    let text = format!("{:.4}", farads * 1e15);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// A level in V to the millivolt, with a level that rounds to zero shown without its sign.
+fn volts(value: f64) -> String {
+    let text = format!("{value:.3}");
+    if text == "-0.000" { "0.000".to_string() } else { text }
+}
+
 /// A path as the reader of the report finds it: relative to the project when it lies in it.
 fn shown(path: &Path) -> String {
     std::env::current_dir().ok().and_then(|here| path.strip_prefix(here).ok().map(Path::to_path_buf)).unwrap_or_else(|| path.to_path_buf()).display().to_string()
@@ -1679,7 +1691,7 @@ fn crossing_cell(run: &Run, net: &str, port: usize, edge: Edge) -> String {
         Crossing::At { time, direction } => format!("{} {}", ns(time), if direction == Direction::Rise { "rise" } else { "fall" }),
         Crossing::None => {
             let level = |kind: &str| run.levels[&format!("{net}{port}_{kind}_{window}")];
-            format!("none ({:.2} to {:.2} V)", level("least"), level("most"))
+            format!("none ({} to {} V)", volts(level("least")), volts(level("most")))
         }
     }
 }
@@ -1712,14 +1724,14 @@ pub fn report(study: &Study, command: &str) -> Result<String> {
     let _ = writeln!(text, "- The words at addresses {} and {} (rows {} and {}, column select 0) hold all ones and every other word holds zeros, held by `.ic` on both storage nodes of all {} bit cells through the operating point.", ONES[0], ONES[1], ONES[0] >> 1, ONES[1] >> 1, ROWS * COLUMNS);
     let _ = writeln!(text, "- The operating point is taken with the clock low inside a finished read of the ones. The flops' slave latches hold the address read and the sense amplifiers' latches the ones, both by `.ic`, and a switch-level evaluation guides every other net by `.nodeset`. The clock then rises for a read of address {ZERO}, and the measured read of the ones follows, with the rising edge that ends it.");
     let _ = writeln!(text, "- Scenario A reads address {} on both ports. In scenario B port 1 reads address {}.", address(Scenario::A, 1), address(Scenario::B, 1));
-    let loads: Vec<String> = LOADS.iter().map(|(first, value)| format!("{} fF on bits {first} to {}", value * 1e15, first + 7)).collect();
+    let loads: Vec<String> = LOADS.iter().map(|(first, value)| format!("{} fF on bits {first} to {}", femtofarads(*value), first + 7)).collect();
     let _ = writeln!(text, "- Every dout bit of both ports is loaded: {}.\n", loads.join(", "));
 
     text.push_str("## Figures\n\nFor each port and load we give the later read and the earlier return to zero of A and B, each the latest or earliest of the eight bits at that load, and the largest transitions. Times are in ns from the 50 % point of the clock edge. The scenario and bit that set each value are given in parentheses.\n\n");
     text.push_str("| port | load (fF) | read | return to zero | rise transition | fall transition |\n|---|---|---|---|---|---|\n");
     for j in &judged {
         let cell = |pick: &Pick| format!("{} ({}, bit {})", ns(pick.value), pick.scenario, pick.bit);
-        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} |", j.port, j.load * 1e15, cell(&j.read), cell(&j.ret), cell(&j.rise), cell(&j.fall));
+        let _ = writeln!(text, "| {} | {} | {} | {} | {} | {} |", j.port, femtofarads(j.load), cell(&j.read), cell(&j.ret), cell(&j.rise), cell(&j.fall));
     }
     let _ = writeln!(text, "\nThe figures of every bit are in `tests/cases/whole/read_{}.txt`.\n", study.corner.name);
 
@@ -1739,7 +1751,7 @@ pub fn report(study: &Study, command: &str) -> Result<String> {
     text.push_str("| net | edge | port 0, A | port 0, B | port 1, A | port 1, B |\n|---|---|---|---|---|---|\n");
     for net in ["bl", "br", "sa_bl", "sa_br", "latch", "latch_bar", "p_en_bar"] {
         for (tag, what) in [("at_fall", "falling"), ("at_rise", "rising")] {
-            let cells: Vec<String> = (0..2).flat_map(|p| [a, b].map(|run| format!("{:.3}", run.levels[&format!("{net}{p}_{tag}")]))).collect();
+            let cells: Vec<String> = (0..2).flat_map(|p| [a, b].map(|run| volts(run.levels[&format!("{net}{p}_{tag}")]))).collect();
             let _ = writeln!(text, "| `{net}` | {what} | {} |", cells.join(" | "));
         }
     }
@@ -1752,7 +1764,7 @@ pub fn report(study: &Study, command: &str) -> Result<String> {
     for run in [a, b] {
         let _ = writeln!(
             text,
-            "- Scenario {}: all {} held nets and the 64 dout pins were within {:.1} mV of their levels in ngspice's initial transient solution (the limit is 10 % of VDD). Every bit of both ports stayed below 10 % of VDD in the read of address {ZERO} and rose above 90 % in the read of the ones.",
+            "- Scenario {}: all {} held nets and the 64 dout pins were within {:.2} mV of their levels in ngspice's initial transient solution (the limit is 10 % of VDD). Every bit of both ports stayed below 10 % of VDD in the read of address {ZERO} and rose above 90 % in the read of the ones.",
             run.scenario,
             run.held,
             run.worst_held * 1e3
@@ -1762,9 +1774,9 @@ pub fn report(study: &Study, command: &str) -> Result<String> {
     text.push_str("- Every crossing that a read of '1' must make was found in its window and in its direction, on both ports. A crossing that is missing while the levels pass 50 % is an error.\n\n");
 
     text.push_str("## Costs\n\n| scenario | set-up (s) | operating point (s) | transient (s) | time points | whole run (s) |\n|---|---|---|---|---|---|\n");
-    for (run, seconds) in study.runs.iter().zip(&study.seconds) {
+    for run in &study.runs {
         let c = &run.costs;
-        let _ = writeln!(text, "| {} | {:.0} | {:.0} | {:.0} | {} | {:.0} |", run.scenario, c.setup, c.operating_point, c.transient, c.points, seconds);
+        let _ = writeln!(text, "| {} | {:.0} | {:.0} | {:.0} | {} | {:.0} |", run.scenario, c.setup, c.operating_point, c.transient, c.points, c.elapsed);
     }
     let _ = writeln!(text, "\nBoth scenarios ran side by side. The measured read starts at {} ns and the run ends at {} ns.", ns(timing.fall), ns(timing.stop));
     Ok(text)
@@ -1980,7 +1992,7 @@ mod tests {
         let log = "Total elapsed time (seconds) = 5.687 \nTotal analysis time (seconds) = 0\nTransient analysis time = 0\nTransient timepoints = 0\n\
                    Total elapsed time (seconds) = 24.696 \nTotal analysis time (seconds) = 19.0084\nTransient analysis time = 18.7014\nTransient timepoints = 1520\n";
         let found = costs(log).unwrap();
-        assert_eq!((found.setup, found.transient, found.points), (5.687, 18.7014, 1520));
+        assert_eq!((found.setup, found.transient, found.points, found.elapsed), (5.687, 18.7014, 1520, 24.696));
         assert!((found.operating_point - 0.307).abs() < 1e-6);
         let cut: String = log.lines().take(6).map(|line| format!("{line}\n")).collect();
         assert!(costs(&cut).is_err());
@@ -2017,6 +2029,16 @@ mod tests {
         assert!(parse_figures(&doubled).unwrap_err().to_string().contains("twice"));
         let negative = text.replacen(" 3.5000 ", " -3.5000 ", 1);
         assert!(parse_figures(&negative).is_err());
+    }
+
+    #[test]
+    fn committed_figures_parse() {
+        let path = format!("{}/tests/cases/whole/read_ff_n40C_1v95.txt", env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with("# Made by `axle whole read"));
+        let table = parse_figures(&text).unwrap();
+        assert_eq!(table.len(), 2 * 2 * BITS);
+        assert_eq!(judge(&table).unwrap().len(), 2 * LOADS.len());
     }
 
     #[test]
