@@ -30,8 +30,17 @@ pub const BITS: usize = 32;
 pub const COLUMN: usize = 30;
 pub const BIT: usize = 15;
 
-/// Words that hold all ones; every other word holds zeros.
+/// Words that hold all ones; every other word holds zeros but the word beside each of them.
 pub const ONES: [usize; 2] = [128, 132];
+
+/// The word on column select 1 beside each word of ones. It gives the neighbours of column
+/// 30 the values that the replica stores in them (column 29 a '1', column 31 a '0'), so that
+/// every odd bit meets the replica's aggressors; with zeros there both neighbours discharged a
+/// line beside the victim and port 1's bitline fell 53 ps sooner than in the replica.
+pub const BESIDE: u32 = 0x5555_5555;
+
+/// Stored values of the victim's neighbouring columns in the rows read, as in the replica.
+pub const NEIGHBOURS: [(usize, bool); 2] = [(29, true), (31, false)];
 
 /// Load on each dout bit, in farads, by the first bit of each group of eight.
 pub const LOADS: [(usize, f64); 4] = [(0, 1.7225e-15), (8, 27.56e-15), (16, 6.89e-15), (24, 17.2e-15)];
@@ -818,7 +827,13 @@ pub fn held(found: &Macro, scenario: Scenario) -> Result<Held> {
         bail!("the select line of column {COLUMN} reaches {} columns and {} bits, expected {BITS} of each", columns.len(), bits.len());
     }
     for (&(row, column), (q, qb)) in &found.cells {
-        let one = rows.contains(&row) && columns.contains(&column);
+        let beside = (BESIDE >> found.ports[0].mux[column].0) & 1 == 1;
+        let one = rows.contains(&row) && (columns.contains(&column) || beside);
+        if let Some((_, wanted)) = NEIGHBOURS.iter().find(|(neighbour, _)| *neighbour == column) {
+            if rows.contains(&row) && one != *wanted {
+                bail!("column {column} stores {} in row {row}, where the replica stores {}", one as u8, *wanted as u8);
+            }
+        }
         levels.insert(q.clone(), one);
         levels.insert(qb.clone(), !one);
     }
@@ -1721,7 +1736,7 @@ pub fn report(study: &Study, command: &str) -> Result<String> {
     text.push_str("## Stimulus\n\n");
     let _ = writeln!(text, "- `clk0` and `clk1` are straight ramps at the pins with a 10-90 % time of {} ps, {} ns high and {} ns low.", SLEW * 1e12, study.phases.high_ns, study.phases.low_ns);
     let _ = writeln!(text, "- The other input pins change {} ns after the 50 % point of each rising edge. Both ports are selected and `web0` is high. `din0` and `wmask0` stay low.", PIN_DELAY * 1e9);
-    let _ = writeln!(text, "- The words at addresses {} and {} (rows {} and {}, column select 0) hold all ones and every other word holds zeros, held by `.ic` on both storage nodes of all {} bit cells through the operating point.", ONES[0], ONES[1], ONES[0] >> 1, ONES[1] >> 1, ROWS * COLUMNS);
+    let _ = writeln!(text, "- The words at addresses {} and {} (rows {} and {}, column select 0) hold all ones, the words beside them on column select 1 ({} and {}) hold {BESIDE:08x}, so that column 30's neighbours store what the replica stores in them (column 29 a '1', column 31 a '0') and every odd bit meets the replica's aggressors, and every other word holds zeros, held by `.ic` on both storage nodes of all {} bit cells through the operating point.", ONES[0], ONES[1], ONES[0] >> 1, ONES[1] >> 1, ONES[0] + 1, ONES[1] + 1, ROWS * COLUMNS);
     let _ = writeln!(text, "- The operating point is taken with the clock low inside a finished read of the ones. The flops' slave latches hold the address read and the sense amplifiers' latches the ones, both by `.ic`, and a switch-level evaluation guides every other net by `.nodeset`. The clock then rises for a read of address {ZERO}, and the measured read of the ones follows, with the rising edge that ends it.");
     let _ = writeln!(text, "- Scenario A reads address {} on both ports. In scenario B port 1 reads address {}.", address(Scenario::A, 1), address(Scenario::B, 1));
     let loads: Vec<String> = LOADS.iter().map(|(first, value)| format!("{} fF on bits {first} to {}", femtofarads(*value), first + 7)).collect();
