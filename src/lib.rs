@@ -17,4 +17,5 @@ pub mod replica;
 pub mod report;
 pub mod routing;
 pub mod unseen;
+pub mod whole;
 pub mod worst;

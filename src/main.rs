@@ -79,6 +79,12 @@ enum Command {
     Characterise,
     /// Run the read margin Monte Carlo at every corner of the configuration and report it.
     Margin,
+    /// The whole extracted macro at transistor level, the reference that shares nothing with
+    /// the assembly.
+    Whole {
+        #[command(subcommand)]
+        step: WholeStep,
+    },
     /// Compare every read and pin deck that another build folder's cache and this one's both
     /// hold, value by value, and write the report. Every corner of the configuration must have
     /// a deck in both.
@@ -94,6 +100,28 @@ enum Command {
     },
 }
 
+#[derive(Subcommand)]
+enum WholeStep {
+    /// Flatten the macro's layout and extract it with Magic into build/whole.
+    Extract,
+    /// Simulate the input pin capacitance of eight pins on the whole macro.
+    Pins {
+        /// Folder of the netlist of the flattened macro (whole_flat.spice) and Magic's log;
+        /// build/whole when not given.
+        #[arg(long)]
+        from: Option<PathBuf>,
+    },
+    /// Simulate a read of the whole macro; with both scenarios, write the report and the figures.
+    Read {
+        #[arg(long, value_delimiter = ',', default_value = "A,B")]
+        scenario: Vec<String>,
+        /// Folder of the netlist of the flattened macro (whole_flat.spice) and Magic's log;
+        /// build/whole when not given.
+        #[arg(long)]
+        from: Option<PathBuf>,
+    },
+}
+
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command.as_ref().unwrap_or(&Command::Characterise) {
@@ -106,6 +134,7 @@ fn main() {
         Command::Characterise => characterise(&cli),
         Command::Compare { old, report, runs } => compare(&cli, old, report, runs),
         Command::Margin => margin(&cli),
+        Command::Whole { step } => whole(&cli, step),
     };
     if let Err(error) = result {
         eprintln!("axle: {error:#}");
@@ -375,6 +404,81 @@ fn margin(cli: &Cli) -> Result<()> {
         eprintln!("{} written", path.display());
     }
     Ok(())
+}
+
+// WHOLE MACRO
+
+/// The command line as typed, with the program named `axle`.
+fn command_line() -> String {
+    std::iter::once("axle".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ")
+}
+
+fn whole(cli: &Cli, step: &WholeStep) -> Result<()> {
+    use axle::whole;
+    let (spec, kit) = open(cli)?;
+    match step {
+        WholeStep::Extract => {
+            let netlist = whole::extract(&kit, &cli.build)?;
+            eprintln!("{} written", netlist.display());
+            Ok(())
+        }
+        WholeStep::Read { scenario, from } => {
+            let scenarios: Vec<Scenario> = scenario
+                .iter()
+                .map(|name| match name.as_str() {
+                    "A" => Ok(Scenario::A),
+                    "B" => Ok(Scenario::B),
+                    other => bail!("--scenario takes A and B, not {other}"),
+                })
+                .collect::<Result<_>>()?;
+            let dir = from.clone().unwrap_or_else(|| whole::folder(&cli.build));
+            for corner in &spec.corners {
+                let phases = deck::phases(Path::new("decks/read.toml"), &corner.name)?;
+                let prepared = whole::prepare(&kit, corner, &dir, &cli.build, cli.workers)?;
+                let study = whole::read(&kit, corner, &phases, &scenarios, &prepared)?;
+                for run in &study.runs {
+                    for (p, bits) in run.bits.iter().enumerate() {
+                        for (bit, f) in bits.iter().enumerate() {
+                            println!("{} port {p} bit {bit}: read {:.4} ns, return {:.4} ns, rise {:.4} ns, fall {:.4} ns", run.scenario, f.read * 1e9, f.ret * 1e9, f.rise * 1e9, f.fall * 1e9);
+                        }
+                    }
+                    let c = &run.costs;
+                    eprintln!("{}: set-up {:.0} s, operating point {:.0} s, transient {:.0} s, {} time points", run.scenario, c.setup, c.operating_point, c.transient, c.points);
+                }
+                if scenarios.contains(&Scenario::A) && scenarios.contains(&Scenario::B) {
+                    let command = command_line();
+                    let report = Path::new("reports").join(format!("whole_{}.md", corner.name));
+                    std::fs::write(&report, whole::report(&study, &command)?).with_context(|| format!("cannot write {}", report.display()))?;
+                    let figures = Path::new("tests/cases/whole").join(format!("read_{}.txt", corner.name));
+                    std::fs::create_dir_all("tests/cases/whole")?;
+                    let header = format!(
+                        "Made by `{command}` from {} (Magic {}, flattened layout, {} transistors, {} capacitors), run {}",
+                        study.netlist.display(),
+                        study.magic,
+                        study.devices,
+                        study.capacitors,
+                        study.run
+                    );
+                    std::fs::write(&figures, whole::figures_text(&header, &whole::table(&study.runs)))?;
+                    eprintln!("{} and {} written", report.display(), figures.display());
+                }
+            }
+            Ok(())
+        }
+        WholeStep::Pins { from } => {
+            let dir = from.clone().unwrap_or_else(|| whole::folder(&cli.build));
+            for corner in &spec.corners {
+                let prepared = whole::prepare(&kit, corner, &dir, &cli.build, cli.workers)?;
+                let pins = whole::pins(&kit, corner, &prepared)?;
+                for (pin, farads) in &pins.capacitance {
+                    println!("{pin} = {:.3} fF", farads * 1e15);
+                }
+                let costs = &pins.costs;
+                eprintln!("run {}: set-up {:.0} s, operating point {:.0} s, transient {:.0} s, {} time points", pins.run, costs.setup, costs.operating_point, costs.transient, costs.points);
+            }
+            Ok(())
+        }
+    }
 }
 
 // CHARACTERISATION
