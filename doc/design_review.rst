@@ -428,3 +428,58 @@ One fresh reviewer read issue 3, the architecture's Netlists and Verification se
      - low
      - Ground is kept (ideal rails, the same timing); the debug lines are gone.
      - None.
+
+Wiring of the whole macro (issue 31)
+------------------------------------
+
+The change: the capacitance of every labelled net from Magic's extraction of the flattened macro, the column select lines driven by their buffer, static gates on the path kept with their drivers in the full column, the heaviest dout bit's wire on the victim's dout, the capacitance check against committed totals and the gate against the whole macro's transistor-level run. One fresh reviewer read issue 31, the plan's Netlists section and the change, built it and probed it with scripts over the extraction and the written netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - W0
+     - Netlists lacked the wiring above the blocks and tied the select lines to VDD; the return to zero came up to 159 ps late.
+     - high
+     - Flat extraction for labelled nets; driven select lines.
+     - ``reports/capacitance.md``, ``reports/reference_ff_n40C_1v95.md``.
+   * - W1
+     - The victim's dout carries the heaviest bit's wire, so the return to zero is that of the heaviest bit, about 22 ps later than the lightest bit's on port 0.
+     - high
+     - Not fixed: one table serves every bit; the pick of the heaviest bit is tested, and the miss is listed.
+     - ``replica::tests::the_heaviest_bit_is_picked_in_either_order_and_a_missing_victim_fails``; ``axle:dout_wire:lightest_bit``.
+   * - W2
+     - A totals file with rows missing, extra or under a wrong flat name passed the check; scenario B's wordline and the select lines were not checked.
+     - medium
+     - The file must hold exactly the checked nets of both scenarios and the select lines, each under the flat node its net reaches.
+     - ``routing::tests::the_totals_file_must_hold_exactly_the_checked_nets_under_their_flat_names``; every ``axle replica`` and main job.
+   * - W3
+     - For labelled nets the check compares the flat extraction with itself; nodes with no label are never compared (302 fF less between them in the assembly than in the flat extraction, 312 fF more from them to labelled nets), and the assembly holds 776 more L = 0.08 um latch nfets.
+     - medium
+     - Not fixed: mapping nodes with no label through device terminals is not built.
+     - Not covered (``axle:review:W3``); the gate against the whole macro sees their effect on the arcs.
+   * - W4
+     - A label inside a block that reaches no net counted its couplings twice, to ground and in the block.
+     - low
+     - Such a node counts as a node with no label, left to the block.
+     - ``routing::tests::a_label_inside_a_covered_cell_that_reaches_no_net_is_left_to_the_cell``.
+   * - W5
+     - A placed cell with devices that no extraction covers would lose its inner capacitance with no error.
+     - low
+     - Not fixed; today only cells without devices are uncovered.
+     - Not covered (``axle:review:W5``).
+   * - W6
+     - The check runs on the assembly, not on the written netlists.
+     - low
+     - Not fixed: today every path net of the replica and the full column carries the assembly's total, dout its intended extra.
+     - Not covered (``axle:review:W6``).
+   * - W7
+     - A next address on the other column switches the select lines at the edge that starts the return to zero, which no deck simulates.
+     - medium
+     - Not fixed.
+     - Not covered (``axle:review:W7``).

@@ -13,6 +13,7 @@ pub mod measure;
 pub mod netlist;
 pub mod pins;
 pub mod pool;
+pub mod reference;
 pub mod replica;
 pub mod report;
 pub mod routing;

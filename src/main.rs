@@ -770,6 +770,44 @@ fn characterise(cli: &Cli) -> Result<()> {
             misses.entry(result.corner.name.clone()).or_insert(reason);
         }
     }
+    // Every corner that would get a library is set against its whole-macro run, the reference
+    // that shares nothing with the assembly; a corner without one fails the run.
+    for result in &results {
+        if misses.contains_key(&result.corner.name) || margin_misses.contains_key(&result.corner.name) {
+            continue;
+        }
+        let file = axle::reference::figures_file(&result.corner.name);
+        let text = std::fs::read_to_string(&file).with_context(|| format!("corner {} has no whole-macro run to be set against ({file})", result.corner.name))?;
+        let table = axle::whole::parse_figures(&text).with_context(|| format!("in {file}"))?;
+        let rows = axle::reference::compare(&result.arcs, axle::whole::SLEW, &table, spec.limits.arc_error_pct, spec.limits.arc_error_ps)?;
+        let path = Path::new("reports").join(format!("reference_{}.md", result.corner.name));
+        let mut report = axle::reference::report(&result.corner.name, &run, &file, &rows, spec.limits.arc_error_pct, spec.limits.arc_error_ps);
+        let pins_file = axle::reference::pins_file(&result.corner.name);
+        let pins_text = std::fs::read_to_string(&pins_file).with_context(|| format!("corner {} has no whole-macro pin run ({pins_file})", result.corner.name))?;
+        let whole_pins = axle::reference::parse_pins(&pins_text).with_context(|| format!("in {pins_file}"))?;
+        let bits = pin_results.iter().find(|pins| pins.corner == result.corner.name).map(|pins| pins.bits.clone()).with_context(|| format!("no pin capacitance at {}", result.corner.name))?;
+        let pin_rows = axle::reference::compare_pins(&bits, &whole_pins)?;
+        report.push_str(&axle::reference::pins_report(&pin_rows));
+        std::fs::write(&path, report).with_context(|| format!("cannot write {}", path.display()))?;
+        if let Some(pin) = pin_rows.iter().filter(|row| row.ratio() > 1.0).max_by(|a, b| a.ratio().total_cmp(&b.ratio())) {
+            misses.insert(
+                result.corner.name.clone(),
+                format!("pin {} comes to {:.3} fF against the whole macro's {:.3} fF ({pins_file})", pin.pin, pin.ours * 1e15, pin.whole * 1e15),
+            );
+        }
+        let worst = axle::reference::worst(&rows).context("no row against the whole macro")?;
+        eprintln!("{}: tables against the whole macro, worst error {:.2} of its limit (port {} {} at {:.2} fF), {}", result.corner.name, worst.ratio(), worst.port, worst.arc, worst.load * 1e15, path.display());
+        if worst.ratio() > 1.0 {
+            let missed = rows.iter().filter(|row| row.ratio() > 1.0).count();
+            misses.insert(
+                result.corner.name.clone(),
+                format!(
+                    "the tables miss the whole macro in {missed} rows, worst port {} {} at {:.2} fF: {:.4} against {:.4} ns (limit {:.4} ns, {})",
+                    worst.port, worst.arc, worst.load * 1e15, worst.ours * 1e9, worst.whole * 1e9, worst.limit * 1e9, path.display()
+                ),
+            );
+        }
+    }
     // A corner listed as reading only nominally stays out even when its margin passes here,
     // because its row names what else must hold first (the full column's boundary).
     for corner in &spec.corners {

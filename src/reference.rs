@@ -64,12 +64,18 @@ pub fn compare(arcs: &[ReadArcs; 2], slew: f64, table: &Table, pct: f64, ps: f64
             for (arc, tables, pick, late) in cases {
                 let whole = judged(table, port, load, pick, late)?;
                 // Tables hold ns against ns and pF; the figures are in seconds and farads.
-                let ours = tables.at(slew * 1e9, load * 1e12)? * 1e-9;
+                let ours = tables.at(snap(slew * 1e9, &tables.index_1), snap(load * 1e12, &tables.index_2))? * 1e-9;
                 rows.push(Row { port, arc, load, ours, whole, limit: time_limit(whole, pct, ps) });
             }
         }
     }
     Ok(rows)
+}
+
+/// An index point that a value only misses in its last digits, so that a grid point read back
+/// from seconds and farads stays on the grid.
+fn snap(value: f64, index: &[f64]) -> f64 {
+    index.iter().copied().find(|point| (point - value).abs() <= 1e-9 * point.abs()).unwrap_or(value)
 }
 
 pub fn worst(rows: &[Row]) -> Option<&Row> {
@@ -97,6 +103,68 @@ pub fn report(corner: &str, run: &str, source: &str, rows: &[Row], pct: f64, ps:
     text
 }
 
+// INPUT PINS
+
+pub fn pins_file(corner: &str) -> String {
+    format!("tests/cases/whole/pins_{corner}.txt")
+}
+
+/// Share of the whole macro's pin capacitance within which the pin deck must lie.
+pub const PIN_SHARE: f64 = 0.05;
+
+/// Reads `pin fF` lines; `#` starts a comment.
+pub fn parse_pins(text: &str) -> Result<BTreeMap<String, f64>> {
+    let mut pins = BTreeMap::new();
+    for (index, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let [pin, value] = words[..] else { bail!("line {}: not a pin and a capacitance: {line}", index + 1) };
+        let femtofarads: f64 = value.parse().map_err(|_| anyhow::anyhow!("line {}: {value} is not a number of fF", index + 1))?;
+        if !(femtofarads > 0.0 && femtofarads.is_finite()) || pins.insert(pin.to_string(), femtofarads * 1e-15).is_some() {
+            bail!("line {}: {line} is not a new pin with a positive capacitance", index + 1);
+        }
+    }
+    if pins.is_empty() {
+        bail!("no pins");
+    }
+    Ok(pins)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinRow {
+    pub pin: String,
+    pub ours: f64,
+    pub whole: f64,
+}
+
+impl PinRow {
+    pub fn ratio(&self) -> f64 {
+        (self.ours - self.whole).abs() / (PIN_SHARE * self.whole)
+    }
+}
+
+/// Each pin of the whole macro's run against the pin deck's value of that bit (`bits` in pF).
+pub fn compare_pins(bits: &BTreeMap<String, f64>, whole: &BTreeMap<String, f64>) -> Result<Vec<PinRow>> {
+    whole
+        .iter()
+        .map(|(pin, farads)| {
+            let ours = bits.get(pin).ok_or_else(|| anyhow::anyhow!("the pin deck has no {pin}"))? * 1e-12;
+            Ok(PinRow { pin: pin.clone(), ours, whole: *farads })
+        })
+        .collect()
+}
+
+pub fn pins_report(rows: &[PinRow]) -> String {
+    let mut text = String::from("\n## Input pins\n\nThe pin deck's capacitance of each bit against the whole macro's, within 5 %.\n\n| Pin | Pin deck (fF) | Whole macro (fF) | Error | Error over limit |\n|---|---|---|---|---|\n");
+    for row in rows {
+        let _ = writeln!(text, "| {} | {:.3} | {:.3} | {:+.1} % | {:.2} |", row.pin, row.ours * 1e15, row.whole * 1e15, (row.ours / row.whole - 1.0) * 100.0, row.ratio());
+    }
+    text
+}
+
 /// The rows by arc, for a summary line.
 pub fn by_arc(rows: &[Row]) -> BTreeMap<&'static str, f64> {
     let mut worst: BTreeMap<&'static str, f64> = BTreeMap::new();
@@ -105,4 +173,88 @@ pub fn by_arc(rows: &[Row]) -> BTreeMap<&'static str, f64> {
         *entry = entry.max(row.ratio());
     }
     worst
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::Table as Lut;
+    use crate::worst::Scenario;
+
+    // A table whose four corners all differ, on the kit's clock transitions and loads.
+    fn lut(base: f64) -> Lut {
+        Lut {
+            index_1: vec![0.00125, 0.005, 0.04],
+            index_2: vec![0.0017225, 0.00689, 0.02756],
+            values: vec![vec![base, base + 0.1, base + 0.4], vec![base + 0.01, base + 0.12, base + 0.43], vec![base + 0.05, base + 0.15, base + 0.47]],
+        }
+    }
+
+    fn arcs() -> [ReadArcs; 2] {
+        let one = ReadArcs { cell_rise: lut(3.5), rise_transition: lut(1.0), cell_fall: lut(2.0), fall_transition: lut(0.3) };
+        [one.clone(), one]
+    }
+
+    // Two bits at 1.7225 fF (bits 0 and 1) and two at 27.56 fF (8 and 9), in both scenarios.
+    fn figures(read: [f64; 2], ret: [f64; 2]) -> Table {
+        let mut table = Table::new();
+        for scenario in [Scenario::A, Scenario::B] {
+            for port in 0..2 {
+                for (slot, bit) in [0usize, 1, 8, 9].into_iter().enumerate() {
+                    let heavy = if bit >= 8 { 0.4 } else { 0.0 };
+                    let which = slot % 2;
+                    let f = Figures { read: (read[which] + heavy) * 1e-9, ret: (ret[which] + heavy) * 1e-9, rise: (1.01 + heavy) * 1e-9, fall: (0.31 + heavy) * 1e-9 };
+                    table.insert((scenario, port, bit), f);
+                }
+            }
+        }
+        table
+    }
+
+    #[test]
+    fn the_latest_read_and_the_earliest_return_are_judged_in_either_order() {
+        for (read, ret) in [([3.51, 3.45], [2.01, 2.05]), ([3.45, 3.51], [2.05, 2.01])] {
+            let rows = compare(&arcs(), 5e-12, &figures(read, ret), 5.0, 2.0).unwrap();
+            let at = |arc: &str, load: f64| rows.iter().find(|row| row.arc == arc && row.port == 0 && (row.load - load).abs() < 1e-18).unwrap();
+            assert!((at("cell_rise", 1.7225e-15).whole - 3.51e-9).abs() < 1e-15);
+            assert!((at("cell_fall", 1.7225e-15).whole - 2.01e-9).abs() < 1e-15);
+            // At 5 ps the table's row is base + 0.01 at the first load and base + 0.43 at the last.
+            assert!((at("cell_rise", 27.56e-15).ours - 3.93e-9).abs() < 1e-15);
+            assert!((at("cell_rise", 27.56e-15).whole - 3.91e-9).abs() < 1e-15);
+        }
+    }
+
+    #[test]
+    fn errors_just_inside_and_just_past_the_limit() {
+        // The table gives 3.51 ns at 5 ps and 1.7225 fF; 5 % of the whole macro's value bounds it.
+        for (whole, passes) in [(3.35, true), (3.34, false), (3.69, true), (3.70, false)] {
+            let rows = compare(&arcs(), 5e-12, &figures([whole, whole], [2.02, 2.02]), 5.0, 2.0).unwrap();
+            let row = rows.iter().find(|row| row.arc == "cell_rise" && row.port == 1 && row.load < 2e-15).unwrap();
+            assert_eq!(row.ratio() <= 1.0, passes, "{whole}: {row:?}");
+        }
+    }
+
+    #[test]
+    fn pins_just_inside_and_just_past_five_percent_and_garbled_files_fail() {
+        let whole = parse_pins("# test\naddr0[7] 10\nclk0 6\n").unwrap();
+        for (ours, passes) in [(0.01049, true), (0.01051, false), (0.00951, true), (0.00949, false)] {
+            let bits = BTreeMap::from([("addr0[7]".to_string(), ours), ("clk0".to_string(), 0.006)]);
+            let rows = compare_pins(&bits, &whole).unwrap();
+            let worst = rows.iter().map(PinRow::ratio).fold(0.0, f64::max);
+            assert_eq!(worst <= 1.0, passes, "{ours}: {rows:?}");
+        }
+        let missing = BTreeMap::from([("addr0[7]".to_string(), 0.01)]);
+        assert!(compare_pins(&missing, &whole).unwrap_err().to_string().contains("clk0"));
+        for text in ["clk0\n", "clk0 x\n", "clk0 -1\n", "clk0 1\nclk0 2\n", "# none\n"] {
+            assert!(parse_pins(text).is_err(), "{text}");
+        }
+    }
+
+    #[test]
+    fn a_load_with_no_bit_or_outside_the_table_fails() {
+        let mut table = figures([3.5, 3.5], [2.0, 2.0]);
+        table.retain(|(_, port, _), _| *port == 0);
+        assert!(compare(&arcs(), 5e-12, &table, 5.0, 2.0).unwrap_err().to_string().contains("port 1"));
+        assert!(compare(&arcs(), 1e-9, &figures([3.5, 3.5], [2.0, 2.0]), 5.0, 2.0).is_err());
+    }
 }
