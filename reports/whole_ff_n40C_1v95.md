@@ -119,3 +119,7 @@ Both scenarios ran side by side. The measured read starts at 17.122 ns and the r
 | `csb0` | 8.013 |
 | `clk0` | 6.087 |
 | `clk1` | 4.979 |
+
+## Notes
+
+- The rise transition holds a slow start before `s_en`. The sense amplifier is transparent while `s_en` is low, so `dout0[15]` creeps up as BR discharges and reaches 10 % of VDD at 3.044 ns in A and 2.737 ns in B, before `s_en` rises at 3.483 and 3.497 ns. The 90 % point comes at 3.826 and 3.812 ns. BR of column 30 falls earlier in B (2.029 against 2.317 ns), so every bit's rise transition is about 0.3 ns longer in B on both ports, while the reads differ by less than 25 ps. These times are read from the waveform files and agree with the measured 50 % crossings to 0.1 ps.
