@@ -444,10 +444,10 @@ The change: the capacitance of every labelled net from Magic's extraction of the
      - Fix, or reason for none
      - Test or run that covers it
    * - W0
-     - Netlists lacked the wiring above the blocks and tied the select lines to VDD; the return to zero came up to 159 ps late.
+     - Netlists lacked the wiring above the blocks, tied the select lines to VDD and gave the replica columns twice their bitline taps; the return to zero came up to 159 ps late, port 1's rise transition 7 % slow.
      - high
-     - Flat extraction for labelled nets; driven select lines.
-     - ``reports/capacitance.md``, ``reports/reference_ff_n40C_1v95.md``.
+     - Flat extraction for labelled nets; driven select lines; each replica-column tap halved.
+     - ``reports/capacitance.md``, ``reports/reference_ff_n40C_1v95.md``, ``replica::tests::every_port_1_bitline_carries_as_many_taps_as_in_the_flat_extraction``.
    * - W1
      - The victim's dout carries the heaviest bit's wire, so the return to zero is that of the heaviest bit, about 22 ps later than the lightest bit's on port 0.
      - high
@@ -459,7 +459,7 @@ The change: the capacitance of every labelled net from Magic's extraction of the
      - The file must hold exactly the checked nets of both scenarios and the select lines, each under the flat node its net reaches.
      - ``routing::tests::the_totals_file_must_hold_exactly_the_checked_nets_under_their_flat_names``; every ``axle replica`` and main job.
    * - W3
-     - For labelled nets the check compares the flat extraction with itself; nodes with no label are never compared (302 fF less between them in the assembly than in the flat extraction, 312 fF more from them to labelled nets), and the assembly holds 776 more L = 0.08 um latch nfets.
+     - For labelled nets the check compares the flat extraction with itself; nodes with no label are never compared (302 fF less between them in the assembly than in the flat extraction, 312 fF more from them to labelled nets), and the assembly holds 256 more L = 0.08 um latch nfets than the flat extraction, two in each dummy cell, on nodes of the cell that carry no label; every port-1 bitline carries the flat extraction's 130.
      - medium
      - Not fixed: mapping nodes with no label through device terminals is not built.
      - Not covered (``axle:review:W3``); the gate against the whole macro sees their effect on the arcs.

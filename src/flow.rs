@@ -147,7 +147,22 @@ pub fn write_columns(kit: &Kit, build: &Path, source: &replica::Source) -> Resul
 /// Writes the netlists of one level, `build/LEVEL/LEVEL_SCENARIO.sp`, with the map of deck
 /// names, and checks the terminals of their path nets against the kit's netlist.
 fn write_level(kit: &Kit, build: &Path, level: &'static str, replicas: Vec<(Replica, BTreeMap<String, crate::column::Guess>)>) -> Result<Vec<Written>> {
-    let reference = Netlist::read(&kit.macro_spice(), Units::Scaled)?.flatten(MACRO, &mut |_, _| Keep::All)?;
+    let mut kit_netlist = Netlist::read(&kit.macro_spice(), Units::Scaled)?;
+    // The kit's replica columns carry the whole of every shared tap too, and the count must
+    // see the same share as the netlists.
+    let cells: Vec<String> = replica::SHARED_TAPS
+        .iter()
+        .filter_map(|block| kit_netlist.get(block).ok())
+        .flat_map(|subckt| subckt.instances().map(|instance| instance.cell.clone()).collect::<Vec<_>>())
+        .collect::<std::collections::BTreeSet<_>>()
+        .into_iter()
+        .collect();
+    for cell in cells {
+        if let Some(subckt) = kit_netlist.subckts.get_mut(&cell) {
+            replica::halve_shared_taps(subckt);
+        }
+    }
+    let reference = kit_netlist.flatten(MACRO, &mut |_, _| Keep::All)?;
     let folder = build.join(level);
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let mut written = Vec::new();

@@ -361,14 +361,15 @@ impl Flat {
     /// Device terminals (drain, gate, source) on each net, with multipliers and fingers
     /// expanded; bulk terminals are not counted.
     pub fn terminal_counts(&self) -> BTreeMap<String, usize> {
-        let mut counts = BTreeMap::new();
+        // Summed before rounding, because a device can carry a share of a shared tap (m = 0.5).
+        let mut counts: BTreeMap<String, f64> = BTreeMap::new();
         for flat in &self.devices {
-            let copies = (flat.device.m * flat.device.nf).round() as usize;
+            let copies = flat.device.m * flat.device.nf;
             for node in &flat.device.nodes[..3] {
-                *counts.entry(node.clone()).or_insert(0) += copies;
+                *counts.entry(node.clone()).or_insert(0.0) += copies;
             }
         }
-        counts
+        counts.into_iter().map(|(net, count)| (net, count.round() as usize)).collect()
     }
 
     /// Total capacitance to every other net, in farads, of each net.

@@ -161,6 +161,25 @@ fn storage_nodes(netlist: &Netlist, cell_name: &str) -> Result<(String, String)>
 
 // SOURCE
 
+/// Blocks whose cells each carry the whole of a bitline tap that the layout shares with the
+/// abutting cell: extracted cell by cell, a replica column puts 260 taps on its port-1
+/// bitline where the flattened layout has 130, which delayed port 1's `s_en` by 62 ps at
+/// ff_n40C_1v95. The tiles give the array's cells their share already, and a dummy row's cell
+/// carries one tap on each port-1 bitline, as in the layout, and one on a node of its own.
+pub(crate) const SHARED_TAPS: [&str; 2] = ["replica_column", "replica_column_0"];
+
+/// Gives each L = 0.08 um tap device of a cell half its multiplier, its share of the device
+/// it forms with the abutting cell's tap.
+pub(crate) fn halve_shared_taps(subckt: &mut Subckt) {
+    for element in subckt.elements.iter_mut() {
+        if let crate::netlist::Element::Device(device) = element {
+            if device.model == "sky130_fd_pr__special_nfet_latch" && (device.l - 0.08e-6).abs() < 1e-12 {
+                device.m *= 0.5;
+            }
+        }
+    }
+}
+
 /// The macro as the replica sees it: the kit's hierarchy above the blocks, each block as Magic
 /// extracted it, and the array built from the tiles.
 pub struct Source {
@@ -196,6 +215,9 @@ impl Source {
             for (name, mut subckt) in extracted.subckts {
                 // Capacitors come from the flat netlist only.
                 subckt.elements.retain(|element| !matches!(element, crate::netlist::Element::Capacitor(_)));
+                if SHARED_TAPS.contains(&block) {
+                    halve_shared_taps(&mut subckt);
+                }
                 if name == cell(block) {
                     // Magic lists only port labels on the top cell; other labelled nets of the
                     // kit's port list are in its body under their own names.
@@ -980,6 +1002,53 @@ pub fn tiled_array(ports: &[String], columns: usize, rows: usize) -> Result<Subc
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn only_the_latch_taps_of_l_0_08_are_halved() {
+        let text = ".subckt cell bl vss\n\
+            X0 vss vss bl vss sky130_fd_pr__special_nfet_latch w=0.21 l=0.08\n\
+            X1 q vss bl vss sky130_fd_pr__special_nfet_latch w=0.21 l=0.15\n\
+            X2 vss vss bl vss sky130_fd_pr__nfet_01v8 w=0.21 l=0.08 m=2\n\
+            .ends\n";
+        let mut netlist = Netlist::parse(text, Units::Scaled).unwrap();
+        let subckt = netlist.subckts.get_mut("cell").unwrap();
+        halve_shared_taps(subckt);
+        let m: Vec<f64> = subckt.devices().map(|device| device.m).collect();
+        assert_eq!(m, [0.5, 1.0, 2.0]);
+    }
+
+    /// Every port-1 bitline of the layout, the replica bitlines among them, carries one tap of
+    /// L = 0.08 um per row: 130 on each in the flat extraction of the whole macro (the 128 rows
+    /// of the array and the two dummy rows, or the replica column's 130 cells), counted in
+    /// the SPICE of the flattened layout that `axle whole extract` writes. The port-0 bitlines
+    /// carry none.
+    #[test]
+    fn every_port_1_bitline_carries_as_many_taps_as_in_the_flat_extraction() {
+        let kit = crate::kit::Kit::open("sky130").unwrap();
+        let build = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("build");
+        let source = crate::flow::extracted(&kit, &build).unwrap();
+        let elaborated = source.elaborate().unwrap();
+        let mut taps: BTreeMap<String, f64> = BTreeMap::new();
+        for flat in &elaborated.flat.devices {
+            let device = &flat.device;
+            if device.model == "sky130_fd_pr__special_nfet_latch" && (device.l - 0.08e-6).abs() < 1e-12 {
+                for node in &device.nodes[..3] {
+                    *taps.entry(node.clone()).or_insert(0.0) += device.m * device.nf;
+                }
+            }
+        }
+        let mut lines = vec!["rbl_bl1".to_string(), "xbank0/rbl_bl_1_0".to_string()];
+        for column in [0, 29, 30, 31, 63] {
+            lines.push(format!("xbank0/bl_1_{column}"));
+            lines.push(format!("xbank0/br_1_{column}"));
+        }
+        for line in &lines {
+            assert_eq!(taps.get(line).copied(), Some(130.0), "{line}");
+        }
+        for line in ["rbl_bl0", "xbank0/bl_0_30", "xbank0/br_0_30"] {
+            assert_eq!(taps.get(line), None, "{line}");
+        }
+    }
 
     #[test]
     fn the_heaviest_bit_is_picked_in_either_order_and_a_missing_victim_fails() {

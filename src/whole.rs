@@ -2050,7 +2050,8 @@ mod tests {
     fn committed_figures_parse() {
         let path = format!("{}/tests/cases/whole/read_ff_n40C_1v95.txt", env!("CARGO_MANIFEST_DIR"));
         let text = std::fs::read_to_string(&path).unwrap();
-        assert!(text.starts_with("# Made by `axle whole read"));
+        let first = text.lines().next().unwrap_or("");
+        assert!(first.starts_with("# Made by `axle ") && first.contains(" whole read "), "{first}");
         let table = parse_figures(&text).unwrap();
         assert_eq!(table.len(), 2 * 2 * BITS);
         assert_eq!(judge(&table).unwrap().len(), 2 * LOADS.len());

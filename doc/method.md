@@ -26,6 +26,8 @@ The bit cell array is built from two tiles of 3 columns by 4 rows, placed as the
 
 The array holds 128 by 64 unit cells, each connected to its own lines and to its neighbours' lines for the shared capacitors.
 
+The replica columns (`replica_column`, `replica_column_0`) are extracted as blocks, and Magic's hierarchical netlist gives each of their cells the whole of every bitline tap that the layout shares with the abutting cell: port 1's replica bitline carried 260 taps where the extraction of the flattened layout has 130, and that delayed port 1's `s_en` by 62 ps at ff_n40C_1v95. Each L = 0.08 um tap device of those blocks therefore takes half its multiplier, and the terminal count against the kit's SPICE (Replica) halves the kit's replica-column taps in the same way, because the kit's SPICE gives each cell the whole tap too.
+
 ### Wiring of the whole macro
 
 The wiring of the macro's top cell, of the bank and of `replica_bitcell_array`, and every capacitance between two blocks, comes from a second extraction: Magic flattens the layout of the whole macro, keeping its labels, and extracts it with the same settings (about 4 minutes of one core, `build/extract/whole.ext`). Every node of that extraction carries all the labels that touch it, each named by its place in the layout's hierarchy. A label reaches a net of the assembly through the layout's instances: each layout instance of a cell that the kit's SPICE also holds is matched to the kit's instance of that cell under the same parent, and where a parent places a cell more than once, by the nets its ports reach (the layout's `row_addr_dff_1` is port 0's address flop). A node whose labels reach two nets is an error.
@@ -35,7 +37,7 @@ The capacitors then come from two sources, without overlap:
 - every capacitor between two nets that the flat extraction labels, or from one of them to the substrate, is the flat extraction's;
 - every capacitor with at least one end on a node that carries no label (a node inside a cell, such as a latch node or a bit cell's storage node) is the blocks' or the tiles'.
 
-A coupling to labelled metal of a cell that the assembly does not hold is tied to ground; a node whose labels all lie inside a block and reach no net of it (a stack node inside a gate) counts as a node with no label. We also summed the levels above the blocks as Magic's own reader sums a hierarchical extraction, each level extracted alone: that sum gave Magic's hierarchical extraction of the whole macro to 0.01 fF on every path net, but 22 fF more on `s_en0` (121.5 against 99.4 fF), 16 fF on `p_en_bar0` and 29 fF on `wl_en0` than the extraction of the flattened layout, and the tiles gave each victim bitline about 9 fF more. The flattened layout is what the whole-macro reference (Verification) is built from.
+A coupling to labelled metal of a cell that the assembly does not hold is tied to ground; a node whose labels all lie inside a block and reach no net of it (a stack node inside a gate) counts as a node with no label. We also summed the levels above the blocks as Magic's own reader sums a hierarchical extraction, each level extracted alone: that sum gave Magic's hierarchical extraction of the whole macro to 0.01 fF on every path net, but 22 fF more on `s_en0` (121.5 against 99.4 fF), 16 fF on `p_en_bar0` and 29 fF on `wl_en0` than the extraction of the flattened layout, and the tiles gave each victim bitline about 9 fF more. The flattened layout is what the whole-macro reference (Gates) is built from.
 
 `axle replica` and the main job set the total capacitance of every path net of both ports in both scenarios, the column select lines, every dout bit and every input pin against the flat extraction's totals in `tests/cases/whole/totals.txt` (written by `axle totals`), within 5 % or 1 fF, and fail past it (`reports/capacitance.md`); the file must hold exactly those nets, each under the flat node its net reaches. All 148 nets lie within 0.64 of the limit; the worst are the replica wordlines, whose couplings to the replica cells' storage nodes come from the block.
 
