@@ -475,6 +475,20 @@ fn whole(cli: &Cli, step: &WholeStep) -> Result<()> {
                 }
                 let costs = &pins.costs;
                 eprintln!("run {}: set-up {:.0} s, operating point {:.0} s, transient {:.0} s, {} time points", pins.run, costs.setup, costs.operating_point, costs.transient, costs.points);
+                let header = format!(
+                    "Input pin capacitance of the whole macro at {} (fF): the charge drawn from each pin's\n\
+                     source over a 100 ps full-swing edge with both clocks low, divided by the swing. Made by\n\
+                     `{}` from {} (Magic {}, flattened layout), run {}.",
+                    corner.name,
+                    command_line(),
+                    prepared.dir.join(whole::NETLIST).display(),
+                    whole::magic_version(&prepared.dir)?,
+                    pins.run
+                );
+                let file = axle::reference::pins_file(&corner.name);
+                std::fs::create_dir_all("tests/cases/whole")?;
+                std::fs::write(&file, axle::reference::pins_text(&header, &pins.capacitance)).with_context(|| format!("cannot write {file}"))?;
+                eprintln!("{file} written");
             }
             Ok(())
         }

@@ -112,6 +112,16 @@ pub fn pins_file(corner: &str) -> String {
 /// Share of the whole macro's pin capacitance within which the pin deck must lie.
 pub const PIN_SHARE: f64 = 0.05;
 
+/// The text of the pins file: the header's lines as comments, then one `pin fF` line a pin in
+/// the order given.
+pub fn pins_text(header: &str, capacitance: &[(String, f64)]) -> String {
+    let mut text: String = header.lines().map(|line| format!("# {line}\n")).collect();
+    for (pin, farads) in capacitance {
+        let _ = writeln!(text, "{pin} {:.3}", farads * 1e15);
+    }
+    text
+}
+
 /// Reads `pin fF` lines; `#` starts a comment.
 pub fn parse_pins(text: &str) -> Result<BTreeMap<String, f64>> {
     let mut pins = BTreeMap::new();
@@ -232,6 +242,15 @@ mod tests {
             let row = rows.iter().find(|row| row.arc == "cell_rise" && row.port == 1 && row.load < 2e-15).unwrap();
             assert_eq!(row.ratio() <= 1.0, passes, "{whole}: {row:?}");
         }
+    }
+
+    #[test]
+    fn the_pins_file_reads_back_what_was_written() {
+        let text = pins_text("made here\nrun x", &[("addr0[7]".to_string(), 12.256e-15), ("clk1".to_string(), 4.979e-15)]);
+        assert!(text.starts_with("# made here\n# run x\naddr0[7] 12.256\n"), "{text}");
+        let pins = parse_pins(&text).unwrap();
+        assert_eq!(pins.len(), 2);
+        assert!((pins["clk1"] - 4.979e-15).abs() < 1e-21);
     }
 
     #[test]

@@ -95,7 +95,7 @@ A trial at ff_n40C_1v95 costs about 1.2 s on a busy core, of which the reset is 
 
 The clean-clone run of 95a31ce (`taskset -c 0,1`, empty HOME) ended green with SIGNOFF OPEN in 73.0 minutes, but four release runs shared the machine for all of it, and every deck took 1.3 to 1.8 times its cost in the quiet run of 26f6366 (the table of scenario A at ff_n40C_1v95 774 s against 540 s, the check at tt 82 s against 45 s). Its decks took 47.6 minutes of two cores against 30.3. That run shows that CI is green, not how long it takes.
 
-The clean-clone run of f0c9a65 (`taskset -c 0,1`, empty HOME) shared the machine with the last 14 minutes of the release run at ff_n40C_1v95 and then ran alone. It ended green with SIGNOFF OPEN in 70.4 minutes. Its decks that ran alone still took 1.1 to 1.5 times their cost in the run of 26f6366 (the checks at tt_025C_1v80 64 and 74 s against 45 and 50 s, the table of scenario B at ff_n40C_1v95 874 s against 759 s), and the start levels and card checks, which mostly read the model library, 1.6 to 2.1 times, so this machine ran about 1.4 times slower than on the day of 26f6366. The build took 9.3 minutes, the unit tests 3.2 and the deck tests 19.7. `deck::tests::ci_fits_its_hour` counts the margin at 16.7 s a sample, the other decks at the costs above and the time outside the decks from the run of 26f6366 (18.3 minutes, so `deck::CI_OTHER_MINUTES` went from 23.1 to 18.3), and comes to 59.6 minutes; at this day's speed the same plan took 70.4 minutes, over the hour (pending list).
+The clean-clone run of f0c9a65 (`taskset -c 0,1`, empty HOME) shared the machine with the last 14 minutes of the release run at ff_n40C_1v95 and then ran alone. It ended green with SIGNOFF OPEN in 70.4 minutes. Its decks that ran alone still took 1.1 to 1.5 times their cost in the run of 26f6366 (the checks at tt_025C_1v80 64 and 74 s against 45 and 50 s, the table of scenario B at ff_n40C_1v95 874 s against 759 s), and the start levels and card checks, which mostly read the model library, 1.6 to 2.1 times, so this machine ran about 1.4 times slower than on the day of 26f6366. The build took 9.3 minutes, the unit tests 3.2 and the deck tests 19.7. `deck::tests::ci_fits_its_hour` counts the margin at 16.7 s a sample, the other decks at the costs above and the time outside the decks from the run of 26f6366 (18.3 minutes, so `deck::CI_OTHER_MINUTES` went from 23.1 to 18.3), and comes to 59.6 minutes; at this day's speed the same plan took 70.4 minutes, over the hour.
 
 ## Full column
 
@@ -143,4 +143,20 @@ The clean-clone run of commit af8d0de (`taskset -c 0,1`, empty HOME, nothing els
 | main job | about 28.6 min |
 | `signoff run`, of which the three faults 12.2 min | about 13 min |
 
-The full column's decks cost 62.4 and 102.1 s (start levels) and 307.6 and 304.5 s (read decks), under the costs counted above. The faults took 12.2 minutes against 7.5 in the run of 26f6366: each patched copy builds the crate again in its own folder (4.7 to 5.1 minutes each), while their clean copies now find every deck in the cache (the ff check in 22.6 s, the paired point in 25.9 s, against 57.9 s before). The start-level deck of the full column's scenario B ran alone for 102 s, because scenario A's was already in the cache from the deck tests, so one worker waited. The run of f7f0623 took 57 minutes on the external CI against about 70 minutes for the run of f0c9a65 here, so this machine runs CI about 1.2 times slower, but the hour is not shown on either (pending list).
+The full column's decks cost 62.4 and 102.1 s (start levels) and 307.6 and 304.5 s (read decks), under the costs counted above. The faults took 12.2 minutes against 7.5 in the run of 26f6366: each patched copy builds the crate again in its own folder (4.7 to 5.1 minutes each), while their clean copies now find every deck in the cache (the ff check in 22.6 s, the paired point in 25.9 s, against 57.9 s before). The start-level deck of the full column's scenario B ran alone for 102 s, because scenario A's was already in the cache from the deck tests, so one worker waited. The run of f7f0623 took 57 minutes on the external CI against about 70 minutes for the run of f0c9a65 here, so this machine ran CI about 1.2 times slower then; the hour was shown again by the run of 03e13a6 (Wiring of the whole macro).
+
+## Wiring of the whole macro
+
+The capacitance of every labelled net now comes from Magic's extraction of the flattened macro (doc/method.md, Wiring of the whole macro). That extraction (`build/extract/whole.ext`, 136 MB) runs on one thread beside the blocks' extractions on the other: in the clean-clone run of commit 03e13a6 below the blocks and tiles took 1.1 minutes and the flattened macro 5.2 minutes, so the extraction ends about 4 minutes later than the blocks alone would. Reading it, with the assembly's capacitance check, takes about 4 s a command. The fourth fault (`flat_partition`, a unit test of the partition of the capacitors) runs no deck.
+
+The clean-clone run of commit 03e13a6 (`taskset -c 0,1`, empty HOME, `../shared` beside the clone) ended green with SIGNOFF PASS in 47.7 minutes, while the release run of the same commit held six ngspice processes on the machine's other six cores for all of it:
+
+| step | measured |
+|---|---|
+| build, with the crates fetched | 4.8 min |
+| unit tests, with the extraction | 5.9 min |
+| deck tests | 12.0 min |
+| main job | 17.7 min |
+| `signoff run`, of which the four faults 6.9 min | 7.4 min |
+
+Its decks took 43.3 minutes of one core in the clone's cache, against 65.3 in the run of eb54432. The table decks took 172 and 223 s at tt_025C_1v80 and 263 and 333 s at ff_n40C_1v95 (13 points, 20 and 26 s a point, against the 52.0 s counted above), the full column's read decks 338 and 363 s, the margin's two decks of 25 samples 175 s each (7.0 s a sample) and the pin deck at ff_n40C_1v95 83 s. `deck::tests::ci_fits_its_hour` still counts the costs above, so its 59.5 minutes overstate this run.

@@ -186,19 +186,19 @@ CI runs 50 samples of port 1's read of '0' after '1' at ff_n40C_1v95, the read t
 
 ### Second calculation
 
-A DC Monte Carlo at the same seeds holds one diode-connected copy of each latch NMOS and of the mux device (`nfet_01v8`, 0.65/0.15 and 2.88/0.15 um) at 100 nA times W/L. The sigma of the latch pair's gate-voltage difference and that of the mux device's are combined as independent terms, and each margin's sigma must lie within 30 % of the result. At ff_n40C_1v95 over the release's 200 seeds the pair gave 42.6 mV and the mux device 8.5 mV, 43.4 mV combined (in a probe of 50 seeds BSIM's own `vth` at the same bias gave 46.2 and 8.6 mV). Port 0's read of '0' after '1' agrees (1.26 times). Port 1's misses at 1.50 times, and both reads of '1' after '0' lie at 0.33 and 0.28 times: their margin is not set by these thresholds at this bias, so the comparison does not hold a factor of 2 there, and the miss stands in the pending list.
+A DC Monte Carlo at the same seeds holds one diode-connected copy of each latch NMOS and of the mux device (`nfet_01v8`, 0.65/0.15 and 2.88/0.15 um) at 100 nA times W/L. The sigma of the latch pair's gate-voltage difference and that of the mux device's are combined as independent terms, and each margin's sigma must lie within 30 % of the result. At ff_n40C_1v95 over the release's 200 seeds the pair gave 42.6 mV and the mux device 8.5 mV, 43.4 mV combined (in a probe of 50 seeds BSIM's own `vth` at the same bias gave 46.2 and 8.6 mV). Port 0's read of '0' after '1' agrees (1.16 times). Port 1's misses at 1.43 times, and both reads of '1' after '0' lie at 0.30 and 0.28 times (release run 31675510be2b): their margin is not set by these thresholds at this bias, so the comparison does not hold a factor of 2 there, and the miss stands in the pending list.
 
 ### Results
 
 | corner | samples | port | read | mean (mV) | sigma (mV) | mean in bounds of sigma | least (mV) | rule |
 |---|---|---|---|---|---|---|---|---|
-| ff_n40C_1v95 | 200 | 0 | '0' after '1' | 818.9 | 54.6 | 13.7 | 688 | passes |
-| ff_n40C_1v95 | 200 | 0 | '1' after '0' | 287.9 | 14.2 | 18.6 | 240 | passes |
-| ff_n40C_1v95 | 200 | 1 | '0' after '1' | 646.8 | 65.0 | 9.1 | 476 | passes |
-| ff_n40C_1v95 | 200 | 1 | '1' after '0' | 299.4 | 12.4 | 22.2 | 266 | passes |
-| ff_n40C_1v95 (CI) | 50 | 1 | '0' after '1' | 657.0 | 57.2 | 9.6 | 544 | passes |
+| ff_n40C_1v95 | 200 | 0 | '0' after '1' | 866.3 | 50.5 | 15.7 | 748 | passes |
+| ff_n40C_1v95 | 200 | 0 | '1' after '0' | 301.2 | 12.9 | 21.5 | 263 | passes |
+| ff_n40C_1v95 | 200 | 1 | '0' after '1' | 681.4 | 62.2 | 10.1 | 517 | passes |
+| ff_n40C_1v95 | 200 | 1 | '1' after '0' | 305.3 | 12.2 | 22.9 | 272 | passes |
+| ff_n40C_1v95 (CI) | 50 | 1 | '0' after '1' | 689.6 | 54.7 | 10.5 | 579 | passes |
 
-The rows of 200 samples are the release run 1fb5b048f72a (reports/margin_ff_n40C_1v95.md), and the row of 50 the clean-clone CI run of 95a31ce. No sample failed. At ss_100C_1v60 only the benches without mismatch ran (Bench against the replica): with 14 and 15 mV on two paths at 20 ns high, against sigmas of 12 to 65 mV at ff_n40C_1v95, the corner cannot be expected to pass. ss_150C_1v60 and tt_025C_1v80 have not run.
+The rows of 200 samples are the release run 31675510be2b (reports/margin_ff_n40C_1v95.md), and the row of 50 the clean-clone CI run of 03e13a6 (run af1926a6a229). No sample failed. At ss_100C_1v60 only the benches without mismatch ran (Bench against the replica): with 14 and 15 mV on two paths at 20 ns high, against sigmas of 12 to 65 mV at ff_n40C_1v95, the corner cannot be expected to pass. ss_150C_1v60 and tt_025C_1v80 have not run.
 
 ### Minimum pulse width
 
@@ -214,9 +214,15 @@ The read arc keeps the kit's form (`falling_edge`, `non_unate`, `related_pin` th
 
 At the corner where the kit ships its Liberty (tt, 1.8 V, 25 C) the tables are compared with the shipped ones, pooled as `signoff` pools delays and slews and per table; a corner that misses is written to `build/left_out/` instead of `build/lib/` and stands on the pending list with its measured error.
 
-The kit ships no Liberty at the other corners, so no accuracy gate against the kit runs there: the tables are set against the full column at the unseen point (Full column), and the interpolation between added clock transitions is checked on the replica (Clock-transition index). The library of ff_n40C_1v95 (which CI writes and `signoff` reads and judges) is committed under `lib/`. The libraries of ss_100C_1v60 and ss_150C_1v60 were removed from `lib/`, because the replica reads there only from 20 and 42 ns high and their margin has not passed the rule (Read margin). ss_150C_1v60 lies outside the -40 to 125 C range of the device models: its run report and the check report say that it is extrapolated. Between the added clock transitions the largest error was 19 ps against a limit of 111 ps at ff_n40C_1v95 (cell_fall at 0.77 ns), 70 ps at ss_100C_1v60 and 63 ps at ss_150C_1v60 (reports/run_*.md).
+The kit ships no Liberty at the other corners, so no accuracy gate against the kit runs there: the tables are set against the full column at the unseen point (Full column) and against the whole macro where its run is committed (Whole macro, below), and the interpolation between added clock transitions is checked on the replica (Clock-transition index). The library of ff_n40C_1v95 (which CI writes and `signoff` reads and judges) is committed under `lib/`. The libraries of ss_100C_1v60 and ss_150C_1v60 were removed from `lib/`, because the replica reads there only from 20 and 42 ns high and their margin has not passed the rule (Read margin). ss_150C_1v60 lies outside the -40 to 125 C range of the device models: its run report and the check report say that it is extrapolated. Between the added clock transitions the largest error was 24 ps against a limit of 107 ps at ff_n40C_1v95 (port 1's cell_fall at 0.77 ns, run 31675510be2b), and 70 ps at ss_100C_1v60 and 63 ps at ss_150C_1v60 in run e38df2ff7934, on netlists without the wiring of the whole macro, which those corners have not run since (reports/run_*.md).
 
 Read delays at the middle point of the functional check, ns after the falling clock edge (reports/check_sram1k.md): ff_n40C_1v95 3.44 to 3.65, tt_025C_1v80 4.47 to 5.20, ss_150C_1v60 7.07 to 8.42, ss_100C_1v60 7.41 to 8.94; ss_n40C_1v60 and ss_n40C_1v40 do not read.
+
+### Whole macro
+
+The whole macro is the reference that shares nothing with the assembly: Magic's extraction of the flattened layout (Wiring of the whole macro), 127,368 transistors and 372,912 capacitors, bound to the shared model cards and run in ngspice at ff_n40C_1v95 (`axle whole read`, about an hour of one core a scenario; reports/whole_ff_n40C_1v95.md). The clocks are ramps of 5 ps at the pins with the library's phases, and the sequence is the replica's: a read of the ones, a read of address 0 and the measured read of the ones with the rising edge that ends it, in scenarios A and B. The words read hold all ones and the words beside them 55555555, so that column 30's neighbours store what the replica stores in them; every other word holds zeros. Every dout bit carries one of four loads (1.7225, 6.89, 17.2 and 27.56 fF, eight bits each). With zeros beside the words of ones instead, the judged figures moved by at most 5.8 ps.
+
+The main job sets the written tables at that clock transition against the whole macro's figures as the library is used: at each port and load the latest read and the largest transitions of the eight bits and two scenarios there, and the earliest return to zero, within the larger of 5 % and 2 ps. It sets the pin deck against the whole macro's own pin deck on eight pins (both end bits of both address buses, `din0[15]`, `csb0` and both clocks; `axle whole pins`) within 5 %. A corner that misses is left out and listed with its worst row; a corner that would get a library with no figures of the whole macro under `tests/cases/whole/` fails the run, so only ff_n40C_1v95 can get a library today. The figures come from runs ae4d741eafcd (read) and da991b1953ba (pins), and the library of `lib/` met them within 0.86 of the limit (port 1's fall_transition at 1.72 fF, 0.2283 against 0.2385 ns) and its pins within 1.9 % (reports/reference_ff_n40C_1v95.md).
 
 ## Input pin capacitance
 
@@ -227,9 +233,9 @@ Two hand calculations hold the method at one point each at tt, to 30 % of the si
 | figure | hand | simulated |
 |---|---|---|
 | capacitance of `addr0[3]` (its wire in the flat extraction's totals, 7.03 fF, plus W·L·Cox + 2·W·Cov of the flop's input gates, from the model cards of their bins) | 12.75 fF | 11.79 fF |
-| 10-90 % rise of the sense amplifier's output inverter at 1.72 fF, 0.8·VDD·C / I from a DC sweep of its pfet | 28.5 ps | 33.6 ps |
+| 10-90 % rise of the sense amplifier's output inverter at 1.72 fF and the heaviest dout wire of the flat extraction (9.29 fF), 0.8·VDD·C / I from a DC sweep of its pfet (168.4 uA mean) | 103.5 ps | 116.9 ps |
 
-The read arc's transition is 0.65 ns at the same load, because dout follows the bitline through the sense amplifier until `s_en` fires, not the inverter's own edge.
+The read arc's rise transition at the same load and the kit's fastest clock is 0.82 ns in scenario A and 1.29 ns in B at tt_025C_1v80 (run af1926a6a229), because dout follows the bitline through the sense amplifier until `s_en` fires, not the inverter's own edge.
 
 ## Rules for parts not built yet
 

@@ -1,8 +1,8 @@
 # Kit median check at tt_025C_1v80
 
-These results come from run `5e2a97480b3e`. Our read tables are compared with the shipped `sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib` at the shipped index points, and ours are interpolated where the grids differ. The error of each entry is |ours - kit| / kit.
+These results come from run `af1926a6a229`. Our read tables are compared with the shipped `sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib` at the shipped index points, and ours are interpolated where the grids differ. The error of each entry is |ours - kit| / kit.
 
-**Result: miss.** The pooled median error is 4199.71 % over 36 entries, against a limit of 10 %.
+**Result: miss.** The pooled median error is 4720.39 % over 36 entries, against a limit of 10 %.
 
 Note that the shipped tables come from the analytical delay model of OpenRAM, not from simulation, as the macro maintainers state in efabless/sky130_sram_macros_old issues 9 and 10. A miss is expected here.
 
@@ -10,11 +10,11 @@ Note that the shipped tables come from the analytical delay model of OpenRAM, no
 
 | Pin | Related pin | Timing type | Table | Entries | Median error (%) |
 | --- | --- | --- | --- | ---: | ---: |
-| dout0 | clk0 | falling_edge | cell_rise | 9 | 1213.43 |
-| dout0 | clk0 | falling_edge | rise_transition | 9 | 22660.00 |
-| dout1 | clk1 | falling_edge | cell_rise | 9 | 1313.35 |
-| dout1 | clk1 | falling_edge | rise_transition | 9 | 31252.00 |
-| pooled | | | | 36 | 4199.71 |
+| dout0 | clk0 | falling_edge | cell_rise | 9 | 1273.87 |
+| dout0 | clk0 | falling_edge | rise_transition | 9 | 25640.00 |
+| dout1 | clk1 | falling_edge | cell_rise | 9 | 1338.38 |
+| dout1 | clk1 | falling_edge | rise_transition | 9 | 33112.00 |
+| pooled | | | | 36 | 4720.39 |
 
 ## Not compared
 

@@ -1,6 +1,6 @@
 # Input pin capacitance
 
-Run 6d8876c74282. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.
+Run 31675510be2b. Charge drawn from each pin's source over a full swing, divided by the swing, with the clocks low; a bus takes its largest bit. Corners whose functional check failed have none.
 
 ## ff_n40C_1v95
 

@@ -1,6 +1,6 @@
 # Tables against the whole macro, ff_n40C_1v95
 
-Run 6d8876c74282. The written tables at the whole macro's clock transition against its transistor-level run (tests/cases/whole/read_ff_n40C_1v95.txt), as the library is used: at each port and load, the latest read of the bits and scenarios A and B at that load, the earliest return to zero and the largest transition. The limit is the larger of 5 % and 2 ps. Times in ns.
+Run 31675510be2b. The written tables at the whole macro's clock transition against its transistor-level run (tests/cases/whole/read_ff_n40C_1v95.txt), as the library is used: at each port and load, the latest read of the bits and scenarios A and B at that load, the earliest return to zero and the largest transition. The limit is the larger of 5 % and 2 ps. Times in ns.
 
 | Port | Arc | Load (fF) | Tables | Whole macro | Error | Limit | Error over limit |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Read arcs at ff_n40C_1v95
 
-Run 6d8876c74282. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
+Run 31675510be2b. Every entry is the judged value of scenarios A (shared pull-down) and B (quiet neighbours): the later for the read arc and its transition, the earlier for the return to zero and its transition. Times in ns.
 
 | Port | Clock transition index | Load index | Arc | A | B | Judged | Pick |
 |---|---|---|---|---|---|---|---|

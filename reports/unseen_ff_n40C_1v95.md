@@ -1,6 +1,6 @@
 # Replica against the full column, ff_n40C_1v95
 
-Run 6d8876c74282. One point off the table grid in both axes and in the last interval of each: clock transition 0.7700 ns, load 0.01722 pF. `table` sets the Liberty tables' interpolation against the judged value of the full column's scenarios A and B (the later read, the earlier return to zero), and `table, replica` against that of the replica's own runs at the point, which is the interpolation error alone; A and B set each scenario's replica run against its full column. The limit of a time is the larger of 5 % of the full column's value and 2 ps, that of the split at the sense amplifier inputs when s_en crosses 50 % is 5 %. Times in ns, splits in mV.
+Run 31675510be2b. One point off the table grid in both axes and in the last interval of each: clock transition 0.7700 ns, load 0.01722 pF. `table` sets the Liberty tables' interpolation against the judged value of the full column's scenarios A and B (the later read, the earlier return to zero), and `table, replica` against that of the replica's own runs at the point, which is the interpolation error alone; A and B set each scenario's replica run against its full column. The limit of a time is the larger of 5 % of the full column's value and 2 ps, that of the split at the sense amplifier inputs when s_en crosses 50 % is 5 %. Times in ns, splits in mV.
 
 | Port | Arc | Against | Ours | Full column | Error | Limit | Error over limit |
 |---|---|---|---|---|---|---|---|

@@ -126,7 +126,7 @@ Both scenarios ran side by side. The measured read starts at 17.122 ns and the r
 
 ## With zeros beside the words of ones
 
-The first run (00abfe0faa74) held zeros in the words beside the words of ones, so that both of column 30's neighbours discharged a line beside the victim. Its figures are in `tests/cases/whole/read_ff_n40C_1v95_ones.txt`. Against the run above, no figure of a bit moved by more than 6.4 ps, and the judged figures by no more than 5.8 ps (the return to zero of port 1, later with zeros beside). Its figures as the library is used:
+The first run (00abfe0faa74) held zeros in the words beside the words of ones, so that both of column 30's neighbours discharged a line beside the victim. Its figures are in `tests/cases/whole/read_ff_n40C_1v95_zeros_beside.txt`. Against the run above, no figure of a bit moved by more than 6.4 ps, and the judged figures by no more than 5.8 ps (the return to zero of port 1, later with zeros beside). Its figures as the library is used:
 
 | port | load (fF) | read | return to zero | rise transition | fall transition |
 |---|---|---|---|---|---|
