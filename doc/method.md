@@ -216,7 +216,7 @@ At the corner where the kit ships its Liberty (tt, 1.8 V, 25 C) the tables are c
 
 The kit ships no Liberty at the other corners, so no accuracy gate against the kit runs there: the tables are set against the full column at the unseen point (Full column) and against the whole macro where its run is committed (Whole macro, below), and the interpolation between added clock transitions is checked on the replica (Clock-transition index). The library of ff_n40C_1v95 (which CI writes and `signoff` reads and judges) is committed under `lib/`. The libraries of ss_100C_1v60 and ss_150C_1v60 were removed from `lib/`, because the replica reads there only from 20 and 42 ns high and their margin has not passed the rule (Read margin). ss_150C_1v60 lies outside the -40 to 125 C range of the device models: its run report and the check report say that it is extrapolated. Between the added clock transitions the largest error was 24 ps against a limit of 107 ps at ff_n40C_1v95 (port 1's cell_fall at 0.77 ns, run 31675510be2b), and 70 ps at ss_100C_1v60 and 63 ps at ss_150C_1v60 in run e38df2ff7934, on netlists without the wiring of the whole macro, which those corners have not run since (reports/run_*.md).
 
-Read delays at the middle point of the functional check, ns after the falling clock edge (reports/check_sram1k.md): ff_n40C_1v95 3.44 to 3.65, tt_025C_1v80 4.47 to 5.20, ss_150C_1v60 7.07 to 8.42, ss_100C_1v60 7.41 to 8.94; ss_n40C_1v60 and ss_n40C_1v40 do not read.
+Read delays at the middle point of the functional check, ns after the falling clock edge (run 7dc7c2816ce8, `axle check --config signoff/sram1k.toml` with every corner but ss_150C_1v60, reports/check_sram1k_tt_025C_1v80_ss_100C_1v60_ss_n40C_1v60_ss_n40C_1v40_ff_n40C_1v95.md): ff_n40C_1v95 3.58 to 3.71, tt_025C_1v80 4.57 to 5.29, ss_100C_1v60 7.48 to 8.76; ss_n40C_1v60 and ss_n40C_1v40 do not read. At ss_150C_1v60 the start-level deck of scenario B stopped at its operating point on the wired netlists (pending list); before the wiring its check read in 7.07 to 8.42 ns (run 981493f2da35, reports/check_sram1k.md).
 
 ### Whole macro
 
