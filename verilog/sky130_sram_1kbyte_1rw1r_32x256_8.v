@@ -1,4 +1,8 @@
-// Behavioural model of the 1 KB dual-port SRAM macro, with dout returning to zero.
+// Behavioural model of the 1 KB dual-port SRAM macro. In a cycle in which a port is selected
+// for a read, its dout returns to zero: it is 0 while the clock is high and shows the word read
+// while the clock is low. The macro's dout does not return to zero otherwise: in a write cycle
+// dout0 shows the written data, and in a deselected cycle both ports hold the last word read.
+// This model gives 0 in both of those cycles.
 
 `timescale 1ns/1ps
 

@@ -208,7 +208,7 @@ A library that passes the rule carries `min_pulse_width` on `clk0` and `clk1` wi
 
 For each point and port the read arc and its transition take the later of scenarios A and B, and the return to zero and its transition the earlier. The return to zero is the hold margin of a flop that captures dout at the rising edge, so the earlier value is the safe one; a single table serves both checks in OpenSTA. The return to zero is taken at the characterisation low time only, and the least over every permitted low time waits for the minimum pulse width (pending list).
 
-The read arc keeps the kit's form (`falling_edge`, `non_unate`, `related_pin` the port's clock) with `cell_rise` and `rise_transition`. dout returns to zero: it is low while the clock is high and falls after the rising edge once `s_en` drops, so the return to zero is a second arc on the same pin with `timing_type : rising_edge` and `cell_fall` and `fall_transition`.
+The read arc keeps the kit's form (`falling_edge`, `non_unate`, `related_pin` the port's clock) with `cell_rise` and `rise_transition`. In a cycle in which the port is selected for a read, dout returns to zero: it is low while the clock is high and falls after the rising edge once `s_en` drops, so the return to zero is a second arc on the same pin with `timing_type : rising_edge` and `cell_fall` and `fall_transition`. Outside such a cycle dout does not return to zero. Chip select gates the precharge and `s_en`, so in a deselected cycle nothing resets and both ports hold the last word read through the high and the low time. In a write cycle `s_en` stays off and the sense amplifier's inputs follow the bitlines that the write driver pulls, so dout0 shows the written data by the end of the low time. The Verilog model gives 0 in both (pending list, `axle:macro_view`).
 
 ## Gates
 
