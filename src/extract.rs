@@ -452,7 +452,7 @@ fn run_magic(kit: &Kit, dir: &Path, script: &str, output: &str) -> Result<MagicR
 }
 
 /// Failures that Magic reports in its log without failing its exit status.
-fn check_log(log: &str, dir: &Path) -> Result<()> {
+pub(crate) fn check_log(log: &str, dir: &Path) -> Result<()> {
     if let Some(line) = log.lines().find(|line| line.starts_with("AXLE-ERROR")) {
         bail!("{line}");
     }

@@ -174,7 +174,7 @@ pub fn extract(kit: &Kit, build: &Path) -> Result<PathBuf> {
     if !result.status.success() {
         bail!("magic exited with {} (log {})", result.status, dir.join(LOG).display());
     }
-    check_log(&log, &dir).with_context(|| format!("log {}", dir.join(LOG).display()))?;
+    crate::extract::check_log(&log, &dir).with_context(|| format!("log {}", dir.join(LOG).display()))?;
 
     let out = folder(build);
     std::fs::create_dir_all(&out).with_context(|| format!("cannot create {}", out.display()))?;
@@ -188,27 +188,6 @@ pub fn extract(kit: &Kit, build: &Path) -> Result<PathBuf> {
     std::fs::remove_dir_all(&dir).ok();
     eprintln!("Magic extracted the flattened macro in {seconds:.0} s");
     Ok(out.join(NETLIST))
-}
-
-/// Failures that Magic reports in its log without failing its exit status.
-fn check_log(log: &str, dir: &Path) -> Result<()> {
-    for line in log.lines() {
-        if line.starts_with("AXLE-ERROR") {
-            bail!("{line}");
-        }
-        if line.contains("couldn't be read") || line.contains("Creating new cell") {
-            bail!("a cell is missing: {line}");
-        }
-        if let Some(place) = line.split(" read from path ").nth(1) {
-            if Path::new(place.trim()) != dir {
-                bail!("a cell was read from outside the job folder: {line}");
-            }
-        }
-    }
-    if !log.lines().any(|line| line == "AXLE-DONE") {
-        bail!("the script did not finish");
-    }
-    Ok(())
 }
 
 /// Magic's version, from its log (`Magic 8.3 revision 629`).
@@ -1983,11 +1962,11 @@ mod tests {
     fn magic_log_faults() {
         let dir = Path::new("/tmp/job");
         let good = "Cell top read from path /tmp/job\nAXLE-DONE\n";
-        assert!(check_log(good, dir).is_ok());
-        assert!(check_log("Cell top read from path /tmp/job\n", dir).is_err());
-        assert!(check_log("Cell top read from path /opt/pdk\nAXLE-DONE\n", dir).is_err());
-        assert!(check_log("AXLE-ERROR: no cell\nAXLE-DONE\n", dir).is_err());
-        assert!(check_log("Cell top couldn't be read\nAXLE-DONE\n", dir).is_err());
+        assert!(crate::extract::check_log(good, dir).is_ok());
+        assert!(crate::extract::check_log("Cell top read from path /tmp/job\n", dir).is_err());
+        assert!(crate::extract::check_log("Cell top read from path /opt/pdk\nAXLE-DONE\n", dir).is_err());
+        assert!(crate::extract::check_log("AXLE-ERROR: no cell\nAXLE-DONE\n", dir).is_err());
+        assert!(crate::extract::check_log("Cell top couldn't be read\nAXLE-DONE\n", dir).is_err());
     }
 
     #[test]
