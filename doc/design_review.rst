@@ -447,7 +447,7 @@ The change: the capacitance of every labelled net from Magic's extraction of the
      - Netlists lacked the wiring above the blocks, tied the select lines to VDD and gave the replica columns twice their bitline taps; the return to zero came up to 159 ps late, port 1's rise transition 7 % slow.
      - high
      - Flat extraction for labelled nets; driven select lines; each replica-column tap halved.
-     - ``reports/capacitance.md``, ``reports/reference_ff_n40C_1v95.md``, ``replica::tests::every_port_1_bitline_carries_as_many_taps_as_in_the_flat_extraction``.
+     - ``reports/capacitance.md``, ``reports/reference_ff_n40C_1v95.md``, ``replica::tests::every_port_1_bitline_carries_as_many_taps_as_in_the_flat_extraction``, ``reference::tests::the_library_before_the_wiring_misses_the_whole_macro_and_the_committed_one_meets_it``.
    * - W1
      - The victim's dout carries the heaviest bit's wire, so the return to zero is that of the heaviest bit, about 22 ps later than the lightest bit's on port 0.
      - high
