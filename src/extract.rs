@@ -1008,9 +1008,9 @@ pub fn check_terminals(kit: &Flat, ours: &Flat, nets: &[(String, String)], ours_
     let our_counts = ours.terminal_counts();
     let mut problems = Vec::new();
     for (kit_net, our_net) in nets {
-        let theirs = kit_counts.get(&kit_net.to_ascii_lowercase()).copied().unwrap_or(0);
-        let mine = our_counts.get(&our_net.to_ascii_lowercase()).copied().unwrap_or(0);
-        if theirs == 0 {
+        let theirs = kit_counts.get(&kit_net.to_ascii_lowercase()).copied().unwrap_or(0.0);
+        let mine = our_counts.get(&our_net.to_ascii_lowercase()).copied().unwrap_or(0.0);
+        if theirs == 0.0 {
             problems.push(format!("the kit's net {kit_net} has no device terminal"));
         } else if theirs != mine {
             problems.push(format!(
@@ -1046,7 +1046,7 @@ fn bit_cell_variants(kit: &Kit) -> Result<Vec<String>> {
     Ok(variants)
 }
 
-fn is_short(length: f64) -> bool {
+pub(crate) fn is_short(length: f64) -> bool {
     (length - 0.08e-6).abs() < 1e-12
 }
 
@@ -1813,6 +1813,18 @@ C0 mid gnd 1.2f
     }
 
     #[test]
+    fn a_half_tap_left_over_is_a_difference() {
+        let kit = flat(".subckt top bl gnd\nX0 gnd gnd bl gnd sky130_fd_pr__special_nfet_latch w=0.21 l=0.08 m=2\n.ends\n", Units::Scaled, "top");
+        for m in ["1.5", "2.5"] {
+            let ours = flat(&format!(".subckt top bl gnd\nX0 gnd gnd bl gnd sky130_fd_pr__special_nfet_latch w=0.21u l=0.08u m={m}\n.ends\n"), Units::Si, "top");
+            let error = check_terminals(&kit, &ours, &pairs(&[("bl", "bl")]), "ours.spice").unwrap_err().to_string();
+            assert!(error.contains(&format!("net bl has {m} device terminals")), "{error}");
+        }
+        let ours = flat(".subckt top bl gnd\nX0 gnd gnd bl gnd sky130_fd_pr__special_nfet_latch w=0.21u l=0.08u m=0.5\nX1 gnd gnd bl gnd sky130_fd_pr__special_nfet_latch w=0.21u l=0.08u m=1.5\n.ends\n", Units::Si, "top");
+        check_terminals(&kit, &ours, &pairs(&[("bl", "bl")]), "ours.spice").unwrap();
+    }
+
+    #[test]
     fn short_counted_net_is_named_with_both_counts() {
         let kit = flat(KIT, Units::Scaled, "top");
         let short = OURS.replace("X4 out mid vdd vdd", "X4 out other vdd vdd");
@@ -2033,7 +2045,7 @@ mod magic_tests {
             ("clk_buf1", 136),
             ("s_en1", 132),
         ] {
-            assert_eq!(counts[net], count, "{net}");
+            assert_eq!(counts[net], count as f64, "{net}");
         }
         let nets: Vec<(String, String)> = ["clk_buf0", "s_en1"]
             .iter()

@@ -148,8 +148,9 @@ pub fn write_columns(kit: &Kit, build: &Path, source: &replica::Source) -> Resul
 /// names, and checks the terminals of their path nets against the kit's netlist.
 fn write_level(kit: &Kit, build: &Path, level: &'static str, replicas: Vec<(Replica, BTreeMap<String, crate::column::Guess>)>) -> Result<Vec<Written>> {
     let mut kit_netlist = Netlist::read(&kit.macro_spice(), Units::Scaled)?;
-    // The kit's replica columns carry the whole of every shared tap too, and the count must
-    // see the same share as the netlists.
+    // The kit's replica-column cells carry the whole of every shared tap too, and the count
+    // must see the same share as the netlists. The dummy cell is also the dummy rows' cell,
+    // whose taps lie on no net that the count checks.
     let cells: Vec<String> = replica::SHARED_TAPS
         .iter()
         .filter_map(|block| kit_netlist.get(block).ok())

@@ -359,9 +359,10 @@ impl Netlist {
 
 impl Flat {
     /// Device terminals (drain, gate, source) on each net, with multipliers and fingers
-    /// expanded; bulk terminals are not counted.
-    pub fn terminal_counts(&self) -> BTreeMap<String, usize> {
-        // Summed before rounding, because a device can carry a share of a shared tap (m = 0.5).
+    /// expanded; bulk terminals are not counted. A count is not rounded, because a device can
+    /// carry its share of a tap that two cells share (m = 0.5), and a share left over is a
+    /// difference.
+    pub fn terminal_counts(&self) -> BTreeMap<String, f64> {
         let mut counts: BTreeMap<String, f64> = BTreeMap::new();
         for flat in &self.devices {
             let copies = flat.device.m * flat.device.nf;
@@ -369,7 +370,7 @@ impl Flat {
                 *counts.entry(node.clone()).or_insert(0.0) += copies;
             }
         }
-        counts.into_iter().map(|(net, count)| (net, count.round() as usize)).collect()
+        counts
     }
 
     /// Total capacitance to every other net, in farads, of each net.
@@ -995,8 +996,8 @@ Xb mid out vdd gnd inv
         let flat = netlist.flatten("top", &mut |_, _| Keep::All).unwrap();
         assert_eq!(flat.devices.len(), 4);
         let counts = flat.terminal_counts();
-        assert_eq!(counts["mid"], 4);
-        assert_eq!(counts["in"], 2);
+        assert_eq!(counts["mid"], 4.0);
+        assert_eq!(counts["in"], 2.0);
         assert_eq!(flat.devices[0].path, "xa/x0");
         let caps = flat.net_capacitance();
         assert!((caps["mid"] - 1.5e-15).abs() < 1e-20);
@@ -1009,7 +1010,7 @@ Xb mid out vdd gnd inv
             .flatten("top", &mut |path, _| if path == "xb" { Keep::Drop } else { Keep::All })
             .unwrap();
         assert_eq!(flat.devices.len(), 2);
-        assert_eq!(flat.terminal_counts()["mid"], 2);
+        assert_eq!(flat.terminal_counts()["mid"], 2.0);
     }
 
     #[test]
@@ -1071,7 +1072,7 @@ C2 out q1 1f
         let total = reduced.flat.net_capacitance();
         assert!((total["out"] - 5e-15).abs() < 1e-21, "{:?}", total);
         assert!(!total.contains_key("q1"));
-        assert_eq!(reduced.flat.terminal_counts()["in"], 6);
+        assert_eq!(reduced.flat.terminal_counts()["in"], 6.0);
     }
 
     #[test]

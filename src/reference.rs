@@ -244,52 +244,41 @@ mod tests {
         }
     }
 
-    /// One table of a library that AXLE wrote, from the first group named `kind` after `from`.
-    fn written_table(text: &str, from: usize, kind: &str) -> Lut {
-        let start = from + text[from..].find(&format!("{kind} (")).unwrap_or_else(|| panic!("no {kind}"));
-        let group = &text[start..start + text[start..].find(");\n                    }").unwrap()];
-        let quoted = |after: &str| -> Vec<String> {
-            let at = group.find(after).unwrap_or_else(|| panic!("{kind}: no {after}"));
-            let body = &group[at..];
-            let body = &body[..body.find(");").unwrap_or(body.len())];
-            body.split('"').skip(1).step_by(2).map(str::to_string).collect()
-        };
-        let numbers = |row: &str| -> Vec<f64> { row.split(',').map(|value| value.trim().parse().unwrap()).collect() };
-        Lut {
-            index_1: numbers(&quoted("index_1")[0]),
-            index_2: numbers(&quoted("index_2")[0]),
-            values: quoted("values").iter().map(|row| numbers(row)).collect(),
-        }
-    }
-
-    /// The read arcs of both dout buses of a library that AXLE wrote.
-    fn written_arcs(text: &str) -> [ReadArcs; 2] {
+    /// The read arcs of both dout buses of a library that AXLE wrote, read back as the shipped
+    /// Liberty is read.
+    fn written_arcs(path: &std::path::Path) -> [ReadArcs; 2] {
+        let library = crate::liberty::KitLiberty::read(path).unwrap();
         [0, 1].map(|port| {
-            let from = text.find(&format!("pin (dout{port}[31:0])")).unwrap();
+            let pin = library.port(&format!("dout{port}")).unwrap();
+            let table = |edge: &str, kind: &str| {
+                let arc = pin.arcs.iter().find(|arc| arc.timing_type == edge).unwrap();
+                arc.tables.iter().find(|table| table.kind == kind).unwrap().table.clone()
+            };
+            use crate::liberty::{READ_EDGE, RETURN_EDGE};
             ReadArcs {
-                cell_rise: written_table(text, from, "cell_rise"),
-                rise_transition: written_table(text, from, "rise_transition"),
-                cell_fall: written_table(text, from, "cell_fall"),
-                fall_transition: written_table(text, from, "fall_transition"),
+                cell_rise: table(READ_EDGE, "cell_rise"),
+                rise_transition: table(READ_EDGE, "rise_transition"),
+                cell_fall: table(RETURN_EDGE, "cell_fall"),
+                fall_transition: table(RETURN_EDGE, "fall_transition"),
             }
         })
     }
 
     /// The library of lib/ before the wiring of the whole macro (commit a8d5fdd, run
-    /// 1fb5b048f72a, kept as tests/cases/whole/FF_1p95V_n40C_before_wiring.lib) misses the
+    /// 1fb5b048f72a, kept under tests/cases/whole/before_wiring/) misses the
     /// whole macro where issue 31 found it missing; the committed library meets it.
     #[test]
     fn the_library_before_the_wiring_misses_the_whole_macro_and_the_committed_one_meets_it() {
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let figures = crate::whole::parse_figures(&std::fs::read_to_string(root.join(figures_file("ff_n40C_1v95"))).unwrap()).unwrap();
-        let read = |path: &str| std::fs::read_to_string(root.join(path)).unwrap();
-        let before = compare(&written_arcs(&read("tests/cases/whole/FF_1p95V_n40C_before_wiring.lib")), crate::whole::SLEW, &figures, 5.0, 2.0).unwrap();
+        let library = "sky130_sram_1kbyte_1rw1r_32x256_8_FF_1p95V_n40C.lib";
+        let before = compare(&written_arcs(&root.join("tests/cases/whole/before_wiring").join(library)), crate::whole::SLEW, &figures, 5.0, 2.0).unwrap();
         let missed: Vec<(usize, &str, u32)> = before.iter().filter(|row| row.ratio() > 1.0).map(|row| (row.port, row.arc, (row.load * 1e17).round() as u32)).collect();
         eprintln!("misses of the library before the wiring (port, arc, load in 0.01 fF): {missed:?}");
         for expected in [(1, "cell_fall", 2756), (0, "cell_fall", 2756), (0, "fall_transition", 172), (0, "rise_transition", 2756), (0, "rise_transition", 172)] {
             assert!(missed.contains(&expected), "{expected:?} not among the misses {missed:?}");
         }
-        let now = compare(&written_arcs(&read("lib/sky130_sram_1kbyte_1rw1r_32x256_8_FF_1p95V_n40C.lib")), crate::whole::SLEW, &figures, 5.0, 2.0).unwrap();
+        let now = compare(&written_arcs(&root.join("lib").join(library)), crate::whole::SLEW, &figures, 5.0, 2.0).unwrap();
         assert_eq!(now.len(), 32);
         let worst = worst(&now).unwrap();
         assert!(worst.ratio() <= 1.0, "{worst:?}");

@@ -168,12 +168,17 @@ fn storage_nodes(netlist: &Netlist, cell_name: &str) -> Result<(String, String)>
 /// carries one tap on each port-1 bitline, as in the layout, and one on a node of its own.
 pub(crate) const SHARED_TAPS: [&str; 2] = ["replica_column", "replica_column_0"];
 
-/// Gives each L = 0.08 um tap device of a cell half its multiplier, its share of the device
-/// it forms with the abutting cell's tap.
+/// A bitline tap of a bit cell: the latch nfet of L = 0.08 um.
+pub(crate) fn is_tap(device: &crate::netlist::Device) -> bool {
+    device.model == "sky130_fd_pr__special_nfet_latch" && crate::extract::is_short(device.l)
+}
+
+/// Gives each tap device of a cell half its multiplier, its share of the device it forms with
+/// the abutting cell's tap.
 pub(crate) fn halve_shared_taps(subckt: &mut Subckt) {
     for element in subckt.elements.iter_mut() {
         if let crate::netlist::Element::Device(device) = element {
-            if device.model == "sky130_fd_pr__special_nfet_latch" && (device.l - 0.08e-6).abs() < 1e-12 {
+            if is_tap(device) {
                 device.m *= 0.5;
             }
         }
@@ -1028,15 +1033,8 @@ mod tests {
         let build = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("build");
         let source = crate::flow::extracted(&kit, &build).unwrap();
         let elaborated = source.elaborate().unwrap();
-        let mut taps: BTreeMap<String, f64> = BTreeMap::new();
-        for flat in &elaborated.flat.devices {
-            let device = &flat.device;
-            if device.model == "sky130_fd_pr__special_nfet_latch" && (device.l - 0.08e-6).abs() < 1e-12 {
-                for node in &device.nodes[..3] {
-                    *taps.entry(node.clone()).or_insert(0.0) += device.m * device.nf;
-                }
-            }
-        }
+        let devices = elaborated.flat.devices.iter().filter(|flat| is_tap(&flat.device)).cloned().collect();
+        let taps = crate::netlist::Flat { devices, capacitors: Vec::new() }.terminal_counts();
         let mut lines = vec!["rbl_bl1".to_string(), "xbank0/rbl_bl_1_0".to_string()];
         for column in [0, 29, 30, 31, 63] {
             lines.push(format!("xbank0/bl_1_{column}"));
