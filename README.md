@@ -15,7 +15,7 @@ The first command reads the corners of `signoff/sram1k_sample.toml`, the configu
 
 A corner gets a library only when its tables and replica come within 5 % or 2 ps of the full column at the unseen point, its tables within 5 % or 2 ps and its pin capacitances within 5 % of the whole macro, and its read margin passes the rule of the method notes (Read margin), and the library then carries the clock phases of its tables as `min_pulse_width` of both clocks. CI runs the margin with 50 samples of port 1's read of '0' after '1' (`--margin-samples 50 --margin-ports 1 --margin-reads zero`, the defaults); a release passes `--margin-samples 200 --margin-ports 0,1 --margin-reads zero,one`. `axle margin` runs the margin study alone at every corner of a configuration and writes `reports/margin_CORNER.md`, and with `--margin-nominal` it runs the benches once without mismatch.
 
-`--config signoff/sram1k.toml` takes every corner of the release instead, and `--corner NAME` (repeated) some of them; a release runs one or two corners at a time. `axle check --config signoff/sram1k.toml` runs the functional check alone at every corner and writes `reports/check_sram1k.md`. The libraries of `lib/` come from such runs and name the run that made them. `axle column` writes the full column netlists alone, and `axle unseen` runs the unseen-point comparison at every corner of a configuration that gets a library; `signoff` runs it as its bench `unseen`, one corner at a time (SIGNOFF_CORNER), with the full column built under the hierarchy of the netlist it names. `axle whole extract` flattens the macro's layout and extracts it with Magic into `build/whole`, and `axle whole read --scenario A,B` and `axle whole pins` simulate the whole macro's read and eight of its input pins, writing `reports/whole_CORNER.md` and the figures under `tests/cases/whole/` that the gate reads (about an hour of one core a scenario at ff_n40C_1v95; not run by CI). `axle compare OLD_BUILD` compares every read and pin deck that another build folder's cache and this one's both hold, value by value, and writes `reports/decks_compared.md`.
+`--config signoff/sram1k.toml` takes every corner of the release instead, and `--corner NAME` (repeated) some of them; a release runs one or two corners at a time. `axle check --config signoff/sram1k.toml` runs the functional check alone at every corner and writes `reports/check_sram1k.md`. The libraries of `lib/` come from such runs and name the run that made them. `axle column` writes the full column netlists alone, and `axle unseen` runs the unseen-point comparison at every corner of a configuration that gets a library; `signoff` runs it as its bench `unseen`, one corner at a time (SIGNOFF_CORNER), with the full column built under the hierarchy of the netlist it names. `axle whole extract` flattens the macro's layout and extracts it with Magic into `build/whole`, and `axle whole read --scenario A,B` and `axle whole pins` simulate the whole macro's read and eight of its input pins, writing `reports/whole_CORNER.md` and the figures under `tests/cases/whole/` that the gate reads (about 83 minutes of one core a scenario at ff_n40C_1v95; not run by CI). `axle compare OLD_BUILD` compares every read and pin deck that another build folder's cache and this one's both hold, value by value, and writes `reports/decks_compared.md`.
 
 The tests share `build/` with the main job. Besides the unit tests they check the shared model cards at ff_n40C_1v95 and tt_025C_1v80 and simulate the start levels at ff_n40C_1v95, simulate the replica's functional check at ff_n40C_1v95 (whose check deck of scenario A also prints the waveforms that drive the margin benches), the table deck of scenario A at ff_n40C_1v95 with its last point alone, and the replica against the full column at the unseen point of ff_n40C_1v95, scenario A (the command of the doubled pull-down fault). The main job then finds those decks in the cache. `tests/verilog.rs` compiles the behavioural model of `verilog/` with Icarus and runs a write, read, write, read sequence on both ports. doc/budget.md gives the measured time of each step of `.ci/run`.
 

@@ -147,7 +147,7 @@ The full column's decks cost 62.4 and 102.1 s (start levels) and 307.6 and 304.5
 
 ## Wiring of the whole macro
 
-The capacitance of every labelled net now comes from Magic's extraction of the flattened macro (doc/method.md, Wiring of the whole macro). That extraction (`build/extract/whole.ext`, 136 MB) runs on one thread beside the blocks' extractions on the other: in the clean-clone run of commit 03e13a6 below the blocks and tiles took 1.1 minutes and the flattened macro 5.2 minutes, so the extraction ends about 4 minutes later than the blocks alone would. Reading it, with the assembly's capacitance check, takes about 4 s a command. The fourth fault (`flat_partition`, a unit test of the partition of the capacitors) runs no deck.
+The capacitance of every labelled net now comes from Magic's extraction of the flattened macro (doc/method.md, Wiring of the whole macro). That extraction (`build/extract/whole.ext`, 136 MB) runs on one thread beside the blocks' extractions on the other: in the clean-clone run of commit 03e13a6 below the blocks and tiles took 1.1 minutes and the flattened macro 5.2 minutes, so the extraction ends about 4 minutes later than the blocks alone would. Reading it, with the assembly's capacitance check, takes about 4 s a command. The fourth fault (`flat_partition`, a unit test of the partition of the capacitors) runs no deck. The whole macro's runs (doc/method.md, Whole macro) are not part of CI: its read took 82 and 89 s of set-up, 2,885 and 2,829 s for the operating point and 2,003 and 2,001 s for the transient in scenarios A and B, side by side (run ae4d741eafcd, reports/whole_ff_n40C_1v95.md), and its pin deck 72 s of set-up, 2,250 s for the operating point and 976 s for the transient (run da991b1953ba).
 
 The clean-clone run of commit 03e13a6 (`taskset -c 0,1`, empty HOME, `../shared` beside the clone) ended green with SIGNOFF PASS in 47.7 minutes, while the release run of the same commit held six ngspice processes on the machine's other six cores for all of it:
 

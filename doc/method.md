@@ -220,7 +220,11 @@ Read delays at the middle point of the functional check, ns after the falling cl
 
 ### Whole macro
 
-The whole macro is the reference that shares nothing with the assembly: Magic's extraction of the flattened layout (Wiring of the whole macro), 127,368 transistors and 372,912 capacitors, bound to the shared model cards and run in ngspice at ff_n40C_1v95 (`axle whole read`, about an hour of one core a scenario; reports/whole_ff_n40C_1v95.md). The clocks are ramps of 5 ps at the pins with the library's phases, and the sequence is the replica's: a read of the ones, a read of address 0 and the measured read of the ones with the rising edge that ends it, in scenarios A and B. The words read hold all ones and the words beside them 55555555, so that column 30's neighbours store what the replica stores in them; every other word holds zeros. Every dout bit carries one of four loads (1.7225, 6.89, 17.2 and 27.56 fF, eight bits each). With zeros beside the words of ones instead, the judged figures moved by at most 5.8 ps.
+The whole macro is the reference that shares nothing with the assembly: Magic's extraction of the flattened layout (Wiring of the whole macro), 127,368 transistors and 372,912 capacitors, bound to the shared model cards and run in ngspice at ff_n40C_1v95 (`axle whole read`, about 83 minutes of one core a scenario, both side by side; reports/whole_ff_n40C_1v95.md). The clocks are ramps of 5 ps at the pins with the library's phases, and the sequence is the replica's: a read of the ones, a read of address 0 and the measured read of the ones with the rising edge that ends it, in scenarios A and B. The words read hold all ones and the words beside them 55555555, so that column 30's neighbours store what the replica stores in them; every other word holds zeros. Every dout bit carries one of four loads (1.7225, 6.89, 17.2 and 27.56 fF, eight bits each). With zeros beside the words of ones instead (run 00abfe0faa74, `tests/cases/whole/read_ff_n40C_1v95_zeros_beside.txt`), so that both of column 30's neighbours discharge a line beside the victim, no figure of a bit moved by more than 6.4 ps and the judged figures by no more than 5.8 ps (port 1's return to zero, later with zeros beside).
+
+The rise transition of dout holds a slow start before `s_en`: the sense amplifier is transparent while `s_en` is low, so in run ae4d741eafcd `dout0[15]` creeps up as BR discharges and reaches 10 % of VDD at 3.044 ns (A) and 2.737 ns (B) after the falling edge, before `s_en` rises at 3.483 and 3.497 ns, and 90 % at 3.826 and 3.812 ns. BR of column 30 falls earlier in B (2.029 against 2.317 ns), so every bit's rise transition is about 0.3 ns longer in B on both ports, while the reads differ by less than 25 ps. These times were read from the run's waveform files and agree with its measured 50 % crossings to 0.1 ps.
+
+The whole macro's pin deck (`axle whole pins`, run da991b1953ba) holds both clocks low in the held state of scenario A, and each pin in turn takes a full-swing edge of 100 ps in its own 1 ns slot while every other pin stays still, the clocks last; the charge that the pin's own source delivers over its slot, divided by the swing, is its capacitance (`tests/cases/whole/pins_ff_n40C_1v95.txt`).
 
 The main job sets the written tables at that clock transition against the whole macro's figures as the library is used: at each port and load the latest read and the largest transitions of the eight bits and two scenarios there, and the earliest return to zero, within the larger of 5 % and 2 ps. It sets the pin deck against the whole macro's own pin deck on eight pins (both end bits of both address buses, `din0[15]`, `csb0` and both clocks; `axle whole pins`) within 5 %. A corner that misses is left out and listed with its worst row; a corner that would get a library with no figures of the whole macro under `tests/cases/whole/` fails the run, so only ff_n40C_1v95 can get a library today. The figures come from runs ae4d741eafcd (read) and da991b1953ba (pins), and the library of `lib/` met them within 0.86 of the limit (port 1's fall_transition at 1.72 fF, 0.2283 against 0.2385 ns) and its pins within 1.9 % (reports/reference_ff_n40C_1v95.md).
 

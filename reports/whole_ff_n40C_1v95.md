@@ -105,37 +105,3 @@ The waveforms of these nets, with `clk` and `dout[15]` of both ports, from the m
 
 Both scenarios ran side by side. The measured read starts at 17.122 ns and the run ends at 28.131 ns.
 
-## Pin capacitance
-
-`axle whole pins --corner ff_n40C_1v95` (run da991b1953ba) ran the pin deck on the same netlist. Both clocks are low in the held state of scenario A, and each pin in turn takes a full-swing edge of 100 ps in its own 1 ns slot while every other pin stays still, with the clocks last. The capacitance is the charge that the pin's own source delivered over its slot, divided by the swing. The run took 72 s of set-up, 2250 s for the operating point and 976 s for the transient (876 time points). This section is written by hand from that run, because the read bench does not write it.
-
-| pin | capacitance (fF) |
-|---|---|
-| `addr0[0]` | 7.929 |
-| `addr0[7]` | 12.256 |
-| `addr1[0]` | 9.147 |
-| `addr1[7]` | 15.545 |
-| `din0[15]` | 8.131 |
-| `csb0` | 8.013 |
-| `clk0` | 6.087 |
-| `clk1` | 4.979 |
-
-## Notes
-
-- The rise transition holds a slow start before `s_en`. The sense amplifier is transparent while `s_en` is low, so `dout0[15]` creeps up as BR discharges and reaches 10 % of VDD at 3.044 ns in A and 2.737 ns in B, before `s_en` rises at 3.483 and 3.497 ns. The 90 % point comes at 3.826 and 3.812 ns. BR of column 30 falls earlier in B (2.029 against 2.317 ns), so every bit's rise transition is about 0.3 ns longer in B on both ports, while the reads differ by less than 25 ps. These times are read from the waveform files and agree with the measured 50 % crossings to 0.1 ps.
-
-## With zeros beside the words of ones
-
-The first run (00abfe0faa74) held zeros in the words beside the words of ones, so that both of column 30's neighbours discharged a line beside the victim. Its figures are in `tests/cases/whole/read_ff_n40C_1v95_zeros_beside.txt`. Against the run above, no figure of a bit moved by more than 6.4 ps, and the judged figures by no more than 5.8 ps (the return to zero of port 1, later with zeros beside). Its figures as the library is used:
-
-| port | load (fF) | read | return to zero | rise transition | fall transition |
-|---|---|---|---|---|---|
-| 0 | 1.7225 | 3.566 (A, bit 3) | 2.050 (A, bit 2) | 1.040 (B, bit 0) | 0.306 (A, bit 3) |
-| 0 | 27.56 | 3.642 (A, bit 8) | 2.257 (A, bit 15) | 1.080 (B, bit 8) | 0.598 (B, bit 8) |
-| 0 | 6.89 | 3.579 (A, bit 18) | 2.095 (A, bit 19) | 1.038 (B, bit 18) | 0.358 (B, bit 18) |
-| 0 | 17.2 | 3.608 (A, bit 24) | 2.170 (A, bit 29) | 1.052 (B, bit 24) | 0.472 (A, bit 24) |
-| 1 | 1.7225 | 3.685 (A, bit 1) | 1.993 (A, bit 4) | 1.213 (B, bit 0) | 0.238 (A, bit 1) |
-| 1 | 27.56 | 3.753 (A, bit 9) | 2.218 (A, bit 15) | 1.227 (B, bit 8) | 0.534 (A, bit 8) |
-| 1 | 6.89 | 3.698 (A, bit 21) | 2.048 (A, bit 19) | 1.205 (B, bit 23) | 0.293 (A, bit 21) |
-| 1 | 17.2 | 3.725 (A, bit 25) | 2.138 (A, bit 24) | 1.209 (B, bit 31) | 0.417 (A, bit 31) |
-
