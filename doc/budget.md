@@ -160,3 +160,15 @@ The clean-clone run of commit 03e13a6 (`taskset -c 0,1`, empty HOME, `../shared`
 | `signoff run`, of which the four faults 6.9 min | 7.4 min |
 
 Its decks took 43.3 minutes of one core in the clone's cache, against 65.3 in the run of eb54432. The table decks took 172 and 223 s at tt_025C_1v80 and 263 and 333 s at ff_n40C_1v95 (13 points, 20 and 26 s a point, against the 52.0 s counted above), the full column's read decks 338 and 363 s, the margin's two decks of 25 samples 175 s each (7.0 s a sample) and the pin deck at ff_n40C_1v95 83 s. `deck::tests::ci_fits_its_hour` still counts the costs above, so its 59.5 minutes overstate this run.
+
+The clean-clone run of commit 56e6ee0 (`taskset -c 0,1`, empty HOME, `../shared` copied beside the clone, nothing else heavy on the machine) ended green with SIGNOFF PASS, faults 4 of 4, in 43.1 minutes:
+
+| step | measured |
+|---|---|
+| build, with the crates fetched | 4.1 min |
+| unit tests, with the extraction (ended 3.7 minutes into them) | 4.2 min |
+| deck tests | 11.6 min |
+| main job | 15.7 min |
+| `signoff run`, of which the four faults 7.1 min | 7.6 min |
+
+Its decks took 39.3 minutes of one core. The commit after it changes only this file.
