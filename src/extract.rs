@@ -205,17 +205,15 @@ pub fn run(kit: &Kit, out: &Path) -> Result<Summary> {
         .map(|(name, _)| tiles.remove(*name).ok_or_else(|| anyhow!("the extraction of {name} returned nothing")))
         .collect::<Result<Vec<_>>>()?;
 
-    let path = folder.join("summary.md");
     let whole = whole.ok_or_else(|| anyhow!("the extraction of the whole macro returned nothing"))?;
-    let summary = Summary {
-        path: path.clone(),
+    let mut summary = Summary {
+        path: folder.join("summary.md"),
         blocks,
         cells,
         tiles,
         whole,
         pairs,
     };
-    std::fs::write(&path, summary.markdown()).with_context(|| format!("cannot write {}", path.display()))?;
 
     let mismatches: Vec<String> = summary
         .blocks
@@ -232,10 +230,16 @@ pub fn run(kit: &Kit, out: &Path) -> Result<Summary> {
                 .map(move |line| format!("bit cell {}: {line}", cell.variant))
         }))
         .collect();
+    // summary.md marks a finished extraction that later commands load, so an extraction whose
+    // devices differ from the kit's writes its summary under another name.
+    if !mismatches.is_empty() {
+        summary.path = folder.join("summary.failed.md");
+    }
+    std::fs::write(&summary.path, summary.markdown()).with_context(|| format!("cannot write {}", summary.path.display()))?;
     if !mismatches.is_empty() {
         bail!(
             "the extracted devices differ from the kit's (see {}):\n{}",
-            path.display(),
+            summary.path.display(),
             mismatches.join("\n")
         );
     }

@@ -16,13 +16,33 @@ use crate::report::Pending;
 // EXTRACTION AND REPLICA
 
 /// The extracted source of the replica, extracting first when `build` holds no extraction.
+///
+/// The look for the summary and the extraction hold one lock of the process. Two threads that
+/// both found no summary would otherwise run Magic in the same job folders (they are named by
+/// the process and the job), each clearing the other's files.
 pub fn extracted(kit: &Kit, build: &Path) -> Result<replica::Source> {
     let folder = build.join("extract");
-    if !folder.join("summary.md").is_file() {
+    once_in_process(&folder.join("summary.md"), || {
         let summary = extract::run(kit, build)?;
         eprintln!("extraction written to {}", summary.path.display());
-    }
+        Ok(())
+    })?;
     replica::Source::load(&kit.macro_spice(), &folder)
+}
+
+/// Runs `make` unless `marker` is a file, under one lock of the process, so that threads asking
+/// at once run it once. `make` must write `marker` when it succeeds.
+fn once_in_process(marker: &Path, make: impl FnOnce() -> Result<()>) -> Result<()> {
+    static HELD: std::sync::Mutex<()> = std::sync::Mutex::new(());
+    let _held = HELD.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    if marker.is_file() {
+        return Ok(());
+    }
+    make()?;
+    if !marker.is_file() {
+        bail!("{} is missing after the run that writes it", marker.display());
+    }
+    Ok(())
 }
 
 // CAPACITANCE AGAINST THE FLAT EXTRACTION
@@ -1020,6 +1040,45 @@ fn replica_failures(check: &ReadDeck, outcome: &crate::pool::Outcome, corner: &C
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn fresh_marker(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("axle-once-{}-{name}", std::process::id()));
+        std::fs::remove_dir_all(&dir).ok();
+        std::fs::create_dir_all(&dir).unwrap();
+        dir.join("summary.md")
+    }
+
+    /// The failure of issue 31's first submission: two tests found no extraction at once and
+    /// ran Magic twice in the same job folders.
+    #[test]
+    fn threads_asking_at_once_run_the_extraction_once() {
+        let marker = fresh_marker("threads");
+        let runs = std::sync::atomic::AtomicUsize::new(0);
+        std::thread::scope(|scope| {
+            for _ in 0..4 {
+                scope.spawn(|| {
+                    once_in_process(&marker, || {
+                        runs.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                        std::thread::sleep(std::time::Duration::from_millis(200));
+                        std::fs::write(&marker, "done").unwrap();
+                        Ok(())
+                    })
+                    .unwrap();
+                });
+            }
+        });
+        assert_eq!(runs.into_inner(), 1);
+    }
+
+    #[test]
+    fn a_failed_extraction_is_run_again_and_a_missing_summary_fails() {
+        let marker = fresh_marker("failed");
+        assert!(once_in_process(&marker, || bail!("Magic failed")).is_err());
+        let error = once_in_process(&marker, || Ok(())).unwrap_err();
+        assert!(format!("{error}").contains("missing after the run"), "{error}");
+        once_in_process(&marker, || Ok(std::fs::write(&marker, "done")?)).unwrap();
+        once_in_process(&marker, || panic!("a finished extraction is not run again")).unwrap();
+    }
 
     #[test]
     fn a_guess_the_operating_point_left_is_an_error() {

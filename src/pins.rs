@@ -1047,12 +1047,8 @@ mod tests {
         SOURCE.get_or_init(|| {
             let kit = Kit::open("sky130").unwrap();
             let build = Path::new(env!("CARGO_MANIFEST_DIR")).join("build");
-            let folder = build.join("extract");
             // A fresh checkout has no extraction yet; the one made here serves the main job too.
-            if !folder.join("summary.md").is_file() {
-                crate::extract::run(&kit, &build).unwrap();
-            }
-            Source::load(&kit.macro_spice(), &folder).unwrap()
+            crate::flow::extracted(&kit, &build).unwrap()
         })
     }
 
