@@ -172,3 +172,15 @@ The clean-clone run of commit 56e6ee0 (`taskset -c 0,1`, empty HOME, `../shared`
 | `signoff run`, of which the four faults 7.1 min | 7.6 min |
 
 Its decks took 39.3 minutes of one core. The commit after it changes only this file.
+
+The external CI failed on bd1bc98 in its unit tests (two tests ran the extraction at once; commit 7cfb853 mends it). The clean-clone runs of 7cfb853, one on `taskset -c 0,1` and one on `taskset -c 2,3`, side by side, each with an empty HOME and `../shared` copied beside the clone, both ended green with SIGNOFF PASS, faults 4 of 4, in 40.8 and 41.0 minutes. The steps of the run on cores 0 and 1, from the times its output prints (the main job is the rest of the wall time):
+
+| step | measured |
+|---|---|
+| build, with the crates fetched | 3.6 min |
+| unit tests, with the extraction | 3.9 min |
+| deck tests | 11.1 min |
+| main job | 14.9 min |
+| `signoff run`, of which the four faults 6.4 min | 7.3 min |
+
+The commit after it changes only this file.
