@@ -137,8 +137,46 @@ pub type Pairs = BTreeMap<(String, String), usize>;
 
 // ENTRY
 
+/// One extraction at a time in a process: its job folders are named by the process and the
+/// job, and every run writes the same files of `out/extract`, so two at once would clear and
+/// overwrite each other's files.
+static RUNNING: std::sync::Mutex<()> = std::sync::Mutex::new(());
+
+fn alone() -> std::sync::MutexGuard<'static, ()> {
+    RUNNING.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
 /// Extracts the blocks and the bit cell tile into `out/extract` and checks them against the kit.
 pub fn run(kit: &Kit, out: &Path) -> Result<Summary> {
+    let _alone = alone();
+    run_alone(kit, out)
+}
+
+/// Extracts as `run` does unless `out/extract` holds a finished extraction (its summary.md).
+/// Threads that ask at once wait for the one that runs Magic.
+pub fn ensure(kit: &Kit, out: &Path) -> Result<()> {
+    once(&out.join("extract").join("summary.md"), || {
+        let summary = run_alone(kit, out)?;
+        eprintln!("extraction written to {}", summary.path.display());
+        Ok(())
+    })
+}
+
+/// Runs `make` unless `marker` is a file, holding the extraction's lock. `make` must write
+/// `marker` when it succeeds.
+fn once(marker: &Path, make: impl FnOnce() -> Result<()>) -> Result<()> {
+    let _alone = alone();
+    if marker.is_file() {
+        return Ok(());
+    }
+    make()?;
+    if !marker.is_file() {
+        bail!("{} is missing after the run that writes it", marker.display());
+    }
+    Ok(())
+}
+
+fn run_alone(kit: &Kit, out: &Path) -> Result<Summary> {
     let start = SystemTime::now();
     let folder = out.join("extract");
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
@@ -1765,6 +1803,45 @@ fn list_or_none(items: &[String]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn fresh_marker(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("axle-once-{}-{name}", std::process::id()));
+        std::fs::remove_dir_all(&dir).ok();
+        std::fs::create_dir_all(&dir).unwrap();
+        dir.join("summary.md")
+    }
+
+    /// The failure of issue 31's first submission: two tests found no extraction at once and
+    /// ran Magic twice in the same job folders.
+    #[test]
+    fn threads_asking_at_once_run_the_extraction_once() {
+        let marker = fresh_marker("threads");
+        let runs = std::sync::atomic::AtomicUsize::new(0);
+        std::thread::scope(|scope| {
+            for _ in 0..4 {
+                scope.spawn(|| {
+                    once(&marker, || {
+                        runs.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                        std::thread::sleep(std::time::Duration::from_millis(200));
+                        std::fs::write(&marker, "done").unwrap();
+                        Ok(())
+                    })
+                    .unwrap();
+                });
+            }
+        });
+        assert_eq!(runs.into_inner(), 1);
+    }
+
+    #[test]
+    fn a_failed_extraction_is_run_again_and_a_missing_summary_fails() {
+        let marker = fresh_marker("failed");
+        assert!(once(&marker, || bail!("Magic failed")).is_err());
+        let error = once(&marker, || Ok(())).unwrap_err();
+        assert!(format!("{error}").contains("missing after the run"), "{error}");
+        once(&marker, || Ok(std::fs::write(&marker, "done")?)).unwrap();
+        once(&marker, || panic!("a finished extraction is not run again")).unwrap();
+    }
 
     const KIT: &str = "\
 .SUBCKT inv A Z vdd gnd

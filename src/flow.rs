@@ -16,33 +16,9 @@ use crate::report::Pending;
 // EXTRACTION AND REPLICA
 
 /// The extracted source of the replica, extracting first when `build` holds no extraction.
-///
-/// The look for the summary and the extraction hold one lock of the process. Two threads that
-/// both found no summary would otherwise run Magic in the same job folders (they are named by
-/// the process and the job), each clearing the other's files.
 pub fn extracted(kit: &Kit, build: &Path) -> Result<replica::Source> {
-    let folder = build.join("extract");
-    once_in_process(&folder.join("summary.md"), || {
-        let summary = extract::run(kit, build)?;
-        eprintln!("extraction written to {}", summary.path.display());
-        Ok(())
-    })?;
-    replica::Source::load(&kit.macro_spice(), &folder)
-}
-
-/// Runs `make` unless `marker` is a file, under one lock of the process, so that threads asking
-/// at once run it once. `make` must write `marker` when it succeeds.
-fn once_in_process(marker: &Path, make: impl FnOnce() -> Result<()>) -> Result<()> {
-    static HELD: std::sync::Mutex<()> = std::sync::Mutex::new(());
-    let _held = HELD.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
-    if marker.is_file() {
-        return Ok(());
-    }
-    make()?;
-    if !marker.is_file() {
-        bail!("{} is missing after the run that writes it", marker.display());
-    }
-    Ok(())
+    extract::ensure(kit, build)?;
+    replica::Source::load(&kit.macro_spice(), &build.join("extract"))
 }
 
 // CAPACITANCE AGAINST THE FLAT EXTRACTION
@@ -171,17 +147,14 @@ fn write_level(kit: &Kit, build: &Path, level: &'static str, replicas: Vec<(Repl
     // The kit's replica-column cells carry the whole of every shared tap too, and the count
     // must see the same share as the netlists. The dummy cell is also the dummy rows' cell,
     // whose taps lie on no net that the count checks.
-    let cells: Vec<String> = replica::SHARED_TAPS
-        .iter()
-        .filter_map(|block| kit_netlist.get(block).ok())
-        .flat_map(|subckt| subckt.instances().map(|instance| instance.cell.clone()).collect::<Vec<_>>())
-        .collect::<std::collections::BTreeSet<_>>()
-        .into_iter()
-        .collect();
+    let mut cells = std::collections::BTreeSet::new();
+    for block in replica::SHARED_TAPS {
+        let subckt = kit_netlist.get(block).with_context(|| format!("in {}", kit.macro_spice().display()))?;
+        cells.extend(subckt.instances().map(|instance| instance.cell.clone()));
+    }
     for cell in cells {
-        if let Some(subckt) = kit_netlist.subckts.get_mut(&cell) {
-            replica::halve_shared_taps(subckt);
-        }
+        let subckt = kit_netlist.subckts.get_mut(&cell).ok_or_else(|| anyhow::anyhow!("{}: no subcircuit {cell}", kit.macro_spice().display()))?;
+        replica::halve_shared_taps(subckt);
     }
     let reference = kit_netlist.flatten(MACRO, &mut |_, _| Keep::All)?;
     let folder = build.join(level);
@@ -1040,45 +1013,6 @@ fn replica_failures(check: &ReadDeck, outcome: &crate::pool::Outcome, corner: &C
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn fresh_marker(name: &str) -> PathBuf {
-        let dir = std::env::temp_dir().join(format!("axle-once-{}-{name}", std::process::id()));
-        std::fs::remove_dir_all(&dir).ok();
-        std::fs::create_dir_all(&dir).unwrap();
-        dir.join("summary.md")
-    }
-
-    /// The failure of issue 31's first submission: two tests found no extraction at once and
-    /// ran Magic twice in the same job folders.
-    #[test]
-    fn threads_asking_at_once_run_the_extraction_once() {
-        let marker = fresh_marker("threads");
-        let runs = std::sync::atomic::AtomicUsize::new(0);
-        std::thread::scope(|scope| {
-            for _ in 0..4 {
-                scope.spawn(|| {
-                    once_in_process(&marker, || {
-                        runs.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                        std::thread::sleep(std::time::Duration::from_millis(200));
-                        std::fs::write(&marker, "done").unwrap();
-                        Ok(())
-                    })
-                    .unwrap();
-                });
-            }
-        });
-        assert_eq!(runs.into_inner(), 1);
-    }
-
-    #[test]
-    fn a_failed_extraction_is_run_again_and_a_missing_summary_fails() {
-        let marker = fresh_marker("failed");
-        assert!(once_in_process(&marker, || bail!("Magic failed")).is_err());
-        let error = once_in_process(&marker, || Ok(())).unwrap_err();
-        assert!(format!("{error}").contains("missing after the run"), "{error}");
-        once_in_process(&marker, || Ok(std::fs::write(&marker, "done")?)).unwrap();
-        once_in_process(&marker, || panic!("a finished extraction is not run again")).unwrap();
-    }
 
     #[test]
     fn a_guess_the_operating_point_left_is_an_error() {

@@ -186,7 +186,8 @@ pub(crate) fn halve_shared_taps(subckt: &mut Subckt) {
 }
 
 /// The macro as the replica sees it: the kit's hierarchy above the blocks, each block as Magic
-/// extracted it, and the array built from the tiles.
+/// extracted it, and the array built from the tiles. It is not changed after `load`, because
+/// the first elaboration is kept.
 pub struct Source {
     pub netlist: Netlist,
     /// Magic's flat netlist of each block, for its capacitors.
@@ -194,6 +195,9 @@ pub struct Source {
     /// The flattened extraction of the whole macro, for the capacitors of every net it labels.
     pub whole: crate::routing::Whole,
     pub placements: crate::routing::Placements,
+    /// The elaborated macro, made at the first call that asks for it: each scenario, level and
+    /// check starts from it, and making it takes about eight times as long as a copy.
+    elaborated: std::sync::OnceLock<(Elaborated, crate::routing::Routed)>,
 }
 
 impl Source {
@@ -273,7 +277,7 @@ impl Source {
         let placed = folder.join(crate::extract::PLACED);
         let text = std::fs::read_to_string(&placed).with_context(|| format!("cannot read {}", placed.display()))?;
         let placements = crate::routing::parse_placements(&text, &crate::extract::covered_cells()).with_context(|| format!("in {}", placed.display()))?;
-        Ok(Source { netlist, capacitors, whole, placements })
+        Ok(Source { netlist, capacitors, whole, placements, elaborated: std::sync::OnceLock::new() })
     }
 
     pub fn elaborate(&self) -> Result<Elaborated> {
@@ -282,6 +286,14 @@ impl Source {
 
     /// The elaborated macro with its capacitors, and every net's total in the flat extraction.
     pub fn elaborate_with_flat_totals(&self) -> Result<(Elaborated, crate::routing::Routed)> {
+        if let Some(made) = self.elaborated.get() {
+            return Ok(made.clone());
+        }
+        let made = self.elaborate_afresh()?;
+        Ok(self.elaborated.get_or_init(|| made).clone())
+    }
+
+    fn elaborate_afresh(&self) -> Result<(Elaborated, crate::routing::Routed)> {
         let mut elaborated = self.netlist.elaborate(MACRO).context("elaborating the macro")?;
         let placed: Vec<(String, String)> = elaborated
             .instances

@@ -198,7 +198,7 @@ impl<'a> Names<'a> {
 
 /// The capacitors of the flat extraction on the nets of `elaborated`, and which nets they
 /// cover.
-#[derive(Debug)]
+#[derive(Debug, Clone)]
 pub struct Routed {
     pub capacitors: Vec<FlatCapacitor>,
     /// Nets that a node of the flat extraction reaches: every capacitor between two of them,
