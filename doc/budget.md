@@ -183,4 +183,14 @@ The external CI failed on bd1bc98 in its unit tests (two tests ran the extractio
 | main job | 14.9 min |
 | `signoff run`, of which the four faults 6.4 min | 7.3 min |
 
+After a last read of the change, commit 9492ce9 moved the extraction's lock into the extraction and elaborates the macro once a process (`axle replica` 13.4 s before, 7.4 s after, on the eight-core machine with the extraction in place). Its clean-clone run (`taskset -c 0,1`, empty HOME, `../shared` copied beside the clone, nothing else heavy on cores 0 and 1) ended green with SIGNOFF PASS, faults 4 of 4, in 43.3 minutes, 2.5 minutes more than the runs of 7cfb853 side by side; the deck tests and the faults, which the change does not touch, took 0.9 and 1.0 minutes of that more:
+
+| step | measured |
+|---|---|
+| build, with the crates fetched | 3.7 min |
+| unit tests, with the extraction | 3.6 min |
+| deck tests | 12.1 min |
+| main job | 15.8 min |
+| `signoff run`, of which the four faults 7.4 min | 8.1 min |
+
 The commit after it changes only this file.
